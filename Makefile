@@ -1,0 +1,73 @@
+# ============================================================================
+# Makefile   build, test and sign-off targets of hacpll
+# ============================================================================
+
+PYTHON  ?= python3
+BUILD   := build
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := div2 div16 bbpd bias peakdet clkbuf dco swing loop rtl
+
+.PHONY: all build test test-measure test-behavioural test-rtl test-cosim signoff lock $(BENCHES:%=bench-%) clean
+
+all: build
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+build: $(BUILD)/behavioural/dco_beh.osdi $(BUILD)/rtl/pll_cosim.vvp
+
+$(BUILD)/behavioural/dco_beh.osdi: behavioural/dco_beh.va
+	mkdir -p $(@D)
+	openvaf --target_cpu generic $< -o $@
+
+$(BUILD)/rtl/pll_cosim.vvp: $(wildcard rtl/*.sv)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s pll_cosim $^
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: build test-measure test-behavioural test-rtl test-cosim signoff
+
+test-measure:
+	$(PYTHON) -m pytest -q tests/test_measure.py
+
+test-behavioural: $(BUILD)/behavioural/dco_beh.osdi
+	$(PYTHON) -m pytest -q tests/test_behavioural.py
+
+RTL_TESTS := tb_integral tb_lock_detect tb_amp_trim tb_pll_ctrl tb_reset
+
+test-rtl:
+	mkdir -p $(BUILD)/rtl
+	set -e; for bench in $(RTL_TESTS); do \
+	  iverilog -g2012 -Wall -I tests/rtl -s $$bench -o $(BUILD)/rtl/$$bench.vvp tests/rtl/$$bench.sv rtl/*.sv; \
+	  vvp -n $(BUILD)/rtl/$$bench.vvp; \
+	done
+
+test-cosim:
+	$(PYTHON) tests/cosim/run_smoke.py $(BUILD)/cosim
+
+signoff: build
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# ----------------------------------------------------------------------------
+# Benches, one corner while designing
+# ----------------------------------------------------------------------------
+
+CORNER ?= typical
+
+# The whole transistor lock runs longer than sign-off's run limit, so it has a
+# configuration of its own outside signoff/.
+lock: build
+	signoff sim benches/lock.toml lock --corner typical
+	cp build/signoff/hacpll-lock.sim.lock/spec/lock/typical/lock_transient.png doc/lock_transient.png
+
+$(BENCHES:%=bench-%): bench-%: build
+	signoff sim signoff/hacpll.toml $* --corner $(CORNER)
+
+clean:
+	rm -rf $(BUILD) spec

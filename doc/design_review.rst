@@ -1,0 +1,182 @@
+.. ===========================================================================
+.. design_review.rst   review findings of the hacpll plan and their cover
+.. ===========================================================================
+
+hacpll design review
+====================
+
+1. Findings
+-----------
+
+The plan was read against the requirements before design work began, and each
+fault below was shown by a concrete case. Every finding is folded into the
+design, and each has a test or run that covers it. A row marked open names the
+part that will cover it and is listed in signoff/pending until that part is
+built.
+
+The first table holds the findings of the first review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 24 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - DR-1
+     - Two acquisition gears limit-cycle and slip cycles from a random start
+       phase, and a stable gear needs up to 25 us to close phase, so cold start
+       misses 30 us.
+     - high
+     - One acquisition gear with K_I x (D + 2) at most the prop half-step. The
+       dividers restart on a reference edge (restart flop in pll_core), and
+       band search hands over within 3 MHz.
+     - Model cold-start row over a grid of start phases and residuals at every
+       corner; logic bench divider restart case. Neither is built yet.
+     - open
+   * - DR-2
+     - Counting fb over 128 cycles resolves 39 MHz, more than a band, so a
+       coarse SAR ends outside the fine range.
+     - high
+     - div16_tspc is a synchronous Johnson counter whose state the logic
+       samples, for one 2.5 GHz cycle of resolution.
+     - div16 bench (Johnson sequence, count of 16). Band search and its logic
+       bench case are not built yet.
+     - open
+   * - DR-3
+     - A window-sum lock detector accepts a loop beating 11 to 24 MHz off.
+     - high
+     - Lock needs two windows with the decision sum within threshold, no long
+       run of equal decisions, the integral within a span, and an exact
+       counted divider advance.
+     - RTL unit tests (held frequency offset never locks, long run fails a
+       window). The model's no-false-lock check over the cold-start grid is not
+       built yet.
+     - open
+   * - DR-4
+     - A carry error of 0.06 to 0.2 MHz gives 1.2 to 3.8 ps of limit cycle.
+     - high
+     - The fine cell is the sub cell's varactor and MIM scaled by 16.
+     - dco bench carry_error_mhz at every corner. The model's limit-cycle and
+       spur rows locked on a carry are not built yet.
+     - open
+   * - DR-5
+     - One prop unit is plus or minus 0.1 MHz about the mean, so ten tracking
+       cycles remove at most 1.28 ps.
+     - high
+     - The transistor runs start in the acquisition gear.
+     - lock bench, preset in the acquisition gear. The ten-cycle run of the
+       loop bench is not built yet.
+     - open
+   * - DR-6
+     - Parking three prop units at the shift steps the frequency by 0.3 MHz
+       and can trip loss of lock.
+     - medium
+     - The integral is preloaded with the parked units' mean offset at the
+       shift.
+     - RTL unit test of the shift; the lock bench passes through the shift.
+     - closed
+   * - DR-7
+     - At the fast corner the tank peaks near 1.84 V, over the 1.65 V device
+       limit.
+     - medium
+     - Varactors are AC-coupled by their series MIM; knee and bank biasing
+       respect 1.65 V.
+     - dco bench vmax_v at every corner.
+     - open
+   * - DR-8
+     - The longest runs as planned exceed the run limit.
+     - high
+     - Short trim transients, ISF only where needed, lock run preset in the
+       acquisition gear with a divider restart.
+     - CI wall time and each bench's time in the README.
+     - closed
+   * - DR-9
+     - Trap's frequency error and bridge edge placement make runs at different
+       steps disagree by 5 to 23 ps over ten cycles.
+     - high
+     - Runs that must agree use one maximum step; the Verilog-A DCO bounds its
+       step at its own crossings.
+     - tests/test_behavioural.py edge-timing test; the lock bench's frequency
+       survey and lock run share one maximum step.
+     - closed
+   * - DR-10
+     - A tail filter of 0.24 ms is still moving during trim and band search.
+     - medium
+     - The tail DAC switches its legs outside the filtered gate.
+     - bias bench settle_ns; swing bench trims with the bias block and filter.
+     - open
+   * - DR-11
+     - No block makes dec_d, so the integral gets half its gain.
+     - low
+     - A falling-edge kit flop in pll_core makes dec_d.
+     - lock bench. loop.count_errors comes with the loop bench.
+     - closed
+
+A second reading of the plan against the specification found the cases below.
+Each was checked with the shortest run that shows it, or, where the part is not
+built, its rule was written into the part's description and the case listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 24 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - R2-1
+     - In lock the control edge can sample the Johnson state on a state
+       boundary, so picoseconds of jitter read n, n+1, n and an exact-advance
+       rule calls a healthy lock a slip.
+     - high
+     - The lock detector compares each sample with the window's first and
+       accepts a deviation of one state; two or more, or a code that is no
+       Johnson state, is a slip.
+     - RTL unit test tb_lock_detect (boundary dither locks with no slip, a
+       deviation of two slips), row rtl_unit_tests.
+     - closed
+   * - R2-2
+     - The acquisition integral step with detector noise makes the code visit
+       n-1, n and n+1, so a one-LSB span limit never lets acquisition exit.
+     - high
+     - The acquisition gear has its own span limit (span_acq, reset 3 sub
+       LSB). The lock runs with detector and DCO noise at every corner need
+       the model, which is not built.
+     - RTL unit test of the span limits, row rtl_unit_tests. Noise runs open.
+     - open
+   * - R2-3
+     - Trimming to the typical knee swing does not put the tail at the knee
+       at the other corners; at slow the SAR can end at code 63.
+     - medium
+     - The start-up sequencer must pick the amp_target at the knee, found
+       from the change of trimmed code per target step, and a row must compare
+       the trimmed code with the knee code at every corner. The sequencer is
+       not built.
+     - swing bench prints the trimmed code of every setting at each corner;
+       the knee row is open.
+     - open
+   * - R2-4
+     - Warming from -40 to 125 C in lock drifts the DCO by the change of coil
+       Q and device capacitance, which can use up the fine range after band
+       search.
+     - medium
+     - A DCO figure for drift with codes held between -40 and 125 C, in both
+       directions, and a start code offset by temperature. Not built.
+     - dco bench drift figure, open.
+     - open
+   * - R2-5
+     - A tail filter of 0.2 us with the DAC ahead of it is still moving when
+       the SAR decides, so trim ends low.
+     - medium
+     - The tail DAC switches its legs in series below the tank, outside the
+       filtered mirror gate, so a code change moves the tail at once. The
+       swing bench includes the bias block and the tail filter.
+     - swing bench, trimmed code at a 2-clock step against a slow step.
+     - closed

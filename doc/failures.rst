@@ -1,0 +1,119 @@
+.. ===========================================================================
+.. failures.rst   design failures met on the way, cause and fix
+.. ===========================================================================
+
+hacpll design failures
+======================
+
+Each failure below was met in simulation while the first loop was built. The
+cause and the fix are given in a few lines, so that the same slip is not made
+twice.
+
+1. Dividers
+-----------
+
+**div2 clock pair DC-coupled to the tank.** With the clock gates at vdd, the
+clock pair sat in triode under the data pair's sources, and the outputs settled
+equal with no division. Each side is now coupled through a 300 fF cap_cmim, with
+the gates biased at vdd - 0.25 V from a 50 uA mirror into an rppd resistor.
+
+**div2 out of headroom.** With 8 um clock and 12 um data devices the pair
+needed about 0.85 V of gate drive, the tail node fell to 0.13 V, and the tail
+mirror in triode gave 2.1 mA. Clock, data and holding devices were widened to
+20 um and the tail mirror raised to 32 times its reference.
+
+**div16 clock to fb longer than a cycle.** The input stage and clock driver
+took 178 ps and the last stage 252 ps more, so fb trailed its clock edge by
+422 ps and a sample half a cycle after the edge read the old state. The clock
+driver is faster and lighter, and fb is taken from one stage earlier (qb7),
+which brings clock to fb to 304 ps at typical.
+
+2. Logic
+--------
+
+**Co-simulated output vector of 60 bits read all zero.** The Icarus shim of
+d_cosim carries one 32-bit word a port. The wrapper's output is split into a
+high and a low port, declared high part first, so the node list stays that of
+one vector.
+
+**Synthesis found no pll_ctrl.** read_slang elaborated only the wrapper, the
+one top it found. The flow names the top with read_slang --top pll_ctrl.
+
+**Amplitude trim read the previous trial.** The comparator decides on the edge
+before the SAR samples it, so a step of one control clock reads the previous
+code's answer. The SAR waits at least two clocks a step.
+
+**Decisions against a held divider.** On the first control clock after div_rst
+falls, the decisions were still taken against the held fb and added about 2 sub
+LSB of error. The integral skips that clock, and the lock detector starts two
+clocks later, once the synchronised state shows the running divider.
+
+**DCO not started when the dividers restarted.** The codes took their presets
+only as the loop started, so the tail turned on one control clock before the
+divider restart. A start wait (start_wait, control clocks) now holds the preset
+codes with the dividers in reset while bias and DCO start.
+
+3. Behavioural models
+---------------------
+
+**Behavioural Johnson counter did not count.** The XSPICE d_dff adds its rise
+and fall delays (1 ns by default) to its clock delay, more than the 400 ps
+clock period. Rise and fall delays are set to 1 ps and taken off the clock
+delay.
+
+**Behavioural DCO a quarter cycle late.** OpenVAF's idt holds its initial
+condition only at the operating point, and the transient integral restarts
+from zero. The phase is written as phase0 + idt(freq, 0).
+
+**Edge lost between behavioural dividers.** adc_bridge sees div2's crossing
+only at the next time point, which a digital event alone does not create, so
+the hop was 3 ps late at a 4 ps step. A copy of the output delayed to 0.1 ps
+past its crossing drives a spare dac_bridge, which forces a time point there.
+
+4. Detector, bias and buffer
+----------------------------
+
+**StrongARM sampled about 64 ps late (bbpd).** With two inverters on the clock
+and on fb, the decision flipped only when fb was 64 ps late at the pins, about
+50 ps of it the sampler's own aperture while its tail node empties. fb and fbb
+now pass a four-stage chain whose third stage nulls the offset at typical. The
+offset still moves with corner (-1.49 ps slow, +0.89 ps fast).
+
+**Decision memory of 4 ps (bbpd).** A NAND latch on the sampler outputs loaded
+them differently with its state, so the flip point moved 4 ps with the previous
+decision. Kit inverters now isolate the sampler from a NOR latch.
+
+**Kickback moved the fb edge (bbpd).** With fb straight on the input pair,
+kickback moved the fb pin edge by about 0.5 ps. The internal fb buffers isolate
+it.
+
+**Keepers latched (clkbuf).** Keepers on the second stage held the output still
+below 0.6 V of input. Small keepers on the fourth stage only.
+
+**No output at the slow corner (clkbuf).** A four-stage chain did not switch at
+slow with 0.8 V of input, because the high time stretched through slow stages.
+Five stages at a lower fanout, PMOS three times the NMOS. Slow still stops
+below 0.8 V of input.
+
+**Comparator hysteresis (peakdet).** A NAND latch straight on the StrongARM
+outputs gave about 15 mV of hysteresis, and code 0 tripped at 0.483 V against
+0.45 V. Equal inverters isolate the outputs, followed by a NOR latch.
+
+**No headroom for a DC-coupled replica (peakdet).** With the tank at vdd, the
+replica gate would have needed vdd plus half the level. The inputs are
+AC-coupled, and the code moves the detector's bias instead of the replica's.
+
+**Slow bias settling.** A 600 fF filter and the slow loop of the beta
+multiplier settled in 470 ns. The core runs 20 uA a branch and the filter is
+150 fF, which settles in 223 ns at typical.
+
+5. Benches
+----------
+
+**Bench reads past the end of its run.** The bbpd offset search read dec past
+the end of a 12.2 ns run, and the clkbuf amplitude sweep lost its whole run to
+one failed crossing measure. The runs now cover 12.8 ns, and the sweep
+integrates the time above vdd/2.
+
+**ngspice control syntax.** A `>` inside a `let` is taken as a redirection.
+The control code uses gt and lt.

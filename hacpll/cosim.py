@@ -1,0 +1,42 @@
+# ============================================================================
+# hacpll/cosim.py   control logic in Icarus for the loop benches
+# ============================================================================
+
+import subprocess
+
+from hacpll import spice
+
+INPUTS = ["clk_ctrl", "rst_n", "dec", "dec_d", "amp_hi"] + [f"state{index}" for index in range(8)]
+OUTPUTS = ([f"coarse{index}" for index in range(5)] + [f"fine{index}" for index in range(32)]
+           + [f"sub{index}" for index in range(4)] + [f"tail{index}" for index in range(6)]
+           + [f"prop_en{index}" for index in range(4)] + [f"target{index}" for index in range(3)]
+           + ["div_rst_req", "locked", "tracking", "trim_done", "lol", "slip"])
+
+
+def build(folder, tag, **registers):
+    """Compile pll_cosim with this run's register values; returns the .vvp name.
+
+    ngspice lowers the case of sim_args, so the name is lower case and the
+    deck runs in the folder that holds it."""
+    name = f"ctrl_{tag}.vvp".lower()
+    command = ["iverilog", "-g2012", "-s", "pll_cosim", "-o", str(folder / name)]
+    command += [f"-Ppll_cosim.{key.upper()}={value}" for key, value in registers.items()]
+    command += sorted(str(path) for path in (spice.ROOT / "rtl").glob("*.sv"))
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"iverilog failed: {done.stderr.strip()}")
+    return name
+
+
+def instance(vvp, inputs=INPUTS, outputs=OUTPUTS):
+    """d_cosim with its bridges. Node names are the logic's own; d_cosim takes each port MSB first."""
+    digital_in = [f"{node}_d" for node in inputs]
+    digital_out = [f"{node}_d" for node in outputs]
+    return "\n".join([
+        f"aadc [{' '.join(inputs)}] [{' '.join(digital_in)}] ctrl_adc",
+        ".model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        f"actrl [{' '.join(reversed(digital_in))}] [{' '.join(reversed(digital_out))}] ctrl",
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
+        f"adac [{' '.join(digital_out)}] [{' '.join(outputs)}] ctrl_dac",
+        ".model ctrl_dac dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p",
+    ])

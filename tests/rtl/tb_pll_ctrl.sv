@@ -1,0 +1,342 @@
+// ----------------------------------------------------------------------------
+// tb_pll_ctrl.sv
+// Control logic sequence, gear shift and loss of lock
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module tb_pll_ctrl;
+
+    `include "check.svh"
+
+    // ------------------------------------------------------------------------
+    // Device and registers
+    // ------------------------------------------------------------------------
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        dec = 1'b0;
+    logic        dec_d = 1'b0;
+    logic [7:0]  state = '0;
+    logic        amp_hi = 1'b0;
+
+    logic        manual = 1'b1;
+    logic        start_gear = 1'b0;
+    logic [4:0]  preset_coarse = 5'd21;
+    logic [5:0]  preset_fine = 6'd5;
+    logic [3:0]  preset_sub = 4'd9;
+    logic [5:0]  preset_tail = 6'd13;
+    logic        trim_enable = 1'b0;
+    logic [7:0]  start_wait  = 8'd0;
+    logic [2:0]  amp_target = 3'd5;
+    logic [7:0]  trim_step = 8'd2;
+    logic [8:0]  win_len = 9'd16;
+    logic [7:0]  ki_acq = 8'd8;
+    logic [7:0]  ki_trk = 8'd1;
+    logic [7:0]  shift_preload = 8'd38;
+    logic [9:0]  sum_limit = 10'd4;
+    logic [5:0]  run_limit = 6'd10;
+    logic [7:0]  span_acq = 8'd3;
+    logic [7:0]  span_trk = 8'd1;
+    logic [9:0]  lol_limit = 10'd8;
+
+    logic [4:0]  coarse;
+    logic [31:0] fine;
+    logic [3:0]  sub;
+    logic [5:0]  tail;
+    logic [3:0]  prop_en;
+    logic [2:0]  target;
+    logic        div_rst;
+    logic        locked;
+    logic        tracking;
+    logic        trim_done;
+    logic        lol;
+    logic        slip;
+
+    pll_ctrl dut (.*);
+
+    always #6.4 clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+    // HEALTHY is a ++-- limit cycle with the state sample dithering n, n+1, n.
+    // OFFSET keeps the same decisions while the state advances one step every
+    // four clocks, as a loop beating against a held frequency offset does.
+    typedef enum {HEALTHY, OFFSET, RISING, FALLING} pattern_t;
+
+    pattern_t pattern = HEALTHY;
+    int       tick = 0;
+    int       jump = 0;
+    int       threshold = 37;
+
+    always @(negedge clk) begin
+        tick++;
+        case (pattern)
+            HEALTHY: begin
+                dec_d = tick % 2;
+                dec   = tick % 2;
+                state = johnson(5 + (tick % 3 == 1) + jump);
+            end
+            OFFSET: begin
+                dec_d = tick % 2;
+                dec   = tick % 2;
+                state = johnson(5 + tick / 4);
+            end
+            RISING: begin
+                dec_d = 1'b1;
+                dec   = 1'b1;
+                state = johnson(5 + (tick % 3 == 1));
+            end
+            FALLING: begin
+                dec_d = 1'b0;
+                dec   = 1'b0;
+                state = johnson(5 + (tick % 3 == 1));
+            end
+        endcase
+    end
+
+    always @(posedge clk)
+        amp_hi <= (int'(tail) > threshold);
+
+    // ------------------------------------------------------------------------
+    // Integral monitor
+    // ------------------------------------------------------------------------
+    // Predicts each accumulator update from the decisions, the gear and the
+    // register values, and counts preload additions and removals.
+    int clock_count;
+    int mismatches;
+    int adds;
+    int removes;
+    int slips;
+    int add_clock;
+
+    always @(posedge clk) begin
+        int previous;
+        int expected;
+        int gain;
+        bit was_tracking;
+        bit was_run;
+        bit was_load;
+        bit add;
+        bit remove;
+        bit older;
+        bit newer;
+
+        previous     = dut.integral.accumulator;
+        was_tracking = tracking;
+        was_run      = dut.integral.run;
+        was_load     = dut.integral.load;
+        add          = dut.integral.preload_add;
+        remove       = dut.integral.preload_remove;
+        older        = dec_d;
+        newer        = dec;
+        clock_count++;
+        #1;
+        slips += slip;
+        if (was_run && !was_load) begin
+            gain     = was_tracking ? ki_trk : ki_acq;
+            expected = previous + ((older && newer) ? 2 * gain : (!older && !newer) ? -2 * gain : 0);
+            if (add) begin
+                expected += shift_preload;
+                adds++;
+                add_clock = clock_count;
+            end
+            if (remove) begin
+                expected -= shift_preload;
+                removes++;
+            end
+            expected = (expected < 0) ? 0 : (expected > 8447) ? 8447 : expected;
+            if (dut.integral.accumulator != expected)
+                mismatches++;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Helpers
+    // ------------------------------------------------------------------------
+    int release_clock;
+
+    task automatic restart_device();
+        @(negedge clk);
+        rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        check(coarse == preset_coarse && tail == preset_tail && sub == preset_sub,
+              "code lines show the presets in reset");
+        mismatches = 0;
+        adds       = 0;
+        removes    = 0;
+        slips      = 0;
+        rst_n      = 1'b1;
+        release_clock = clock_count;
+    endtask
+
+    // clocks from reset release until the condition holds, -1 if never
+    task automatic wait_for(input string what, input int limit, output int clocks);
+        clocks = -1;
+        for (int k = 0; k < limit; k++) begin
+            @(posedge clk);
+            #2;
+            if ((what == "load"      && !dut.load && coarse == preset_coarse) ||
+                (what == "trim_done" && trim_done) ||
+                (what == "run"       && !div_rst) ||
+                (what == "integrate" && dut.integrate) ||
+                (what == "detect"    && dut.detect) ||
+                (what == "tracking"  && tracking) ||
+                (what == "locked"    && locked) ||
+                (what == "lol"       && lol)) begin
+                clocks = clock_count - release_clock;
+                break;
+            end
+        end
+    endtask
+
+    int clocks;
+    int load_clock;
+    int run_clock;
+    int fine_count;
+
+    function automatic int count_ones(input logic [31:0] value);
+        count_ones = $countones(value);
+    endfunction
+
+    initial begin
+        clock_count = 0;
+
+        // --------------------------------------------------------------------
+        // Trim, then run in acquisition
+        // --------------------------------------------------------------------
+        trim_enable = 1'b1;
+        pattern     = RISING;
+        restart_device();
+        wait_for("load", 20, load_clock);
+        $display("INFO presets load %0d clocks after reset release", load_clock);
+        check(load_clock > 0 && fine == thermometer(5) && sub == 4'd9,
+              "presets reach coarse, fine and sub");
+        check(div_rst && prop_en == 4'b0000 && target == 3'd5,
+              "trim holds div_rst and parks the prop units");
+        wait_for("trim_done", 200, clocks);
+        $display("INFO trim done %0d clocks after reset release", clocks);
+        check(clocks == load_clock + 6 * 2, "trim takes 6 steps of trim_step clocks");
+        check(tail == 6'd37, $sformatf("trim ends at the comparator threshold 37 (%0d)", tail));
+        check(fine == thermometer(5) && sub == 4'd9 && !dut.detect,
+              "loop frozen during trim");
+        wait_for("run", 20, run_clock);
+        $display("INFO div_rst released %0d clocks after reset release", run_clock);
+        check(run_clock == clocks + 1, "div_rst falls the clock after trim_done");
+        check(prop_en == 4'b1111 && !tracking, "acquisition gear enables four prop units");
+        wait_for("integrate", 20, clocks);
+        $display("INFO integral runs %0d clocks after reset release", clocks);
+        check(clocks == run_clock + 1, "integral starts one clock after the divider release");
+        wait_for("detect", 20, clocks);
+        $display("INFO lock detector runs %0d clocks after reset release", clocks);
+        repeat (40) @(negedge clk);
+        check(count_ones(fine) > 5, "fine code rises with dec held at 1");
+        check(mismatches == 0, $sformatf("integral follows K x (d_old + d_new) with ki_acq (%0d mismatches)", mismatches));
+
+        // --------------------------------------------------------------------
+        // Preset start without trim
+        // --------------------------------------------------------------------
+        trim_enable = 1'b0;
+        pattern     = HEALTHY;
+        restart_device();
+        wait_for("load", 20, load_clock);
+        check(tail == 6'd13 && !trim_done, "without trim the tail takes its preset");
+        wait_for("run", 20, clocks);
+        $display("INFO without trim div_rst released %0d clocks after reset release", clocks);
+        check(clocks == load_clock + 1, "div_rst falls the clock after the presets load");
+
+        // --------------------------------------------------------------------
+        // Start wait holds the presets and the dividers
+        // --------------------------------------------------------------------
+        start_wait = 8'd6;
+        restart_device();
+        wait_for("load", 20, load_clock);
+        check(tail == 6'd13 && div_rst && prop_en == 4'b0000, "start wait holds the preset tail and div_rst");
+        wait_for("run", 40, clocks);
+        $display("INFO with start_wait 6 div_rst released %0d clocks after reset release", clocks);
+        check(clocks == load_clock + 6, "div_rst falls start_wait clocks after the load");
+        start_wait = 8'd0;
+        restart_device();
+        wait_for("load", 20, load_clock);
+        wait_for("run", 20, clocks);
+
+        // --------------------------------------------------------------------
+        // Lock in acquisition, shift, lock in tracking
+        // --------------------------------------------------------------------
+        wait_for("tracking", 200, clocks);
+        $display("INFO shift to tracking %0d clocks after reset release", clocks);
+        check(clocks > 0 && prop_en == 4'b0001, "two passing windows shift to tracking with one prop unit");
+        check(adds == 1 && removes == 0, $sformatf("preload added once at the shift (%0d)", adds));
+        wait_for("locked", 200, clocks);
+        $display("INFO locked %0d clocks after reset release", clocks);
+        check(clocks > 0 && locked && tracking, "two passing tracking windows set locked");
+        repeat (100) @(negedge clk);
+        check(locked && !lol && slips == 0 && adds == 1, "healthy limit cycle stays locked with no slip");
+        check(mismatches == 0, $sformatf("integral steps follow the gear's K (%0d mismatches)", mismatches));
+
+        // --------------------------------------------------------------------
+        // Loss of lock on a slip
+        // --------------------------------------------------------------------
+        @(negedge clk);
+        jump = 4;
+        @(negedge clk);
+        jump = 0;
+        wait_for("lol", 10, clocks);
+        check(clocks > 0 && !locked && lol && !tracking && prop_en == 4'b1111,
+              "slip after lock drops locked, flags lol and returns to acquisition");
+        check(slips >= 1 && removes == 1, "preload taken back out at the loss");
+        wait_for("locked", 300, clocks);
+        check(clocks > 0 && lol && adds == 2, "locks again through a second shift, lol stays flagged");
+        check(mismatches == 0, $sformatf("integral consistent through the loss (%0d mismatches)", mismatches));
+
+        // --------------------------------------------------------------------
+        // Loss of lock on the window sum
+        // --------------------------------------------------------------------
+        restart_device();
+        wait_for("locked", 300, clocks);
+        pattern = RISING;
+        wait_for("lol", 40, clocks);
+        check(clocks > 0 && lol && !locked && !tracking, "window sum over lol_limit is loss of lock");
+        check(slips == 0, "sum loss without a slip");
+        pattern = HEALTHY;
+
+        // --------------------------------------------------------------------
+        // Held frequency offset
+        // --------------------------------------------------------------------
+        pattern = OFFSET;
+        restart_device();
+        wait_for("tracking", 40 * 16, clocks);
+        check(clocks < 0 && !locked, "held frequency offset never locks");
+        check(slips >= 30, $sformatf("held frequency offset slips (%0d)", slips));
+        pattern = HEALTHY;
+
+        // --------------------------------------------------------------------
+        // Start in the tracking gear
+        // --------------------------------------------------------------------
+        start_gear = 1'b1;
+        restart_device();
+        wait_for("run", 20, clocks);
+        check(tracking && prop_en == 4'b0001, "tracking start enables one prop unit");
+        wait_for("locked", 200, clocks);
+        $display("INFO tracking start locked %0d clocks after reset release", clocks);
+        check(clocks > 0 && adds == 0, "tracking start locks with no preload");
+        check(mismatches == 0, $sformatf("tracking start integral uses ki_trk (%0d mismatches)", mismatches));
+        start_gear = 1'b0;
+
+        // --------------------------------------------------------------------
+        // Integral reaches the top of the range
+        // --------------------------------------------------------------------
+        preset_fine = 6'd31;
+        preset_sub  = 4'd0;
+        pattern     = RISING;
+        restart_device();
+        repeat (60) @(negedge clk);
+        check(fine == 32'hffff_ffff && sub == 4'd15, "integral saturates at fine 32 sub 15");
+        pattern = FALLING;
+        repeat (600) @(negedge clk);
+        check(fine == 32'h0 && sub == 4'd0, "integral saturates at fine 0 sub 0");
+        check(mismatches == 0, "integral consistent through saturation");
+
+        finish_checks();
+    end
+
+endmodule

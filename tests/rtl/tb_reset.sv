@@ -1,0 +1,122 @@
+// ----------------------------------------------------------------------------
+// tb_reset.sv
+// Known outputs during and after reset
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module tb_reset;
+
+    `include "check.svh"
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'bx;
+    logic        dec = 1'bx;
+    logic        dec_d = 1'bx;
+    logic [7:0]  state = 'x;
+    logic        amp_hi = 1'bx;
+
+    logic        manual = 1'b1;
+    logic        start_gear = 1'b0;
+    logic [4:0]  preset_coarse = 5'd16;
+    logic [5:0]  preset_fine = 6'd16;
+    logic [3:0]  preset_sub = 4'd8;
+    logic [5:0]  preset_tail = 6'd40;
+    logic        trim_enable = 1'b1;
+    logic [7:0]  start_wait  = 8'd0;
+    logic [2:0]  amp_target = 3'd4;
+    logic [7:0]  trim_step = 8'd3;
+    logic [8:0]  win_len = 9'd16;
+    logic [7:0]  ki_acq = 8'd8;
+    logic [7:0]  ki_trk = 8'd1;
+    logic [7:0]  shift_preload = 8'd38;
+    logic [9:0]  sum_limit = 10'd4;
+    logic [5:0]  run_limit = 6'd10;
+    logic [7:0]  span_acq = 8'd3;
+    logic [7:0]  span_trk = 8'd1;
+    logic [9:0]  lol_limit = 10'd8;
+
+    logic [4:0]  coarse;
+    logic [31:0] fine;
+    logic [3:0]  sub;
+    logic [5:0]  tail;
+    logic [3:0]  prop_en;
+    logic [2:0]  target;
+    logic        div_rst;
+    logic        locked;
+    logic        tracking;
+    logic        trim_done;
+    logic        lol;
+    logic        slip;
+
+    pll_ctrl dut (.*);
+
+    always #6.4 clk = ~clk;
+
+    wire [59:0] outputs = {slip, lol, trim_done, tracking, locked, div_rst,
+                           target, prop_en, tail, sub, fine, coarse};
+
+    // ------------------------------------------------------------------------
+    // Loop stimulus after reset
+    // ------------------------------------------------------------------------
+    bit running = 1'b0;
+    int tick = 0;
+
+    always @(negedge clk) begin
+        if (running) begin
+            tick++;
+            dec_d  = tick % 2;
+            dec    = tick % 2;
+            state  = johnson(3 + (tick % 3 == 1));
+            amp_hi = (tail > 6'd29);
+        end
+    end
+
+    task automatic check_reset_values(input string when);
+        check(!$isunknown(outputs), {"outputs known ", when});
+        check(coarse == preset_coarse && fine == 32'h0000_ffff && sub == preset_sub &&
+              tail == preset_tail && prop_en == 0,
+              {"codes at their presets, prop units parked ", when});
+        check(div_rst && !locked && !tracking && !trim_done && !lol && !slip,
+              {"status at reset values ", when});
+    endtask
+
+    int unknown_clocks;
+
+    initial begin
+        // reset asserted from power-up, before any clock edge, with the loop
+        // inputs still unknown
+        #0.5 rst_n = 1'b0;
+        #0.5;
+        check_reset_values("before the first clock with unknown loop inputs");
+        repeat (5) @(negedge clk);
+        check_reset_values("through five clocks of reset");
+
+        // release and run
+        dec    = 1'b0;
+        dec_d  = 1'b0;
+        state  = '0;
+        amp_hi = 1'b0;
+        running = 1'b1;
+        rst_n = 1'b1;
+        unknown_clocks = 0;
+        repeat (400) begin
+            @(posedge clk);
+            #1;
+            if ($isunknown(outputs))
+                unknown_clocks++;
+        end
+        check(unknown_clocks == 0, $sformatf("outputs known for 400 clocks after release (%0d unknown)", unknown_clocks));
+        check(locked && trim_done && tail == 6'd29, "sequence completes after reset");
+
+        // reset in the middle of operation
+        @(negedge clk);
+        #3.2 rst_n = 1'b0;
+        #0.1;
+        check_reset_values("immediately on asynchronous reset");
+        @(negedge clk);
+        check_reset_values("one clock into a second reset");
+
+        finish_checks();
+    end
+
+endmodule
