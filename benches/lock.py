@@ -37,8 +37,9 @@ def main():
     fit = loop.dco_fit(tail)
 
     # preset below the acquisition lock code, four units toggling about their mean
-    coarse, code, f_survey, latency, released_on = loop.locate(tail, fit, prop_units=2)
+    coarse, code, f_survey, _, _ = loop.locate(tail, fit, prop_units=2)
     preset = int(round(code)) + PRESET_OFFSET
+    _, _, latency, released_on = loop.survey(tail, coarse, preset)
     print(f"survey_f_mhz = {f_survey / 1e6:.3f}")
     print(f"coarse_code = {coarse}")
     print(f"preset_code = {preset}")
@@ -51,7 +52,7 @@ def main():
     stop = released_on + (LOCK_CYCLES + 1) * REF_PERIOD
     edges = loopdeck.ref_edges(stop, shift_after=released_on + 1e-9, shift=shift)
     probes = ["v(ref)", "v(fb)", "v(tracking)", "v(locked)", "i(vsense)"] + loopdeck.CODE_PROBES
-    trace = loopdeck.run_loop("lock", vvp, edges, stop, loop.STEP_MAX, probes)
+    trace = loopdeck.run_loop("lock", vvp, edges, stop, loop.STEP_MAX, probes, coarse=coarse)
 
     ref, fb, errors, codes, samples = loopdeck.phase_and_codes(trace, released_on)
     tracking = loopdeck.levels(trace, ["v(tracking)"], samples)[:, 0]

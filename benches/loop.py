@@ -27,14 +27,16 @@ START_WAIT   = 2               # control clocks; the DCO runs from power-up on t
 SURVEY_AFTER = 1.5             # reference cycles run after the divider restart
 SURVEY_SPAN  = 10e-9           # frequency window before the restart
 
-# ten-cycle run: started in lock, acquisition gear, fb stepped late
-STEP_ERROR   = 30e-12
+# ten-cycle run: started in lock, acquisition gear, fb stepped early. The DCO
+# still settles upward after its start, which moves fb earlier, so an early
+# step keeps that drift from counting as correction.
+STEP_ERROR   = -30e-12
 TEN_CYCLES   = 10
 
 # settling run
 PRESET_OFFSET = -6             # sub-bank steps from the predicted lock code
 START_ERROR   = 25e-12         # fb late against ref at the first fb edge
-SETTLE_CYCLES = 120
+SETTLE_CYCLES = 140
 HOLD_CYCLES   = 16
 
 # loop registers for the bench: short windows, in-use gains
@@ -92,7 +94,7 @@ def survey(tail, coarse, code):
     restart = loopdeck.restart_time(START_WAIT)
     stop = restart + REF_PERIOD / 2 + SURVEY_AFTER * REF_PERIOD
     probes = ["v(outp)", "v(ref)", "v(fb)", "v(xcore.div_rst)"]
-    trace = loopdeck.run_loop("survey", vvp, loopdeck.ref_edges(stop), stop, STEP_MAX, probes)
+    trace = loopdeck.run_loop("survey", vvp, loopdeck.ref_edges(stop), stop, STEP_MAX, probes, coarse=coarse)
     time, half = trace["time"], spice.vdd() / 2
     release = measure.crossings(time, trace["v(xcore.div_rst)"], half, "fall")
     ref = measure.crossings(time, trace["v(ref)"], half, "rise")
@@ -113,7 +115,7 @@ def restart_latency(release, ref, fb):
 
 
 def ten_cycles(tail, coarse, code, latency, released_on):
-    """Started in lock in the acquisition gear, with fb stepped late by STEP_ERROR."""
+    """Started in lock in the acquisition gear, with fb stepped by STEP_ERROR (negative: early)."""
     folder = spice.environment()["SIGNOFF_DIR"]
     preset = int(round(code))
     vvp = cosim.build(folder, "ten", trim_enable=0, start_wait=START_WAIT, start_gear=0, preset_coarse=coarse,
@@ -123,7 +125,7 @@ def ten_cycles(tail, coarse, code, latency, released_on):
     stop = released_on + (TEN_CYCLES + 2) * REF_PERIOD
     edges = loopdeck.ref_edges(stop, shift_after=released_on + 1e-9, shift=shift)
     probes = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vsense)"]
-    trace = loopdeck.run_loop("ten", vvp, edges, stop, STEP_MAX, probes)
+    trace = loopdeck.run_loop("ten", vvp, edges, stop, STEP_MAX, probes, coarse=coarse)
 
     time, half = trace["time"], spice.vdd() / 2
     ref = measure.crossings(time, trace["v(ref)"], half, "rise")
@@ -199,17 +201,22 @@ def settle(fit, folder):
 # ============================================================================
 
 def locate(tail, fit, prop_units):
-    """Surveys on transistors until the preset code is within a few sub-bank steps of the target."""
-    coarse, code = choose_codes(fit, prop_units=0)
-    for attempt in range(3):
+    """Surveys on transistors until a preset code is within 1.5 sub-bank steps of the target.
+
+    The run that starts from this code repeats the survey exactly up to the
+    divider restart, so it restarts with the survey's latency. The latency
+    moves by up to a 2.5 GHz cycle with the DCO's phase at the release, so it
+    is never carried over to another code."""
+    coarse, code = choose_codes(fit, prop_units)
+    for attempt in range(4):
         frequency, preset, latency, released_on = survey(tail, coarse, code)
         code = preset + (F_TARGET - frequency - prop_units * fit["prop_step"]) / fit["sub_step"]
         if not 16 <= code <= 511:
             coarse = int(np.clip(coarse + round((code - 264) * fit["sub_step"] / fit["coarse_step"]), 0, 31))
             code = 264.0
-        elif abs(code - preset) < 3:
-            return coarse, code, frequency, latency, released_on
-    raise spice.SimulationError(f"survey: no band and code near {F_TARGET / 1e9:g} GHz after three surveys")
+        elif abs(code - preset) <= 1.5:
+            return coarse, preset, frequency, latency, released_on
+    raise spice.SimulationError(f"survey: no band and code near {F_TARGET / 1e9:g} GHz after four surveys")
 
 
 def main():
@@ -237,7 +244,7 @@ def main():
         print(f"ten_coarse_code = {coarse}")
         print(f"ten_preset_code = {int(round(code))}")
         print(f"start_error_ps = {errors[0] * 1e12:.3f}")
-        print(f"correction_ps = {(errors[0] - errors[TEN_CYCLES]) * 1e12:.3f}")
+        print(f"correction_ps = {np.sign(errors[0]) * (errors[0] - errors[TEN_CYCLES]) * 1e12:.3f}")
         print(f"count_errors = {measure.count_errors(counts, DIVIDE)}")
         print(f"power_mw = {power * 1e3:.3f}")
         for name, value in settling.result().items():

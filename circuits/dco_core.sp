@@ -142,7 +142,7 @@ xr_cbn4    cn4 cbias4 vss rppd w=0.5u l=76.8u b=0
 
 * outp
 xc_fine_p   outp fine_p cap_cmim w=20u l=20u   $ same MIM-to-node ratio as sub
-xc_sub_p    outp sub_p cap_cmim w=3.74u l=3.74u   $ 4 % over scale for its rppd, which does not scale
+xc_sub_p    outp sub_p cap_cmim w=3.83u l=3.83u   $ 9 % over scale for its rppd and wire, which do not scale
 xc_prop_p   outp prop_p cap_cmim w=2.5u l=2.5u
 xr_fine_p   fine_p vbank vss rppd w=0.5u l=4.8u b=0   $ 2.5 kohm: 3 ns for a code step's charge, 2.4 % of the tank loss
 xr_sub_p    sub_p vbank vss rppd w=0.5u l=38.4u b=0
@@ -193,7 +193,7 @@ xm_prop3_p prop3 prop_p prop3 vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=
 
 * outn
 xc_fine_n   outn fine_n cap_cmim w=20u l=20u
-xc_sub_n    outn sub_n cap_cmim w=3.74u l=3.74u
+xc_sub_n    outn sub_n cap_cmim w=3.83u l=3.83u
 xc_prop_n   outn prop_n cap_cmim w=2.5u l=2.5u
 xr_fine_n   fine_n vbank vss rppd w=0.5u l=4.8u b=0
 xr_sub_n    sub_n vbank vss rppd w=0.5u l=38.4u b=0

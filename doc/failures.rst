@@ -107,8 +107,100 @@ AC-coupled, and the code moves the detector's bias instead of the replica's.
 multiplier settled in 470 ns. The core runs 20 uA a branch and the filter is
 150 fF, which settles in 223 ns at typical.
 
-5. Benches
-----------
+5. DCO
+------
+
+**A resistor for each varactor cell.** An rppd large enough to bias one cell
+(50 kohm and up) adds 5 to 10 fF at the inner node, more than the sub LSB, and
+gave cell Q of 3 to 23 and steps of the wrong sign. Each bank and side shares
+one inner node, one MIM and one rppd.
+
+**Slow frequency settling after a fine code step.** With 20 kohm on the shared
+fine node (1.3 pF) the charge of a code step took 26 ns to leave, two control
+clocks, and the loop bench's DCO drifted 14 MHz over 80 ns after start. The
+fine node's rppd is 2.5 kohm and the bank bias divider 5 kohm a side, 2.4 % of
+the tank loss.
+
+**Bank bias collapsed to 0.2 V.** The coarse plate resistors went to the
+shared bank bias, and closed bits pulled it down through their pull-downs.
+Each coarse bit has its own divider from its code line.
+
+**First cut at 6.45 GHz.** The tank capacitance was underestimated. The coarse
+bank was scaled by 0.76 and a 0.91 pF MIM per side added.
+
+**No sharp plateau.** With 0.26 um tail legs the swing still rose at code 63,
+and with 1.04 um legs the knee is soft, at code 50 to 52 and 1.34 V, above the
+detector's top level. Not fixed yet.
+
+**Carry error at the corners.** 0.067 MHz at typical with exact scaling,
+because the sub node's rppd and wiring do not scale. A 2 % wider sub MIM brings
+typical to 0.021 MHz, but slow is 0.071 and fast 0.096 MHz. Not fixed yet.
+
+**Tail sags after the legs switch on.** The legs' gate-drain charge kicked the
+filtered mirror gate (20 kohm, 1 pF), and the swing sagged 2.6 % at typical and
+5 % at fast for about 40 ns. The filter resistor is 5 kohm (10 ns).
+
+**Slow corner cannot reach the top swing levels.** At 1.14 V and 125 C the
+tail legs leave saturation early, the swing stops at 0.82 V at code 63, and the
+amplitude trim ends at 63 for settings 4 to 7 (swing bench, 28.75 % error).
+Not fixed yet.
+
+6. Loop benches
+---------------
+
+**Supply current of the wrong sign.** With d_cosim's bridges in the deck,
+i(vdd) read +8.7 mA where a sense source in series read 8.8 mA into the
+circuit. pll_core's supply is read through its own sense source (vsense).
+
+**Logic bridges on the core's outputs.** With the adc_bridges of the
+co-simulated logic straight on pll_core's outputs, the supply sense read about
+20 mA flowing back into the supply, in the behavioural and the transistor
+loop alike; with the same bridges on dummy nodes it read the circuit's own
+current. The logic's input pins are kit buffers on the bench's supply, which
+is also the load that the synthesised logic will present.
+
+**DCO drift after a short start.** The logic's bridges show the codes only
+from the first event, so the operating point has every coarse bit closed, and
+an open bit's plates charge through 80 kohm onto its MIM (up to 32 ns). The
+ten-cycle run, started one control clock after the restart, saw the DCO drift
+14 MHz. The loop benches start the coarse plates, line buffers and switch
+gates at their preset levels, which leaves about 4 MHz of slower settling over
+the first 50 ns, and the ten-cycle step is applied early so that this drift
+works against the correction figure. The plate bias of the larger coarse bits
+wants a lower resistance.
+
+**Repeated time points.** ngspice writes a breakpoint twice, so a reader that
+demands strictly rising time refused real waveforms. The reader keeps the later
+row of a repeated time and still refuses time that goes back.
+
+**Restart latency taken from an early fb edge.** Before the first falling
+reference edge the restart flop holds its power-up state, so fb toggles once,
+and the first fb edge of the run is not the restart's. The latency is taken
+from the first fb edge after div_rst falls.
+
+**Restart on the rising reference edge.** fb's first rise comes eight 2.5 GHz
+edges after the release, half a reference period, so a release on the rising
+edge puts fb half a period off. The restart flop is clocked by the falling
+edge.
+
+**Kit cells of the level above missing.** signoff's cell netlist holds only
+the standard cells that the listed cells use, so pll_core's own buffers and
+flops were unknown. The command benches include the kit's standard-cell
+netlist after the cells, and ngspice keeps the first definition.
+
+**Acquisition windows too long for the bench.** With 16-decision windows and a
+sum limit of 4 the acquisition limit cycle passed two windows only 40 cycles
+after it had settled. The bench runs 8-decision windows.
+
+**Swing bench slow.** A buffer on every line and every node saved took 3.3 s
+per simulated ns. Static lines share a buffer per bus and level, and only the
+probes are saved.
+
+**trim_done read too early.** trim_done rises about 0.3 ns after its reference
+edge, so the check needs 1 ns of margin.
+
+7. Block benches
+----------------
 
 **Bench reads past the end of its run.** The bbpd offset search read dec past
 the end of a 12.2 ns run, and the clkbuf amplitude sweep lost its whole run to

@@ -30,12 +30,20 @@ def bits(name, count):
     return " ".join(f"{name}{index}" for index in range(count))
 
 
+LOGIC_INPUTS = ["clk_ctrl", "dec", "dec_d", "amp_hi"] + [f"state{index}" for index in range(8)]
+
+
 def core():
-    """pll_core with the bench's node names."""
+    """pll_core with the bench's node names, its outputs to the logic through input buffers.
+
+    The logic's input pins are kit buffers on the bench's own supply. With the
+    adc_bridges straight on pll_core's outputs, ngspice read about 20 mA more
+    into pll_core's supply sense than the circuit draws."""
     nodes = ["ref_in", "clk_out", "en", bits("coarse", 5), bits("fine", 32), bits("sub", 4), bits("tail", 6),
-             bits("prop_en", 4), bits("target", 3), "div_rst_req", "clk_ctrl dec dec_d amp_hi", bits("state", 8),
+             bits("prop_en", 4), bits("target", 3), "div_rst_req", " ".join(f"{node}_core" for node in LOGIC_INPUTS),
              "ref fb outp outn vdd_core 0"]
-    return "xcore " + " ".join(nodes) + " pll_core"
+    pins = [f"xpin_{node} {node} {node}_core vdd 0 sg13g2_buf_1" for node in LOGIC_INPUTS]
+    return "\n".join(["xcore " + " ".join(nodes) + " pll_core", *pins])
 
 
 def supplies():
@@ -113,12 +121,30 @@ def core_files(swapped=(), dco_model=None, folder=None):
     return [str(path), "behavioural/dco_beh.sp", "behavioural/div_beh.sp"]
 
 
-def run_loop(name, vvp, edges, stop, step, probes, swapped=(), dco_model=None):
+def coarse_plates(coarse):
+    """Operating-point values of the coarse bank's plate bias at the preset band.
+
+    The logic's bridges show the codes only from the first event, so the
+    operating point has every bit closed. A bit's plates then charge to vdd/2
+    through 80 kohm onto its MIM, up to 32 ns, and the DCO would drift for
+    three of them. Starting the plates, the line buffers and the switch gates
+    at their preset levels leaves only the fast nodes to settle."""
+    vdd = spice.vdd()
+    lines = []
+    for bit in range(5):
+        opened = (coarse >> bit) & 1
+        lines += [f".ic v(xcore.xdco.{node}{bit})={vdd / 2 * opened:.4f}" for node in ("cbias", "cp", "cn")]
+        lines += [f".ic v(xcore.coarse{bit})={vdd * opened:.4f} v(xcore.xdco.cgate{bit})={vdd * (1 - opened):.4f}"]
+    return "\n".join(lines)
+
+
+def run_loop(name, vvp, edges, stop, step, probes, swapped=(), dco_model=None, coarse=None):
     """One closed-loop transient in the bench folder; returns the probed traces."""
     folder = spice.environment()["SIGNOFF_DIR"]
     osdi = [f"pre_osdi {spice.ROOT / 'build/behavioural/dco_beh.osdi'}"] if "dco" in swapped else []
+    plates = coarse_plates(coarse) if coarse is not None and "dco" not in swapped else ""
     body = "\n".join([
-        core(), supplies(), reference(edges), cosim.instance(vvp),
+        core(), supplies(), reference(edges), cosim.instance(vvp), plates,
         ".control", *osdi,
         "set wr_singlescale",
         "set wr_vecnames",

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open|Too (few|many) parameters|"
-                   r"mismatched XSPICE|unable to open", re.M)
+                   r"mismatched XSPICE|unable to open|IC on non-existent node", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
