@@ -12,12 +12,20 @@ module amp_trim (
     input  logic [5:0] preset_tail,
     input  logic       start,
     input  logic [7:0] step_clocks,
+    input  logic       knee_enable,
+    input  logic [2:0] amp_target,
     input  logic       amp_hi,
 
     output logic [5:0] tail,
+    output logic [2:0] target,
+    output logic       knee_found,
     output logic       busy,
     output logic       done
 );
+
+    // Knee selection is not in this revision: the SAR trims at amp_target.
+    assign target     = amp_target;
+    assign knee_found = 1'b0;
 
     logic [2:0] bit_index;
     logic [7:0] wait_count;

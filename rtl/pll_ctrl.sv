@@ -25,6 +25,7 @@ module pll_ctrl (
     input  logic [5:0]  preset_tail,
     input  logic        trim_enable,
     input  logic [7:0]  start_wait,
+    input  logic        knee_enable,
     input  logic [2:0]  amp_target,
     input  logic [7:0]  trim_step,
     input  logic [8:0]  win_len,
@@ -73,8 +74,6 @@ module pll_ctrl (
     logic window_pass;
     logic lock_event;
     logic sum_loss;
-
-    assign target = amp_target;
 
     // ------------------------------------------------------------------------
     // Code outputs
@@ -192,8 +191,12 @@ module pll_ctrl (
         .preset_tail (preset_tail),
         .start       (trim_start),
         .step_clocks (trim_step),
+        .knee_enable (knee_enable),
+        .amp_target  (amp_target),
         .amp_hi      (amp_hi),
         .tail        (tail_held),
+        .target      (target),
+        .knee_found  (),
         .busy        (),
         .done        (trim_done)
     );

@@ -14,8 +14,12 @@ module tb_amp_trim;
     logic [5:0] preset_tail = 6'd13;
     logic       start = 1'b0;
     logic [7:0] step_clocks = 8'd2;
+    logic       knee_enable = 1'b0;
+    logic [2:0] amp_target = 3'd7;
     logic       amp_hi = 1'b0;
     logic [5:0] tail;
+    logic [2:0] target;
+    logic       knee_found;
     logic       busy;
     logic       done;
 

@@ -26,6 +26,7 @@ module tb_pll_ctrl;
     logic [5:0]  preset_tail = 6'd13;
     logic        trim_enable = 1'b0;
     logic [7:0]  start_wait  = 8'd0;
+    logic        knee_enable = 1'b0;
     logic [2:0]  amp_target = 3'd5;
     logic [7:0]  trim_step = 8'd2;
     logic [8:0]  win_len = 9'd16;

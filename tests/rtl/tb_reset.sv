@@ -23,6 +23,7 @@ module tb_reset;
     logic [5:0]  preset_tail = 6'd40;
     logic        trim_enable = 1'b1;
     logic [7:0]  start_wait  = 8'd0;
+    logic        knee_enable = 1'b0;
     logic [2:0]  amp_target = 3'd4;
     logic [7:0]  trim_step = 8'd3;
     logic [8:0]  win_len = 9'd16;

@@ -39,7 +39,9 @@ The table gives each figure of the specification and of the project's own block 
 
 RESULTS_TABLE
 
-The whole transistor lock at typical (`make lock`) is longer than the 30-minute run limit, so the lock rows stay open and the loop bench's settling run (behavioural DCO and dividers fitted at the corner, BBPD, glue and logic as in the loop) and its ten-cycle run on transistors stand as the evidence of lock.
+The whole transistor lock at typical (`make lock`) is longer than the 30-minute run limit of a sign-off run: pll_core on transistors with the logic co-simulated ran at 5.1 s per simulated nanosecond at a 4 ps maximum step (241 ns in 20.4 minutes), and a preset start needs about 120 reference cycles (0.8 us) to pass the shift and hold 16 cycles in tracking. The lock rows therefore stay open, and the loop bench stands as the evidence of lock at each corner with two runs: the settling run, with the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner and the BBPD, glue and logic as in the loop, from a preset code and a phase error through the shift to the hold; and ten reference cycles on transistors, trimmed by the amplitude SAR, started in lock in the acquisition gear with fb stepped 30 ps early.
+
+The loop was closed first on the behavioural DCO and dividers with the BBPD on transistors, and then run whole on transistors. The intermediate runs with one block swapped at a time were not made.
 
 ![settling run](doc/settle_transient.png)
 
