@@ -5,9 +5,10 @@
 PYTHON  ?= python3
 BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := div2 div16 bbpd bias peakdet clkbuf dco swing loop rtl
+BENCHES := div2 div16 bbpd bias peakdet clkbuf dco swing pn model loop logic rtl
+CROSSED := bias peakdet bbpd div2 div16 clkbuf
 
-.PHONY: all build test test-measure test-behavioural test-rtl test-cosim signoff lock $(BENCHES:%=bench-%) clean
+.PHONY: all build test test-python test-behavioural test-rtl test-cosim test-logic synth-logic signoff lock crossings $(BENCHES:%=bench-%) clean
 
 all: build
 
@@ -29,15 +30,16 @@ $(BUILD)/rtl/pll_cosim.vvp: $(wildcard rtl/*.sv)
 # Tests
 # ----------------------------------------------------------------------------
 
-test: build test-measure test-behavioural test-rtl test-cosim signoff
+test: build test-python test-behavioural test-rtl test-cosim signoff
 
-test-measure:
-	$(PYTHON) -m pytest -q tests/test_measure.py
+# measurement, detector, phase-noise and model code, no simulator
+test-python:
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_detector.py tests/test_phase_noise.py tests/test_model.py
 
 test-behavioural: $(BUILD)/behavioural/dco_beh.osdi
 	$(PYTHON) -m pytest -q tests/test_behavioural.py
 
-RTL_TESTS := tb_integral tb_lock_detect tb_amp_trim tb_pll_ctrl tb_reset
+RTL_TESTS := tb_integral tb_lock_detect tb_band_search tb_registers tb_amp_trim tb_pll_ctrl tb_reset
 
 test-rtl:
 	mkdir -p $(BUILD)/rtl
@@ -48,6 +50,14 @@ test-rtl:
 
 test-cosim:
 	$(PYTHON) tests/cosim/run_smoke.py $(BUILD)/cosim
+
+# the logic bench alone; signoff runs it as the bench logic
+test-logic:
+	$(PYTHON) tests/logic/bench.py $(BUILD)/logic
+
+synth-logic:
+	mkdir -p $(BUILD)/synth
+	yosys -q -l $(BUILD)/synth/pll_ctrl.log -p "read_slang --top pll_ctrl $(wildcard rtl/*.sv); synth; stat"
 
 signoff: build
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
@@ -65,6 +75,15 @@ CORNER ?= typical
 lock: build
 	signoff sim benches/lock.toml lock --corner typical
 	cp build/signoff/hacpll-lock.sim.lock/spec/lock/typical/lock_transient.png doc/lock_transient.png
+
+# Each block's shortest bench once at the corner crossings, outside sign-off.
+# The results are recorded in the README.
+crossings: build
+	set -e; for bench in $(CROSSED); do \
+	  for corner in slow_cold fast_hot_low slow_fast_passives fast_slow_passives; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner; \
+	  done; \
+	done
 
 $(BENCHES:%=bench-%): bench-%: build
 	signoff sim signoff/hacpll.toml $* --corner $(CORNER)

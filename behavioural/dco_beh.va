@@ -76,6 +76,10 @@ module dco_beh_core(outp, outn, coarse, fine, sub, prop, vdd, vss);
         // Bound the step so that the next time point falls just past the next
         // zero crossing. XSPICE bridges sample only at time points, so this
         // keeps every divider edge within the landing time of the true one.
+        // Both crossings are landed although only the rising one clocks div2:
+        // a step that ends just short of a crossing is rejected and retried
+        // at the bound found there, so with a maximum step just over half a
+        // period each half period is one step.
         next_crossing = 0.5 * (floor(2.0 * phase) + 1.0);
         $bound_step((next_crossing - phase) / freq + landing);
 

@@ -95,7 +95,9 @@ Amark_out [mark] [mark_level] level
 * ----------------------------------------------------------------------------
 * Divide by 32, inputs of div2_cml and outputs of div16_tspc
 * ----------------------------------------------------------------------------
-.subckt div32_beh inp inn rst fb fbb state0 state1 state2 state3 state4 state5 state6 state7 vdd vss
+* div32_count leaves the Johnson state digital, for a deck whose logic reads
+* it directly; every analog state edge costs the transient several points.
+.subckt div32_count inp inn rst fb fbb q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 + params: div2_delay=30p fb_delay=60p state_delay=60p edge=30p
 
 * input crossing and reset
@@ -122,8 +124,27 @@ Afeedback q6 half_clock NULL reset qfb qfb_n feedback
 .model stage    d_dff clk_delay={state_delay - 1p - edge/2} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 .model feedback d_dff clk_delay={fb_delay - 1p - edge/2} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 
-* CMOS outputs
-Aout [q0 q1 q2 q3 q4 q5 q6 q7 qfb qfb_n] [level0 level1 level2 level3 level4 level5 level6 level7 level_fb level_fbb] level
+* CMOS fb outputs
+Aout [qfb qfb_n] [level_fb level_fbb] level
+.model level dac_bridge out_low=0 out_high=1 t_rise={edge} t_fall={edge}
+Bfb  fb  vss V = v(level_fb) * v(vdd, vss)
+Bfbb fbb vss V = v(level_fbb) * v(vdd, vss)
+
+* crossing marker
+Amark qfb mark marker
+.model marker d_buffer rise_delay={edge/2 + 0.1p} fall_delay={edge/2 + 0.1p}
+Amark_out [mark] [mark_level] level
+
+.ends div32_count
+
+* div32_beh, the same with CMOS state outputs
+.subckt div32_beh inp inn rst fb fbb state0 state1 state2 state3 state4 state5 state6 state7 vdd vss
++ params: div2_delay=30p fb_delay=60p state_delay=60p edge=30p
+
+Xcount inp inn rst fb fbb q0 q1 q2 q3 q4 q5 q6 q7 vdd vss div32_count
++ div2_delay={div2_delay} fb_delay={fb_delay} state_delay={state_delay} edge={edge}
+
+Aout [q0 q1 q2 q3 q4 q5 q6 q7] [level0 level1 level2 level3 level4 level5 level6 level7] level
 .model level dac_bridge out_low=0 out_high=1 t_rise={edge} t_fall={edge}
 Bstate0 state0 vss V = v(level0) * v(vdd, vss)
 Bstate1 state1 vss V = v(level1) * v(vdd, vss)
@@ -133,12 +154,5 @@ Bstate4 state4 vss V = v(level4) * v(vdd, vss)
 Bstate5 state5 vss V = v(level5) * v(vdd, vss)
 Bstate6 state6 vss V = v(level6) * v(vdd, vss)
 Bstate7 state7 vss V = v(level7) * v(vdd, vss)
-Bfb  fb  vss V = v(level_fb) * v(vdd, vss)
-Bfbb fbb vss V = v(level_fbb) * v(vdd, vss)
-
-* crossing marker
-Amark qfb mark marker
-.model marker d_buffer rise_delay={edge/2 + 0.1p} fall_delay={edge/2 + 0.1p}
-Amark_out [mark] [mark_level] level
 
 .ends div32_beh

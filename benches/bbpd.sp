@@ -7,13 +7,18 @@ bbpd testbench: decision sign, offset, retiming delay and power
 .param period = 6.4n
 .param half   = 3.2n
 .param tedge  = 40p
-.param t0     = 1n
+.param t0     = 0.4n
 .param skew   = 0
-.csparam vdd = {vdd}
+
+* A 10 ps maximum step moved the flip point by 0.02 ps against 5 ps at
+* typical and halves the CPU time; the steps on the edges are set by the
+* truncation error either way.
+.param tmax   = 10p
+.csparam vdd  = {vdd}
+.csparam tmax = {tmax}
 
 * fb delay of each reference cycle, at the pins (cycle 0 preconditions)
-* The ref edge is its vdd/2 crossing and the fb edge is where fb crosses fbb.
-.param d0=0 d1=0 d2=0 d3=0 d4=0 d5=0 d6=0 d7=0 d8=0 d9=0 d10=0 d11=0 d12=0
+.param d0=0 d1=0 d2=0 d3=0 d4=0 d5=0 d6=0 d7=0 d8=0 d9=0 d10=0 d11=0 d12=0 d13=0
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -29,28 +34,25 @@ Vsup   vdd      0  {vdd}
 Vdut   vdd_dut  0  {vdd}
 
 * ----------------------------------------------------------------------------
-* Reference through the reference buffer
+* Sources
 * ----------------------------------------------------------------------------
 
+* ref, fb and fbb come from equal kit buffers into equal loads, so their edges
+* have one shape and only the detector can move the flip point. Every edge is
+* taken at its vdd/2 crossing. The zero in the drive of pll_core, a loaded
+* reference buffer against the divider's output stage, is measured by
+* hacpll.detector for the loop and model benches.
 Vref    ref_src  0  PULSE(0 {vdd} {t0-tedge/2} {tedge} {tedge} {half-tedge} {period})
-Xrefbuf ref_buf  ref_src  vdd  0  sg13g2_buf_2
-Vsref   ref_buf  ref      0
-cw_ref  ref_buf  0        10f
-
-* other loads of the reference buffer: control clock divider and dec_d clock
-Xdiv2   clk_ctrl  clk_ctrl_n  ref_buf  clk_ctrl_n  vdd  vdd  0  sg13g2_dfrbp_1
-Xrefn   ref_n     ref_buf     vdd  0  sg13g2_inv_1
-
-* ----------------------------------------------------------------------------
-* Feedback through inverters standing for the divider's output buffers
-* ----------------------------------------------------------------------------
+Xrefdrv ref_drv  ref_src  vdd  0  sg13g2_buf_2
+Vsref   ref_drv  ref      0
+cw_ref  ref_drv  0        5f
 
 .param te = {tedge/2}
 .param r0={t0+0*period+d0-skew}   r1={t0+1*period+d1-skew}   r2={t0+2*period+d2-skew}
 .param r3={t0+3*period+d3-skew}   r4={t0+4*period+d4-skew}   r5={t0+5*period+d5-skew}
 .param r6={t0+6*period+d6-skew}   r7={t0+7*period+d7-skew}   r8={t0+8*period+d8-skew}
 .param r9={t0+9*period+d9-skew}   r10={t0+10*period+d10-skew} r11={t0+11*period+d11-skew}
-.param r12={t0+12*period+d12-skew}
+.param r12={t0+12*period+d12-skew} r13={t0+13*period+d13-skew}
 
 Vfb     fb_src  0  PWL(0 0
 + {r0-te}  0 {r0+te}  {vdd} {r0+half-te}  {vdd} {r0+half+te}  0
@@ -65,16 +67,22 @@ Vfb     fb_src  0  PWL(0 0
 + {r9-te}  0 {r9+te}  {vdd} {r9+half-te}  {vdd} {r9+half+te}  0
 + {r10-te} 0 {r10+te} {vdd} {r10+half-te} {vdd} {r10+half+te} 0
 + {r11-te} 0 {r11+te} {vdd} {r11+half-te} {vdd} {r11+half+te} 0
-+ {r12-te} 0 {r12+te} {vdd} {r12+half-te} {vdd} {r12+half+te} 0)
++ {r12-te} 0 {r12+te} {vdd} {r12+half-te} {vdd} {r12+half+te} 0
++ {r13-te} 0 {r13+te} {vdd} {r13+half-te} {vdd} {r13+half+te} 0)
 Bfbb    fbb_src  0  V={vdd}-v(fb_src)
 
-* each pin is driven by the inverter of the opposite phase
-Xfbdrv  fb_drv   fbb_src  vdd  0  sg13g2_inv_1
-Xfbbdrv fbb_drv  fb_src   vdd  0  sg13g2_inv_1
+Xfbdrv  fb_drv   fb_src   vdd  0  sg13g2_buf_2
+Xfbbdrv fbb_drv  fbb_src  vdd  0  sg13g2_buf_2
 Vsfb    fb_drv   fb       0
 Vsfbb   fbb_drv  fbb      0
 cw_fb   fb_drv   0        5f
 cw_fbb  fbb_drv  0        5f
+
+* dec_d clock: a copy of pll_core's reference buffer and inverter, so that it
+* keeps the flop's timing without loading the ref pin
+Xckbuf  ref_ck   ref_src  vdd  0  sg13g2_buf_2
+Xrefn   ref_n    ref_ck   vdd  0  sg13g2_inv_1
+cw_ck   ref_ck   0        5f
 
 * ----------------------------------------------------------------------------
 * Detector
@@ -92,25 +100,29 @@ Xprop1  prop1  dec  vdd  vdd  0  sg13g2_and2_1
 Xprop2  prop2  dec  vdd  vdd  0  sg13g2_and2_1
 Xprop3  prop3  dec  vdd  vdd  0  sg13g2_and2_1
 Xdecd   dec_d  dec_dn  ref_n  dec  vdd  vdd  0  sg13g2_dfrbp_1
-cw_dec  dec    0  5f
-cw_decb decb   0  5f
+cw_dec  dec    0  6f
+cw_decb decb   0  2f
 
 .control
 set num_threads=1
 let supply = vdd
 let vth    = vdd/2
-compose cases values (-200e-12) (1e-12) (-1e-12) (2e-12) (-2e-12) (5e-12) (-5e-12) (20e-12) (-20e-12) (200e-12) (-1e-12) (-200e-12) (1e-12)
+* Both 1 ps cases follow both an early and a late decision, so that they
+* bracket the offset searches below.
+compose cases values (-200e-12) (1e-12) (200e-12) (1e-12) (-200e-12) (-1e-12) (200e-12) (-1e-12)
++ (2e-12) (-2e-12) (5e-12) (-5e-12) (20e-12) (-20e-12)
 let ncase = length(cases)
 
 * ----------------------------------------------------------------------------
 * Source skew, so that the pins see the intended delay
 * ----------------------------------------------------------------------------
 
-tran 5p 9n 0 5p
-meas tran cal_ref when v(ref)=vth rise=2
-meas tran cal_fb  when v(fb)=v(fbb) rise=2
+tran 1p 0.7n 0 $&tmax
+meas tran cal_ref when v(ref)=vth rise=1
+meas tran cal_fb  when v(fb)=vth rise=1
 let skew = cal_fb - cal_ref
 alterparam skew = $&skew
+set tmax_s = "$&tmax"
 
 * ----------------------------------------------------------------------------
 * Cases, one per reference cycle
@@ -123,9 +135,10 @@ while k lt ncase
   let k = k + 1
 end
 reset
-tran 5p 85n 0 5p
+tran 1p 88n 0 $tmax_s
 
 let errors   = 0
+let bracket  = 1
 let worst_cq = 0
 let last     = 0
 let k = 0
@@ -133,15 +146,18 @@ while k lt ncase
   let n = k + 1
   meas tran tr when v(ref)=vth rise=$&n
   meas tran tf when v(ref)=vth fall=$&n
-  meas tran tx when v(fb)=v(fbb) rise=$&n
+  meas tran tx when v(fb)=vth rise=$&n
   let delay = tx - tr
-  let tread = tf + 1.5e-9
+  let tread = tf + 1.0e-9
   meas tran dv find v(dec) at=$&tread
   let bit = dv gt vth
   if k gt 0
     let want = delay gt 0
     if bit ne want
       let errors = errors + 1
+      if k lt 8
+        let bracket = 0
+      end
     end
     if bit ne last
       meas tran tq when v(dec)=vth cross=1 from=$&tf to=$&tread
@@ -157,7 +173,7 @@ while k lt ncase
   let k = k + 1
 end
 
-meas tran idd avg i(Vdut) from=7.4e-9 to=84.2e-9
+meas tran idd avg i(Vdut) from=6.8e-9 to=83.6e-9
 let power_mw      = -idd*supply*1e3
 let sign_errors   = errors
 let clk_to_dec_ps = worst_cq*1e12
@@ -185,24 +201,41 @@ let cin_fbb_ff = (qfbbs - qfbb)/(2*supply)*1e15
 * Vectors do not outlive the plot of the run that made them, so the search
 * keeps its state in shell variables, in ps.
 set sign_errors   = "$&sign_errors"
+set bracket       = "$&bracket"
 set clk_to_dec_ps = "$&clk_to_dec_ps"
 set power_mw      = "$&power_mw"
 set cin_ref_ff    = "$&cin_ref_ff"
 set cin_fb_ff     = "$&cin_fb_ff"
 set cin_fbb_ff    = "$&cin_fbb_ff"
 
-* Each trial is two reference cycles: cycle 0 sets the latch history and
-* cycle 1 holds the trial delay. The first two trials check the ends.
+* The first eight cases read +1 ps as late and -1 ps as early after both an
+* early and a late decision, so each search starts from that bracket. If one
+* of them failed, the search starts from +-25 ps and checks both ends. Each
+* trial is two reference cycles: cycle 0 sets the latch history and cycle 1
+* holds the trial delay.
 set offsets = ( )
+if $bracket
+  set first  = -1
+  set last   = 1
+  set trials = 5
+  set start  = 2
+else
+  set first  = -25
+  set last   = 25
+  set trials = 10
+  set start  = 0
+end
 foreach pre -200 200
-  set lo = -25
-  set hi = 25
-  set lo_pin = 0
-  set hi_pin = 0
-  set lo_ok = 0
-  set hi_ok = 0
-  set step = 0
-  repeat 12
+  set lo = $first
+  set hi = $last
+  set lo_pin = $first
+  set hi_pin = $last
+  if $start eq 0
+    set lo_pin = 1000
+    set hi_pin = 1000
+  end
+  set step = $start
+  repeat $trials
     if $step eq 0
       set trial = $lo
     else
@@ -218,30 +251,24 @@ foreach pre -200 200
     alterparam d0 = $&pre_s
     alterparam d1 = $&trial_s
     reset
-    tran 5p 12.8n 0 5p
+    tran 1p 10.9n 0 $tmax_s
     meas tran tr when v(ref)=vth rise=2
     meas tran tf when v(ref)=vth fall=2
-    meas tran tx when v(fb)=v(fbb) rise=2
-    let tread = tf + 1.5e-9
+    meas tran tx when v(fb)=vth rise=2
+    let tread = tf + 0.8e-9
     meas tran dv find v(dec) at=$&tread
     let pin_ps = (tx - tr)*1e12
     if dv gt vth
       set hi = $trial
       set hi_pin = "$&pin_ps"
-      set hi_ok = 1
     else
       set lo = $trial
       set lo_pin = "$&pin_ps"
-      set lo_ok = 1
     end
     let next = $step + 1
     set step = "$&next"
   end
-  if $lo_ok * $hi_ok
-    let flip = ($lo_pin + $hi_pin)/2
-  else
-    let flip = 1000
-  end
+  let flip = ($lo_pin + $hi_pin)/2
   echo after fb delay $pre ps the decision flips between $lo_pin and $hi_pin ps
   set offsets = ( $offsets "$&flip" )
 end

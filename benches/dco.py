@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 # ============================================================================
-# dco.py   DCO frequency range, bank steps, swing and device voltage
+# dco.py   DCO tail trim, bands, bank steps, stress and drift
 # ============================================================================
 
+import math
 import os
+import resource
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,36 +17,108 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hacpll import measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
-# Settings
+# Run settings
 # ----------------------------------------------------------------------------
+# Every run takes one 5 ps maximum step. Differences (bank steps, carries,
+# drift) repeat within about 1 kHz at any step, and absolute frequencies get
+# one correction for trap's error from 2 ps and 1 ps runs at one code, scaled
+# with f^3 as trap's error is.
+STEP         = 5e-12
+FINE_STEPS   = (2e-12, 1e-12)
+KICK         = 100e-6      # start kick into the tank, A for 40 ps
+EDGE         = 20e-12      # code source edges into the kit buffers
 
-TAIL_CODE     = 52         # knee of the swing against tail code, typical corner
-LOAD_PER_SIDE = "76f"      # div2_cml 54 fF, clkbuf 15 fF and peakdet 6.5 fF inputs at 5 GHz
-KICK          = 0.8        # initial differential offset of the tank, V
-SETTLE        = 10e-9      # start and amplitude settling before any window
-ABS_WINDOW    = 5e-9       # window of an absolute frequency
-STEP_WINDOW   = 50e-9      # window of a bank step
-FINE_STEP     = 2e-12      # time step of the step runs and of the coarse extrapolation point
-ABS_STEP      = 1e-12      # time step of the absolute frequency runs
+# Segment lengths and the windows that end them. Frequency runs first wait
+# out the tail filter and the bank node, swing runs only the start.
+SWEEP_START  = 6e-9
+SWEEP_SEG    = 2.5e-9
+SWEEP_WINDOW = 1e-9
+BAND_START   = 5e-9
+BAND_SEG     = 1.25e-9
+BAND_WINDOW  = 0.75e-9
+BAND_SLOW    = {3: 2, 4: 4}    # segment multiple after coarse bit 3 or 4 moves
+REF_START    = 3e-9
+REF_WINDOW   = 2e-9
 
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# A code step moves the bank node's charge with its lines, and the charge
+# leaves through the node's rppd and the bank bias in a few ns. Every step up
+# of the sub code moves one finger, so a carry run climbs a short staircase
+# of such steps (sub 11 to 13 at fine k) and then holds sub 14 and 15 at k
+# and sub 0 and 1 at k + 1 long enough for each step's own transient to pass.
+STAIR_START  = 10e-9
+STAIR_SEG    = 2e-9
+STAIR_LOW    = range(11, 14)
+CARRY_CODES  = ((0, 14), (0, 15), (1, 0), (1, 1))
+CARRY_SEG    = 6e-9
+CARRY_WINDOW = 3e-9
+PROP_SEG     = 8e-9
 
-MINIMUM = dict(coarse=0, fine=0, sub=0, prop=0)
-MAXIMUM = dict(coarse=31, fine=32, sub=15, prop=4)
-MIDDLE  = dict(coarse=16, fine=16, sub=8, prop=0)
+# Sweeps run down from the top code: a falling swing settles as fast as the
+# tank decays, and the oscillator never has to start again near threshold.
+SWEEP_CODES  = list(range(63, 2, -3))
+DRIFT_CODES  = list(range(63, 2, -4))
+COLD, HOT    = -40.0, 125.0
+DEAD_SWING   = 0.05        # V, below this a sweep segment counts as not oscillating
 
-ALONE = {"fine16", "sub0", "prop0"}   # lines that differ between runs get their own buffer
+# ----------------------------------------------------------------------------
+# Register levels
+# ----------------------------------------------------------------------------
+SETTINGS     = range(8)
+TOP_SETTING  = 7
+STRESS_GAIN  = 1.15        # top setting plus the trim's 15 % allowance
+KNEE_RATIO   = 2.0         # code step that ends the knee selection, against the lowest settings'
+SWEEP_BANKS  = dict(coarse=16, fine=16, sub=8, prop=2)
+RESIDUAL     = 3.0         # MHz left by band search at hand-over
+ROOM         = 5.0         # MHz the fine bank must keep to its end after drift
 
-PROBES = ["outp", "outn", "xdut.tail", "xdut.tail_gate", "xdut.leg5",
-          "xdut.cp4", "xdut.cn4", "xdut.cgate4", "xdut.cp0", "xdut.cgate0",
-          "xdut.fine_p", "xdut.fine_n", "xdut.sub_p", "xdut.prop_p", "fine_hi", "fine_lo"]
+# ----------------------------------------------------------------------------
+# Loads
+# ----------------------------------------------------------------------------
+# div2_cml (54 fF), clkbuf (15 fF) and peakdet (6.5 fF) inputs per side, as a
+# kit MIM, so the load follows the capacitor corner as their coupling MIMs do.
+LOAD_SIDE    = "7.12u"
+BIAS_LOADS   = [
+    "xm_div_ref ibias_div ibias_div 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+    "xm_pd_ref  ibias_pd  ibias_pd  0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u",
+]
+
+
+def level(setting):
+    """Differential peak swing that an amp_target setting asks for."""
+    return 0.45 + 0.10 * setting
+
+
+# ============================================================================
+# Device stress
+# ============================================================================
+
+def stress_devices():
+    """(device, gate, drain, source) for every device kind of dco_core."""
+    rows = [("pair_p", "outn", "outp", "tail"), ("pair_n", "outp", "outn", "tail"),
+            ("lim_p", "limg_p", "vdd_dco", "outp"), ("lim_n", "limg_n", "vdd_dco", "outn"),
+            ("diode", "ibias", "ibias", "0"), ("leg0", "tail_gate", "leg0", "0"), ("leg5", "tail_gate", "leg5", "0")]
+    rows += [(f"tsw{bit}", f"tail{bit}", "tail", f"leg{bit}") for bit in (0, 5)]
+    for bit in range(5):
+        rows += [(f"cinv_n{bit}", f"coarse{bit}", f"cgate{bit}", "0"),
+                 (f"cinv_p{bit}", f"coarse{bit}", f"cgate{bit}", "vdd_dco"),
+                 (f"csw{bit}", f"cgate{bit}", f"cp{bit}", f"cn{bit}"),
+                 (f"cpdp{bit}", f"cgate{bit}", f"cp{bit}", "0"),
+                 (f"cpdn{bit}", f"cgate{bit}", f"cn{bit}", "0")]
+    for side in "pn":
+        for line in ("fine0", "fine31", "sub0", "sub3", "prop0", "prop3"):
+            rows.append((f"{line}_{side}", f"bank_{side}", line, line))
+    return rows
+
+
+INNER = ({"tail", "tail_gate", "leg0", "leg5", "limg_p", "limg_n", "bank_p", "bank_n"}
+         | {f"{kind}{bit}" for kind in ("cp", "cn", "cgate") for bit in range(5)})
 
 
 # ============================================================================
 # Deck
 # ============================================================================
 
-def code_lines(tail, coarse, fine, sub, prop):
+def code_levels(tail, coarse, fine, sub, prop):
     """Logic level of every code pin, in the port order of dco_core."""
     levels = {}
     levels.update({f"tail{bit}": (tail >> bit) & 1 for bit in range(6)})
@@ -54,144 +129,416 @@ def code_lines(tail, coarse, fine, sub, prop):
     return levels
 
 
-def deck(codes, step, stop, start, probes, data):
-    vdd = spice.vdd()
-    levels = code_lines(**codes)
-    lines = [
-        "* supplies",
-        "vdco   vdd_dco 0   {vdd}",
-        "vlogic vdd_log 0   {vdd}",
-        "",
-        "* 50 uA from a PMOS mirror, as the bias block delivers it",
-        "iref   bias_ref 0  50u",
-        "xm_ref bias_ref bias_ref vdd_log vdd_log sg13_lv_pmos w=4u l=0.5u ng=2",
-        "xm_out ibias    bias_ref vdd_log vdd_log sg13_lv_pmos w=4u l=0.5u ng=2",
-        "cw_ibias ibias 0 20f",
-        "",
-        "* code lines through kit buffers from DC levels",
-        "* Lines of one bus at one level share a buffer. A buffer for each of the 51",
-        "* lines doubles the CPU time, and a static line only needs a kit source.",
-    ]
-    nets = []
-    for pin, level in levels.items():
+def volts(bit):
+    return "{vdd}" if bit else "0"
+
+
+def code_lines(segments, starts):
+    """Kit buffers for the code pins, and the net each pin is on.
+
+    Pins of one bus that move alike share a buffer, driven from a source with
+    real edges, because a buffer for each of the 51 lines doubles the CPU time."""
+    levels = [code_levels(**codes) for codes in segments]
+    lines, nets, traces = [], {}, {}
+    for pin in levels[0]:
+        trace = tuple(segment[pin] for segment in levels)
         bus = pin.rstrip("0123456789")
-        net = pin if pin in ALONE else f"{bus}_{'hi' if level else 'lo'}"
-        if net not in nets:
-            lines.append(f"xbuf_{net} {net} {'vdd_log' if level else '0'} vdd_log 0 sg13g2_buf_1")
-        nets.append(net)
-    lines += [
-        "",
-        "* DCO with its next stages",
-        "xcoil outp outn vdd_dco coil",
-        f"xdut  outp outn ibias {' '.join(nets)} vdd_dco 0 dco_core",
-        f"cload_p outp 0 {LOAD_PER_SIDE}",
-        f"cload_n outn 0 {LOAD_PER_SIDE}",
-        "",
-        "* start from a differential offset",
-        f".ic v(outp)={vdd + KICK / 2:.4f} v(outn)={vdd - KICK / 2:.4f}",
-        "",
-        f".tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {data} " + " ".join(f"v({probe})" for probe in probes) + " i(vdco)",
-        ".endc",
-    ]
-    return "\n".join(lines)
+        if (bus, trace) not in traces:
+            if len(set(trace)) == 1:
+                net = f"{bus}_{'hi' if trace[0] else 'lo'}"
+                lines.append(f"xbuf_{net} {net} {'vdd_log' if trace[0] else '0'} vdd_log 0 sg13g2_buf_1")
+            else:
+                net = f"{bus}_line{len(traces)}"
+                points = [f"0 {volts(trace[0])}"]
+                for start, before, after in zip(starts[1:], trace, trace[1:]):
+                    points.append(f"{start:.6g} {volts(before)} {start + EDGE:.6g} {volts(after)}")
+                lines.append(f"vsrc_{net} {net}_src 0 pwl({' '.join(points)})")
+                lines.append(f"xbuf_{net} {net} {net}_src vdd_log 0 sg13g2_buf_1")
+            traces[bus, trace] = net
+        nets[pin] = traces[bus, trace]
+    return lines, nets
 
 
-def simulate(name, codes, step, window, probes=("outp", "outn")):
-    """Run one transient and return its waveforms from SETTLE on, and its CPU time."""
-    data = f"{name}.dat"
-    stop = SETTLE + window
-    began = clock.time()
-    spice.run(name, deck(codes, step, stop, SETTLE, probes, data), title=f"dco {name}", extra=[STDCELLS])
-    spent = clock.time() - began
-    names = [f"v({probe})" for probe in probes] + ["i(vdco)"]
-    wave = measure.read_wrdata(spice.environment()["SIGNOFF_DIR"] / data, names)
-    return wave, spent
+class Run:
+    """One transient through a list of codes after start, each for its length."""
+
+    def __init__(self, name, segments, start, lengths, step=STEP, temp=None, stress=False):
+        if not isinstance(lengths, (list, tuple)):
+            lengths = [lengths] * len(segments)
+        self.name, self.segments, self.step, self.temp = name, segments, step, temp
+        self.ends = list(start + np.cumsum(lengths))
+        self.buffers, self.pins = code_lines(segments, [0.0] + self.ends[:-1])
+        self.nets = {}
+        if stress:
+            for _, *terminals in stress_devices():
+                for net in terminals:
+                    if net != "0":
+                        self.nets[net] = f"xdut.{net}" if net in INNER else self.pins.get(net, net)
+
+    @property
+    def stop(self):
+        return self.ends[-1]
+
+    @property
+    def vectors(self):
+        probes = dict.fromkeys(["outp", "outn"] + list(self.nets.values()))
+        return [f"v({net})" for net in probes] + ["i(vdco)", "i(vmeter)"]
+
+    def deck(self, data):
+        lines = ["* supplies",
+                 "vdco   vdd_dco  0 {vdd}",
+                 "vbias  vdd_bias 0 {vdd}",
+                 "vlogic vdd_log  0 {vdd}",
+                 ""]
+        if self.temp is not None:
+            lines += [f".temp {self.temp:g}", ""]
+        lines += ["* bias, enabled from the operating point; its start-up is the bias bench's",
+                  "ven      en_src 0 {vdd}",
+                  "xen      en en_src vdd_log 0 sg13g2_buf_1",
+                  "xbias    en ibias_out ibias_div ibias_pd vdd_bias 0 bias",
+                  "vmeter   ibias_out ibias 0",
+                  "cw_ibias ibias 0 20f",
+                  *BIAS_LOADS,
+                  "",
+                  "* code lines through kit buffers",
+                  *self.buffers,
+                  "",
+                  "* DCO with its next stages",
+                  "xcoil   outp outn vdd_dco coil",
+                  f"xdut    outp outn ibias {' '.join(self.pins.values())} vdd_dco 0 dco_core",
+                  f"xload_p outp 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}",
+                  f"xload_n outn 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}",
+                  "",
+                  "* a small differential charge as the tail turns on, standing for the noise that starts it",
+                  f"ikick outp outn pulse(0 {KICK:g} 0.2n 10p 10p 40p 1)",
+                  "",
+                  f".tran {self.step:.4g} {self.stop:.6g} 0 {self.step:.4g}",
+                  ".control",
+                  "set num_threads=1",
+                  "set wr_singlescale",
+                  "set wr_vecnames",
+                  "run",
+                  f"wrdata {data} " + " ".join(self.vectors),
+                  ".endc"]
+        return "\n".join(lines)
+
+    def simulate(self):
+        data = f"{self.name}.dat"
+        began = clock.time()
+        spice.run(self.name, self.deck(data), title=f"dco {self.name}")
+        self.wall = clock.time() - began
+        self.wave = measure.read_wrdata(spice.environment()["SIGNOFF_DIR"] / data, self.vectors)
+        return self
+
+    # figures of segment index over the width that ends it
+    def window(self, index, width):
+        return self.ends[index] - width, self.ends[index]
+
+    def frequency(self, index, width):
+        start, stop = self.window(index, width)
+        difference = self.wave["v(outp)"] - self.wave["v(outn)"]
+        return measure.fitted_frequency(self.wave["time"], difference, 0.0, start, stop)
+
+    def running(self, index, width):
+        """Whether the tank oscillates through the window, below the start
+        current it decays to nothing."""
+        start, stop = self.window(index, width)
+        inside = (self.wave["time"] >= start) & (self.wave["time"] <= stop)
+        difference = self.wave["v(outp)"][inside] - self.wave["v(outn)"][inside]
+        return float(np.ptp(difference)) > 2 * DEAD_SWING
+
+    def swing(self, index, width):
+        start, stop = self.window(index, width)
+        return measure.cycle_swing(self.wave["time"], self.wave["v(outp)"], self.wave["v(outn)"], start, stop)
+
+    def mean(self, name, index, width):
+        start, stop = self.window(index, width)
+        inside = (self.wave["time"] >= start) & (self.wave["time"] <= stop)
+        return float(np.trapezoid(self.wave[name][inside], self.wave["time"][inside]) / (stop - start))
+
+    def stress(self, index, width):
+        """Worst gate-to-source or gate-to-drain voltage and the device it is on."""
+        start, stop = self.window(index, width)
+        inside = (self.wave["time"] >= start) & (self.wave["time"] <= stop)
+
+        def trace(net):
+            if net == "0":
+                return np.zeros(np.count_nonzero(inside))
+            return self.wave[f"v({self.nets[net]})"][inside]
+
+        found = [(float(np.max(np.abs(trace(gate) - trace(other)))), name)
+                 for name, gate, drain, source in stress_devices() for other in (drain, source)]
+        return measure.worst(found, key=lambda pair: pair[0])
+
+
+def run_all(runs):
+    """Simulate the runs on the bench's workers, longest first."""
+    order = sorted(runs, key=lambda run: -run.stop / run.step)
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        for future in [pool.submit(run.simulate) for run in order]:
+            future.result()
+
+
+# ============================================================================
+# Tail trim
+# ============================================================================
+
+def sweep(tag, temp, codes):
+    """Swing against tail code at the middle bank codes, in one transient."""
+    return Run(f"sweep_{tag}", [dict(SWEEP_BANKS, tail=code) for code in codes], SWEEP_START, SWEEP_SEG,
+               temp=temp, stress=True)
+
+
+def trim(codes, swings):
+    """The bench's own trim: the code a SAR against each setting ends on, and
+    the setting that the knee selection keeps, the highest whose code step
+    stays below twice the mean step of the lowest settings."""
+    trimmed = {}
+    for setting in SETTINGS:
+        code = measure.reach_code(codes, swings, level(setting))
+        if code is None:
+            break
+        trimmed[setting] = math.ceil(code)
+    if len(trimmed) < 3:
+        raise measure.MeasureError(f"the tail reaches only settings {sorted(trimmed)}")
+    first = (trimmed[2] - trimmed[0]) / 2
+    chosen = 2
+    for setting in range(3, len(trimmed)):
+        if trimmed[setting] - trimmed[setting - 1] >= KNEE_RATIO * first:
+            break
+        chosen = setting
+    return trimmed, chosen
+
+
+class Tail:
+    """Swing against tail code at one temperature, and the trim on it."""
+
+    def __init__(self, run):
+        self.run = run
+        self.order = sorted(range(len(run.segments)), key=lambda index: run.segments[index]["tail"])
+        self.codes = [run.segments[index]["tail"] for index in self.order]
+        running = [run.running(index, SWEEP_WINDOW) for index in self.order]
+        self.swings = [run.swing(index, SWEEP_WINDOW) if alive else 0.0 for index, alive in zip(self.order, running)]
+        self.currents = [-run.mean("i(vdco)", index, SWEEP_WINDOW) for index in self.order]
+        self.frequencies = [run.frequency(index, SWEEP_WINDOW) if alive else math.nan
+                            for index, alive in zip(self.order, running)]
+        self.trimmed, self.setting = trim(self.codes, self.swings)
+        self.code = self.trimmed[self.setting]
+
+    def knee(self):
+        """Knee code, its swing and its supply current."""
+        code, swing = measure.knee(self.codes, self.swings)
+        return code, swing, float(np.interp(code, self.codes, self.currents))
+
+    def at(self, code):
+        """Swing, frequency and device stress at a tail code: swing and frequency
+        linear between sweep codes, stress at the next sweep code up."""
+        if not self.codes[0] <= code <= self.codes[-1]:
+            raise measure.MeasureError(f"tail code {code} is outside the sweep, {self.codes[0]} to {self.codes[-1]}")
+        above = next(index for index, swept in zip(self.order, self.codes) if swept >= code)
+        return (float(np.interp(code, self.codes, self.swings)), float(np.interp(code, self.codes, self.frequencies)),
+                self.run.stress(above, SWEEP_WINDOW))
+
+    def print(self, label):
+        print(f"swing against tail code, {label}:")
+        for code, swing, current in zip(self.codes, self.swings, self.currents):
+            print(f"    code {code:2d}   swing {swing:.3f} V   supply {current * 1e3:.2f} mA")
+        print("    trimmed code by setting: " + ", ".join(f"{key}:{code}" for key, code in self.trimmed.items()))
+
+
+# ============================================================================
+# Bands, bank steps and carries
+# ============================================================================
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def band_runs(tail):
+    """Every coarse band at fine 0 and at 32, coarse in Gray order so that
+    one switch moves at a time. The two largest switches get longer to
+    settle, as their gates and plates take longest."""
+    lengths = [BAND_SEG] + [BAND_SEG * BAND_SLOW.get((index & -index).bit_length() - 1, 1) for index in range(1, 32)]
+    return [Run(f"bands_fine{fine}", [dict(tail=tail, coarse=gray(index), fine=fine, sub=0, prop=0)
+                                      for index in range(32)], BAND_START, lengths)
+            for fine in (0, 32)]
+
+
+CARRIES = (0, 16, 31)
+
+
+def carry_runs(tail):
+    """The real carries at fine 0, 16 and 31 with an LSB either side, one run
+    each, and a prop unit after the carry at 16."""
+    runs = []
+    for cell in CARRIES:
+        codes = [(cell, sub, 0) for sub in STAIR_LOW] + [(cell + step, sub, 0) for step, sub in CARRY_CODES]
+        lengths = [STAIR_SEG] * len(STAIR_LOW) + [CARRY_SEG] * len(CARRY_CODES)
+        if cell == 16:
+            codes.append((cell + 1, CARRY_CODES[-1][1], 1))
+            lengths.append(PROP_SEG)
+        segments = [dict(tail=tail, coarse=16, fine=fine, sub=sub, prop=prop) for fine, sub, prop in codes]
+        runs.append(Run(f"carry{cell}", segments, STAIR_START, lengths))
+    return runs
+
+
+def reference_runs(tail, fine=0, sub=0):
+    """One code at the sweep step and at the two fine steps, for the absolute correction."""
+    code = dict(tail=tail, coarse=16, fine=fine, sub=sub, prop=0)
+    return [Run(f"reference_{step * 1e12:g}ps", [code], REF_START, REF_WINDOW, step=step)
+            for step in (STEP,) + FINE_STEPS]
+
+
+def trap_free(references):
+    """Frequency at the sweep step and at zero step from the reference runs."""
+    at_step, coarse, fine = (run.frequency(0, REF_WINDOW) for run in references)
+    return at_step, measure.trap_limit(coarse, FINE_STEPS[0], fine, FINE_STEPS[1])
+
+
+def short():
+    """Trim, then frequency and swing at the middle code: the crossing-corner run."""
+    corner_temp = float(os.environ.get("SIGNOFF_TEMP", "25"))
+    run = sweep("corner", corner_temp, SWEEP_CODES)
+    run_all([run])
+    here = Tail(run)
+    here.print(f"{corner_temp:g} C")
+    references = reference_runs(here.code, fine=16, sub=8)
+    run_all(references)
+    figures = {"ibias_ua": run.mean("i(vmeter)", 0, SWEEP_WINDOW) * 1e6,
+               "trim_setting": here.setting, "trim_code": here.code}
+    figures["trim_swing_v"], _, _ = here.at(here.code)
+    figures["f_middle_ghz"] = trap_free(references)[1] / 1e9
+    try:
+        figures["knee_code"], figures["knee_swing_v"], _ = here.knee()
+    except measure.MeasureError as error:
+        print(f"knee: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 # ============================================================================
 # Figures
 # ============================================================================
 
-def differential(wave):
-    return wave["v(outp)"] - wave["v(outn)"]
-
-
-def frequency(wave):
-    time = wave["time"]
-    return measure.frequency(time, differential(wave), 0.0, time[0], time[-1])
-
-
-def swing(wave):
-    """Mean of the differential peaks, one a cycle."""
-    time, value = wave["time"], differential(wave)
-    edges = measure.crossings(time, value, 0.0, "rise")
-    if edges.size < 3:
-        raise measure.MeasureError("too few cycles for a swing")
-    peaks = [value[(time >= first) & (time < second)].max() for first, second in zip(edges[:-1], edges[1:])]
-    return float(np.mean(peaks))
-
-
-def power(wave):
-    time = wave["time"]
-    current = -np.trapezoid(wave["i(vdco)"], time) / (time[-1] - time[0])
-    return current * spice.vdd()
-
-
-def worst_voltage(wave):
-    """Largest gate-to-source or gate-to-drain voltage over the probed devices."""
-    v = {name[2:-1]: wave[name] for name in wave if name.startswith("v(")}
-    pairs = [
-        ("outn", "xdut.tail"), ("outp", "xdut.tail"), ("outn", "outp"),
-        ("xdut.tail_gate", "xdut.leg5"), ("xdut.tail_gate", "xdut.tail"),
-        ("xdut.cgate4", "xdut.cp4"), ("xdut.cgate4", "xdut.cn4"), ("xdut.cgate0", "xdut.cp0"),
-        ("xdut.fine_p", "fine_hi"), ("xdut.fine_p", "fine_lo"), ("xdut.fine_n", "fine_hi"), ("xdut.fine_n", "fine_lo"),
-    ]
-    return max(float(np.max(np.abs(v[gate] - v[other]))) for gate, other in pairs)
-
-
 def main():
+    corner_temp = float(os.environ.get("SIGNOFF_TEMP", "25"))
+    vdd = spice.vdd()
     figures = {}
-    rate = []
 
-    # absolute frequencies, extrapolated over two steps for trap's square law
-    for label, codes in (("min", MINIMUM), ("max", MAXIMUM), ("mid", MIDDLE)):
-        coarse_wave, _ = simulate(f"{label}_2ps", dict(codes, tail=TAIL_CODE), FINE_STEP,
-                                  STEP_WINDOW if label == "mid" else ABS_WINDOW,
-                                  PROBES if label == "mid" else ("outp", "outn"))
-        fine_wave, spent = simulate(f"{label}_1ps", dict(codes, tail=TAIL_CODE), ABS_STEP, ABS_WINDOW)
-        rate.append(spent / ((SETTLE + ABS_WINDOW) * 1e9))
-        f2, f1 = frequency(coarse_wave), frequency(fine_wave)
-        figures[f"f_{label}_ghz"] = (f1 + (f1 - f2) / 3) / 1e9
-        if label == "mid":
-            middle = coarse_wave
+    # swing against tail code here and at both ends of the temperature range
+    sweeps = {"corner": sweep("corner", corner_temp, SWEEP_CODES)}
+    for name, temp in (("cold", COLD), ("hot", HOT)):
+        if temp != corner_temp:
+            sweeps[name] = sweep(name, temp, DRIFT_CODES)
+    run_all(list(sweeps.values()))
+    tails = {name: Tail(run) for name, run in sweeps.items()}
+    for name, temp in (("cold", COLD), ("hot", HOT)):
+        tails.setdefault(name, tails["corner"])
+    here = tails["corner"]
+    here.print(f"{corner_temp:g} C")
 
-    # bank steps against the middle code, one step, 50 ns windows
-    f_mid = frequency(middle)
-    steps = {}
-    for label, codes in (("fine", dict(MIDDLE, fine=17)), ("sub", dict(MIDDLE, sub=9)), ("prop", dict(MIDDLE, prop=1))):
-        wave, _ = simulate(f"{label}_step", dict(codes, tail=TAIL_CODE), FINE_STEP, STEP_WINDOW)
-        steps[label] = (frequency(wave) - f_mid) / 1e6
-        figures[f"{label}_step_mhz"] = steps[label]
-    figures["carry_error_mhz"] = abs(steps["fine"] - 16 * steps["sub"])
+    # bands, carries and the reference code at this corner's trim
+    tail = here.code
+    bands = band_runs(tail)
+    carries = carry_runs(tail)
+    references = reference_runs(tail)
+    run_all(bands + carries + references)
 
-    # swing, power and device voltage at the middle code
-    figures["swing_v"] = swing(middle)
-    figures["power_mw"] = power(middle) * 1e3
-    figures["vmax_v"] = worst_voltage(middle)
+    # tail and trim
+    figures["ibias_ua"] = sweeps["corner"].mean("i(vmeter)", 0, SWEEP_WINDOW) * 1e6
+    knee_code, knee_swing, knee_current = here.knee()
+    figures["knee_code"] = knee_code
+    figures["knee_swing_v"] = knee_swing
+    figures["knee_current_ma"] = knee_current * 1e3
+    figures["knee_power_mw"] = knee_current * vdd * 1e3
+    figures["trim_setting"] = here.setting
+    figures["trim_code"] = tail
+
+    # absolute correction at the reference code
+    at_step, exact = trap_free(references)
+    correction = exact - at_step
+    figures["f_reference_ghz"] = exact / 1e9
+    figures["trap_correction_mhz"] = correction / 1e6
+    figures["trim_swing_v"], trimmed_frequency, _ = here.at(tail)
+    figures["f_trim_ghz"] = measure.trap_corrected(trimmed_frequency, at_step, correction) / 1e9
+
+    # bands, in code order
+    ends = {}
+    for run in bands:
+        for index, segment in enumerate(run.segments):
+            measured = run.frequency(index, BAND_WINDOW)
+            ends[segment["coarse"], segment["fine"]] = measure.trap_corrected(measured, at_step, correction)
+    low = [ends[coarse, 0] for coarse in range(32)]
+    high = [ends[coarse, 32] for coarse in range(32)]
+    overlaps = measure.band_overlaps(low, high)
+    print("bands, fine 0 and 32, and overlap with the next:")
+    for coarse in range(32):
+        overlap = f"{overlaps[coarse]:6.1f} %" if coarse < 31 else ""
+        print(f"    coarse {coarse:2d}   {low[coarse] / 1e9:.4f} GHz  {high[coarse] / 1e9:.4f} GHz  {overlap}")
+    figures["f_min_ghz"] = measure.worst(low, key=lambda value: -value) / 1e9
+    figures["f_max_ghz"] = measure.worst(high, key=lambda value: value) / 1e9
+    figures["overlap_min_pct"] = measure.worst(overlaps, key=lambda value: -value)
+    figures["band_step_mhz"] = (low[16] - low[15]) / 1e6
+    figures["fine_range_mhz"] = (high[16] - low[16]) / 1e6
+
+    # carries and steps; a fine cell is its carry plus 15 LSB, as every
+    # finger on the node moves the same capacitance
+    errors = []
+    first = len(STAIR_LOW)
+    for cell, run in zip(CARRIES, carries):
+        below, top, carried, above = (run.frequency(first + index, CARRY_WINDOW) for index in range(4))
+        lsb = ((top - below) + (above - carried)) / 2
+        errors.append(measure.carry_error(below, top, carried, above) / 1e6)
+        figures[f"sub_step_{cell}_mhz"] = lsb / 1e6
+        figures[f"fine_step_{cell}_mhz"] = (carried - top + 15 * lsb) / 1e6
+        figures[f"carry_{cell}_mhz"] = errors[-1]
+        if cell == 16:
+            figures["prop_step_mhz"] = (run.frequency(first + 4, CARRY_WINDOW) - above) / 1e6
+    figures["fine_step_mhz"] = figures["fine_step_16_mhz"]
+    figures["sub_step_mhz"] = figures["sub_step_16_mhz"]
+    figures["carry_error_mhz"] = abs(measure.worst(errors, key=abs))
+
+    # stress at the code the trim reaches at the top setting plus 15 %
+    reach = measure.reach_code(here.codes, here.swings, STRESS_GAIN * level(TOP_SETTING))
+    figures["stress_code"] = here.codes[-1] if reach is None else math.ceil(reach)
+    figures["stress_swing_v"], _, (figures["vmax_v"], device) = here.at(figures["stress_code"])
+    print(f"worst device voltage at code {figures['stress_code']}: {device}")
+
+    # codes held across temperature
+    trimmed_cold, trimmed_hot = tails["cold"], tails["hot"]
+    cold_swing, cold_frequency, _ = trimmed_cold.at(trimmed_cold.code)
+    up_swing, up_frequency, (up_stress, up_device) = trimmed_hot.at(trimmed_cold.code)
+    hot_swing, hot_frequency, _ = trimmed_hot.at(trimmed_hot.code)
+    down_swing, down_frequency, (down_stress, down_device) = trimmed_cold.at(trimmed_hot.code)
+    figures["trim_code_cold"], figures["trim_code_hot"] = trimmed_cold.code, trimmed_hot.code
+    figures["drift_up_mhz"] = (up_frequency - cold_frequency) / 1e6
+    figures["drift_down_mhz"] = (down_frequency - hot_frequency) / 1e6
+    held = [100 * (up_swing - level(trimmed_cold.setting)) / level(trimmed_cold.setting),
+            100 * (down_swing - level(trimmed_hot.setting)) / level(trimmed_hot.setting)]
+    figures["held_up_swing_v"], figures["held_up_error_pct"] = up_swing, held[0]
+    figures["held_down_swing_v"], figures["held_down_error_pct"] = down_swing, held[1]
+    figures["held_swing_error_pct"] = abs(measure.worst(held, key=abs))
+    figures["held_vmax_v"] = measure.worst([up_stress, down_stress], key=lambda value: value)
+    print(f"held codes: trimmed at {COLD:g} C to setting {trimmed_cold.setting} (code {trimmed_cold.code}), "
+          f"at {HOT:g} C to setting {trimmed_hot.setting} (code {trimmed_hot.code}); "
+          f"worst devices {up_device} and {down_device}")
+
+    # fine room left after drift, for the band search's start offset
+    drift = max(abs(figures["drift_up_mhz"]), abs(figures["drift_down_mhz"]))
+    figures["fine_room_mhz"] = 16 * figures["fine_step_mhz"] - RESIDUAL - drift
+    figures["fine_offset_codes"] = max(0, math.ceil((ROOM - figures["fine_room_mhz"]) / figures["fine_step_mhz"]))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"simulation rate {np.mean(rate):.3g} s per ns at {ABS_STEP * 1e12:g} ps", file=sys.stderr)
+    for run in list(sweeps.values()) + bands + carries + references:
+        print(f"{run.name}: {run.stop * 1e9:.0f} ns at {run.step * 1e12:g} ps in {run.wall:.1f} s", file=sys.stderr)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        short() if sys.argv[1:] == ["short"] else main()
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

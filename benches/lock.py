@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # ============================================================================
-# lock.py   whole transistor loop: trim, preset start, lock
+# lock.py   whole transistor loop from a preset start to lock
 # ============================================================================
 
-import os
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,74 +12,91 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from hacpll import cosim, loopdeck, measure, spice  # noqa: E402
-from hacpll.loopdeck import REF_PERIOD  # noqa: E402
+from hacpll.loopdeck import F_TARGET, REF_PERIOD, PhaseStep  # noqa: E402
 import loop  # noqa: E402
-import swing  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
-PRESET_OFFSET = -6             # sub-bank steps from the predicted lock code
-START_ERROR   = 25e-12         # fb late against ref at the first fb edge
-LOCK_CYCLES   = 120            # reference cycles after the divider restart
+PRESET_OFFSET = -8             # sub-bank steps from the predicted tracking code
+START_ERROR   = 25e-12         # fb late against the detector's zero
 HOLD_CYCLES   = 16
+AFTER_LOCK    = 24             # tracking cycles run after lock is declared, the hold and its margin
+CYCLES        = 400            # bound of the run, reference cycles after the restart
+
+# benches/lock.toml gives the bench 600 minutes; ngspice gets less, so that a
+# run that passes it still ends in a readable failure.
+MINUTES       = 570
+
+PROBES = loop.LOOP_PROBES + ["v(tracking)", "v(locked)", "v(lol)", "i(vsense)"] + loopdeck.CODE_PROBES
 
 
-def main():
+def main(cycles):
     folder = spice.environment()["SIGNOFF_DIR"]
 
-    # amplitude trim on transistors, then the DCO gains at the trimmed tail
-    trimmed = swing.trim(loop.AMP_TARGET, swing.TRIM_STEP, folder / "trim")
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    tail = trimmed["code"]
-    print(f"trim_tail_code = {tail}")
-    print(f"trim_swing_v = {trimmed['swing']:.4f}")
-    fit = loop.dco_fit(tail)
-
-    # preset below the acquisition lock code, four units toggling about their mean
-    coarse, code, f_survey, _, _ = loop.locate(tail, fit, prop_units=2)
-    preset = int(round(code)) + PRESET_OFFSET
-    _, _, latency, released_on = loop.survey(tail, coarse, preset)
-    print(f"survey_f_mhz = {f_survey / 1e6:.3f}")
+    # nominal figures, then the tracking lock code from the loaded DCO
+    fit = loop.Fit(loop.measure_fit(folder))
+    coarse, code = loop.choose_codes(fit, loop.TRACKING_UNITS)
+    lock, miss, surveys = loop.start_code(fit, coarse, code, folder / "survey", units=loop.TRACKING_UNITS)
+    predicted = lock - miss / fit.sub_step_hz
+    preset = lock + PRESET_OFFSET
+    values = loop.registers(fit, coarse, preset)
     print(f"coarse_code = {coarse}")
+    for number, (surveyed, frequency, _) in enumerate(surveys):
+        print(f"survey{number}_code = {surveyed}")
+        print(f"survey{number}_offset_mhz = {(frequency - F_TARGET) / 1e6:.4f}")
+    print(f"predicted_code = {predicted:.3f}")
     print(f"preset_code = {preset}")
-    print(f"predicted_code = {code:.2f}")
+    print(f"detector_offset_ps = {fit.offset_s * 1e12:.3f}")
+    for name, value in loop.REGISTERS.items():
+        print(f"register_{name} = {value}")
 
-    vvp = cosim.build(folder, "lock", trim_enable=0, start_wait=loop.START_WAIT, start_gear=0, preset_coarse=coarse,
-                      preset_fine=preset // 16, preset_sub=preset % 16, preset_tail=tail,
-                      amp_target=loop.AMP_TARGET, **loop.REGISTERS)
-    shift = (latency % REF_PERIOD) - START_ERROR
-    stop = released_on + (LOCK_CYCLES + 1) * REF_PERIOD
-    edges = loopdeck.ref_edges(stop, shift_after=released_on + 1e-9, shift=shift)
-    probes = ["v(ref)", "v(fb)", "v(tracking)", "v(locked)", "i(vsense)"] + loopdeck.CODE_PROBES
-    trace = loopdeck.run_loop("lock", vvp, edges, stop, loop.STEP_MAX, probes, coarse=coarse)
+    # preset start in the acquisition gear, fb late, through the shift to lock
+    vvp = cosim.build(folder, "lock", **values)
+    target = fit.offset_s + START_ERROR
+    steps = [PhaseStep(0, move=-loop.FIRST_SIDE), PhaseStep(1, target=target)]
+    stop = loopdeck.FIRST_EDGE + (cycles + 8) * REF_PERIOD
+    trace, log = loopdeck.run_loop("lock", vvp, values, stop, loop.STEP_MAX, PROBES, steps,
+                                   until=("locked", AFTER_LOCK), minutes=MINUTES)
+    print(f"cpu_s = {loop.analysis_time(log):.1f}")
 
-    ref, fb, errors, codes, samples = loopdeck.phase_and_codes(trace, released_on)
-    tracking = loopdeck.levels(trace, ["v(tracking)"], samples)[:, 0]
-    locked = loopdeck.levels(trace, ["v(locked)"], samples)[:, 0]
-    print(f"start_error_ps = {errors[0] * 1e12:.3f}")
-    print(f"code_travel = {measure.code_travel(codes, preset):.3f}")
-    print(f"final_code = {codes[-1]}")
+    ref, errors = loopdeck.phase_errors(trace, 2)
+    loopdeck.check_step(errors[0], target, loop.STEP_TOLERANCE, "lock")
+    codes = loopdeck.codes_at(trace, ref)
+    flags = loopdeck.levels(trace, ["v(tracking)", "v(locked)", "v(lol)"], ref + REF_PERIOD / 4)
+    tracking, locked, lol = flags[:, 0], flags[:, 1], flags[:, 2]
+    print(f"start_error_ps = {(errors[0] - fit.offset_s) * 1e12:.3f}")
     print(f"cycles = {len(errors)}")
     if tracking.any():
         print(f"shift_cycle = {int(np.argmax(tracking))}")
     if locked.any():
         print(f"locked_cycle = {int(np.argmax(locked))}")
-    if tracking[-HOLD_CYCLES:].all():
-        print(f"hold_pp_ps = {measure.hold_pp(errors, HOLD_CYCLES) * 1e12:.3f}")
-    else:
-        print("the last reference cycles are not all in the tracking gear, so no hold figure", file=sys.stderr)
+    print(f"lol = {int(lol.any())}")
+    if len(codes) >= HOLD_CYCLES:
+        print(f"final_code = {np.mean(codes[-HOLD_CYCLES:]):.3f}")
+        print(f"code_travel = {measure.code_travel(codes, preset, predicted, HOLD_CYCLES):.3f}")
+
+    # pll_core's supply power over the hold
     time = trace["time"]
     window = time > time[-1] - HOLD_CYCLES * REF_PERIOD
-    power = np.trapezoid(trace["i(vsense)"][window], time[window]) / (time[window][-1] - time[window][0]) * spice.vdd()
-    print(f"power_mw = {power * 1e3:.3f}")
-    loopdeck.plot(folder / "lock_transient.png", errors, codes, tracking, preset,
-                  f"hacpll lock, whole transistor loop at {spice.corner()} (schematic)")
+    power = np.trapezoid(trace["i(vsense)"][window], time[window]) / (time[window][-1] - time[window][0])
+    print(f"power_mw = {power * spice.vdd() * 1e3:.3f}")
+
+    loopdeck.plot(folder / "lock_transient.png", errors - fit.offset_s, codes, tracking, preset,
+                  f"hacpll lock at {spice.corner()}, whole loop on transistors (schematic)")
+    if not (locked[-HOLD_CYCLES:].all() and tracking[-HOLD_CYCLES:].all()) or lol.any():
+        raise spice.SimulationError(f"the loop is not locked in the tracking gear through the last {HOLD_CYCLES} "
+                                    "cycles, so no hold figure")
+    print(f"hold_pp_ps = {measure.hold_pp(errors, HOLD_CYCLES) * 1e12:.3f}")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="whole transistor lock run")
+    parser.add_argument("--cycles", type=int, default=CYCLES,
+                        help="bound of the run in reference cycles; a short bound checks the bench without lock")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(arguments.cycles)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# loop.py   settling run and ten-cycle transistor run
+# loop.py   ten-cycle transistor runs and the behavioural settling run
 # ============================================================================
 
 import os
@@ -13,242 +13,495 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from hacpll import cosim, loopdeck, measure, spice  # noqa: E402
-from hacpll.loopdeck import CTRL_PERIOD, DIVIDE, F_TARGET, REF_PERIOD  # noqa: E402
-import dco  # noqa: E402
-import swing  # noqa: E402
+from hacpll.loopdeck import DIVIDE, F_TARGET, REF_PERIOD, PhaseStep  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
-STEP_MAX     = 4e-12           # one maximum step for every run that must agree
-FIT_WINDOW   = 30e-9
-AMP_TARGET   = 7               # reset value, nearest the typical knee
-START_WAIT   = 2               # control clocks; the DCO runs from power-up on the preset tail
-SURVEY_AFTER = 1.5             # reference cycles run after the divider restart
-SURVEY_SPAN  = 10e-9           # frequency window before the restart
+STEP_MAX       = 4e-12         # one maximum step for every transistor run and DCO fit
+SETTLE_STEP    = 110e-12       # behavioural run: the DCO model lands a point on each crossing
+AMP_TARGET     = 7             # reset value
+START_WAIT     = 0             # control clocks; the DCO starts on the preset tail from the operating point
 
-# ten-cycle run: started in lock, acquisition gear, fb stepped early. The DCO
-# still settles upward after its start, which moves fb earlier, so an early
-# step keeps that drift from counting as correction.
-STEP_ERROR   = -30e-12
-TEN_CYCLES   = 10
+# ten-cycle runs: started in lock in the acquisition gear, fb stepped about the detector's zero
+STEP_ERROR     = 30e-12
+TEN_CYCLES     = 10
+FIRST_SIDE     = 0.8e-9        # first edge moved clear of fb, on the step's side
+STEP_TOLERANCE = 10e-12        # a step that misses its target by more did not take
+TEN_MINUTES    = 20
 
 # settling run
-PRESET_OFFSET = -6             # sub-bank steps from the predicted lock code
-START_ERROR   = 25e-12         # fb late against ref at the first fb edge
-SETTLE_CYCLES = 140
-HOLD_CYCLES   = 16
+PRESET_OFFSET  = -8            # sub-bank steps from the predicted tracking code
+SETTLE_ERROR   = 25e-12        # fb late against the detector's zero
+AFTER_SHIFT    = 32            # reference cycles run after the shift to tracking
+HOLD_CYCLES    = 16
+SETTLE_CYCLES  = 400           # bound of the run
+SETTLE_MINUTES = 20
 
-# loop registers for the bench: short windows, in-use gains
-REGISTERS = dict(win_len=4, ki_acq=8, ki_trk=1, shift_preload=38, sum_limit=4, run_limit=10,
-                 span_acq=3, span_trk=1, lol_limit=12)
+# Bench windows: two windows of 32 decisions lock the acquisition gear in
+# about 170 cycles in the model. A run of 11 equal decisions, a sum beyond 2,
+# a code span beyond 3 (acquisition) or 1 (tracking) sub LSB and a slip each
+# fail a window, and a sum beyond 8 is loss of lock.
+REGISTERS = dict(win_len=16, sum_limit=2, lol_limit=8, run_limit=10, span_acq=3, span_trk=1,
+                 ki_acq=8, ki_trk=1, shift_preload=38)
+
+ACQUISITION_UNITS = 2.0        # mean prop units on with four toggling
+TRACKING_UNITS    = 0.5        # one toggling, three parked off
+
+DCO_PROBES = ["v(outp)", "v(outn)"]
+COARSE_PROBES = [f"v(coarse{bit})" for bit in range(5)]
+LOOP_PROBES = ["v(ref)", "v(fb)", "v(xcore.fbb)", "v(xcore.div_rst)"]
 
 
 # ============================================================================
-# DCO gains at this corner, for the behavioural model
+# DCO and detector figures
 # ============================================================================
 
-def dco_point(name, tail, **codes):
-    wave, _ = dco.simulate(name, dict(dict(dco.MIDDLE, tail=tail), **codes), STEP_MAX, FIT_WINDOW)
-    return dco.frequency(wave), dco.swing(wave)
+class Fit:
+    """The nominal DCO and detector figures that a loop run starts from."""
 
+    def __init__(self, given):
+        def value(name):
+            if isinstance(given, dict):
+                if name not in given:
+                    raise spice.SimulationError(f"loop: the fit has no {name}")
+                return given[name]
+            if not hasattr(given, name):
+                raise spice.SimulationError(f"loop: the fit has no {name}")
+            return getattr(given, name)
 
-def dco_fit(tail):
-    """Band, fine, sub and prop gains around the middle code at this corner and step."""
-    f_mid, amplitude = dco_point("fit_mid", tail)
-    f_band = dco_point("fit_band", tail, coarse=20)[0]
-    f_fine = dco_point("fit_fine", tail, fine=17)[0]
-    f_sub = dco_point("fit_sub", tail, sub=9)[0]
-    f_prop = dco_point("fit_prop", tail, prop=1)[0]
-    gains = dict(coarse_step=(f_band - f_mid) / 4, fine_step=f_fine - f_mid, sub_step=f_sub - f_mid,
-                 prop_step=f_prop - f_mid)
-    for name, value in gains.items():
-        if not value > 0:
-            raise spice.SimulationError(f"fit: {name} is {value / 1e6:.4f} MHz, not a bank step")
-    middle = 16 * gains["coarse_step"] + 16 * gains["fine_step"] + 8 * gains["sub_step"]
-    return dict(f_base=f_mid - middle, amp=amplitude, **gains)
+        self.f_base_hz = float(value("f_base_hz"))
+        self.band_hz = np.asarray(value("band_hz"), dtype=float)
+        self.fine_step_hz = float(value("fine_step_hz"))
+        self.sub_step_hz = float(value("sub_step_hz"))
+        self.prop_step_hz = float(value("prop_step_hz"))
+        self.offset_s = float(value("offset_s"))
+        self.tail = int(value("tail"))
+        self.swing_v = float(given.get("swing_v", 0.45 + 0.10 * AMP_TARGET) if isinstance(given, dict)
+                             else getattr(given, "swing_v", 0.45 + 0.10 * AMP_TARGET))
+        if self.band_hz.shape != (32,) or not np.all(np.isfinite(self.band_hz)):
+            raise spice.SimulationError("loop: band_hz must hold 32 band frequencies")
+        for name in ("fine_step_hz", "sub_step_hz", "prop_step_hz"):
+            if not getattr(self, name) > 0:
+                raise spice.SimulationError(f"loop: {name} is {getattr(self, name)}, not a bank step")
+        if not abs(self.offset_s) < 50e-12:
+            raise spice.SimulationError(f"loop: detector offset {self.offset_s} s is not an offset in seconds")
+        if not 0 <= self.tail <= 63:
+            raise spice.SimulationError(f"loop: tail code {self.tail} is outside 0 to 63")
+
+    def frequency(self, coarse, code, prop_units):
+        return (self.f_base_hz + self.band_hz[coarse] + (code // 16) * self.fine_step_hz
+                + (code % 16) * self.sub_step_hz + prop_units * self.prop_step_hz)
 
 
 def choose_codes(fit, prop_units):
-    """Band, and integral code (fine x 16 + sub), that put the DCO on the target with prop_units high."""
-    def frequency(coarse, code):
-        return (fit["f_base"] + coarse * fit["coarse_step"] + (code // 16) * fit["fine_step"]
-                + (code % 16) * fit["sub_step"] + prop_units * fit["prop_step"])
-
-    coarse = int(np.clip(round((F_TARGET - frequency(0, 264)) / fit["coarse_step"]), 0, 31))
-    code = 264 + (F_TARGET - frequency(coarse, 264)) / fit["sub_step"]
+    """The band whose lock code (fine x 16 + sub) for F_TARGET with prop_units on lies nearest
+    the middle of the fine range, and that code as a real number."""
+    best = None
+    for coarse in range(32):
+        code = 264 + (F_TARGET - fit.frequency(coarse, 264, prop_units)) / fit.sub_step_hz
+        if best is None or abs(code - 264) < abs(best[1] - 264):
+            best = (coarse, code)
+    coarse, code = best
+    if not 16 * 4 <= code <= 16 * 28:
+        raise spice.SimulationError(f"loop: no band puts {F_TARGET / 1e9:g} GHz inside the fine range "
+                                    f"(nearest: band {coarse}, code {code:.1f})")
     return coarse, code
 
 
+def registers(fit, coarse, preset, **more):
+    values = dict(manual=1, trim_enable=0, start_wait=START_WAIT, start_gear=0, preset_coarse=coarse,
+                  preset_fine=preset // 16, preset_sub=preset % 16, preset_tail=fit.tail, amp_target=AMP_TARGET)
+    values.update(REGISTERS)
+    values.update(more)
+    return values
+
+
+def in_folder(folder):
+    """Point spice.run at a run's own folder; each worker process runs in one."""
+    folder.mkdir(parents=True, exist_ok=True)
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    return folder
+
+
 # ============================================================================
-# Runs on transistors
+# Ten cycles on transistors
 # ============================================================================
 
-def survey(tail, coarse, code):
-    """Frequency at a preset code, prop units parked, and the divider restart latency."""
-    folder = spice.environment()["SIGNOFF_DIR"]
-    preset = int(round(code))
-    vvp = cosim.build(folder, "survey", trim_enable=0, start_wait=START_WAIT, start_gear=1, ki_trk=0,
-                      preset_coarse=coarse, preset_fine=preset // 16, preset_sub=preset % 16, preset_tail=tail,
-                      amp_target=AMP_TARGET, win_len=511)
-    restart = loopdeck.restart_time(START_WAIT)
-    stop = restart + REF_PERIOD / 2 + SURVEY_AFTER * REF_PERIOD
-    probes = ["v(outp)", "v(ref)", "v(fb)", "v(xcore.div_rst)"]
-    trace = loopdeck.run_loop("survey", vvp, loopdeck.ref_edges(stop), stop, STEP_MAX, probes, coarse=coarse)
-    time, half = trace["time"], spice.vdd() / 2
-    release = measure.crossings(time, trace["v(xcore.div_rst)"], half, "fall")
-    ref = measure.crossings(time, trace["v(ref)"], half, "rise")
-    fb = measure.crossings(time, trace["v(fb)"], half, "rise")
-    if len(release) != 1:
-        raise spice.SimulationError("survey: the dividers did not restart once")
-    frequency = measure.frequency(time, trace["v(outp)"], spice.vdd(), release[0] - SURVEY_SPAN, release[0])
-    return (frequency, preset) + restart_latency(release, ref, fb)
+SURVEY_RELEASE = 2e-9          # dividers released early in the survey
+SURVEY_WINDOW  = (16e-9, 26e-9)  # frequency window, after the tank and dividers settle
+RESURVEY       = 2e6           # Hz a survey may move the code by before it is repeated there
 
 
-def restart_latency(release, ref, fb):
-    """The first fb edge after the divider release, from the rising reference edge before it."""
-    released_on = ref[ref < release[0]][-1]
-    after = fb[fb > release[0]]
-    if not len(after):
-        raise spice.SimulationError("no fb edge after the divider restart")
-    return after[0] - released_on, released_on
+def survey(fit, coarse, preset, folder, units=int(ACQUISITION_UNITS)):
+    """The DCO in the opened core at a preset code, with every load it has in the loop, the
+    dividers running and `units` prop units on. Returns its frequency and CPU seconds."""
+    in_folder(folder)
+    values = registers(fit, coarse, preset)
+    probes = ["v(outp)", "v(outn)"]
+    body = "\n".join([
+        loopdeck.survey_deck(values),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {SURVEY_WINDOW[1]:.6e} 0 {STEP_MAX:.3e}",
+        "rusage time",
+        f"wrdata survey.txt {' '.join(probes)}",
+        ".endc",
+    ])
+    log = spice.run("survey", body, title="loop survey, opened core",
+                    extra=loopdeck.open_core_files(folder, units, SURVEY_RELEASE))
+    trace = measure.read_wrdata(folder / "survey.txt", probes)
+    frequency = measure.frequency(trace["time"], trace["v(outp)"] - trace["v(outn)"], 0.0, *SURVEY_WINDOW)
+    return frequency, analysis_time(log)
 
 
-def ten_cycles(tail, coarse, code, latency, released_on):
-    """Started in lock in the acquisition gear, with fb stepped by STEP_ERROR (negative: early)."""
-    folder = spice.environment()["SIGNOFF_DIR"]
-    preset = int(round(code))
-    vvp = cosim.build(folder, "ten", trim_enable=0, start_wait=START_WAIT, start_gear=0, preset_coarse=coarse,
-                      preset_fine=preset // 16, preset_sub=preset % 16, preset_tail=tail, amp_target=AMP_TARGET,
-                      **REGISTERS)
-    shift = (latency % REF_PERIOD) - STEP_ERROR
-    stop = released_on + (TEN_CYCLES + 2) * REF_PERIOD
-    edges = loopdeck.ref_edges(stop, shift_after=released_on + 1e-9, shift=shift)
-    probes = ["v(ref)", "v(fb)", "v(outp)", "v(outn)", "i(vsense)"]
-    trace = loopdeck.run_loop("ten", vvp, edges, stop, STEP_MAX, probes, coarse=coarse)
+def lock_code(fit, coarse, preset, frequency, units=ACQUISITION_UNITS, surveyed=ACQUISITION_UNITS):
+    """The integer code nearest lock with `units` prop units on (a mean), from a frequency measured
+    at the preset with `surveyed` units on, and the fit's steps. Returns it and the frequency left over."""
+    codes = np.arange(0, 16 * 32 + 16)
+    moved = np.array([fit.frequency(coarse, code, units) - fit.frequency(coarse, preset, surveyed) for code in codes])
+    miss = frequency + moved - F_TARGET
+    best = int(np.argmin(np.abs(miss)))
+    return int(codes[best]), float(miss[best])
 
-    time, half = trace["time"], spice.vdd() / 2
-    ref = measure.crossings(time, trace["v(ref)"], half, "rise")
-    fb = measure.crossings(time, trace["v(fb)"], half, "rise")
-    ref = ref[ref > released_on + REF_PERIOD / 2][:TEN_CYCLES + 1]
-    errors = measure.phase_errors(ref, fb)
+
+def start_code(fit, coarse, code, folder, units=ACQUISITION_UNITS):
+    """The preset nearest lock with `units` prop units on (a mean), from surveys of the loaded DCO.
+
+    A survey that moves the code by more than RESURVEY is repeated at the new
+    code, because the fit's steps carry the move and can be a few % off.
+    Returns the preset, the frequency left over, and the surveys made."""
+    surveyed, done = int(round(code)), []
+    for attempt in range(2):
+        frequency, cpu = survey(fit, coarse, surveyed, folder / f"survey{attempt}", int(units))
+        preset, miss = lock_code(fit, coarse, surveyed, frequency, units, int(units))
+        done.append((surveyed, frequency, cpu))
+        if abs(frequency + fit.frequency(coarse, surveyed, units - int(units)) - fit.frequency(coarse, surveyed, 0)
+               - F_TARGET) <= RESURVEY:
+            break
+        surveyed = preset
+    in_folder(folder)
+    return preset, miss, done
+
+
+def ten_cycles(fit, coarse, preset, sign, folder):
+    """One ten-cycle run: started in lock in the acquisition gear, fb stepped by sign x STEP_ERROR
+    about the detector's zero at the second edge after the divider release."""
+    in_folder(folder)
+    tag = "ten_plus" if sign > 0 else "ten_minus"
+    values = registers(fit, coarse, preset)
+    vvp = cosim.build(folder, tag, **values)
+    target = fit.offset_s + sign * STEP_ERROR
+
+    # The first edge after the release is moved well clear of fb's first rise,
+    # on the step's side, so its decision agrees with the step's.
+    steps = [PhaseStep(0, move=-sign * FIRST_SIDE), PhaseStep(1, target=target)]
+    stop = loopdeck.FAST_UNTIL + (TEN_CYCLES + 8) * REF_PERIOD
+    probes = LOOP_PROBES + DCO_PROBES + ["i(vsense)"] + loopdeck.CODE_PROBES + COARSE_PROBES
+    trace, log = loopdeck.run_loop(tag, vvp, values, stop, STEP_MAX, probes, steps, cycles=TEN_CYCLES + 1,
+                                   minutes=TEN_MINUTES)
+
+    # phase errors from the step on
+    release, ref, fb = loopdeck.edges(trace)
+    ref, errors = loopdeck.phase_errors(trace, 2, TEN_CYCLES + 1)
+    loopdeck.check_step(errors[0], target, STEP_TOLERANCE, tag)
+
+    # the run starts from its preset codes
+    codes = loopdeck.codes_at(trace, ref)
+    coarse_at = loopdeck.levels(trace, COARSE_PROBES, ref[:1] + REF_PERIOD / 4)[0] @ (1 << np.arange(5))
+    if codes[0] != preset or coarse_at != coarse:
+        raise spice.SimulationError(f"{tag}: the step starts at band {coarse_at}, code {codes[0]}, "
+                                    f"not the preset band {coarse}, code {preset}")
+
+    # DCO cycles between consecutive fb edges over the ten cycles
+    time = trace["time"]
     dco_edges = measure.crossings(time, trace["v(outp)"] - trace["v(outn)"], 0.0, "rise")
     fb_used = fb[(fb > ref[0] - REF_PERIOD / 2) & (fb < ref[-1] + REF_PERIOD / 2)]
     counts = measure.dco_cycles_between(dco_edges, fb_used)
+
+    # supply power of pll_core over the ten cycles
     window = (time >= ref[0]) & (time <= ref[-1])
     power = np.trapezoid(trace["i(vsense)"][window], time[window]) / (ref[-1] - ref[0]) * spice.vdd()
-    return errors, counts, power
+
+    return dict(sign=sign, errors=errors, counts=counts, codes=codes, power=power, cpu=analysis_time(log))
+
+
+def analysis_time(log):
+    """ngspice's own CPU time of the run, from its log."""
+    for line in reversed(log.splitlines()):
+        if "Total analysis time" in line:
+            try:
+                return float(line.split("=")[-1])
+            except ValueError:
+                break
+    return float("nan")
 
 
 # ============================================================================
 # Settling run, behavioural DCO and dividers
 # ============================================================================
 
+def divider_fit(fit, folder):
+    """Delays of div2_cml and div16_tspc at this corner, driven by the behavioural DCO at 5 GHz
+    with the trimmed swing and loaded as in pll_core."""
+    in_folder(folder)
+    vdd = spice.vdd()
+    release = 1.0e-9
+    stop = release + 3 * REF_PERIOD
+    lows = " ".join(["0"] * 51)
+    states = loopdeck.bits("state", 8)
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        "xbias en ibias_dco ibias_div ibias_pd vdd 0 bias",
+        f"xdco outp outn ibias_dco {lows} vdd 0 dco_beh f_base={F_TARGET:.6g} coarse_step=0 amp={fit.swing_v:.4f}",
+        f"vrst div_rst 0 pwl(0 {{vdd}} {release:.4g} {{vdd}} {release + 30e-12:.4g} 0)",
+        "xdiv2 outp outn div_rst ibias_div d2p d2n vdd 0 div2_cml",
+        f"xdiv16 d2p d2n div_rst fb fbb {states} vdd 0 div16_tspc",
+        "* fb into the detector, the state into the logic's pins, with pll_core's wire estimates",
+        "vref_low ref 0 0",
+        "xbbpd ref fb fbb dec decb vdd 0 bbpd",
+        *[f"xpin_state{bit} state{bit}_logic state{bit} vdd 0 sg13g2_buf_1\ncw_state{bit} state{bit} 0 6f"
+          for bit in range(8)],
+        "cw_fb fb 0 4f",
+        "cw_fbb fbb 0 4f",
+        ".control",
+        f"pre_osdi {spice.ROOT / 'build/behavioural/dco_beh.osdi'}",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {stop:.6e} 0 {STEP_MAX:.3e}",
+        "wrdata dividers.txt v(outp) v(outn) v(d2p) v(d2n) v(fb) v(fbb) v(state0)",
+        ".endc",
+    ])
+    spice.run("dividers", body, title="loop divider delays", extra=["behavioural/dco_beh.sp"])
+    trace = measure.read_wrdata(folder / "dividers.txt",
+                                ["v(outp)", "v(outn)", "v(d2p)", "v(d2n)", "v(fb)", "v(fbb)", "v(state0)"])
+    time = trace["time"]
+    dco = measure.crossings(time, trace["v(outp)"] - trace["v(outn)"], 0.0, "rise")
+    half = measure.crossings(time, trace["v(d2p)"] - trace["v(d2n)"], 0.0, "rise")
+    fb = measure.crossings(time, trace["v(fb)"] - trace["v(fbb)"], 0.0, "rise")
+    state = measure.crossings(time, trace["v(state0)"], vdd / 2, "rise")
+    half, fb, state = half[half > release + 0.2e-9], fb[fb > release], state[state > release]
+    if fb.size < 2 or half.size < 16 or state.size < 2:
+        raise spice.SimulationError("divider fit: the dividers did not run after the release")
+    return dict(div2_delay=_latest(half, dco), fb_delay=_latest(fb, half), state_delay=_latest(state, half))
+
+
+def _latest(outputs, inputs, least=20e-12):
+    """Mean delay to each output edge from the latest input edge at least `least` before it.
+
+    A delay just over a clock period would otherwise read as a few ps, which
+    the XSPICE flop cannot take; the edge a period earlier gives the same timing."""
+    index = np.searchsorted(inputs, outputs - least) - 1
+    if np.any(index < 0):
+        raise spice.SimulationError("divider fit: an output edge before any input edge")
+    return float(np.mean(outputs - inputs[index]))
+
+
 def settle(fit, folder):
-    """From a preset code and phase error, through the shift, to the hold. Runs in its own folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    swapped = ("dco", "div2", "div16")
-    model = {key: fit[key] for key in ("f_base", "coarse_step", "fine_step", "sub_step", "prop_step", "amp")}
+    """From a preset code and a phase error, through the shift to tracking, to the hold."""
+    in_folder(folder)
+    dividers = divider_fit(fit, folder / "dividers")
+    in_folder(folder)
 
-    # lock code in the tracking gear: one unit toggling, three parked and preloaded
-    coarse, target = choose_codes(fit, prop_units=0.5)
-    preset = int(round(target)) + PRESET_OFFSET
-    common = dict(trim_enable=0, start_wait=START_WAIT, preset_coarse=coarse, preset_fine=preset // 16,
-                  preset_sub=preset % 16, preset_tail=32, amp_target=AMP_TARGET)
+    # preset below the tracking lock code
+    coarse, predicted = choose_codes(fit, TRACKING_UNITS)
+    preset = int(round(predicted)) + PRESET_OFFSET
+    values = registers(fit, coarse, preset)
+    vvp = cosim.build(folder, "settle", **values)
+    dco_model = dict(f_base=fit.f_base_hz + fit.band_hz[coarse], coarse_step=0, fine_step=fit.fine_step_hz,
+                     sub_step=fit.sub_step_hz, prop_step=fit.prop_step_hz, amp=fit.swing_v)
 
-    # restart latency of the behavioural dividers
-    vvp = cosim.build(folder, "settle_survey", start_gear=1, ki_trk=0, win_len=511, **common)
-    restart = loopdeck.restart_time(START_WAIT)
-    stop = restart + REF_PERIOD / 2 + SURVEY_AFTER * REF_PERIOD
-    trace = loopdeck.run_loop("settle_survey", vvp, loopdeck.ref_edges(stop), stop, STEP_MAX,
-                              ["v(ref)", "v(fb)", "v(xcore.div_rst)"], swapped, model)
-    half = spice.vdd() / 2
-    release = measure.crossings(trace["time"], trace["v(xcore.div_rst)"], half, "fall")
-    ref = measure.crossings(trace["time"], trace["v(ref)"], half, "rise")
-    fb = measure.crossings(trace["time"], trace["v(fb)"], half, "rise")
-    if len(release) != 1:
-        raise spice.SimulationError("settling survey: the dividers did not restart once")
-    latency, released_on = restart_latency(release, ref, fb)
+    target = fit.offset_s + SETTLE_ERROR
+    steps = [PhaseStep(0, move=-FIRST_SIDE), PhaseStep(1, target=target)]
+    stop = loopdeck.FIRST_EDGE + (SETTLE_CYCLES + 8) * REF_PERIOD
+    probes = LOOP_PROBES + ["v(tracking)", "v(locked)", "v(lol)", "v(slip)", "v(dec)"] + loopdeck.CODE_PROBES
+    trace, log = loopdeck.run_loop("settle", vvp, values, stop, SETTLE_STEP, probes, steps, until=("tracking", AFTER_SHIFT),
+                                   dco_model=dco_model, divider_model=dividers, minutes=SETTLE_MINUTES)
 
-    # settling run
-    vvp = cosim.build(folder, "settle", start_gear=0, **common, **REGISTERS)
-    shift = (latency % REF_PERIOD) - START_ERROR
-    stop = released_on + (SETTLE_CYCLES + 1) * REF_PERIOD
-    edges = loopdeck.ref_edges(stop, shift_after=released_on + 1e-9, shift=shift)
-    probes = ["v(ref)", "v(fb)", "v(tracking)", "v(locked)"] + loopdeck.CODE_PROBES
-    trace = loopdeck.run_loop("settle", vvp, edges, stop, STEP_MAX, probes, swapped, model)
-    ref, fb, errors, codes, samples = loopdeck.phase_and_codes(trace, released_on)
-    tracking = loopdeck.levels(trace, ["v(tracking)"], samples)[:, 0]
-    locked = loopdeck.levels(trace, ["v(locked)"], samples)[:, 0]
-    loopdeck.plot(folder / "settle_transient.png", errors, codes, tracking, preset,
-                  f"hacpll settling, behavioural DCO and dividers at {spice.corner()} (model fitted to schematic)")
+    ref, errors = loopdeck.phase_errors(trace, 2)
+    loopdeck.check_step(errors[0], target, STEP_TOLERANCE, "settle")
+    codes = loopdeck.codes_at(trace, ref)
+    flags = loopdeck.levels(trace, ["v(tracking)", "v(locked)", "v(lol)"], ref + REF_PERIOD / 4)
+    tracking, locked, lol = flags[:, 0], flags[:, 1], flags[:, 2]
+    loopdeck.plot(folder / "settle_transient.png", errors - fit.offset_s, codes, tracking, preset,
+                  f"hacpll settling at {spice.corner()}, behavioural DCO and dividers (model fitted to schematic)")
 
-    figures = dict(settle_start_error_ps=errors[0] * 1e12, settle_code_travel=measure.code_travel(codes, preset),
-                   settle_preset_code=preset, settle_predicted_code=target, settle_final_code=codes[-1],
-                   settle_cycles=len(errors))
+    figures = dict(settle_start_error_ps=(errors[0] - fit.offset_s) * 1e12,
+                   settle_preset_code=preset, settle_predicted_code=predicted, settle_coarse_code=coarse,
+                   settle_final_code=float(np.mean(codes[-HOLD_CYCLES:])), settle_cycles=len(errors),
+                   settle_lol=int(lol.any()), settle_cpu_s=analysis_time(log))
+    figures.update({f"settle_{key}_ps": value * 1e12 for key, value in dividers.items()})
     if tracking.any():
         figures["settle_shift_cycle"] = int(np.argmax(tracking))
     if locked.any():
         figures["settle_locked_cycle"] = int(np.argmax(locked))
-    if tracking[-HOLD_CYCLES:].all():
+    figures["settle_code_travel"] = measure.code_travel(codes, preset, predicted, HOLD_CYCLES)
+    if tracking[-HOLD_CYCLES:].all() and not lol.any():
         figures["settle_hold_pp_ps"] = measure.hold_pp(errors, HOLD_CYCLES) * 1e12
+    else:
+        print(f"settle: the last {HOLD_CYCLES} cycles are not all in the tracking gear, or lock was lost, "
+              "so no hold figure", file=sys.stderr)
     return figures
 
 
 # ============================================================================
-# Bench
+# Model on the same steps
 # ============================================================================
 
-def locate(tail, fit, prop_units):
-    """Surveys on transistors until a preset code is within 1.5 sub-bank steps of the target.
+def model_params(fit, given, coarse):
+    """The z-domain model's parameters from the fit, noiseless."""
+    from hacpll import model
+    if isinstance(given, model.Params):
+        return given.replace(offset_s=fit.offset_s)
+    def optional(name, default):
+        return given.get(name, default) if isinstance(given, dict) else getattr(given, name, default)
 
-    The run that starts from this code repeats the survey exactly up to the
-    divider restart, so it restarts with the survey's latency. The latency
-    moves by up to a 2.5 GHz cycle with the DCO's phase at the release, so it
-    is never carried over to another code."""
-    coarse, code = choose_codes(fit, prop_units)
-    for attempt in range(4):
-        frequency, preset, latency, released_on = survey(tail, coarse, code)
-        code = preset + (F_TARGET - frequency - prop_units * fit["prop_step"]) / fit["sub_step"]
-        if not 16 <= code <= 511:
-            coarse = int(np.clip(coarse + round((code - 264) * fit["sub_step"] / fit["coarse_step"]), 0, 31))
-            code = 264.0
-        elif abs(code - preset) <= 1.5:
-            return coarse, preset, frequency, latency, released_on
-    raise spice.SimulationError(f"survey: no band and code near {F_TARGET / 1e9:g} GHz after four surveys")
+    carry = fit.fine_step_hz - 16 * fit.sub_step_hz
+    return model.Params(f_base_hz=fit.f_base_hz, band_hz=tuple(fit.band_hz), fine_step_hz=fit.fine_step_hz,
+                        sub_step_hz=fit.sub_step_hz, prop_step_hz=fit.prop_step_hz,
+                        carry_error_hz=tuple(optional("carry_error_hz", (carry, carry, carry))),
+                        offset_s=fit.offset_s, detector_noise_s=0.0, pn_1mhz_dbc=-110.0, pn_corner_hz=0.0,
+                        step_at_hz=optional("step_at_hz", fit.f_base_hz + fit.band_hz[coarse]))
+
+
+def model_error(params, result, coarse, preset, values, frequency_error):
+    """Worst gap between the transistor errors and the model's on the same step, in % of the correction.
+
+    The model starts at the first fb edge after the restart, one edge before
+    the step, so its start is set back by its own first cycle. It runs at the
+    frequency error that the survey left at the preset."""
+    from hacpll import model
+    regs = {key: value for key, value in values.items() if key in model.REGISTERS}
+    measured = result["errors"]
+
+    def response(start):
+        return model.step_response(params, start, TEN_CYCLES + 1, gear="acquisition", registers=regs,
+                                   frequency_error_hz=frequency_error, coarse=coarse, code=preset)
+
+    first = response(measured[0])
+    theta = response(measured[0] - (first[1] - first[0]))
+    return measure.step_error_pct(measured, theta[1:TEN_CYCLES + 2]), theta[1:TEN_CYCLES + 2]
+
+
+# ============================================================================
+# Loop bench
+# ============================================================================
+
+class LoopError(spice.SimulationError):
+    """A loop run failed; figures holds what the other runs measured."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+def run(fit, folder):
+    """The two ten-cycle transistor runs and the settling run, side by side. Returns the figures."""
+    given, fit, folder = fit, Fit(fit), Path(folder)
+    coarse, code = choose_codes(fit, ACQUISITION_UNITS)
+    figures = dict(ten_coarse_code=coarse, ten_fit_code=code, tail_code=fit.tail,
+                   detector_offset_ps=fit.offset_s * 1e12)
+    figures.update({f"register_{key}": value for key, value in REGISTERS.items()})
+    failures = []
+
+    with ProcessPoolExecutor(max_workers=min(3, spice.workers(2))) as pool:
+        settling = pool.submit(settle, fit, folder / "settle")
+
+        # the start code from the loaded DCO, then both steps from it
+        preset, miss, surveys = pool.submit(start_code, fit, coarse, code, folder / "survey").result()
+        values = registers(fit, coarse, preset)
+        for number, (surveyed, frequency, cpu) in enumerate(surveys):
+            figures.update({f"survey{number}_code": surveyed, f"survey{number}_offset_mhz": (frequency - F_TARGET) / 1e6,
+                            f"survey{number}_cpu_s": cpu})
+        figures.update(ten_preset_code=preset, ten_frequency_error_mhz=miss / 1e6)
+        pending = {sign: pool.submit(ten_cycles, fit, coarse, preset, sign, folder / f"ten_{name}")
+                   for sign, name in ((+1, "plus"), (-1, "minus"))}
+        results = {}
+        for sign, job in pending.items():
+            try:
+                results[sign] = job.result()
+            except (spice.SimulationError, measure.MeasureError) as error:
+                failures.append(f"ten-cycle run {sign:+d}: {error}")
+        try:
+            figures.update(settling.result())
+        except (spice.SimulationError, measure.MeasureError) as error:
+            failures.append(f"settling run: {error}")
+
+    if results:
+        corrections = {}
+        for sign, result in results.items():
+            name = "plus" if sign > 0 else "minus"
+            corrections[sign] = measure.correction(result["errors"], TEN_CYCLES, fit.offset_s)
+            figures[f"correction_{name}_ps"] = corrections[sign] * 1e12
+            figures[f"start_error_{name}_ps"] = (result["errors"][0] - fit.offset_s) * 1e12
+            figures[f"count_errors_{name}"] = measure.count_errors(result["counts"], DIVIDE)
+            figures[f"power_{name}_mw"] = result["power"] * 1e3
+            figures[f"cpu_{name}_s"] = result["cpu"]
+        if len(results) == 2:
+            figures["correction_ps"] = measure.worst(corrections.values(), key=lambda value: -value) * 1e12
+            figures["count_errors"] = sum(figures[f"count_errors_{name}"] for name in ("plus", "minus"))
+            figures["power_mw"] = measure.worst([result["power"] for result in results.values()],
+                                                key=lambda value: value) * 1e3
+
+            # the model on the same steps; a missing model leaves the figure out, so its row fails
+            try:
+                params = model_params(fit, given, coarse)
+                gaps = {}
+                for sign, result in results.items():
+                    gaps[sign], theta = model_error(params, result, coarse, preset, values, miss)
+                    figures[f"model_correction_{'plus' if sign > 0 else 'minus'}_ps"] = \
+                        measure.correction(theta, TEN_CYCLES, fit.offset_s) * 1e12
+                figures["model_error_pct"] = measure.worst(gaps.values(), key=abs)
+            except ImportError as error:
+                print(f"loop: no model_error_pct, the model does not load ({error})", file=sys.stderr)
+            except (ValueError, measure.MeasureError) as error:
+                print(f"loop: no model_error_pct, the model run failed ({error})", file=sys.stderr)
+
+    if failures:
+        raise LoopError("; ".join(failures), figures)
+    return figures
+
+
+# ============================================================================
+# Alone: the figures the loop needs, measured here
+# ============================================================================
+
+def measure_fit(folder):
+    """Tail code, bands, bank steps and the detector's zero, by the model bench's own nominal
+    measurements at the loop's step, as its loop mode hands them to run()."""
+    import model as model_bench
+    header = spice.environment()["SIGNOFF_HEADER"].read_text()
+    with ProcessPoolExecutor(max_workers=spice.workers()) as pool:
+        measured = model_bench.measure_corner(folder, header, (None,), pool, STEP_MAX)
+    in_folder(folder)
+    params = model_bench.params_for(measured, measured["seeds"][0])
+    return dict(f_base_hz=params.f_base_hz, band_hz=list(params.band_hz), fine_step_hz=params.fine_step_hz,
+                sub_step_hz=params.sub_step_hz, prop_step_hz=params.prop_step_hz,
+                carry_error_hz=list(params.carry_error_hz), offset_s=params.offset_s, step_at_hz=params.step_at_hz,
+                tail=measured["tail"], swing_v=measured["swing"])
 
 
 def main():
     folder = spice.environment()["SIGNOFF_DIR"]
+    fit = measure_fit(folder)
+    for name in ("fine_step_hz", "sub_step_hz", "prop_step_hz"):
+        print(f"fit_{name[:-3]}_mhz = {fit[name] / 1e6:.5f}")
+    print(f"fit_swing_v = {fit['swing_v']:.4f}")
+    try:
+        figures = run(fit, folder)
+    except LoopError as error:
+        report(error.figures)
+        raise
+    report(figures)
 
-    # trimmed tail, then the DCO gains at it
-    trimmed = swing.trim(AMP_TARGET, swing.TRIM_STEP, folder / "trim")
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    tail = trimmed["code"]
-    print(f"trim_tail_code = {tail}")
-    print(f"trim_swing_v = {trimmed['swing']:.4f}")
-    fit = dco_fit(tail)
-    for name, value in fit.items():
-        print(f"fit_{name} = {value:.6g}")
 
-    # settling run beside the transistor runs
-    with ProcessPoolExecutor(max_workers=1) as pool:
-        settling = pool.submit(settle, fit, folder / "settle")
-
-        # started in lock in the acquisition gear: four units toggling about their mean
-        coarse, code, f_survey, latency, released_on = locate(tail, fit, prop_units=2)
-        errors, counts, power = ten_cycles(tail, coarse, code, latency, released_on)
-        print(f"survey_f_mhz = {f_survey / 1e6:.3f}")
-        print(f"survey_latency_ps = {latency * 1e12:.2f}")
-        print(f"ten_coarse_code = {coarse}")
-        print(f"ten_preset_code = {int(round(code))}")
-        print(f"start_error_ps = {errors[0] * 1e12:.3f}")
-        print(f"correction_ps = {np.sign(errors[0]) * (errors[0] - errors[TEN_CYCLES]) * 1e12:.3f}")
-        print(f"count_errors = {measure.count_errors(counts, DIVIDE)}")
-        print(f"power_mw = {power * 1e3:.3f}")
-        for name, value in settling.result().items():
-            print(f"{name} = {value:.6g}")
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

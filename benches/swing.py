@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ============================================================================
-# swing.py   DCO swing after the amplitude trim, every amp_target
+# swing.py   DCO swing after the start-up amplitude calibration
 # ============================================================================
 
 import argparse
+import math
 import os
 import sys
 import time as clock
@@ -19,6 +20,7 @@ from hacpll import cosim, measure, spice  # noqa: E402
 # Clocks and loads
 # ----------------------------------------------------------------------------
 REF_PERIOD  = 6.4e-9
+CTRL_PERIOD = 2 * REF_PERIOD
 REF_DELAY   = 0.5e-9           # first rising reference edge
 EDGE        = 30e-12           # reference source edge
 REF_RSOURCE = 50               # ohm, reference source impedance
@@ -28,25 +30,60 @@ LOAD_DIV16  = "10f"            # div16_tspc input pair per side, estimated
 # ----------------------------------------------------------------------------
 # Run settings
 # ----------------------------------------------------------------------------
-# Trap's error on the tank is in frequency, not amplitude, so runs that only
-# measure swing can take a coarser maximum step than the loop benches.
-STEP_MAX    = 5e-12
+# Trap's error on the tank is in frequency, not amplitude: swings at a 10 ps
+# step are within 0.3 % of those at 5 ps. At 12.5 ps the peaks are read
+# between samples by a parabola. The co-simulated logic makes ngspice cut
+# trtol to 1, which halves the step for no gain in the swing, so xtrtol puts
+# back the default of 7.
+STEP_MAX    = 12.5e-12
+XTRTOL      = 7
 RESET_TIME  = 0.2e-9           # rst_n release
 KICK_TIME   = 0.5e-9           # preset tail on from power-up, so the kick follows at once
-CLOCK_DELAY = 1e-9             # reference edge to code line, with margin
-SETTLE      = 2e-9             # final code to swing window
-WINDOW      = 4e-9             # swing and supply current window
-WORKERS     = 4
+SETTLE      = 2e-9             # trim_done to swing window
+WINDOW      = 4e-9             # swing and clk_out window
+MINUTES     = 19               # ngspice limit a run
 
-SETTINGS    = range(8)
-RESET_VALUE = 7                # amp_target reset value, the one setting of a mismatch sample
+# The tank's own noise restarts the oscillation after a trial below its
+# threshold. Eight tones of 0.3 uA from 4.65 to 5.35 GHz across the tank
+# leave about 0.1 mV of differential swing on 415 ohm, the level of its
+# thermal noise. A random source would put a breakpoint every few ps and
+# triple the CPU time.
+NOISE_TONES = [4.65e9 + 0.1e9 * index for index in range(8)]
+NOISE_AMP   = 0.3e-6
 
 # ----------------------------------------------------------------------------
 # Logic registers
 # ----------------------------------------------------------------------------
-TRIM_STEP   = 2                # control clocks a SAR step
-START_WAIT  = 2                # WAIT phase before the SAR, control clocks
-PRESET      = dict(preset_coarse=16, preset_fine=16, preset_sub=8, preset_tail=32)
+# The product's reset values for the calibration, passed explicitly. Only
+# start_wait is the bench's own: the bias starts settled from the operating
+# point (its start-up is the bias bench's), so the 1 us wait is cut to 2 clocks.
+KNEE_ENABLE = 1
+TRIM_STEP   = 3                # control clocks a SAR step, set from the settle figures below
+AMP_CAP     = 7                # amp_target, the stress cap of the knee selection
+START_WAIT  = 2
+PRESET      = dict(manual=1, preset_coarse=16, preset_fine=16, preset_sub=0, preset_tail=32)
+
+SETTINGS       = range(8)
+SAMPLE_SETTING = 4             # the one setting a mismatch sample trims, knee selection off
+SHORT_BITS     = 4             # amp_trim's short search, trials a setting above the lowest
+
+# ----------------------------------------------------------------------------
+# Swing against code
+# ----------------------------------------------------------------------------
+# Downward, so no code waits for a restart. Code 47 is above the top
+# setting's code and well past the knee at every corner.
+SWEEP_CODES = list(range(47, 8, -2))
+SWEEP_START = 8e-9
+SWEEP_DWELL = 6e-9
+SWEEP_READ  = 2.5e-9                   # read over the last part of each dwell
+
+# ----------------------------------------------------------------------------
+# Settling bands
+# ----------------------------------------------------------------------------
+BAND_CURRENT  = 0.02           # of the trial's final tail current
+BAND_SWING    = 0.02           # of the trial's final swing, at least 5 mV
+FLOOR_SWING   = 5e-3
+BAND_DETECTOR = 2e-3           # V of pk - rep, about 5 mV of swing
 
 
 def level(setting):
@@ -73,15 +110,15 @@ def ctrl_edges(count):
     return early, late
 
 
-def done_times(step):
-    """trim_done at both clock phases: reset synchroniser, LOAD, WAIT and six SAR steps."""
-    done = 3 + START_WAIT + 6 * max(step, 2)
-    early, late = ctrl_edges(done)
-    return early[-1], late[-1]
+def trim_clocks(knee, step):
+    """Control clocks from reset release to trim_done at the longest: reset
+    synchroniser, LOAD, WAIT, a full SAR, and with knee selection seven short ones."""
+    steps = 6 + (7 * SHORT_BITS if knee else 0)
+    return 3 + START_WAIT + steps * max(step, 2)
 
 
 # ============================================================================
-# Deck
+# Deck parts
 # ============================================================================
 
 def supplies():
@@ -89,13 +126,9 @@ def supplies():
         "vdd  vdd     0 {vdd}",
         "vdco vdd_dco 0 {vdd}",
         "",
-        "* en is high from the operating point, so the bias starts settled; its start-up is the bias bench's",
+        "* en is high from the operating point, so the bias starts settled",
         "ven    en_src     0 {vdd}",
         "xen    en en_src  vdd 0 sg13g2_buf_1",
-        f"vrst   rst_n 0 pwl(0 0 {RESET_TIME:.4g} 0 {RESET_TIME + EDGE:.4g} {{vdd}})",
-        "",
-        "* held logic inputs",
-        *[f"v{node} {node} 0 0" for node in ["dec", "dec_d"] + bits("state", 8)],
     ])
 
 
@@ -112,15 +145,26 @@ def control_clock():
     ])
 
 
-def code_buffers(setting):
-    """Kit buffers from the logic's code lines to the blocks.
+def logic(vvp):
+    return "\n".join([
+        f"vrst   rst_n 0 pwl(0 0 {RESET_TIME:.4g} 0 {RESET_TIME + EDGE:.4g} {{vdd}})",
+        "",
+        "* held logic inputs",
+        *[f"v{node} {node} 0 0" for node in ["dec", "dec_d"] + bits("state", 8)],
+        "",
+        cosim.instance(vvp),
+    ])
 
-    Lines that hold one level through the trim share a buffer by bus and level,
-    because a buffer a line costs a quarter more CPU time and only the tail lines move."""
+
+def code_buffers(moving):
+    """Kit buffers from the code lines to the blocks.
+
+    Lines that hold one level through the run share a buffer by bus and level,
+    because a buffer a line costs a quarter more CPU time. The tail and target
+    lines move and get one each."""
     levels = {"coarse": [(PRESET["preset_coarse"] >> bit) & 1 for bit in range(5)],
               "fine":   [int(cell < PRESET["preset_fine"]) for cell in range(32)],
-              "sub":    [(PRESET["preset_sub"] >> bit) & 1 for bit in range(4)],
-              "target": [(setting >> bit) & 1 for bit in range(3)]}
+              "sub":    [(PRESET["preset_sub"] >> bit) & 1 for bit in range(4)]}
     lines, nets = [], {}
     for bus, bus_levels in levels.items():
         for index, value in enumerate(bus_levels):
@@ -128,22 +172,26 @@ def code_buffers(setting):
             if net not in nets.values():
                 lines.append(f"xbuf_{net} {net} {bus}{index} vdd 0 sg13g2_buf_1")
             nets[f"{bus}{index}"] = net
-    lines += [f"xbuf_tail{bit} dco_tail{bit} tail{bit} vdd 0 sg13g2_buf_1" for bit in range(6)]
+    for line in moving:
+        lines.append(f"xbuf_{line} dco_{line} {line} vdd 0 sg13g2_buf_1")
+        nets[line] = f"dco_{line}"
 
     # prop units gated by dec as at the level above, so all sit in their slow state
-    lines.append("xprop dco_prop dec prop_en0 vdd 0 sg13g2_and2_1")
+    lines.append("vdec_prop dec_prop 0 0")
+    lines.append("vprop_en prop_en 0 0")
+    lines.append("xprop dco_prop dec_prop prop_en vdd 0 sg13g2_and2_1")
     return "\n".join(lines), nets
 
 
-def tank(nets):
-    codes = ([f"dco_tail{bit}" for bit in range(6)] + [nets[f"coarse{bit}"] for bit in range(5)]
+def tank(nets, clock_net="clk_ctrl"):
+    codes = ([nets[f"tail{bit}"] for bit in range(6)] + [nets[f"coarse{bit}"] for bit in range(5)]
              + [nets[f"fine{cell}"] for cell in range(32)] + [nets[f"sub{bit}"] for bit in range(4)] + ["dco_prop"] * 4)
     targets = " ".join(nets[f"target{bit}"] for bit in range(3))
     return "\n".join([
         "xbias  en ibias_dco ibias_div ibias_pd vdd 0 bias",
         "xcoil  outp outn vdd_dco coil",
         f"xdco   outp outn ibias_dco {' '.join(codes)} vdd_dco 0 dco_core",
-        f"xpeak  outp outn {targets} clk_ctrl ibias_pd amp_hi vdd 0 peakdet",
+        f"xpeak  outp outn {targets} {clock_net} ibias_pd amp_hi vdd 0 peakdet",
         "",
         "* next stages, the dividers held in reset as they are through the trim",
         "vdivrst div_rst_src 0 {vdd}",
@@ -156,95 +204,287 @@ def tank(nets):
     ])
 
 
-def kick():
-    """A small differential charge on the tank as the tail turns on, standing for the noise that starts it."""
-    return f"ikick outp outn pulse(0 20u {KICK_TIME:.4g} 10p 10p 40p 1)"
-
-
-PROBES = (["v(outp)", "v(outn)", "v(trim_done)", "v(clk_ctrl)", "v(amp_hi)", "i(vdco)"]
-          + [f"v({line})" for line in bits("tail", 6)])
-
-
-def deck(vvp, setting, stop):
-    buffers, nets = code_buffers(setting)
+def start():
+    """A differential charge as the tail turns on, then the tank's own noise."""
+    tones = " + ".join(f"sin({2 * math.pi * tone:.6e}*time + {1.3 * index:.2f})" for index, tone in enumerate(NOISE_TONES))
     return "\n".join([
-        supplies(), "", control_clock(), "", cosim.instance(vvp), "", buffers, "", tank(nets), "",
-        kick(), "",
+        f"ikick  outp outn pulse(0 20u {KICK_TIME:.4g} 10p 10p 40p 1)",
+        f"bnoise outp outn i = {NOISE_AMP:.4g}*({tones})",
+    ])
+
+
+def control(probes, stop, name, early=None):
+    return "\n".join([
         ".control",
+        f"set xtrtol={XTRTOL}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save {' '.join(PROBES)}",
+        f"save {' '.join(probes)}{' v(late)' if early else ''}",
+        *([early] if early else []),
         f"tran 1p {stop:.6e} 0 {STEP_MAX:.3e}",
-        f"wrdata trim.txt {' '.join(PROBES)}",
+        f"wrdata {name}.txt {' '.join(probes)}",
         ".endc",
     ])
 
 
 # ============================================================================
-# One trim
+# Calibration on transistors
 # ============================================================================
 
-def trim(setting, step, folder):
-    """Trim at one amp_target and trim step in its own folder. Returns code, swing and DCO current."""
+TRIM_PROBES = (["v(outp)", "v(outn)", "v(trim_done)", "v(clk_ctrl)", "v(amp_hi)", "v(clk_out)", "i(vdco)",
+                "v(xpeak.pk)", "v(xpeak.rep)"]
+               + [f"v({line})" for line in bits("tail", 6) + bits("target", 3)])
+
+
+def calibrate(folder, knee, setting, step):
+    """The product's start-up calibration in its own folder: knee selection up
+    to the cap, or a trim at one setting. Returns the waveform's figures."""
     # spice.run works in $SIGNOFF_DIR, so each worker process points it at its own sub-folder
     folder.mkdir(parents=True, exist_ok=True)
     os.environ["SIGNOFF_DIR"] = str(folder)
-    began = clock.time()
+    began = clock.process_time()
 
-    vvp = cosim.build(folder, f"trim{setting}", trim_enable=1, amp_target=setting, trim_step=step,
-                      start_wait=START_WAIT, win_len=511, **PRESET)
-    stop = max(done_times(step)) + CLOCK_DELAY + SETTLE + WINDOW
-    spice.run("trim", deck(vvp, setting, stop), title=f"swing bench, amp_target {setting}, trim step {step}",
-              minutes=15 * max(step, 2))
-    trace = measure.read_wrdata(folder / "trim.txt", PROBES)
+    vvp = cosim.build(folder, f"cal{int(knee)}{setting}", knee_enable=int(knee), amp_target=setting,
+                      trim_step=step, start_wait=START_WAIT, **PRESET)
+    stop = max(ctrl_edges(trim_clocks(knee, step))[1]) + CTRL_PERIOD + SETTLE + WINDOW
+    buffers, nets = code_buffers(bits("tail", 6) + bits("target", 3))
+    # the run stops once an RC on trim_done has passed 0.9 of vdd, about 7 ns after it
+    late = "\n".join(["rlate trim_done late 3k", "clate late 0 1p"])
+    deck = "\n".join([supplies(), "", control_clock(), "", logic(vvp), "", buffers, "", tank(nets), "",
+                      start(), "", late, "",
+                      control(TRIM_PROBES, stop, "trim", early="stop when v(late) > {0.9*vdd}")])
+    title = f"swing bench, {'knee selection to' if knee else 'trim at'} amp_target {setting}, trim step {step}"
+    spice.run("trim", deck, title=title, minutes=MINUTES)
+    trace = measure.read_wrdata(folder / "trim.txt", TRIM_PROBES)
+    seconds = clock.process_time() - began + child_seconds()
 
     # trim_done must rise once and stay high through the window
     time, half = trace["time"], spice.vdd() / 2
     done = measure.crossings(time, trace["v(trim_done)"], half, "rise")
-    if done.size != 1 or done[0] > stop - WINDOW - SETTLE or trace["v(trim_done)"][-1] < half:
-        raise spice.SimulationError(f"amp_target {setting}, trim step {step}: the trim did not finish "
-                                    f"({done.size} rising edges of trim_done)")
+    if done.size != 1 or done[0] > time[-1] - WINDOW - SETTLE + 0.5e-9 or trace["v(trim_done)"][-1] < half:
+        raise spice.SimulationError(f"{title}: the calibration did not finish ({done.size} rising edges of trim_done)")
+    begin, end = done[0] + SETTLE, min(done[0] + SETTLE + WINDOW, time[-1])
 
-    start = stop - WINDOW
-    code = sum(int(trace[f"v(tail{index})"][-1] > half) << index for index in range(6))
-    swing = measure.swing(time, trace["v(outp)"], trace["v(outn)"], start, stop)
-    inside = time >= start
-    current = -float(np.trapezoid(trace["i(vdco)"][inside], time[inside]) / (time[-1] - time[inside][0]))
-    return dict(setting=setting, step=step, code=code, swing=swing, current=current,
-                seconds=clock.time() - began)
+    # codes at every control clock edge, read a quarter period after it
+    edges = measure.crossings(time, trace["v(clk_ctrl)"], half, "rise")
+    edges = edges[edges + CTRL_PERIOD / 4 < done[0] + CTRL_PERIOD]
+    tails = measure.bus_values(trace, "v(tail{})", 6, edges + CTRL_PERIOD / 4, half)
+    targets = measure.bus_values(trace, "v(target{})", 3, edges + CTRL_PERIOD / 4, half)
+
+    figures = dict(seconds=seconds, knee=knee, step=step,
+                   code=int(measure.bus_values(trace, "v(tail{})", 6, [end], half)[0]),
+                   setting=int(measure.bus_values(trace, "v(target{})", 3, [end], half)[0]),
+                   swing=measure.window_swing(time, trace["v(outp)"], trace["v(outn)"], begin, end),
+                   clk_out_pct=100 * (trace["v(clk_out)"][(time >= begin) & (time <= end)].ptp()) / spice.vdd(),
+                   clk_out_ghz=measure.frequency(time, trace["v(clk_out)"], half, begin, end) / 1e9,
+                   visits=visits(tails, targets))
+    figures.update(settling(trace, edges, done[0]))
+    return figures
+
+
+def child_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def visits(tails, targets):
+    """(setting, last code) for each setting in the order the calibration
+    trimmed them. The level lines show amp_target before the start and return
+    to the selected setting at the end, and neither is a visit."""
+    runs = []
+    for tail, target in zip(tails, targets):
+        if runs and runs[-1][0] == target:
+            runs[-1] = (int(target), int(tail))
+        else:
+            runs.append((int(target), int(tail)))
+    if len(runs) > 1 and runs[1][0] == 0 and runs[0][0] != 0:
+        runs = runs[1:]
+    if len(runs) > 1 and runs[-1][0] < runs[-2][0]:
+        runs = runs[:-1]
+    return runs
+
+
+def settling(trace, edges, done):
+    """Worst settling over the calibration's trials of the tail current, the
+    swing and the detector's pk - rep, each from the code change to the last
+    time it leaves its band about the trial's final value."""
+    time = trace["time"]
+    half = spice.vdd() / 2
+    tails = measure.bus_values(trace, "v(tail{})", 6, edges + CTRL_PERIOD / 4, half)
+    targets = measure.bus_values(trace, "v(target{})", 3, edges + CTRL_PERIOD / 4, half)
+    changes = [edges[index] for index in range(1, len(edges))
+               if tails[index] != tails[index - 1] or targets[index] != targets[index - 1]]
+    changes.append(done)
+    current = measure.cycle_mean(time, -trace["i(vdco)"], 0.2e-9)
+    times, swings = measure.cycle_swings(time, trace["v(outp)"], trace["v(outn)"])
+    detector = trace["v(xpeak.pk)"] - trace["v(xpeak.rep)"]
+
+    worst = dict(settle_current_ns=0.0, settle_swing_ns=0.0, settle_detector_ns=0.0)
+    for begin, end in zip(changes[:-1], changes[1:]):
+        # the next change moves the lines a little after its clock edge
+        stop = end - 0.1e-9
+        final_current = float(np.mean(current[(time > stop - 1e-9) & (time <= stop)]))
+        found = {
+            "settle_current_ns": measure.settle_time(time, current, begin, stop, BAND_CURRENT * abs(final_current)),
+            "settle_swing_ns": swing_settle(times, swings, begin, stop),
+            "settle_detector_ns": measure.settle_time(time, detector, begin, stop, BAND_DETECTOR),
+        }
+        for key, value in found.items():
+            worst[key] = max(worst[key], value * 1e9)
+    return worst
+
+
+def swing_settle(times, swings, begin, stop):
+    """Swing settling within a trial. A tank that stops oscillating in the
+    trial has no cycles at its end, and settles when its last cycle above the
+    floor has passed."""
+    inside = (times > begin) & (times <= stop)
+    late = inside & (times > stop - (stop - begin) / 10)
+    if np.count_nonzero(late) and np.count_nonzero(inside) >= 2:
+        final = float(np.mean(swings[late]))
+        return measure.settle_time(times, swings, begin, stop, max(BAND_SWING * final, FLOOR_SWING))
+    alive = np.flatnonzero(inside & (swings > FLOOR_SWING))
+    return float(times[alive[-1]] - begin) if alive.size else 0.0
+
+
+# ============================================================================
+# Swing against tail code
+# ============================================================================
+
+SWEEP_PROBES = ["v(outp)", "v(outn)", "i(vdco)"]
+
+
+def sweep(folder):
+    """Swing against tail code, the code lines stepped down in one transient
+    with the tank's loads and the detector clocked as in the calibration."""
+    folder.mkdir(parents=True, exist_ok=True)
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    began = clock.process_time()
+
+    changes = [SWEEP_START + index * SWEEP_DWELL for index in range(len(SWEEP_CODES))]
+    stop = changes[-1] + SWEEP_DWELL
+    sources = []
+    for bit in range(6):
+        points = [(0.0, (SWEEP_CODES[0] >> bit) & 1)]
+        for when, code in zip(changes, SWEEP_CODES):
+            points += [(when, points[-1][1]), (when + EDGE, (code >> bit) & 1)]
+        wave = " ".join(f"{when:.6e} {'{vdd}' if value else 0}" for when, value in points)
+        sources.append(f"vtail{bit} tail{bit} 0 pwl({wave})")
+    sources += [f"vtarget{bit} target{bit} 0 {'{vdd}' if (SAMPLE_SETTING >> bit) & 1 else 0}" for bit in range(3)]
+    clock_source = (f"vclk clk_src 0 pulse(0 {{vdd}} {REF_DELAY + REF_PERIOD:.4g} {EDGE:.4g} {EDGE:.4g} "
+                    f"{CTRL_PERIOD / 2 - EDGE:.6g} {CTRL_PERIOD:.4g})\nxclk clk_ctrl clk_src vdd 0 sg13g2_buf_2")
+    buffers, nets = code_buffers(bits("tail", 6) + bits("target", 3))
+
+    # the preset lines that the logic drives in the calibration, one source a shared buffer
+    for line in buffers.splitlines():
+        words = line.split()
+        if words[0].startswith("xbuf_") and words[1].endswith(("_high", "_low")):
+            sources.append(f"v{words[2]} {words[2]} 0 {'{vdd}' if words[1].endswith('_high') else 0}")
+    deck = "\n".join([supplies(), "", *sources, "", clock_source, "", buffers, "", tank(nets), "",
+                      start(), "", control(SWEEP_PROBES, stop, "sweep")])
+    spice.run("sweep", deck, title="swing bench, swing against tail code", minutes=MINUTES)
+    trace = measure.read_wrdata(folder / "sweep.txt", SWEEP_PROBES)
+    seconds = clock.process_time() - began + child_seconds()
+
+    time = trace["time"]
+    swings, currents = [], []
+    for when in changes:
+        end = when + SWEEP_DWELL
+        try:
+            swings.append(measure.window_swing(time, trace["v(outp)"], trace["v(outn)"], end - SWEEP_READ, end))
+        except measure.MeasureError:
+            # a code below the oscillation threshold has no whole cycles left
+            swings.append(0.0)
+        inside = (time >= end - SWEEP_READ) & (time <= end)
+        currents.append(-float(np.mean(trace["i(vdco)"][inside])))
+    order = np.argsort(SWEEP_CODES)
+    return dict(codes=np.array(SWEEP_CODES)[order], swings=np.array(swings)[order],
+                currents=np.array(currents)[order], seconds=seconds)
 
 
 # ============================================================================
 # Figures
 # ============================================================================
 
+def plain(folder):
+    with ProcessPoolExecutor(max_workers=min(2, spice.workers())) as pool:
+        calibration = pool.submit(calibrate, folder / "calibration", KNEE_ENABLE, AMP_CAP, TRIM_STEP)
+        curve = pool.submit(sweep, folder / "sweep")
+        calibration, curve = calibration.result(), curve.result()
+
+    # each visited setting's swing, at the code it trimmed to, from the swing curve
+    codes, swings = curve["codes"], curve["swings"]
+    errors = []
+    print(f"trim_step = {calibration['step']}")
+    for setting, code in calibration["visits"]:
+        swing = float(np.interp(code, codes, swings))
+        kept = setting <= calibration["setting"]
+        if kept:
+            errors.append(abs(swing - level(setting)) / level(setting) * 100)
+        print(f"code_{setting} = {code}")
+        print(f"swing_{setting}_v = {swing:.4f}")
+    final_error = abs(calibration["swing"] - level(calibration["setting"])) / level(calibration["setting"]) * 100
+    errors.append(final_error)
+
+    knee_code, knee_swing = measure.knee(codes, swings)
+    step = code_step(calibration["visits"])
+    print(f"selected_setting = {calibration['setting']}")
+    print(f"selected_code = {calibration['code']}")
+    print(f"selected_swing_v = {calibration['swing']:.4f}")
+    print(f"knee_found = {int(calibration['setting'] < AMP_CAP)}")
+    print(f"knee_code = {knee_code:.2f}")
+    print(f"knee_swing_v = {knee_swing:.4f}")
+    print(f"knee_error_codes = {calibration['code'] - knee_code:.2f}")
+    print(f"setting_step_codes = {step:.2f}")
+    print(f"error_pct = {max(errors):.2f}")
+    print(f"clk_out_swing_pct = {calibration['clk_out_pct']:.1f}")
+    print(f"clk_out_ghz = {calibration['clk_out_ghz']:.4f}")
+    for key in ("settle_current_ns", "settle_swing_ns", "settle_detector_ns"):
+        print(f"{key} = {calibration[key]:.2f}")
+    needed = 1 + math.ceil((calibration["settle_detector_ns"] * 1e-9) / CTRL_PERIOD)
+    print(f"trim_step_needed = {needed}")
+    print(f"calibration_cpu_s = {calibration['seconds']:.0f}")
+    print(f"sweep_cpu_s = {curve['seconds']:.0f}")
+    for code, swing, current in zip(codes, swings, curve["currents"]):
+        print(f"code {code:2d}: {swing:.4f} V, {current * 1e3:.3f} mA", file=sys.stderr)
+
+
+def code_step(found):
+    """Codes a setting step in the current-limited region: the smaller of the
+    first two steps, as the knee selection takes it."""
+    codes = [code for _, code in found]
+    if len(codes) < 3:
+        return float("nan")
+    return float(min(codes[1] - codes[0], codes[2] - codes[1]))
+
+
+def sample(folder):
+    result = calibrate(folder / "sample", 0, SAMPLE_SETTING, TRIM_STEP)
+    error = abs(result["swing"] - level(SAMPLE_SETTING)) / level(SAMPLE_SETTING) * 100
+    print(f"error_pct = {error:.2f}")
+    print(f"sample_setting = {SAMPLE_SETTING}")
+    print(f"sample_code = {result['code']}")
+    print(f"sample_swing_v = {result['swing']:.4f}")
+    print(f"sample_cpu_s = {result['seconds']:.0f}")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="DCO swing after the amplitude trim")
-    parser.add_argument("settings", nargs="*", type=int, help="amp_target settings (default all)")
-    parser.add_argument("--step", type=int, default=TRIM_STEP, help="control clocks a SAR step")
+    parser = argparse.ArgumentParser(description="DCO swing after the start-up amplitude calibration")
+    parser.add_argument("--only", choices=["sweep"], help="swing against code alone, while designing")
     arguments = parser.parse_args()
     folder = spice.environment()["SIGNOFF_DIR"]
 
-    # a mismatch sample trims at the reset value only
-    sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
-    settings = arguments.settings or ([RESET_VALUE] if sample else list(SETTINGS))
-    if not set(settings) <= set(SETTINGS):
-        parser.error(f"amp_target settings are 0 to 7, not {settings}")
-
-    with ProcessPoolExecutor(max_workers=min(WORKERS, len(settings))) as pool:
-        futures = [pool.submit(trim, setting, arguments.step, folder / f"target{setting}") for setting in settings]
-        results = [future.result() for future in futures]
-
-    errors = [abs(result["swing"] - level(result["setting"])) / level(result["setting"]) * 100 for result in results]
-    print(f"error_pct = {max(errors):.2f}")
-    print(f"trim_step = {arguments.step}")
-    for result in results:
-        print(f"code_{result['setting']} = {result['code']}")
-        print(f"swing_{result['setting']}_v = {result['swing']:.4f}")
-        if result["setting"] == RESET_VALUE:
-            print(f"tail_current_ma = {result['current'] * 1e3:.3f}")
-    for result in results:
-        print(f"amp_target {result['setting']}: {result['seconds']:.0f} s", file=sys.stderr)
+    # a mismatch sample trims one setting only
+    if arguments.only == "sweep":
+        curve = sweep(folder / "sweep")
+        for code, swing, current in zip(curve["codes"], curve["swings"], curve["currents"]):
+            print(f"code {code:2d}: {swing:.4f} V, {current * 1e3:.3f} mA")
+        print(f"knee_code = {measure.knee(curve['codes'], curve['swings'])[0]:.2f}")
+        print(f"sweep_cpu_s = {curve['seconds']:.0f}")
+    elif os.environ.get("SIGNOFF_SEED", "").strip():
+        sample(folder)
+    else:
+        plain(folder)
 
 
 if __name__ == "__main__":

@@ -1,73 +1,116 @@
 * ============================================================================
-* clkbuf.sp   AC-coupled CML-to-CMOS clock buffer
+* clkbuf.sp   CML input, CMOS lane clock driver with duty loop
 * ============================================================================
 
 .subckt clkbuf inp inn out vdd vss
 
 * ----------------------------------------------------------------------------
-* Input coupling and self-biased first stage
+* Local reference
 * ----------------------------------------------------------------------------
 
-* bottom plate on the tank side, so its substrate parasitic loads the tank
-* and not the gate
-XCcp   p0    inp   cap_cmim w=4.5u l=4.5u
-XCcn   n0    inn   cap_cmim w=4.5u l=4.5u
-
-* 20 kohm feedback, bias at the trip point
-XRp    p1    p0    vss  rppd w=0.5u l=38u b=0
-XRn    n1    n0    vss  rppd w=0.5u l=38u b=0
-
-* first stage, 3u/9u for a gain near 2 at 5 GHz into an equal second stage
-XApN   p1    p0    vss  vss  sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XApP   p1    p0    vdd  vdd  sg13_lv_pmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u
-XAnN   n1    n0    vss  vss  sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XAnP   n1    n0    vdd  vdd  sg13_lv_pmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u
+* about 110 uA at typical, (vdd - vgs) over the rppd, so the tail currents
+* and the rppd loads' swings follow each other across the resistor spread
+XRref  vdd    ref    vss  rppd w=1u l=19u b=0
+XMref  ref    ref    vss  vss  sg13_lv_nmos w=2u l=0.26u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ----------------------------------------------------------------------------
-* Gain stages
+* Input coupling and gate bias
 * ----------------------------------------------------------------------------
 
-* Fanout stays near 1.5 per stage for gain at 5 GHz. PMOS are 3x the NMOS
-* because the slow corner stretches the high time through the chain at 2x.
-XBpN   p2    p1    vss  vss  sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XBpP   p2    p1    vdd  vdd  sg13_lv_pmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u
-XBnN   n2    n1    vss  vss  sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XBnP   n2    n1    vdd  vdd  sg13_lv_pmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u
-XCpN   p3    p2    vss  vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XCpP   p3    p2    vdd  vdd  sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
-XCnN   n3    n2    vss  vss  sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XCnP   n3    n2    vdd  vdd  sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
-XDpN   p4    p3    vss  vss  sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-XDpP   p4    p3    vdd  vdd  sg13_lv_pmos w=18u l=0.13u ng=2 ad=3.42p as=6.12p pd=18.76u ps=37.36u
-XDnN   n4    n3    vss  vss  sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-XDnP   n4    n3    vdd  vdd  sg13_lv_pmos w=18u l=0.13u ng=2 ad=3.42p as=6.12p pd=18.76u ps=37.36u
+* bottom plate on the tank side; 30 fF in series with the pair's gate keeps
+* the tank's load near 15 fF a side
+XCcp   gp     inp    cap_cmim w=4.5u l=4.5u
+XCcn   gn     inn    cap_cmim w=4.5u l=4.5u
 
-* The keepers pull p4 and n4 to cross together, which cancels the duty error
-* that both sides share. Keep them near this size: at 1u/2u on a 4u/8u stage
-* they latched and the output stopped below 0.6 V of input.
-XKpN   p4    n4    vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKpP   p4    n4    vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XKnN   n4    p4    vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XKnP   n4    p4    vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* 9.8 kohm against 30 fF, high-pass near 0.5 GHz
+XRbp   gp     vb     vss  rppd w=0.5u l=19u b=0
+XRbn   gn     vb     vss  rppd w=0.5u l=19u b=0
+
+* gates at 0.86 vdd, which leaves the tail mirror 0.2 V at the slow corner
+XRv1   vdd    vb     vss  rppd w=0.5u l=6u b=0
+XRv2   vb     vss    vss  rppd w=0.5u l=38u b=0
+XCv    vb     vss    cap_cmim w=8u l=8u
 
 * ----------------------------------------------------------------------------
-* Output driver
+* Input pair
 * ----------------------------------------------------------------------------
 
-* Five inversions from inn put out in phase with inp. The p side drives a
-* dummy copy so that p4 and n4 see equal loads.
-XOpN   dummy p4    vss  vss  sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
-XOpP   dummy p4    vdd  vdd  sg13_lv_pmos w=30u l=0.13u ng=4 ad=5.7p as=7.95p pd=31.52u ps=47.12u
-XOnN   out   n4    vss  vss  sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
-XOnP   out   n4    vdd  vdd  sg13_lv_pmos w=30u l=0.13u ng=4 ad=5.7p as=7.95p pd=31.52u ps=47.12u
+* 1.1 mA tail (12 times the reference) into 810 ohm loads; the pair runs at
+* high current density because its gate area is paid for in tank load
+XM1    an     gp     ta   vss  sg13_lv_nmos w=8u l=0.13u ng=4  ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XM2    ap     gn     ta   vss  sg13_lv_nmos w=8u l=0.13u ng=4  ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XRL1   vdd    an     vss  rppd w=2u l=6u b=0
+XRL2   vdd    ap     vss  rppd w=2u l=6u b=0
+XMtA   ta     ref    vss  vss  sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.08p as=4.76p pd=28.08u ps=32.76u
 
-* wire estimates
+* ----------------------------------------------------------------------------
+* Differential to single-ended
+* ----------------------------------------------------------------------------
+
+* PMOS mirror load, so m swings from near the tail to near vdd. A second
+* resistor-loaded pair and self-biased inverters had no gain left at 5 GHz
+* at the slow corner, where every node carries a near-sine. The pair is
+* wide for a low vgs, because it sits on the input pair's output level.
+XM3    md     an     tc   vss  sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.04p as=2.72p pd=14.04u ps=18.72u
+XM4    m      ap     tc   vss  sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.04p as=2.72p pd=14.04u ps=18.72u
+XM5    md     md     vdd  vdd  sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u
+XM6    m      md     vdd  vdd  sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u
+XMtC   tc     ref    vss  vss  sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.08p as=4.76p pd=28.08u ps=32.76u
+
+* ----------------------------------------------------------------------------
+* Coupling and duty loop
+* ----------------------------------------------------------------------------
+
+* 73 fF against about 8 fF at x passes 0.9 of m
+XC2    x      m      cap_cmim w=7u l=7u
+
+* The chain inverts, and its DC gain is far above its gain at 5 GHz, so x
+* sets the duty long before it sets the swing. The output's average,
+* low-passed, biases x, and the loop settles where the first inverter's
+* trip point sits on that average, about vdd/2. Rf and Cf put the loop's
+* pole near 19 MHz and Rz its zero near 370 MHz, which damps the loop at the
+* slow corner, where the chain's duty gain is highest. A 2 ns pole without
+* the zero rang for 10 ns there.
+* With no input the loop and the chain relax-oscillate, so out is not quiet
+* while the DCO is stopped.
+XRbx   x      ctl    vss  rppd w=0.5u l=5u b=0
+XRf    out    ctl    vss  rppd w=0.5u l=76u b=0
+XRz    ctl    cz     vss  rppd w=0.5u l=4u b=0
+XCf    cz     vss    cap_cmim w=12u l=12u
+
+* ----------------------------------------------------------------------------
+* Inverter chain
+* ----------------------------------------------------------------------------
+
+* At the slow corner an inverter's gain at 5 GHz is about 1.5 at fanout 1
+* and 1.2 at fanout 1.6, so the first two stages are equal and the rest
+* taper at 1.6. PMOS 1.6 times the NMOS, the fastest ratio here.
+XI1N   y1     x      vss  vss  sg13_lv_nmos w=2u l=0.13u ng=2   ad=0.34p as=0.68p pd=2.68u ps=5.36u
+XI1P   y1     x      vdd  vdd  sg13_lv_pmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u
+XI2N   y2     y1     vss  vss  sg13_lv_nmos w=2u l=0.13u ng=2   ad=0.34p as=0.68p pd=2.68u ps=5.36u
+XI2P   y2     y1     vdd  vdd  sg13_lv_pmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u
+XI3N   y3     y2     vss  vss  sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u
+XI3P   y3     y2     vdd  vdd  sg13_lv_pmos w=5.2u l=0.13u ng=2 ad=0.884p as=1.768p pd=5.88u ps=11.76u
+XI4N   y4     y3     vss  vss  sg13_lv_nmos w=5.2u l=0.13u ng=2 ad=0.884p as=1.768p pd=5.88u ps=11.76u
+XI4P   y4     y3     vdd  vdd  sg13_lv_pmos w=8.4u l=0.13u ng=4 ad=1.428p as=2.142p pd=9.76u ps=14.64u
+
+* output driver, 50 fF at 5 GHz rail to rail at the slow corner
+XI5N   out    y4     vss  vss  sg13_lv_nmos w=8.4u l=0.13u ng=4 ad=1.428p as=2.142p pd=9.76u ps=14.64u
+XI5P   out    y4     vdd  vdd  sg13_lv_pmos w=13.6u l=0.13u ng=4 ad=2.312p as=3.468p pd=14.96u ps=22.44u
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+
 cw_inp   inp    vss  2f
 cw_inn   inn    vss  2f
-cw_p0    p0     vss  1f
-cw_n0    n0     vss  1f
-cw_p4    p4     vss  2f
-cw_n4    n4     vss  2f
+cw_ref   ref    vss  3f
+cw_ap    ap     vss  2f
+cw_an    an     vss  2f
+cw_m     m      vss  4f
+cw_x     x      vss  1f
+cw_ctl   ctl    vss  2f
+cw_y4    y4     vss  2f
 cw_out   out    vss  3f
 
 .ends clkbuf

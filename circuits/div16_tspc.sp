@@ -41,10 +41,15 @@ XMR4    rsti   rstb    vss    vss sg13_lv_nmos w=2u    l=0.13u ng=1  ad=0.68p  a
 * state. Reset discharges bK and cuts its precharge, so qbK is held high
 * statically whatever the clock does.
 
+* Stage 0 takes qb7 straight, because the flop inverts and the Johnson
+* feedback wants not state7. Two more inverters on that path, behind the fb
+* drivers' load on qb7, missed the set-up of stage 0 at slow with the high
+* end of the swing range (state7 held one cycle long).
+
 * stage 0
-XM001   p0     d0      vdd    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XM001   p0     qb7     vdd    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
 XM002   a0     clk     p0     vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1  ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-XM003   a0     d0      vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XM003   a0     qb7     vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 XM004   pc0    rsti    vdd    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
 XM005   b0     clk     pc0    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
 XM006   b0     a0      e0     vss sg13_lv_nmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
@@ -155,38 +160,37 @@ XM608   b6     rsti    vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  a
 XM609   qb6    b6      vdd    vdd sg13_lv_pmos w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XM610   qb6    clk     g6     vss sg13_lv_nmos w=1.2u  l=0.13u ng=1  ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 XM611   g6     b6      vss    vss sg13_lv_nmos w=1.2u  l=0.13u ng=1  ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-XM612   q6     qb6     vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XM613   q6     qb6     vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+* q6 doubled to drive stage 7's doubled input
+XM612   q6     qb6     vdd    vdd sg13_lv_pmos w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XM613   q6     qb6     vss    vss sg13_lv_nmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XM614   state6 qb6     vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XM615   state6 qb6     vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 
-* stage 7
-XM701   p7     q6      vdd    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-XM702   a7     clk     p7     vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1  ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-XM703   a7     q6      vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XM704   pc7    rsti    vdd    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-XM705   b7     clk     pc7    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-XM706   b7     a7      e7     vss sg13_lv_nmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XM707   e7     clk     vss    vss sg13_lv_nmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XM708   b7     rsti    vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XM709   qb7    b7      vdd    vdd sg13_lv_pmos w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XM710   qb7    clk     g7     vss sg13_lv_nmos w=1.2u  l=0.13u ng=1  ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-XM711   g7     b7      vss    vss sg13_lv_nmos w=1.2u  l=0.13u ng=1  ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-XM712   q7     qb7     vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XM713   q7     qb7     vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+* stage 7, twice the others, because qb7 also drives stage 0, the fb
+* drivers and its state buffer, and it charges only while clk is high.
+* a7 is doubled with the rest: at the single size, b7 falling pulled the
+* floating a7 down to 0.65 V through the wider XM706 gate, and at slow_cold
+* state7 fell 377 ps after clk, later than the mid-cycle sample at 350 ps.
+XM701   p7     q6      vdd    vdd sg13_lv_pmos w=3u    l=0.13u ng=2  ad=0.51p  as=1.02p  pd=3.68u  ps=7.36u
+XM702   a7     clk     p7     vdd sg13_lv_pmos w=2.4u  l=0.13u ng=2  ad=0.408p as=0.816p pd=3.08u  ps=6.16u
+XM703   a7     q6      vss    vss sg13_lv_nmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XM704   pc7    rsti    vdd    vdd sg13_lv_pmos w=3u    l=0.13u ng=2  ad=0.45p  as=0.9p   pd=3.6u   ps=7.2u
+XM705   b7     clk     pc7    vdd sg13_lv_pmos w=3u    l=0.13u ng=2  ad=0.45p  as=0.9p   pd=3.6u   ps=7.2u
+XM706   b7     a7      e7     vss sg13_lv_nmos w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XM707   e7     clk     vss    vss sg13_lv_nmos w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XM708   b7     rsti    vss    vss sg13_lv_nmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XM709   qb7    b7      vdd    vdd sg13_lv_pmos w=4u    l=0.13u ng=2  ad=0.6p   as=1.2p   pd=4.6u   ps=9.2u
+XM710   qb7    clk     g7     vss sg13_lv_nmos w=2.4u  l=0.13u ng=2  ad=0.36p  as=0.72p  pd=3u     ps=6u
+XM711   g7     b7      vss    vss sg13_lv_nmos w=2.4u  l=0.13u ng=2  ad=0.36p  as=0.72p  pd=3u     ps=6u
 XM714   state7 qb7     vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XM715   state7 qb7     vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-
-* inverted feedback into stage 0
-XMF1    d0     q7      vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMF2    d0     q7      vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 
 * ----------------------------------------------------------------------------
 * fb and fbb drivers
 * ----------------------------------------------------------------------------
 * fb is state7, so its first rising edge follows the 8th input edge after
 * release, half a reference period at 2.5 GHz.
-* Both drivers start at qb7, so fb skips the q7 inverter. The pass gate
+* Both drivers start at qb7, with no q7 inverter in the way. The pass gate
 * on the fb side stands in for the fbb side's first inverter, and the
 * weak cross-coupled pair pulls the two crossings together.
 XMB1    fbbi   qb7     vdd    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u

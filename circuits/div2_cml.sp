@@ -14,21 +14,17 @@ XMR3  rsti  rstb  vdd   vdd sg13_lv_pmos w=8u  l=0.13u ng=4  ad=1.2p  as=1.8p  p
 XMR4  rsti  rstb  vss   vss sg13_lv_nmos w=4u  l=0.13u ng=2  ad=0.6p  as=1.2p  pd=4.6u  ps=9.2u
 
 * ----------------------------------------------------------------------------
-* Tail mirror and clock bias
+* Clock bias
 * ----------------------------------------------------------------------------
-* 50 uA in, 1.4 mA per latch tail. x32 because the tails run at only
-* 0.25 V. Twice minimum length for matching.
-XMB   ibias ibias vss   vss sg13_lv_nmos w=2u  l=0.26u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMTM  tailm ibias vss   vss sg13_lv_nmos w=64u l=0.26u ng=32 ad=9.6p  as=10.2p pd=96u   ps=102u
-XMTS  tails ibias vss   vss sg13_lv_nmos w=64u l=0.26u ng=32 ad=9.6p  as=10.2p pd=96u   ps=102u
+* The clock devices' sources sit on vss, with no tail. A mirror tail below
+* them left 0.15 V across it at slow and the clock pair in triode, so the low
+* end of the swing range steered too little current to divide. The diode is
+* two fingers of a clock device, so each clock device idles at 5 x 50 uA and
+* the clock swing then modulates it freely.
+XMB   ibias ibias vss   vss sg13_lv_nmos w=4u  l=0.13u ng=2  ad=0.6p  as=1.2p  pd=4.6u  ps=9.2u
 
-* Clock gates sit 0.25 V below vdd, 50 uA through 5 kohm, so the clock pair
-* stays out of triode under the data pair sources and steers the tail
-* cleanly. A clock pair on the tank's own DC level (vdd) sits in triode and
-* shares the tail between tracking and holding pairs, and the latches fail
-* to regenerate.
-XMBC  ckbias ibias vss  vss sg13_lv_nmos w=2u  l=0.26u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRBC  vdd   ckbias vss rppd w=0.5u l=9.3u b=0
+* 4.9 kohm and 150 fF keep the tank's second harmonic off the diode
+XRBC  ibias ckbias vss  rppd w=0.5u l=9.3u b=0
 XCBC  ckbias vss  cap_cmim w=10u l=10u
 
 * ----------------------------------------------------------------------------
@@ -44,8 +40,8 @@ XRGN  ckbias ckn  vss rppd w=0.5u l=19u b=0
 * ----------------------------------------------------------------------------
 * Master latch, transparent while ckn is high
 * ----------------------------------------------------------------------------
-XMCM1 trkm  ckn   tailm vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
-XMCM2 hldm  ckp   tailm vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
+XMCM1 trkm  ckn   vss   vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
+XMCM2 hldm  ckp   vss   vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
 
 * tracking pair, inverting feedback from the slave
 XMDM1 mn    outn  trkm  vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
@@ -60,15 +56,16 @@ XMLM2 mp    mn    hldm  vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  p
 XMRM1 mp    rsti  trkm  vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
 XMRM2 mp    rsti  hldm  vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
 
-* loads, 293 ohm, about 0.36 V single-ended swing
-XRMP  vdd   mp    vss rppd w=2u l=2u b=0
-XRMN  vdd   mn    vss rppd w=2u l=2u b=0
+* 681 ohm loads. About 0.4 V single-ended at the low end of the range, and
+* up to 0.85 V at the high end, where the clock devices' peaks are larger.
+XRMP  vdd   mp    vss rppd w=2u l=5u b=0
+XRMN  vdd   mn    vss rppd w=2u l=5u b=0
 
 * ----------------------------------------------------------------------------
 * Slave latch, transparent while ckp is high
 * ----------------------------------------------------------------------------
-XMCS1 trks  ckp   tails vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
-XMCS2 hlds  ckn   tails vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
+XMCS1 trks  ckp   vss   vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
+XMCS2 hlds  ckn   vss   vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
 
 XMDS1 outn  mp    trks  vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
 XMDS2 outp  mn    trks  vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  pd=25u   ps=30u
@@ -80,8 +77,8 @@ XMLS2 outp  outn  hlds  vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.0p  as=3.6p  p
 XMRS1 outp  rsti  trks  vss sg13_lv_nmos w=10u l=0.13u ng=5  ad=1.8p  as=1.5p  pd=14.4u ps=12u
 XMRS2 outp  rsti  hlds  vss sg13_lv_nmos w=10u l=0.13u ng=5  ad=1.8p  as=1.5p  pd=14.4u ps=12u
 
-XRSP  vdd   outp  vss rppd w=2u l=2u b=0
-XRSN  vdd   outn  vss rppd w=2u l=2u b=0
+XRSP  vdd   outp  vss rppd w=2u l=5u b=0
+XRSN  vdd   outn  vss rppd w=2u l=5u b=0
 
 * ----------------------------------------------------------------------------
 * Wire estimates

@@ -9,6 +9,7 @@ import numpy as np
 
 REF_PERIOD = 6.4e-9
 DIVIDE     = 32
+FINE_BITS  = 32
 SUB_BITS   = 4
 SUB_STEPS  = 2 ** SUB_BITS
 
@@ -22,11 +23,12 @@ class MeasureError(ValueError):
 # ============================================================================
 
 def read_wrdata(path, names):
-    """Time and each named vector of an ngspice wrdata file.
+    """Time and each named vector of an ngspice wrdata file written under wr_vecnames.
 
-    Reads both layouts: a (time, value) pair a vector, as wrdata writes by
-    default, or one time column under wr_singlescale. A wr_vecnames header
-    must name exactly the vectors asked for.
+    The header gives the layout: one time column under wr_singlescale, or a
+    (time, value) pair a vector, and it must name exactly the vectors asked
+    for. A file without the header is refused, because its layout cannot be
+    told from its numbers.
     """
     names = [names] if isinstance(names, str) else list(names)
     if not names or len(set(names)) != len(names):
@@ -41,38 +43,35 @@ def read_wrdata(path, names):
     if not lines:
         raise MeasureError(f"{path}: empty wrdata file")
 
-    # optional header
-    first = 0
-    if not lines[0].split():
+    # layout from the header
+    words = lines[0].split()
+    if not words:
         raise MeasureError(f"{path}:1: blank first line")
-    if not _is_number(lines[0].split()[0]):
-        header = [word.lower() for word in lines[0].split()]
-        single = ["time"] + [name.lower() for name in names]
-        paired = [word for name in names for word in ("time", name.lower())]
-        if header not in (single, paired):
-            raise MeasureError(f"{path}: header {header} does not name {names}")
-        first = 1
-    if first == len(lines):
-        raise MeasureError(f"{path}: header without data")
-
-    # layout from the first row
-    width = len(lines[first].split())
-    if width == 2 * len(names):
-        time_columns, value_columns = list(range(0, width, 2)), list(range(1, width, 2))
-    elif width == len(names) + 1:
-        time_columns, value_columns = [0], list(range(1, width))
+    if _is_number(words[0]):
+        raise MeasureError(f"{path}:1: no wr_vecnames header, so the layout is unknown")
+    header = [word.lower() for word in words]
+    single = ["time"] + [name.lower() for name in names]
+    paired = [word for name in names for word in ("time", name.lower())]
+    if header == single:
+        time_columns, value_columns = [0], list(range(1, len(single)))
+    elif header == paired:
+        time_columns, value_columns = list(range(0, len(paired), 2)), list(range(1, len(paired), 2))
     else:
-        raise MeasureError(f"{path}:{first + 1}: {width} columns, expected "
-                           f"{2 * len(names)} or {len(names) + 1} for {len(names)} vectors")
+        raise MeasureError(f"{path}: header {header} does not name {names}")
+    width = len(header)
+    if len(lines) == 1:
+        raise MeasureError(f"{path}: header without data")
 
     # numbers
     try:
-        data = np.loadtxt(lines[first:], ndmin=2, comments=None)
+        data = np.loadtxt(lines[1:], ndmin=2, comments=None)
     except ValueError:
-        raise MeasureError(f"{path}: {_first_fault(lines, first, width)}") from None
+        raise MeasureError(f"{path}: {_first_fault(lines, 1, width)}") from None
+    if data.shape[1] != width:
+        raise MeasureError(f"{path}: {data.shape[1]} columns under a header of {width}")
     if not np.all(np.isfinite(data)):
         row = int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0])
-        raise MeasureError(f"{path}:{first + row + 1}: value not finite")
+        raise MeasureError(f"{path}:{row + 2}: value not finite")
 
     # one shared, rising time
     time = data[:, 0]
@@ -82,7 +81,7 @@ def read_wrdata(path, names):
     step = np.diff(time)
     if np.any(step < 0):
         row = int(np.flatnonzero(step < 0)[0]) + 1
-        raise MeasureError(f"{path}:{first + row + 1}: time goes back "
+        raise MeasureError(f"{path}:{row + 2}: time goes back "
                            f"({time[row - 1]:.6e} then {time[row]:.6e})")
 
     # ngspice writes a breakpoint twice; the later row holds the value after it
@@ -207,6 +206,39 @@ def hold_pp(errors, count=16):
     return float(np.ptp(errors[-count:]))
 
 
+def correction(errors, cycles=10, zero=0.0):
+    """Phase error removed over cycles reference cycles, about the detector's zero.
+
+    Positive when the loop moves the error toward zero, negative when it
+    moves it away.
+    """
+    errors = np.asarray(errors, dtype=float) - float(zero)
+    if errors.ndim != 1 or errors.size < cycles + 1 or cycles < 1:
+        raise MeasureError(f"{errors.size} phase errors, need {cycles + 1}")
+    if not np.all(np.isfinite(errors[:cycles + 1])):
+        raise MeasureError("phase errors hold a value that is not finite")
+    if errors[0] == 0:
+        raise MeasureError("the step starts at the detector's zero, so a correction has no sign")
+    return float(np.sign(errors[0]) * (errors[0] - errors[cycles]))
+
+
+def step_error_pct(measured, model):
+    """Largest gap between two phase-step responses, as a share of the measured correction.
+
+    Both hold the phase error at the same reference edges, from the step on.
+    """
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if measured.ndim != 1 or measured.shape != model.shape or measured.size < 2:
+        raise MeasureError(f"responses of {measured.shape} and {model.shape} edges do not compare")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise MeasureError("a step response holds a value that is not finite")
+    removed = abs(measured[0] - measured[-1])
+    if removed == 0:
+        raise MeasureError("the measured response removes no phase error")
+    return float(100 * np.max(np.abs(measured - model)) / removed)
+
+
 # ============================================================================
 # Bank codes
 # ============================================================================
@@ -215,6 +247,8 @@ def code_from_bits(fine_bits, sub_bits):
     """code = 16 x (fine cells at 1) + sub, from bit levels (LSB first)."""
     fine = _bits(fine_bits, "fine")
     sub = _bits(sub_bits, "sub")
+    if fine.size != FINE_BITS:
+        raise MeasureError(f"{fine.size} fine bits, expected {FINE_BITS}")
     if sub.size != SUB_BITS:
         raise MeasureError(f"{sub.size} sub bits, expected {SUB_BITS}")
 
@@ -229,12 +263,24 @@ def code_from_bits(fine_bits, sub_bits):
     return SUB_STEPS * ones + int(sub @ (1 << np.arange(SUB_BITS)))
 
 
-def code_travel(codes, preset):
-    """max |code - preset| over a run, in sub-bank steps."""
+def code_travel(codes, preset, predicted, count=16):
+    """Signed travel toward the predicted code, in sub-bank steps.
+
+    The distance from the preset to the predicted code less the distance
+    left at the end of the run (the mean of the last count codes). A loop
+    that integrates the wrong way reads negative, and an overshoot counts
+    against the travel instead of for it.
+    """
     codes = _integers(codes, "codes")
-    if codes.size == 0:
-        raise MeasureError("no codes")
-    return int(np.max(np.abs(codes - int(preset))))
+    if codes.size < count or count < 1:
+        raise MeasureError(f"{codes.size} codes, need the last {count}")
+    preset, predicted = float(preset), float(predicted)
+    if not (math.isfinite(preset) and math.isfinite(predicted)):
+        raise MeasureError("preset and predicted codes must be finite")
+    if abs(predicted - preset) < 1:
+        raise MeasureError(f"preset {preset:g} is within one step of the predicted code {predicted:g}")
+    final = float(np.mean(codes[-count:]))
+    return abs(predicted - preset) - abs(final - predicted)
 
 
 def _bits(bits, name):
@@ -312,3 +358,238 @@ def worst(values, key=abs):
     if not all(math.isfinite(k) for k in keys):
         raise MeasureError(f"a key is not finite: {keys}")
     return max(zip(keys, values))[1]
+
+
+# ============================================================================
+# DCO tank
+# ============================================================================
+
+def cycle_swing(time, plus, minus, start, stop):
+    """Differential peak swing: mean over the whole cycles in [start, stop] of
+    (max - min) / 2 of plus - minus, each cycle bounded by rising zero crossings."""
+    time, plus = _trace(time, plus)
+    _, minus = _trace(time, minus)
+    difference = plus - minus
+    edges = crossings(time, difference, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"{max(edges.size - 1, 0)} whole cycles between {start:.4e} s and {stop:.4e} s, need two")
+    halves = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (time >= first) & (time <= last)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError(f"cycle at {first:.4e} s has fewer than four samples")
+        halves.append((difference[inside].max() - difference[inside].min()) / 2)
+    return float(np.mean(halves))
+
+
+def fitted_frequency(time, value, level, start, stop):
+    """Frequency from a straight-line fit of the rising crossing times in
+    [start, stop] against their count, which averages the timing error of
+    every crossing rather than the first and last alone."""
+    edges = crossings(time, value, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} rising crossings of {level} V between "
+                           f"{start:.4e} s and {stop:.4e} s, need three")
+    count = np.arange(edges.size)
+    period = np.polyfit(count, edges, 1)[0]
+    return float(1 / period)
+
+
+def trap_limit(coarse, coarse_step, fine, fine_step):
+    """Frequency at zero time step from two runs, as trap's error goes with step^2."""
+    values = [coarse, coarse_step, fine, fine_step]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"frequencies and steps must be finite: {values}")
+    if not 0 < fine_step < coarse_step:
+        raise MeasureError(f"steps must satisfy 0 < fine < coarse, not {fine_step:g} and {coarse_step:g}")
+    ratio = (fine_step / coarse_step) ** 2
+    return (fine - ratio * coarse) / (1 - ratio)
+
+
+def trap_corrected(frequency, reference, correction):
+    """frequency plus the correction measured at reference, scaled with f^3:
+    trap's relative error goes with (2 pi f h)^2."""
+    if not (math.isfinite(frequency) and math.isfinite(reference) and math.isfinite(correction)) or reference <= 0:
+        raise MeasureError(f"bad correction inputs: {frequency}, {reference}, {correction}")
+    return frequency + correction * (frequency / reference) ** 3
+
+
+def reach_code(codes, swings, target):
+    """Code at which the swing first reaches target, linear between points;
+    None if it never does. Rounded up, it is the code a SAR against a
+    comparator at target ends on for a swing that rises with code."""
+    codes, swings = _curve(codes, swings)
+    above = np.flatnonzero(swings >= target)
+    if not above.size:
+        return None
+    index = above[0]
+    if index == 0:
+        return float(codes[0])
+    c0, c1, s0, s1 = codes[index - 1], codes[index], swings[index - 1], swings[index]
+    return float(c0 + (target - s0) / (s1 - s0) * (c1 - c0))
+
+
+def knee(codes, swings, low=0.45, high=0.65, ratio=0.5):
+    """Knee of swing against tail code: (code, swing) where the swing per code
+    step first falls to ratio times its mean between the low and high swings,
+    the current-limited region. Linear between points."""
+    codes, swings = _curve(codes, swings)
+    start, end = reach_code(codes, swings, low), reach_code(codes, swings, high)
+    if start is None or end is None or end <= start:
+        raise MeasureError(f"swing does not rise from {low} V to {high} V over codes {codes[0]} to {codes[-1]}")
+    reference = (_at(codes, swings, end) - _at(codes, swings, start)) / (end - start)
+    slopes = np.diff(swings) / np.diff(codes)
+    middles = (codes[:-1] + codes[1:]) / 2
+    later = middles > end
+    below = np.flatnonzero(later & (slopes <= ratio * reference))
+    if not below.size:
+        raise MeasureError(f"no knee: swing per code stays above {ratio} x {reference * 1e3:.1f} mV up to code {codes[-1]}")
+    index = below[0]
+    if index == 0 or not later[index - 1]:
+        code = middles[index]
+    else:
+        # slope crosses the knee value between two step midpoints
+        s0, s1 = slopes[index - 1], slopes[index]
+        code = middles[index - 1] + (s0 - ratio * reference) / (s0 - s1) * (middles[index] - middles[index - 1])
+    return float(code), float(np.interp(code, codes, swings))
+
+
+def band_overlaps(f_low, f_high):
+    """Overlap of each coarse band with the next as a percentage of the larger
+    of their fine ranges; f_low and f_high are each band's ends, by code."""
+    low = np.asarray(f_low, dtype=float)
+    high = np.asarray(f_high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2:
+        raise MeasureError(f"band ends must be two equal lists of two or more, not {low.shape} and {high.shape}")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise MeasureError("band ends hold a value that is not finite")
+    if np.any(high <= low):
+        raise MeasureError(f"band {int(np.flatnonzero(high <= low)[0])} has no fine range")
+    spans = high - low
+    return 100 * (high[:-1] - low[1:]) / np.maximum(spans[:-1], spans[1:])
+
+
+def carry_error(below, top, carried, above):
+    """Real carry against one sub-bank LSB: (f(k+1, 0) - f(k, 15)) less the
+    mean of the LSBs on either side, f(k, 15) - f(k, 14) and f(k+1, 1) - f(k+1, 0)."""
+    values = [below, top, carried, above]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"carry frequencies must be finite: {values}")
+    lsb = ((top - below) + (above - carried)) / 2
+    if lsb <= 0:
+        raise MeasureError(f"sub bank does not raise the frequency: LSBs {top - below:.4g} and {above - carried:.4g} Hz")
+    return (carried - top) - lsb
+
+
+def _curve(codes, swings):
+    codes = np.asarray(codes, dtype=float)
+    swings = np.asarray(swings, dtype=float)
+    if codes.ndim != 1 or codes.shape != swings.shape or codes.size < 3:
+        raise MeasureError(f"codes and swings must be two equal lists of three or more, not {codes.shape} and {swings.shape}")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(swings))):
+        raise MeasureError("codes or swings hold a value that is not finite")
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("codes do not increase")
+    return codes, swings
+
+
+def _at(codes, swings, code):
+    return float(np.interp(code, codes, swings))
+
+
+# ============================================================================
+# Amplitude trim
+# ============================================================================
+
+def bus_values(trace, pattern, count, times, threshold):
+    """The bus pattern.format(0) .. pattern.format(count - 1), bit 0 the LSB,
+    read at each of times against threshold, linear between samples."""
+    times = np.asarray(times, dtype=float)
+    if count < 1 or times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise MeasureError(f"need one or more bits and finite read times, not {count} and {times}")
+    time = np.asarray(trace["time"], dtype=float)
+    if times.size and (times.min() < time[0] or times.max() > time[-1]):
+        raise MeasureError(f"read times {times.min():.4e} to {times.max():.4e} s leave the trace")
+    values = np.zeros(times.size, dtype=np.int64)
+    for bit in range(count):
+        name = pattern.format(bit)
+        if name not in trace:
+            raise MeasureError(f"no bus line {name}")
+        time, line = _trace(time, trace[name])
+        values |= (np.interp(times, time, line) > threshold).astype(np.int64) << bit
+    return values
+
+
+def cycle_mean(time, value, width):
+    """Mean of value over the width before each sample, so a ripple of period
+    width averages out; the first width of the trace is left as it is."""
+    time, value = _trace(time, value)
+    if not width > 0:
+        raise MeasureError(f"width must be positive, not {width}")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    back = np.interp(time - width, time, area)
+    mean = (area - back) / width
+    early = time < time[0] + width
+    mean[early] = value[early]
+    return mean
+
+
+def cycle_swings(time, plus, minus):
+    """(time, swing) of each whole cycle of plus - minus: half its peak-to-peak
+    between rising zero crossings, placed at the cycle's end. Each extreme is
+    the vertex of a parabola through the extreme sample and its neighbours, so
+    a coarse time step does not clip the peaks."""
+    time, plus = _trace(time, plus)
+    _, minus = _trace(time, minus)
+    difference = plus - minus
+    edges = crossings(time, difference, 0.0, "rise")
+    if edges.size < 2:
+        raise MeasureError(f"{max(edges.size - 1, 0)} whole cycles, need one")
+    slots = np.searchsorted(time, edges)
+    ends, swings = [], []
+    for first, last, end in zip(slots[:-1], slots[1:], edges[1:]):
+        if last - first < 4:
+            continue
+        high = _vertex(time, difference, first + int(np.argmax(difference[first:last])))
+        low = _vertex(time, difference, first + int(np.argmin(difference[first:last])))
+        ends.append(end)
+        swings.append((high - low) / 2)
+    return np.array(ends), np.array(swings)
+
+
+def _vertex(time, value, index):
+    if index == 0 or index == value.size - 1:
+        return float(value[index])
+    t = time[index - 1:index + 2] - time[index]
+    a, b, c = np.polyfit(t, value[index - 1:index + 2], 2)
+    if a == 0:
+        return float(value[index])
+    return float(c - b * b / (4 * a))
+
+
+def window_swing(time, plus, minus, start, stop):
+    """Mean of the cycle swings that end in [start, stop]."""
+    ends, swings = cycle_swings(time, plus, minus)
+    inside = (ends >= start) & (ends <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{np.count_nonzero(inside)} whole cycles between {start:.4e} s and {stop:.4e} s, need two")
+    return float(np.mean(swings[inside]))
+
+
+def settle_time(time, value, start, stop, band):
+    """Seconds from start to the last sample in (start, stop] outside final +- band,
+    final being the mean over the last tenth of the span; 0 if none is outside."""
+    time, value = _trace(time, value)
+    if not (band > 0 and stop > start):
+        raise MeasureError(f"band must be positive and stop after start, not {band}, {start:.4e}, {stop:.4e}")
+    inside = (time > start) & (time <= stop)
+    tail = inside & (time > stop - (stop - start) / 10)
+    if np.count_nonzero(tail) < 1 or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"too few samples between {start:.4e} s and {stop:.4e} s")
+    final = float(np.mean(value[tail]))
+    outside = np.flatnonzero(inside & (np.abs(value - final) > band))
+    if not outside.size:
+        return 0.0
+    return float(time[outside[-1]] - start)

@@ -29,6 +29,14 @@ def environment():
     return {name: Path(os.environ[name]) for name in names}
 
 
+def workers(share=4):
+    """Worker processes a bench may run beside the others: one for every share cores.
+
+    signoff counts a command bench as one core and runs benches side by side,
+    so a bench's own pool takes only its part of the machine."""
+    return max(1, len(os.sched_getaffinity(0)) // share)
+
+
 def corner():
     return os.environ.get("SIGNOFF_CORNER", "typical")
 

@@ -316,8 +316,9 @@ def latency(divider, state=False):
 # Known-answer cases
 # ----------------------------------------------------------------------------
 
+# 110 ps is the settling run's maximum step (benches/loop.py, SETTLE_STEP)
 @pytest.mark.parametrize("divider", ["pair", "div32"])
-@pytest.mark.parametrize("step", [4e-12, 1e-12])
+@pytest.mark.parametrize("step", [4e-12, 1e-12, 110e-12])
 def test_fixed_code(divider, step, osdi, tmp_path):
     waves = run(deck(divider, step), tmp_path, osdi)
     check_swing(waves)
@@ -330,9 +331,10 @@ def test_fixed_code(divider, step, osdi, tmp_path):
 
 
 @pytest.mark.parametrize("divider", ["pair", "div32"])
-def test_code_step(divider, osdi, tmp_path):
+@pytest.mark.parametrize("step", [4e-12, 110e-12])
+def test_code_step(divider, step, osdi, tmp_path):
     step_frequency = 8 * MODEL["sub_step"]
-    waves = run(deck(divider, 4e-12, step_line="sub3"), tmp_path, osdi)
+    waves = run(deck(divider, step, step_line="sub3"), tmp_path, osdi)
     rises, worst = check_fb(waves, latency(divider), step_frequency)
     measured, expected = check_period_change(rises, step_frequency)
     print(f"\n{divider} fb_error_ps = {worst * 1e12:.6f} period_change_ps = {measured * 1e12:.4f} "
@@ -384,3 +386,94 @@ def test_held_reset_fails(osdi, tmp_path):
     waves = run(deck("pair", 4e-12, reset=False), tmp_path, osdi)
     with pytest.raises(TimingError, match="fb rising edges"):
         check_fb(waves, latency("pair"))
+
+
+# ----------------------------------------------------------------------------
+# Phase steps of the loop decks
+# ----------------------------------------------------------------------------
+
+def phase_step_deck(phase_steps, cycles):
+    """The loop decks' reference and control script around the behavioural DCO
+    at exactly 32 reference periods and div32_beh, so fb keeps each phase that
+    a step gives it. The dividers are released just after a falling reference
+    edge, as pll_core's restart flop releases them."""
+    import sys
+    sys.path.insert(0, str(ROOT))
+    from hacpll import loopdeck
+
+    stop = 160e-9
+    model = dict(MODEL, f_base=FREQUENCY, coarse_step=0, coarse_curve=0, phase0=0.3)
+    sources, nodes = code_sources({"coarse": 0, "fine": 0, "sub": 0, "prop": 0})
+    probes = ["v(ref)", "v(fb)", "v(xcore.fbb)", "v(xcore.div_rst)"]
+    return f"""loop deck phase steps
+.include "{ROOT / 'behavioural' / 'dco_beh.sp'}"
+.include "{ROOT / 'behavioural' / 'div_beh.sp'}"
+.param vdd={VDD}
+
+.subckt core ref fb outp outn vdd
+{sources}
+Xdco outp outn ibias tail0 tail1 tail2 tail3 tail4 tail5 {nodes} vdd 0 dco_beh
++ {" ".join(f"{key}={value:.10g}" for key, value in model.items())}
+Vrst div_rst 0 pwl(0 {VDD} 9.86n {VDD} 9.89n 0)
+Xdiv outp outn div_rst fb fbb s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 div32_beh
++ div2_delay={DIV2_DELAY} fb_delay={FB_DELAY} state_delay={STATE_DELAY} edge={EDGE}
+.ends core
+
+Vdd vdd 0 {VDD}
+{loopdeck.reference(stop)}
+Rbuf ref_in ref 100
+Cref ref 0 20f
+xcore ref fb outp outn vdd core
+
+.control
+{loopdeck.control("steps", probes, stop, 4e-12, phase_steps, cycles)}
+.endc
+.end
+""", probes
+
+
+def run_steps(text, probes, folder, osdi_path):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi_path}\n")
+    (folder / "steps.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "steps.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    (folder / "steps.log").write_text(log)
+    bad = [line for line in log.splitlines() if re.search(r"\berror\b|aborted|unable to|too small", line, re.I)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed (exit {done.returncode}): {bad[:3]}")
+    import sys
+    sys.path.insert(0, str(ROOT))
+    from hacpll import loopdeck, measure
+    return measure.read_wrdata(folder / "steps.txt", probes), loopdeck
+
+
+def test_phase_steps_land_on_their_targets(osdi, tmp_path):
+    from hacpll.loopdeck import PhaseStep
+    steps = [PhaseStep(0, move=-0.8e-9), PhaseStep(1, target=12e-12), PhaseStep(3, target=-25e-12)]
+    text, probes = phase_step_deck(steps, 5)
+    trace, loopdeck = run_steps(text, probes, tmp_path, osdi)
+    release, ref, fb = loopdeck.edges(trace)
+    _, errors = loopdeck.phase_errors(trace, 1)
+
+    # edge 1 is moved clear of fb on the early side, then each target holds
+    assert errors[0] > 0.5e-9
+    assert errors[1:3] == pytest.approx([12e-12] * 2, abs=TOLERANCE)
+    assert errors[3:] == pytest.approx([-25e-12] * (len(errors) - 3), abs=TOLERANCE)
+
+    # the fast reset clock is laid on the 156.25 MHz grid from the release on
+    assert ref[0] - release == pytest.approx(3.2e-9 - 0.8e-9, abs=0.2e-9)
+    assert np.diff(ref[3:]) == pytest.approx(np.full(len(ref) - 4, 6.4e-9), abs=0.05e-12)
+
+    # the run ends just after edge 3 + 5
+    assert len(errors) == 8
+
+
+def test_phase_steps_reject_a_wrong_target(osdi, tmp_path):
+    from hacpll.loopdeck import PhaseStep
+    text, probes = phase_step_deck([PhaseStep(1, target=40e-12)], 3)
+    trace, loopdeck = run_steps(text, probes, tmp_path, osdi)
+    _, errors = loopdeck.phase_errors(trace, 2)
+    loopdeck.check_step(errors[0], 40e-12, 0.3e-12, "steps")
+    with pytest.raises(loopdeck.spice.SimulationError, match="phase step reached"):
+        loopdeck.check_step(errors[0], -40e-12, 5e-12, "steps")

@@ -15,14 +15,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECK = pathlib.Path(__file__).resolve().parent / "pll_cosim_smoke.cir"
 VVP = "pll_cosim_smoke.vvp"
 
-SOURCES = ["reset_sync.sv", "bus_sync.sv", "johnson_decode.sv", "integral_path.sv",
-           "lock_detect.sv", "amp_trim.sv", "sequencer.sv", "pll_ctrl.sv", "pll_cosim.sv"]
 
 # ----------------------------------------------------------------------------
 # Build parameters
 # ----------------------------------------------------------------------------
 # WIN_LEN is longer than the run, so no lock or gear shift moves the codes.
 PARAMETERS = {
+    "MANUAL":        1,
     "PRESET_COARSE": 21,
     "PRESET_FINE":   5,
     "PRESET_SUB":    9,
@@ -71,7 +70,7 @@ def main():
     # name and is loaded relative to the run folder.
     build = ["iverilog", "-g2012", "-s", "pll_cosim", "-o", str(run_folder / VVP)]
     build += [f"-Ppll_cosim.{name}={value}" for name, value in PARAMETERS.items()]
-    build += [str(ROOT / "rtl" / source) for source in SOURCES]
+    build += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     result = subprocess.run(build, capture_output=True, text=True)
     if result.returncode != 0:
         fail(f"iverilog\n{result.stdout}{result.stderr}")

@@ -10,7 +10,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-BENCHES = ["tb_integral", "tb_lock_detect", "tb_amp_trim", "tb_pll_ctrl", "tb_reset"]
+BENCHES = ["tb_integral", "tb_lock_detect", "tb_band_search", "tb_registers", "tb_amp_trim", "tb_pll_ctrl", "tb_reset"]
 
 
 def main():

@@ -88,6 +88,12 @@ module tb_lock_detect;
             cycle(k % 2 == 0, k % 2 == 0, 200 + (k % 2), base + (k % 3 == 1));
     endtask
 
+    // the same dither with the window's first sample on the upper state
+    task automatic healthy_upper(input int clocks, input int base);
+        for (int k = 0; k < clocks; k++)
+            cycle(k % 2 == 0, k % 2 == 0, 200 + (k % 2), base + 1 - (k % 3 == 1));
+    endtask
+
     initial begin
         clear_counts();
         #20 rst_n = 1'b1;
@@ -103,6 +109,24 @@ module tb_lock_detect;
         begin_windows();
         healthy(3 * WINDOW, 15);
         check(passes == 3 && slips == 0, "dither across the 15 to 0 wrap is no slip");
+
+        // first sample on the upper state, later ones a state below
+        begin_windows();
+        healthy_upper(3 * WINDOW, 9);
+        check(passes == 3 && slips == 0, "deviation of minus one from the first sample is no slip");
+        begin_windows();
+        healthy_upper(3 * WINDOW, 15);
+        check(passes == 3 && slips == 0, "deviation of minus one across the 0 to 15 wrap is no slip");
+
+        // deviation of two across the wrap
+        begin_windows();
+        steady(5, 15);
+        cycle(1'b1, 1'b1, 200, 1);
+        check(slips == 1, "deviation of two across the 15 to 0 wrap is a slip");
+        begin_windows();
+        steady(5, 0);
+        cycle(1'b1, 1'b1, 200, 14);
+        check(slips == 1, "deviation of minus two across the 0 to 15 wrap is a slip");
 
         // deviation of two from the window's first sample
         begin_windows();

@@ -11,24 +11,41 @@ module tb_pll_ctrl;
     // ------------------------------------------------------------------------
     // Device and registers
     // ------------------------------------------------------------------------
+    // Reset values of this testbench's device. Each case writes its own
+    // register values over APB and restarts the sequencer.
+    localparam logic [4:0] RESET_COARSE = 5'd21;
+    localparam logic [5:0] RESET_FINE   = 6'd5;
+    localparam logic [3:0] RESET_SUB    = 4'd9;
+    localparam logic [5:0] RESET_TAIL   = 6'd13;
+
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        dec = 1'b0;
     logic        dec_d = 1'b0;
     logic [7:0]  state = '0;
     logic        amp_hi = 1'b0;
+    logic        psel = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite = 1'b0;
+    logic [7:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
 
     logic        manual = 1'b1;
     logic        start_gear = 1'b0;
-    logic [4:0]  preset_coarse = 5'd21;
-    logic [5:0]  preset_fine = 6'd5;
-    logic [3:0]  preset_sub = 4'd9;
-    logic [5:0]  preset_tail = 6'd13;
     logic        trim_enable = 1'b0;
+    logic        lol_search = 1'b1;
+    logic [4:0]  preset_coarse = RESET_COARSE;
+    logic [5:0]  preset_fine = RESET_FINE;
+    logic [3:0]  preset_sub = RESET_SUB;
+    logic [5:0]  preset_tail = RESET_TAIL;
     logic [7:0]  start_wait  = 8'd0;
-    logic        knee_enable = 1'b0;
     logic [2:0]  amp_target = 3'd5;
     logic [7:0]  trim_step = 8'd2;
+    logic [7:0]  count_len = 8'd16;
+    logic [7:0]  count_gap = 8'd2;
     logic [8:0]  win_len = 9'd16;
     logic [7:0]  ki_acq = 8'd8;
     logic [7:0]  ki_trk = 8'd1;
@@ -52,7 +69,21 @@ module tb_pll_ctrl;
     logic        lol;
     logic        slip;
 
-    pll_ctrl dut (.*);
+    pll_ctrl #(
+        .TRIM_ENABLE   (1'b0),
+        .PRESET_COARSE (RESET_COARSE),
+        .PRESET_FINE   (RESET_FINE),
+        .PRESET_SUB    (RESET_SUB),
+        .PRESET_TAIL   (RESET_TAIL),
+        .START_WAIT    (8'd0),
+        .AMP_TARGET    (3'd5),
+        .TRIM_STEP     (8'd2),
+        .WIN_LEN       (9'd16),
+        .SUM_LIMIT     (10'd4),
+        .LOL_LIMIT     (10'd8)
+    ) dut (.*);
+
+    `include "apb.svh"
 
     always #6.4 clk = ~clk;
 
@@ -156,21 +187,33 @@ module tb_pll_ctrl;
     // ------------------------------------------------------------------------
     int release_clock;
 
+    // Reset, the case's registers over APB, then a sequencer restart.
     task automatic restart_device();
         @(negedge clk);
         rst_n = 1'b0;
         repeat (3) @(negedge clk);
-        check(coarse == preset_coarse && tail == preset_tail && sub == preset_sub,
-              "code lines show the presets in reset");
+        check(coarse == RESET_COARSE && tail == RESET_TAIL && sub == RESET_SUB && fine == thermometer(RESET_FINE),
+              "code lines show the reset presets in reset");
+        rst_n = 1'b1;
+        repeat (3) @(negedge clk);
+        apb_write(REG_PRESET, {2'd0, preset_tail, 4'd0, preset_sub, 2'd0, preset_fine, 3'd0, preset_coarse});
+        apb_write(REG_TRIM,   {13'd0, amp_target, trim_step, start_wait});
+        apb_write(REG_SEARCH, {16'd0, count_gap, count_len});
+        apb_write(REG_GAIN,   {8'd0, shift_preload, ki_trk, ki_acq});
+        apb_write(REG_WINDOW, {10'd0, run_limit, 7'd0, win_len});
+        apb_write(REG_LIMIT,  {6'd0, lol_limit, 6'd0, sum_limit});
+        apb_write(REG_SPAN,   {16'd0, span_trk, span_acq});
+        apb_write(REG_CTRL,   {27'd0, lol_search, 1'b0, trim_enable, start_gear, manual});
+        apb_write(REG_STATUS, 32'h0000_0004);
+        apb_write(REG_CTRL,   {23'd0, 1'b1, 3'd0, lol_search, 1'b0, trim_enable, start_gear, manual});
         mismatches = 0;
         adds       = 0;
         removes    = 0;
         slips      = 0;
-        rst_n      = 1'b1;
         release_clock = clock_count;
     endtask
 
-    // clocks from reset release until the condition holds, -1 if never
+    // clocks from the restart until the condition holds, -1 if never
     task automatic wait_for(input string what, input int limit, output int clocks);
         clocks = -1;
         for (int k = 0; k < limit; k++) begin
@@ -183,7 +226,10 @@ module tb_pll_ctrl;
                 (what == "detect"    && dut.detect) ||
                 (what == "tracking"  && tracking) ||
                 (what == "locked"    && locked) ||
-                (what == "lol"       && lol)) begin
+                (what == "lol"       && lol) ||
+                (what == "search"    && dut.search_busy) ||
+                (what == "searched"  && dut.sequencer.phase != 3'd3 && !dut.search_busy) ||
+                (what == "halt"      && dut.sequencer.phase == 3'd6)) begin
                 clocks = clock_count - release_clock;
                 break;
             end
@@ -194,6 +240,16 @@ module tb_pll_ctrl;
     int load_clock;
     int run_clock;
     int fine_count;
+    int search_clock;
+    int trim_clock;
+    int shift_clock;
+    bit ever_locked;
+    logic [31:0] status;
+
+    // locked seen high since the flag was last cleared
+    always @(posedge clk)
+        if (locked)
+            ever_locked = 1'b1;
 
     function automatic int count_ones(input logic [31:0] value);
         count_ones = $countones(value);
@@ -209,26 +265,26 @@ module tb_pll_ctrl;
         pattern     = RISING;
         restart_device();
         wait_for("load", 20, load_clock);
-        $display("INFO presets load %0d clocks after reset release", load_clock);
+        $display("INFO presets load %0d clocks after the restart", load_clock);
         check(load_clock > 0 && fine == thermometer(5) && sub == 4'd9,
               "presets reach coarse, fine and sub");
         check(div_rst && prop_en == 4'b0000 && target == 3'd5,
               "trim holds div_rst and parks the prop units");
         wait_for("trim_done", 200, clocks);
-        $display("INFO trim done %0d clocks after reset release", clocks);
+        $display("INFO trim done %0d clocks after the restart", clocks);
         check(clocks == load_clock + 6 * 2, "trim takes 6 steps of trim_step clocks");
         check(tail == 6'd37, $sformatf("trim ends at the comparator threshold 37 (%0d)", tail));
         check(fine == thermometer(5) && sub == 4'd9 && !dut.detect,
               "loop frozen during trim");
         wait_for("run", 20, run_clock);
-        $display("INFO div_rst released %0d clocks after reset release", run_clock);
+        $display("INFO div_rst released %0d clocks after the restart", run_clock);
         check(run_clock == clocks + 1, "div_rst falls the clock after trim_done");
         check(prop_en == 4'b1111 && !tracking, "acquisition gear enables four prop units");
         wait_for("integrate", 20, clocks);
-        $display("INFO integral runs %0d clocks after reset release", clocks);
+        $display("INFO integral runs %0d clocks after the restart", clocks);
         check(clocks == run_clock + 1, "integral starts one clock after the divider release");
         wait_for("detect", 20, clocks);
-        $display("INFO lock detector runs %0d clocks after reset release", clocks);
+        $display("INFO lock detector runs %0d clocks after the restart", clocks);
         repeat (40) @(negedge clk);
         check(count_ones(fine) > 5, "fine code rises with dec held at 1");
         check(mismatches == 0, $sformatf("integral follows K x (d_old + d_new) with ki_acq (%0d mismatches)", mismatches));
@@ -242,7 +298,7 @@ module tb_pll_ctrl;
         wait_for("load", 20, load_clock);
         check(tail == 6'd13 && !trim_done, "without trim the tail takes its preset");
         wait_for("run", 20, clocks);
-        $display("INFO without trim div_rst released %0d clocks after reset release", clocks);
+        $display("INFO without trim div_rst released %0d clocks after the restart", clocks);
         check(clocks == load_clock + 1, "div_rst falls the clock after the presets load");
 
         // --------------------------------------------------------------------
@@ -253,7 +309,7 @@ module tb_pll_ctrl;
         wait_for("load", 20, load_clock);
         check(tail == 6'd13 && div_rst && prop_en == 4'b0000, "start wait holds the preset tail and div_rst");
         wait_for("run", 40, clocks);
-        $display("INFO with start_wait 6 div_rst released %0d clocks after reset release", clocks);
+        $display("INFO with start_wait 6 div_rst released %0d clocks after the restart", clocks);
         check(clocks == load_clock + 6, "div_rst falls start_wait clocks after the load");
         start_wait = 8'd0;
         restart_device();
@@ -264,11 +320,11 @@ module tb_pll_ctrl;
         // Lock in acquisition, shift, lock in tracking
         // --------------------------------------------------------------------
         wait_for("tracking", 200, clocks);
-        $display("INFO shift to tracking %0d clocks after reset release", clocks);
+        $display("INFO shift to tracking %0d clocks after the restart", clocks);
         check(clocks > 0 && prop_en == 4'b0001, "two passing windows shift to tracking with one prop unit");
         check(adds == 1 && removes == 0, $sformatf("preload added once at the shift (%0d)", adds));
         wait_for("locked", 200, clocks);
-        $display("INFO locked %0d clocks after reset release", clocks);
+        $display("INFO locked %0d clocks after the restart", clocks);
         check(clocks > 0 && locked && tracking, "two passing tracking windows set locked");
         repeat (100) @(negedge clk);
         check(locked && !lol && slips == 0 && adds == 1, "healthy limit cycle stays locked with no slip");
@@ -318,7 +374,7 @@ module tb_pll_ctrl;
         wait_for("run", 20, clocks);
         check(tracking && prop_en == 4'b0001, "tracking start enables one prop unit");
         wait_for("locked", 200, clocks);
-        $display("INFO tracking start locked %0d clocks after reset release", clocks);
+        $display("INFO tracking start locked %0d clocks after the restart", clocks);
         check(clocks > 0 && adds == 0, "tracking start locks with no preload");
         check(mismatches == 0, $sformatf("tracking start integral uses ki_trk (%0d mismatches)", mismatches));
         start_gear = 1'b0;
@@ -336,6 +392,131 @@ module tb_pll_ctrl;
         repeat (600) @(negedge clk);
         check(fine == 32'h0 && sub == 4'd0, "integral saturates at fine 0 sub 0");
         check(mismatches == 0, "integral consistent through saturation");
+
+        // --------------------------------------------------------------------
+        // Slip between the shift and lock
+        // --------------------------------------------------------------------
+        preset_fine = 6'd5;
+        preset_sub  = 4'd9;
+        pattern     = HEALTHY;
+        restart_device();
+        wait_for("tracking", 200, shift_clock);
+        ever_locked = 1'b0;
+        check(shift_clock > 0 && !locked, "shift to tracking before lock is declared");
+        @(negedge clk);
+        jump = 4;
+        @(negedge clk);
+        jump = 0;
+        wait_for("lol", 10, clocks);
+        check(clocks > 0 && lol && !tracking && !ever_locked && prop_en == 4'b1111,
+              $sformatf("slip in tracking before lock is loss of lock (%0d clocks after the shift)", clocks - shift_clock));
+        check(removes == 1, "preload taken out at the loss before lock");
+
+        // lol is sticky and cleared by writing 1
+        wait_for("locked", 300, clocks);
+        apb_read(REG_STATUS, status);
+        check(status[2] && status[0] && status[1], $sformatf("STATUS shows lol, tracking and locked after relock (%08h)", status));
+        apb_write(REG_STATUS, 32'h0000_0003);
+        check(lol, "writing 0 to the lol bit leaves it set");
+        apb_write(REG_STATUS, 32'h0000_0004);
+        @(negedge clk);
+        check(!lol && locked, "writing 1 to the lol bit clears it");
+
+        // --------------------------------------------------------------------
+        // Window sum between the shift and lock
+        // --------------------------------------------------------------------
+        restart_device();
+        wait_for("tracking", 200, shift_clock);
+        ever_locked = 1'b0;
+        pattern = RISING;
+        wait_for("lol", 40, clocks);
+        check(clocks > 0 && lol && !tracking && !ever_locked && slips == 0,
+              "window sum over lol_limit in tracking before lock is loss of lock");
+        pattern = HEALTHY;
+
+        // --------------------------------------------------------------------
+        // Automatic start: trim, band search, restart, acquisition
+        // --------------------------------------------------------------------
+        manual      = 1'b0;
+        trim_enable = 1'b1;
+        start_wait  = 8'd4;
+        restart_device();
+        wait_for("trim_done", 200, trim_clock);
+        check(trim_clock > 0 && div_rst, "trim runs with the dividers held");
+        repeat (2) @(negedge clk);
+        check(!div_rst && prop_en == 4'b0000 && dut.sequencer.phase == 3'd3,
+              "dividers released for the band search, prop units parked");
+        wait_for("search", 20, search_clock);
+        $display("INFO band search starts %0d clocks after trim done", search_clock - trim_clock);
+        check(search_clock == trim_clock + 5, "band search starts four clocks after the divider release");
+        fine_count = 0;
+        run_clock  = 0;
+        while (dut.search_busy) begin
+            @(negedge clk);
+            fine_count++;
+            if (div_rst || prop_en != 4'b0000 || dut.integrate || dut.detect)
+                run_clock = -1;
+        end
+        check(fine_count == 12 * (16 + 2) + 1, $sformatf("twelve windows of count_len + count_gap (%0d falling edges)", fine_count));
+        check(run_clock != -1, "loop frozen and dividers running through the search");
+        check(sub == 4'd8 && !dut.no_band, "search ends with sub at mid-code and a band");
+        @(negedge clk);
+        check(div_rst && dut.sequencer.phase == 3'd4, "dividers restarted after the search");
+        repeat (2) @(negedge clk);
+        check(!div_rst && prop_en == 4'b1111 && !tracking, "acquisition after a two-clock divider restart");
+        wait_for("locked", 300, clocks);
+        check(clocks > 0 && adds == 1, "automatic start locks through the shift");
+        check(mismatches == 0, $sformatf("integral consistent through the automatic start (%0d mismatches)", mismatches));
+
+        // loss of lock returns through the band search
+        @(negedge clk);
+        jump = 4;
+        @(negedge clk);
+        jump = 0;
+        wait_for("lol", 10, clocks);
+        @(negedge clk);
+        check(lol && !tracking && !locked && prop_en == 4'b0000 && !div_rst,
+              "loss of lock parks the prop units and keeps the dividers running");
+        wait_for("search", 20, clocks);
+        check(clocks > 0 && removes == 0, "loss of lock reruns the band search, no preload removal");
+        wait_for("locked", 600, clocks);
+        check(clocks > 0 && lol && adds == 2, "locks again after the second search");
+
+        // with lol_search cleared it returns to acquisition
+        lol_search = 1'b0;
+        restart_device();
+        wait_for("locked", 600, clocks);
+        @(negedge clk);
+        jump = 4;
+        @(negedge clk);
+        jump = 0;
+        wait_for("lol", 10, clocks);
+        @(negedge clk);
+        check(lol && prop_en == 4'b1111 && dut.sequencer.phase == 3'd5 && removes == 1,
+              "lol_search 0 returns to acquisition with the preload taken out");
+        lol_search = 1'b1;
+
+        // --------------------------------------------------------------------
+        // No band
+        // --------------------------------------------------------------------
+        // The state gains one step in four clocks, every band reads fast.
+        trim_enable = 1'b0;
+        pattern     = OFFSET;
+        restart_device();
+        wait_for("halt", 400, clocks);
+        check(clocks > 0, "search that finds no band halts the sequencer");
+        repeat (200) @(negedge clk);
+        apb_read(REG_STATUS, status);
+        check(status[3] && !status[0] && !status[1], $sformatf("STATUS shows no band found (%08h)", status));
+        check(coarse == 5'd16 && fine == thermometer(16) && sub == 4'd8 && prop_en == 4'b0000 && !tracking,
+              "no band leaves the codes at mid-scale and the loop parked");
+        pattern = HEALTHY;
+        restart_device();
+        wait_for("locked", 600, clocks);
+        apb_read(REG_STATUS, status);
+        check(clocks > 0 && !status[3], "restart clears no band and locks");
+        manual     = 1'b1;
+        start_wait = 8'd0;
 
         finish_checks();
     end

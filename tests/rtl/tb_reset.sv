@@ -15,26 +15,15 @@ module tb_reset;
     logic [7:0]  state = 'x;
     logic        amp_hi = 1'bx;
 
-    logic        manual = 1'b1;
-    logic        start_gear = 1'b0;
-    logic [4:0]  preset_coarse = 5'd16;
-    logic [5:0]  preset_fine = 6'd16;
-    logic [3:0]  preset_sub = 4'd8;
-    logic [5:0]  preset_tail = 6'd40;
-    logic        trim_enable = 1'b1;
-    logic [7:0]  start_wait  = 8'd0;
-    logic        knee_enable = 1'b0;
-    logic [2:0]  amp_target = 3'd4;
-    logic [7:0]  trim_step = 8'd3;
-    logic [8:0]  win_len = 9'd16;
-    logic [7:0]  ki_acq = 8'd8;
-    logic [7:0]  ki_trk = 8'd1;
-    logic [7:0]  shift_preload = 8'd38;
-    logic [9:0]  sum_limit = 10'd4;
-    logic [5:0]  run_limit = 6'd10;
-    logic [7:0]  span_acq = 8'd3;
-    logic [7:0]  span_trk = 8'd1;
-    logic [9:0]  lol_limit = 10'd8;
+    // The bus is idle in reset, with its address and data lines unknown.
+    logic        psel = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite = 1'bx;
+    logic [7:0]  paddr = 'x;
+    logic [31:0] pwdata = 'x;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
 
     logic [4:0]  coarse;
     logic [31:0] fine;
@@ -49,11 +38,31 @@ module tb_reset;
     logic        lol;
     logic        slip;
 
-    pll_ctrl dut (.*);
+    localparam logic [4:0] PRESET_COARSE = 5'd16;
+    localparam logic [5:0] PRESET_FINE   = 6'd16;
+    localparam logic [3:0] PRESET_SUB    = 4'd8;
+    localparam logic [5:0] PRESET_TAIL   = 6'd40;
+
+    // Manual start: the stimulus below models no Johnson state, so the band
+    // search of the automatic start would find no band. The logic bench's
+    // reset test runs the product's reset values.
+    pll_ctrl #(
+        .MANUAL        (1'b1),
+        .PRESET_COARSE (PRESET_COARSE),
+        .PRESET_FINE   (PRESET_FINE),
+        .PRESET_SUB    (PRESET_SUB),
+        .PRESET_TAIL   (PRESET_TAIL),
+        .START_WAIT    (8'd0),
+        .AMP_TARGET    (3'd4),
+        .TRIM_STEP     (8'd3),
+        .WIN_LEN       (9'd16),
+        .SUM_LIMIT     (10'd4),
+        .LOL_LIMIT     (10'd8)
+    ) dut (.*);
 
     always #6.4 clk = ~clk;
 
-    wire [59:0] outputs = {slip, lol, trim_done, tracking, locked, div_rst,
+    wire [93:0] outputs = {pslverr, pready, prdata, slip, lol, trim_done, tracking, locked, div_rst,
                            target, prop_en, tail, sub, fine, coarse};
 
     // ------------------------------------------------------------------------
@@ -74,8 +83,8 @@ module tb_reset;
 
     task automatic check_reset_values(input string when);
         check(!$isunknown(outputs), {"outputs known ", when});
-        check(coarse == preset_coarse && fine == 32'h0000_ffff && sub == preset_sub &&
-              tail == preset_tail && prop_en == 0,
+        check(coarse == PRESET_COARSE && fine == 32'h0000_ffff && sub == PRESET_SUB &&
+              tail == PRESET_TAIL && prop_en == 0,
               {"codes at their presets, prop units parked ", when});
         check(div_rst && !locked && !tracking && !trim_done && !lol && !slip,
               {"status at reset values ", when});
@@ -98,6 +107,9 @@ module tb_reset;
         state  = '0;
         amp_hi = 1'b0;
         running = 1'b1;
+        pwrite  = 1'b0;
+        paddr   = '0;
+        pwdata  = '0;
         rst_n = 1'b1;
         unknown_clocks = 0;
         repeat (400) begin

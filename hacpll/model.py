@@ -1,0 +1,834 @@
+# ============================================================================
+# hacpll/model.py   z-domain loop model, one step a reference cycle
+# ============================================================================
+
+import dataclasses
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Loop constants
+# ----------------------------------------------------------------------------
+F_REF       = 156.25e6
+T_REF       = 1 / F_REF
+DIVIDE      = 32
+F_TARGET    = DIVIDE * F_REF
+T_CTRL      = 2 * T_REF
+BANDS       = 32
+FINE_CELLS  = 32
+SUB_STEPS   = 16
+FRACTION    = 16               # integral fraction steps a sub LSB
+TOP         = 8447             # integral saturation, integer 527 with every fraction bit set
+STATES      = 16               # Johnson states a fb period
+DCO_A_STATE = DIVIDE // STATES
+
+ACQUISITION = 0b1111
+TRACKING    = 0b0001
+
+CARRY_CODES = (0, 16, 31)
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _number(name, value, minimum=None, positive=False):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{name}: {value!r} is not a number") from error
+    if not math.isfinite(value):
+        raise ModelError(f"{name}: {value!r} is not finite")
+    if positive and not value > 0:
+        raise ModelError(f"{name}: {value!r} must be above zero")
+    if minimum is not None and value < minimum:
+        raise ModelError(f"{name}: {value!r} is below {minimum}")
+    return value
+
+
+def _numbers(name, values, count):
+    if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
+        raise ModelError(f"{name}: needs {count} numbers, got {values!r}")
+    if len(values) != count:
+        raise ModelError(f"{name}: needs {count} numbers, got {len(values)}")
+    return tuple(_number(f"{name}[{index}]", value) for index, value in enumerate(values))
+
+
+# ============================================================================
+# DCO and detector parameters
+# ============================================================================
+
+@dataclass(frozen=True)
+class Params:
+    """DCO, detector and noise figures of one corner (and seed).
+
+    band_hz[c] is band c's frequency at fine 0 less f_base_hz, so band_hz[0]
+    is 0. The fine, sub and prop steps were measured on the band at
+    step_at_hz (fine 0); on another band they scale with the cube of its
+    frequency, because a fixed capacitance step moves f by f/2 x dC/C and C
+    goes as 1/f^2. carry_error_hz holds the real carry (fine k with sub 15 to
+    fine k+1 with sub 0, less one sub LSB) at fine 0, 16 and 31, and fine cell
+    k is fine_step_hz plus the carry error interpolated at k less that at 16.
+    """
+    f_base_hz:         float
+    band_hz:           tuple
+    fine_step_hz:      float
+    sub_step_hz:       float
+    prop_step_hz:      float
+    carry_error_hz:    tuple
+    offset_s:          float
+    detector_noise_s:  float
+    pn_1mhz_dbc:       float
+    pn_corner_hz:      float
+    capacitance_scale: float = 1.0
+    step_at_hz:        float = 0.0
+
+    def __post_init__(self):
+        set_ = lambda name, value: object.__setattr__(self, name, value)  # noqa: E731
+        set_("f_base_hz", _number("f_base_hz", self.f_base_hz, positive=True))
+        set_("band_hz", _numbers("band_hz", self.band_hz, BANDS))
+        for name in ("fine_step_hz", "sub_step_hz", "prop_step_hz", "capacitance_scale"):
+            set_(name, _number(name, getattr(self, name), positive=True))
+        set_("carry_error_hz", _numbers("carry_error_hz", self.carry_error_hz, len(CARRY_CODES)))
+        set_("offset_s", _number("offset_s", self.offset_s))
+        set_("detector_noise_s", _number("detector_noise_s", self.detector_noise_s, minimum=0))
+        set_("pn_1mhz_dbc", _number("pn_1mhz_dbc", self.pn_1mhz_dbc))
+        set_("pn_corner_hz", _number("pn_corner_hz", self.pn_corner_hz, minimum=0))
+        set_("step_at_hz", _number("step_at_hz", self.step_at_hz or self.f_base_hz + self.band_hz[BANDS // 2],
+                                   positive=True))
+
+        if self.band_hz[0] != 0:
+            raise ModelError(f"band_hz[0] is {self.band_hz[0]:.6g}, but band 0 is f_base_hz itself")
+        if any(high <= low for low, high in zip(self.band_hz, self.band_hz[1:])):
+            raise ModelError("band_hz must rise with the coarse code")
+        if abs(self.offset_s) > 50e-12:
+            raise ModelError(f"offset_s {self.offset_s:.3g} s: a detector offset in seconds, not ps")
+        if self.detector_noise_s > 20e-12:
+            raise ModelError(f"detector_noise_s {self.detector_noise_s:.3g} s: rms in seconds, not ps")
+        if not -200 < self.pn_1mhz_dbc < -40:
+            raise ModelError(f"pn_1mhz_dbc {self.pn_1mhz_dbc:g}: not a phase noise in dBc/Hz")
+
+        # The fine step at code 16 is 16 sub LSB plus the carry error there.
+        mismatch = self.fine_step_hz - SUB_STEPS * self.sub_step_hz - self.carry_error_hz[1]
+        if abs(mismatch) > self.sub_step_hz / 4:
+            raise ModelError(f"fine_step_hz, sub_step_hz and carry_error_hz[1] disagree by "
+                             f"{mismatch / 1e6:.4f} MHz: the fine step must be 16 sub LSB plus the carry error")
+        if not 0.25 < self.prop_step_hz / self.sub_step_hz < 16:
+            raise ModelError("prop_step_hz against sub_step_hz is out of all proportion")
+
+    @classmethod
+    def nominal(cls):
+        """Planning figures (architecture, sections 2.1 and 3), not measurements.
+
+        The coarse bank switches 0.62 pF a side from 2.04 pF (4.55 GHz) in 31
+        equal steps on a 0.6 nH half coil. The detector noise and the flicker
+        corner have no figure in the plan: 0.2 ps is the plan's share of the
+        detector and dividers, and 200 kHz a placeholder for the 1/f^3 corner.
+        """
+        half_coil = 0.6e-9
+        capacitance = [2.04e-12 - code * 0.02e-12 for code in range(BANDS)]
+        frequency = [1 / (2 * math.pi * math.sqrt(half_coil * value)) for value in capacitance]
+        return cls(f_base_hz=frequency[0], band_hz=tuple(f - frequency[0] for f in frequency),
+                   fine_step_hz=2.0e6, sub_step_hz=0.125e6, prop_step_hz=0.2e6,
+                   carry_error_hz=(0.0, 0.0, 0.0), offset_s=0.0, detector_noise_s=0.2e-12,
+                   pn_1mhz_dbc=-110.0, pn_corner_hz=200e3)
+
+    def replace(self, **changes):
+        return dataclasses.replace(self, **changes)
+
+
+def carry_error(params, cell):
+    """Carry error of fine cell `cell` (0 to 31), piecewise linear through the three measured codes."""
+    return float(np.interp(cell, CARRY_CODES, params.carry_error_hz))
+
+
+def fine_cells(params):
+    """Frequency step of each fine cell at the band where the steps were measured."""
+    middle = params.carry_error_hz[1]
+    return [params.fine_step_hz + carry_error(params, cell) - middle for cell in range(FINE_CELLS)]
+
+
+def dco_frequency(params, coarse, fine, sub, prop_units, cells=None):
+    """DCO frequency at a coarse band, fine cell count, sub code and number of prop units on."""
+    band = params.f_base_hz + params.band_hz[coarse]
+    gain = (band / params.step_at_hz) ** 3
+    cells = fine_cells(params) if cells is None else cells
+    tuning = sum(cells[:fine]) + sub * params.sub_step_hz + prop_units * params.prop_step_hz
+    return (band + gain * tuning) / math.sqrt(params.capacitance_scale)
+
+
+# ============================================================================
+# Registers
+# ============================================================================
+
+# reset value and width of each register (rtl/pll_cosim.sv, README section 4.2)
+REGISTERS = {
+    "manual":        (1, 1),
+    "start_gear":    (0, 1),
+    "preset_coarse": (16, 5),
+    "preset_fine":   (16, 6),
+    "preset_sub":    (0, 4),
+    "preset_tail":   (32, 6),
+    "trim_enable":   (1, 1),
+    "start_wait":    (80, 8),
+    "knee_enable":   (0, 1),
+    "amp_target":    (7, 3),
+    "trim_step":     (20, 8),
+    "win_len":       (128, 9),
+    "ki_acq":        (8, 8),
+    "ki_trk":        (1, 8),
+    "shift_preload": (38, 8),
+    "sum_limit":     (16, 10),
+    "run_limit":     (10, 6),
+    "span_acq":      (3, 8),
+    "span_trk":      (1, 8),
+    "lol_limit":     (64, 10),
+    "count_len":     (64, 8),
+    "count_gap":     (2, 8),
+    "lol_search":    (1, 1),
+    "fine_offset":   (0, 6),
+}
+
+
+def registers(values=None):
+    """Reset register values with the given ones over them. An unknown name or a value that
+    does not fit its register fails."""
+    given = dict(values or {})
+    unknown = sorted(set(given) - set(REGISTERS))
+    if unknown:
+        raise ModelError(f"unknown registers: {', '.join(unknown)}")
+    result = {}
+    for name, (reset, width) in REGISTERS.items():
+        value = given.get(name, reset)
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 2 ** width:
+            raise ModelError(f"register {name}: {value!r} does not fit {width} bits")
+        result[name] = int(value)
+    return result
+
+
+# ============================================================================
+# Johnson state of div16_tspc
+# ============================================================================
+# Stage 0 takes the inverted last stage, so the state fills with ones from
+# bit 0 and then empties from bit 0. fb is state7 and rises entering index 8.
+
+def johnson_state(index):
+    index %= STATES
+    if index <= 8:
+        return (1 << index) - 1
+    return (0xFF << (index - 8)) & 0xFF
+
+
+def johnson_index(state):
+    """Index of a Johnson state, or None for a word outside the sequence."""
+    return _JOHNSON_INDEX.get(state)
+
+
+_JOHNSON_INDEX = {johnson_state(index): index for index in range(STATES)}
+
+
+# ============================================================================
+# Noise sources
+# ============================================================================
+
+class DcoNoise:
+    """Free-running DCO timing noise, added once a half reference cycle.
+
+    L(f) = L(1 MHz) (1 MHz / f)^2 (1 + f_c / f). As fractional frequency,
+    S_y = h0 (1 + f_c / f) with h0 = 2 L(1 MHz) (1 MHz)^2 / f0^2. The white
+    part is a random walk of timing, variance h0 / 2 x dt a step. The flicker
+    part is a sum of Ornstein-Uhlenbeck processes with poles two a decade;
+    each of variance h0 f_c ln(r) makes h0 f_c / f between the poles.
+    """
+    POLES = np.logspace(2, 7.5, 12)
+
+    def __init__(self, rng, pn_1mhz_dbc, corner_hz, dt):
+        h0 = 2 * 10 ** (pn_1mhz_dbc / 10) * 1e12 / F_TARGET ** 2
+        self.dt = dt
+        self.white = math.sqrt(h0 / 2 * dt)
+        ratio = math.log(self.POLES[1] / self.POLES[0])
+        self.decay = np.exp(-2 * math.pi * self.POLES * dt)
+        self.kick = math.sqrt(h0 * corner_hz * ratio) * np.sqrt(1 - self.decay ** 2)
+        self.flicker = corner_hz > 0
+        self.rng = rng
+        self.state = self.kick / np.sqrt(1 - self.decay ** 2) * rng.standard_normal(len(self.POLES))
+        self._block = np.empty((0, len(self.POLES) + 1))
+        self._next = 0
+
+    def advance(self):
+        """Timing advance of the DCO over one half cycle, in seconds."""
+        if self._next >= len(self._block):
+            self._block = self.rng.standard_normal((4096, len(self.POLES) + 1))
+            self._next = 0
+        draw = self._block[self._next]
+        self._next += 1
+        step = self.white * draw[0]
+        if self.flicker:
+            self.state = self.decay * self.state + self.kick * draw[1:]
+            step += float(self.state.sum()) * self.dt
+        return step
+
+
+class Gaussian:
+    """Seeded white Gaussian samples of one rms value, drawn in blocks."""
+
+    def __init__(self, rng, rms):
+        self.rng, self.rms = rng, rms
+        self._block, self._next = np.empty(0), 0
+
+    def __call__(self):
+        if self.rms == 0:
+            return 0.0
+        if self._next >= len(self._block):
+            self._block = self.rms * self.rng.standard_normal(4096)
+            self._next = 0
+        value = self._block[self._next]
+        self._next += 1
+        return float(value)
+
+
+def reference_jitter_rms(floor_dbc):
+    """Edge jitter of a reference whose white floor is floor_dbc, over its first Nyquist zone."""
+    return math.sqrt(10 ** (floor_dbc / 10) / (4 * math.pi ** 2 * F_REF))
+
+
+# ============================================================================
+# Plant: DCO, dividers and detector
+# ============================================================================
+
+class Plant:
+    """DCO, dividers and BBPD, advanced one reference cycle a step.
+
+    The decision is sampled at the rising reference edge, retimed on the
+    falling edge, where it drives the enabled prop units and dec_d takes the
+    previous one. step() returns dec, dec_d and the Johnson state as the logic
+    samples them at the rising edge that ends the cycle; codes set after a
+    step hold from the start of the next. The phase error is fb less ref
+    (positive when fb is late, which gives dec = 1).
+    """
+
+    def __init__(self, params, seed=1, noise=False, phase_s=0.0, reference_floor_dbc=None):
+        if not isinstance(params, Params):
+            raise ModelError("Plant needs a Params")
+        self.params = params
+        self.rng = np.random.default_rng(seed)
+        self.noise = bool(noise)
+        dt = T_REF / 2
+        self._dco = DcoNoise(self.rng, params.pn_1mhz_dbc, params.pn_corner_hz, dt) if noise else None
+        self._detector = Gaussian(self.rng, params.detector_noise_s if noise else 0.0)
+        self._reference = Gaussian(self.rng, 0.0 if reference_floor_dbc is None
+                                   else reference_jitter_rms(reference_floor_dbc))
+        self._cells = fine_cells(params)
+
+        # Time of the logic's state sample after the reference edge, less the
+        # state's delay behind fb: 0.2 ns is the middle of state 8 in lock.
+        self.sample_offset_s = 0.2e-9
+
+        self.coarse, self.fine, self.sub, self.prop_en = 16, 16, 0, 0
+        self._update_frequency()
+
+        self._excess = -phase_s * F_TARGET      # DCO cycles ahead of 32 a reference cycle
+        self.midpoint_excess = self._excess
+        self._theta = phase_s
+        self.held = False
+        self._release = None
+        self._sample = int(phase_s > params.offset_s)
+        self._dec = self._sample
+        self._dec_d = self._sample
+        self.cycle = 0
+
+    # ------------------------------------------------------------------------
+    # Codes and dividers
+    # ------------------------------------------------------------------------
+    def set_codes(self, coarse, fine, sub, prop_en):
+        for name, value, top in (("coarse", coarse, BANDS - 1), ("fine", fine, FINE_CELLS),
+                                 ("sub", sub, SUB_STEPS - 1), ("prop_en", prop_en, 15)):
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+                raise ModelError(f"set_codes: {name} {value!r} is outside 0 to {top}")
+        self.coarse, self.fine, self.sub, self.prop_en = int(coarse), int(fine), int(sub), int(prop_en)
+        self._update_frequency()
+
+    def _update_frequency(self):
+        p = self.params
+        self._f_codes = dco_frequency(p, self.coarse, self.fine, self.sub, 0, self._cells)
+        unit = dco_frequency(p, self.coarse, self.fine, self.sub, 1, self._cells) - self._f_codes
+        self._f_prop = unit * bin(self.prop_en).count("1")
+
+    def hold(self):
+        """Dividers in reset: fb low, so the detector reads fb late, and the state all zeros."""
+        self.held = True
+        self._release = None
+        self._sample = self._dec = self._dec_d = 1
+
+    def restart(self, phase_s=0.0):
+        """Release the dividers on the next falling reference edge, so that the first fb edge
+        lands phase_s after the following rising edge (within 0.3 ns in the circuit)."""
+        if not self.held:
+            self.hold()
+        self._release = _number("phase_s", phase_s)
+
+    # ------------------------------------------------------------------------
+    # One reference cycle
+    # ------------------------------------------------------------------------
+    def step(self):
+        half = T_REF / 2
+        dco = self._dco
+
+        # first half: the previous retimed decision drives the units
+        self._excess += (self._f_codes + self._dec * self._f_prop - F_TARGET) * half
+        if dco is not None:
+            self._excess += dco.advance() * F_TARGET
+
+        # falling edge: retime
+        self._dec_d, self._dec = self._dec, self._sample
+        self.midpoint_excess = self._excess
+
+        # second half
+        self._excess += (self._f_codes + self._dec * self._f_prop - F_TARGET) * half
+        if dco is not None:
+            self._excess += dco.advance() * F_TARGET
+        if self._release is not None:
+            self._excess = -self._release * F_TARGET
+            self.held, self._release = False, None
+
+        # rising edge: sample the detector and the state
+        self.cycle += 1
+        jitter = self._reference()
+        wrapped = (self._excess + DIVIDE / 2) % DIVIDE - DIVIDE / 2
+        self._theta = -wrapped / F_TARGET - jitter
+        if self.held:
+            self._sample, state = 1, 0
+        else:
+            self._sample = int(self._theta + self._detector() > self.params.offset_s)
+            sample = self._excess + (self.sample_offset_s + jitter) * F_TARGET
+            state = johnson_state(STATES // 2 + math.floor(sample / DCO_A_STATE))
+        return self._dec, self._dec_d, state
+
+    # ------------------------------------------------------------------------
+    # Observation
+    # ------------------------------------------------------------------------
+    @property
+    def frequency_hz(self):
+        """DCO frequency with the present codes and retimed decision."""
+        return self._f_codes + self._dec * self._f_prop
+
+    @property
+    def phase_error_s(self):
+        """fb less ref at the last rising reference edge."""
+        return self._theta
+
+    @property
+    def excess_s(self):
+        """DCO output timing error against an ideal 5 GHz clock at the last edge (negative: late)."""
+        return self._excess / F_TARGET
+
+
+# ============================================================================
+# Control logic: integral path, lock detector and the run phase
+# ============================================================================
+# A copy of rtl/integral_path.sv, rtl/lock_detect.sv and the run phase of
+# rtl/sequencer.sv, clock for clock. Every register takes its next value from
+# the values before the edge.
+
+class IntegralPath:
+    def __init__(self, fine, sub):
+        self.accumulator = (min(fine, FINE_CELLS) * SUB_STEPS + sub) * FRACTION
+
+    def next(self, dec, dec_d, gain, preload_add, preload_remove, preload):
+        step = 2 * gain if (dec and dec_d) else -2 * gain if not (dec or dec_d) else 0
+        offset = preload if preload_add else -preload if preload_remove else 0
+        return min(max(self.accumulator + step + offset, 0), TOP)
+
+    @property
+    def code(self):
+        return self.accumulator >> 4
+
+    @property
+    def fine(self):
+        return self.accumulator >> 8
+
+    @property
+    def sub(self):
+        return (self.accumulator >> 4) & 15
+
+
+class LockDetector:
+    def __init__(self):
+        self.count = 0
+        self.sum = 0
+        self.code_min = 0
+        self.code_max = 0
+        self.reference = 0
+        self.window_ok = False
+        self.previous_pass = False
+        self.run_length = 0
+        self.run_value = 0
+        self.window_end = False
+        self.window_pass = False
+        self.lock_event = False
+        self.sum_loss = False
+        self.slip = False
+
+    def clock(self, enable, restart, dec, dec_d, code, state, regs, span_limit):
+        index = johnson_index(state)
+        valid = index is not None
+        index = index or 0
+
+        first = self.count == 0
+        last = self.count + 1 >= regs["win_len"]
+        sum_now = (0 if first else self.sum) + (1 if dec_d else -1) + (1 if dec else -1)
+        min_now = code if (first or code < self.code_min) else self.code_min
+        max_now = code if (first or code > self.code_max) else self.code_max
+
+        # runs in time order, dec_d before dec
+        run_old = min(self.run_length + 1, 63) if (self.run_length != 0 and dec_d == self.run_value) else 1
+        run_new = min(run_old + 1, 63) if dec == dec_d else 1
+        run_fail = run_old > regs["run_limit"] or run_new > regs["run_limit"]
+
+        # a sample on a state boundary dithers by one state; two or more is a slip
+        deviation = (index - self.reference) % STATES
+        slip_now = (not valid) or (not first and deviation not in (0, 1, STATES - 1))
+
+        ok_now = (first or self.window_ok) and not run_fail and not slip_now
+        pass_now = (last and ok_now and abs(sum_now) <= regs["sum_limit"]
+                    and max_now - min_now <= span_limit)
+
+        if not enable or restart:
+            self.count = 0
+            self.window_ok = False
+            self.previous_pass = False
+            self.run_length = 0
+            self.window_end = self.window_pass = self.lock_event = self.sum_loss = self.slip = False
+            return
+
+        self.count = 0 if last else self.count + 1
+        self.sum = sum_now
+        self.code_min, self.code_max = min_now, max_now
+        self.window_ok = ok_now
+        self.run_length = run_new
+        self.run_value = dec
+        if first or slip_now:
+            self.reference = index
+        self.lock_event = pass_now and self.previous_pass
+        if last:
+            self.previous_pass = pass_now
+        self.window_end = last
+        self.window_pass = pass_now
+        self.sum_loss = last and abs(sum_now) > regs["lol_limit"]
+        self.slip = slip_now
+
+
+class Control:
+    """pll_ctrl from the clock on which the run phase starts (div_rst falls, prop units enabled)."""
+
+    INTEGRATE_AFTER = 1
+    DETECT_AFTER    = 3
+
+    def __init__(self, regs, coarse, fine, sub, tracking=None):
+        self.regs = registers(regs)
+        self.coarse = coarse
+        self.tracking = bool(self.regs["start_gear"] if tracking is None else tracking)
+        self.prop_en = TRACKING if self.tracking else ACQUISITION
+        self.locked = False
+        self.lol = False
+        self.run_clocks = 0
+        self.integral = IntegralPath(fine, sub)
+        self.detector = LockDetector()
+        self.sync = [0, 0]
+        self.shifts = 0
+        self.losses = 0
+        self.searching = False
+
+    def clock(self, dec, dec_d, state):
+        regs = self.regs
+        if self.searching:
+            return
+        integrate = self.run_clocks >= self.INTEGRATE_AFTER
+        detect = self.run_clocks >= self.DETECT_AFTER
+        detector = self.detector
+
+        # gear changes, from the detector's registered flags; any slip or a
+        # large sum in the tracking gear is loss of lock, declared or not
+        shift = detect and not self.tracking and detector.lock_event
+        loss = detect and self.tracking and (detector.slip or detector.sum_loss)
+        research = not regs["manual"] and regs["lol_search"]
+        restart = shift or loss
+
+        gain = regs["ki_trk"] if self.tracking else regs["ki_acq"]
+        span = regs["span_trk"] if self.tracking else regs["span_acq"]
+        state_sync = self.sync[1]
+        confirm = detect and self.tracking and detector.lock_event
+        detector.clock(detect, restart, dec, dec_d, self.integral.code, state_sync, regs, span)
+        if integrate:
+            self.integral.accumulator = self.integral.next(dec, dec_d, gain, shift, loss and not research,
+                                                           regs["shift_preload"])
+        self.sync = [state, self.sync[0]]
+
+        if self.run_clocks != 7:
+            self.run_clocks += 1
+        if shift:
+            self.tracking = True
+            self.prop_en = TRACKING
+            self.shifts += 1
+        elif loss:
+            self.tracking = False
+            self.locked = False
+            self.lol = True
+            self.losses += 1
+            if research:
+                # back through the band search, which the model does not run
+                self.searching = True
+                self.prop_en = 0
+                self.run_clocks = 0
+            else:
+                self.prop_en = ACQUISITION
+        elif confirm:
+            self.locked = True
+
+    def codes(self):
+        return self.coarse, self.integral.fine, self.integral.sub, self.prop_en
+
+
+# ============================================================================
+# Closed loop
+# ============================================================================
+
+@dataclass
+class Trace:
+    theta: list = field(default_factory=list)       # fb less ref at each rising edge, s
+    excess: list = field(default_factory=list)      # DCO timing error at each half cycle, s
+    code: list = field(default_factory=list)        # integral code after each cycle
+    tracking: list = field(default_factory=list)
+    locked: list = field(default_factory=list)
+    slip: list = field(default_factory=list)
+
+    def arrays(self):
+        return {name: np.asarray(value) for name, value in dataclasses.asdict(self).items()}
+
+
+class Loop:
+    """Plant and logic closed, started on the clock that releases the dividers."""
+
+    def __init__(self, params, regs=None, coarse=16, code=None, phase_s=0.0, tracking=None,
+                 seed=1, noise=False, reference_floor_dbc=None):
+        self.params = params
+        self.plant = Plant(params, seed=seed, noise=noise, reference_floor_dbc=reference_floor_dbc)
+        self.plant.hold()
+        code = 16 * 16 if code is None else int(code)
+        self.control = Control(regs, coarse, code // SUB_STEPS, code % SUB_STEPS, tracking)
+        self.plant.set_codes(*self.control.codes())
+        self.plant.restart(phase_s)
+        self.cycles = 0
+        self.trace = Trace()
+
+    def run(self, cycles, until_locked=False):
+        plant, control, trace = self.plant, self.control, self.trace
+        for _ in range(cycles):
+            dec, dec_d, state = plant.step()
+            trace.excess.append(plant.midpoint_excess / F_TARGET)
+            trace.excess.append(plant.excess_s)
+            trace.theta.append(plant.phase_error_s)
+            self.cycles += 1
+            if self.cycles % 2 == 0:
+                control.clock(dec, dec_d, state)
+                plant.set_codes(*control.codes())
+            trace.code.append(control.integral.accumulator / FRACTION)
+            trace.tracking.append(control.tracking)
+            trace.locked.append(control.locked)
+            trace.slip.append(control.detector.slip)
+            if until_locked and control.locked:
+                break
+        return self.trace
+
+
+def place(params, coarse, code, units, error_hz=0.0, fraction=0.0):
+    """Params moved so that the DCO at (coarse, code + fraction) with `units` prop units on
+    runs at F_TARGET + error_hz. The move is a common shift of every band, as a small
+    process shift; it is iterated because the steps follow the band's frequency."""
+    fine, sub = divmod(int(code), SUB_STEPS)
+    above = divmod(min(int(code) + 1, TOP // FRACTION), SUB_STEPS)
+
+    def running(candidate):
+        here = dco_frequency(candidate, coarse, fine, sub, 0)
+        unit = dco_frequency(candidate, coarse, fine, sub, 1) - here
+        step = dco_frequency(candidate, coarse, *above, 0) - here
+        return here + fraction * step + units * unit
+
+    placed = params
+    for _ in range(6):
+        miss = F_TARGET + error_hz - running(placed)
+        if abs(miss) < 1.0:
+            break
+        placed = placed.replace(f_base_hz=placed.f_base_hz + miss * math.sqrt(params.capacitance_scale))
+    return placed
+
+
+def mean_units(regs, tracking):
+    return 0.5 * bin(TRACKING if tracking else ACQUISITION).count("1")
+
+
+# ============================================================================
+# Figures of the model
+# ============================================================================
+
+def step_response(params, start_error_s, cycles, gear="acquisition", registers=None,
+                  frequency_error_hz=0.0, coarse=16, code=264):
+    """fb less ref at each rising reference edge from the first fb edge after a divider
+    restart, started in lock: the DCO at `code` with its prop units at their mean runs
+    frequency_error_hz above 5 GHz. Noiseless. Returns cycles + 1 phase errors, in s."""
+    if gear in ("acquisition", 0, False):
+        tracking = False
+    elif gear in ("tracking", 1, True):
+        tracking = True
+    else:
+        raise ModelError(f"gear {gear!r}: acquisition or tracking")
+    cycles = int(cycles)
+    if cycles < 1:
+        raise ModelError("step_response needs at least one cycle")
+    regs = dict(registers or {})
+    regs["start_gear"] = int(tracking)
+    placed = place(params, coarse, code, mean_units(regs, tracking), frequency_error_hz)
+    loop = Loop(placed, regs, coarse=coarse, code=code, phase_s=start_error_s, tracking=tracking)
+    trace = loop.run(cycles + 1)
+    return np.asarray(trace.theta)
+
+
+def limit_cycle(params, rest_code, fraction, cycles=4096, settle=4096, regs=None, coarse=16, phase_s=0.0):
+    """Noiseless tracking run whose lock code is rest_code + fraction (sub LSB): the DCO
+    timing error over the last `cycles` cycles, two samples a cycle, in s.
+
+    A noiseless bang-bang loop can settle into one of several patterns, and
+    which one it takes depends on its start, so a worst case needs a scan
+    of start phases."""
+    regs = dict(regs or {})
+    regs["start_gear"] = 1
+    placed = place(params, coarse, rest_code, mean_units(regs, True), fraction=fraction)
+    loop = Loop(placed, regs, coarse=coarse, code=rest_code, phase_s=phase_s, tracking=True)
+    trace = loop.run(settle + cycles)
+    return np.asarray(trace.excess[-2 * cycles:]), loop
+
+
+def peak_to_peak(samples):
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 2 or not np.all(np.isfinite(samples)):
+        raise ModelError("peak_to_peak needs finite samples")
+    return float(samples.max() - samples.min())
+
+
+def _welch(samples, rate, segment):
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < segment:
+        raise ModelError(f"{samples.size} samples are fewer than one segment of {segment}")
+    window = np.hanning(segment)
+    hop = segment // 2
+    power = np.zeros(segment // 2 + 1)
+    count = 0
+    for start in range(0, samples.size - segment + 1, hop):
+        piece = samples[start:start + segment]
+        piece = piece - piece.mean()
+        power += np.abs(np.fft.rfft(piece * window)) ** 2
+        count += 1
+    density = power / count / (rate * np.sum(window ** 2))
+    density[1:-1] *= 2
+    return np.fft.rfftfreq(segment, 1 / rate), density
+
+
+def integrated_jitter(samples, rate, low=10e3, high=40e6, segment=2 ** 17):
+    """rms of a timing error sampled at `rate`, integrated from `low` to `high` Hz."""
+    frequency, density = _welch(samples, rate, segment)
+    if frequency[1] > low / 2 or frequency[-1] < high:
+        raise ModelError("record too short or too coarse for the jitter band")
+    band = (frequency >= low) & (frequency <= high)
+    return float(math.sqrt(np.sum(density[band]) * frequency[1]))
+
+
+def largest_spur(samples, rate, lowest=100e3):
+    """Largest phase-modulation spur of a timing error sampled at `rate`, in dBc.
+
+    A tone of timing amplitude a at 5 GHz is a phase of beta = 2 pi f0 a, whose
+    sidebands stand at 20 log10(beta / 2)."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 256 or not np.all(np.isfinite(samples)):
+        raise ModelError("largest_spur needs at least 256 finite samples")
+    window = np.hanning(samples.size)
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * window)) * 2 / window.sum()
+    frequency = np.fft.rfftfreq(samples.size, 1 / rate)
+    usable = frequency >= lowest
+    peak = int(np.argmax(np.where(usable, spectrum, 0)))
+    beta = 2 * math.pi * F_TARGET * spectrum[peak]
+    if beta <= 0:
+        return -math.inf, 0.0
+    return 20 * math.log10(beta / 2), float(frequency[peak])
+
+
+def quarter_samples(half_samples):
+    """Four samples a reference cycle from two, exact for a phase that is piecewise linear
+    between the half cycles, so that the reference spur lies below the Nyquist rate."""
+    half_samples = np.asarray(half_samples, dtype=float)
+    middle = (half_samples[:-1] + half_samples[1:]) / 2
+    result = np.empty(2 * half_samples.size - 1)
+    result[0::2] = half_samples
+    result[1::2] = middle
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Cold start
+# ----------------------------------------------------------------------------
+
+SAR_STEPS    = 6
+KNEE_SEARCH  = (7, 4)          # short searches of the higher settings, steps each (rtl/amp_trim.sv)
+BAND_WINDOWS = 12              # coarse SAR 5, neighbour check 2, fine steps 5 (rtl/band_search.sv)
+START_CLOCKS = 3               # reset synchroniser and the load clock
+SEARCH_LEAD  = 3               # released dividers before the band search (rtl/sequencer.sv)
+RESTART_HOLD = 2               # dividers held before acquisition
+
+
+def fixed_phases(regs=None):
+    """Control clocks of the start-up phases before the divider restart, at these registers.
+
+    The knee selection is booked at its longest, every setting searched."""
+    regs = registers(regs)
+    step = max(regs["trim_step"], 2)
+    searches, steps = KNEE_SEARCH
+    return {
+        "start": START_CLOCKS + regs["start_wait"],
+        "trim": SAR_STEPS * step,
+        "knee": searches * steps * step,
+        "band_search": SEARCH_LEAD + BAND_WINDOWS * (regs["count_len"] + max(regs["count_gap"], 2)),
+        "restart": RESTART_HOLD,
+    }
+
+
+def cold_start(params, phase_s, residual_hz, regs=None, coarse=16, code=264, seed=1, noise=False,
+               limit=8192, after=512, false_pp=20e-12):
+    """One start from the divider restart, with the band search's residual and start phase.
+
+    Returns the lock time from power-up (the fixed phases booked from the
+    registers plus the simulated cycles), the cycles of the shift and lock,
+    and whether the lock was false: a loss of lock or more than false_pp of
+    phase error in the `after` cycles that follow it."""
+    regs = registers(dict(dict(manual=0), **(regs or {})))
+    placed = place(params, coarse, code, mean_units(regs, False), residual_hz)
+    loop = Loop(placed, regs, coarse=coarse, code=code, phase_s=phase_s, tracking=False,
+                seed=seed, noise=noise)
+    trace = loop.run(limit, until_locked=True)
+    booked = sum(fixed_phases(regs).values()) * T_CTRL
+    result = dict(phase_s=phase_s, residual_hz=residual_hz, locked=loop.control.locked,
+                  lock_cycle=None, shift_cycle=None, lock_s=None, false_lock=False)
+    tracking = np.asarray(trace.tracking)
+    if tracking.any():
+        result["shift_cycle"] = int(np.argmax(tracking)) + 1
+    if not loop.control.locked:
+        return result
+    result["lock_cycle"] = loop.cycles
+    result["lock_s"] = booked + loop.cycles * T_REF
+    losses = loop.control.losses
+    loop.run(after)
+    theta = np.asarray(loop.trace.theta[-after:])
+    result["after_pp_s"] = peak_to_peak(theta)
+    result["false_lock"] = (loop.control.losses > losses or not loop.control.locked
+                            or result["after_pp_s"] > false_pp)
+    return result

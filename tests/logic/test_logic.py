@@ -1,0 +1,327 @@
+# ============================================================================
+# tests/logic/test_logic.py   logic bench cases around the loop model
+# ============================================================================
+
+import sys
+
+import cocotb
+
+from harness import CODES, CONTROL_PERIOD_NS, PHASE, STATUS, LoopBench, peak_to_peak_ps
+from hacpll import model
+
+# ----------------------------------------------------------------------------
+# Limits of the cases
+# ----------------------------------------------------------------------------
+HANDOVER_HZ  = 3.0e6           # band search hand-over
+FINE_MIDDLE  = (4, 28)         # middle 80 % of the fine bank, cells
+START_CLOCKS = 6000            # restart to lock, about 77 us
+HOLD_CLOCKS  = 512             # held in lock after it is declared
+LOCKED_PP_S  = 20e-12          # fb less ref, peak to peak, while held
+HELD_CLOCKS  = 4096            # a held offset runs 32 windows of the reset win_len
+
+
+def note(text):
+    print(text, file=sys.stderr)
+
+
+def nominal(**changes):
+    return model.Params.nominal().replace(**changes)
+
+
+def locked_now(record):
+    return bool(record.locked) and record.locked[-1] == 1
+
+
+async def cold_start(dut, params, seed=1, noise=True, start_phase_s=0.1e-9, **fields):
+    """Power-up, then an automatic start at the reset register values, run until lock."""
+    bench = LoopBench(dut, params, seed=seed, noise=noise, start_phase_s=start_phase_s)
+    await bench.power_up()
+    start = await bench.automatic_start(**fields)
+    await bench.run(START_CLOCKS, until=locked_now)
+    return bench, start
+
+
+def lock_clock(bench, start):
+    clock = bench.record.first("locked", 1, start)
+    assert clock is not None, "no lock within %d control clocks of the restart" % START_CLOCKS
+    return clock
+
+
+def check_hold(bench, start_clock):
+    """Locked, without loss or slip, and fb within LOCKED_PP_S of ref, from start_clock on."""
+    record = bench.record
+    assert all(record.locked[start_clock:]), "locked dropped while held"
+    assert not any(record.lol[start_clock:]), "loss of lock while held"
+    assert not any(record.slip[start_clock:]), "slip while held"
+    theta = record.theta[2 * start_clock:]
+    spread = peak_to_peak_ps(theta)
+    assert spread * 1e-12 <= LOCKED_PP_S, f"fb less ref spans {spread:.1f} ps while held"
+    return spread
+
+
+# ============================================================================
+# Band search over the tank's capacitance spread
+# ============================================================================
+
+@cocotb.test()
+@cocotb.parametrize(capacitance=[0.88, 0.91, 0.94, 0.97, 1.0, 1.03, 1.06, 1.09, 1.12])
+async def band_search(dut, capacitance):
+    bench, start = await cold_start(dut, nominal(capacitance_scale=capacitance))
+    record = bench.record
+    assert record.handover_hz, "band search did not end"
+    residual = record.handover_hz[0]
+    coarse, fine, sub = record.handover_codes[0]
+    status = await bench.read(STATUS)
+    note(f"capacitance x{capacitance}: band {coarse}, fine {fine}, sub {sub}, residual {residual / 1e6:+.3f} MHz")
+    assert not status & 8, "no band found"
+    assert abs(residual) < HANDOVER_HZ, f"hand-over {residual / 1e6:+.3f} MHz off"
+    assert FINE_MIDDLE[0] <= fine <= FINE_MIDDLE[1], f"fine code {fine} outside the bank's middle 80 %"
+    assert record.fine_errors == 0, "fine lines not a thermometer code"
+
+    # dividers released for the search, then restarted into acquisition
+    restart = record.first("phase", PHASE["run"], start)
+    assert record.restarts == 2 and restart is not None, f"{record.restarts} divider releases, not 2"
+    assert record.prop_en[restart] == 0b1111 and not record.tracking[restart], "acquisition after the restart"
+
+    locked = lock_clock(bench, start)
+    note(f"capacitance x{capacitance}: locked {(locked - start) * CONTROL_PERIOD_NS / 1e3:.2f} us after the restart")
+    await bench.run(HOLD_CLOCKS)
+    spread = check_hold(bench, locked + 1)
+    note(f"capacitance x{capacitance}: held {HOLD_CLOCKS} clocks, {spread:.2f} ps peak to peak")
+    bench.stop()
+
+
+# ============================================================================
+# No band
+# ============================================================================
+
+@cocotb.test()
+@cocotb.parametrize(capacitance=[1.30, 0.75])
+async def no_band(dut, capacitance):
+    bench = LoopBench(dut, nominal(capacitance_scale=capacitance))
+    await bench.power_up()
+    start = await bench.automatic_start()
+    await bench.run(START_CLOCKS, until=lambda record: record.phase[-1] == PHASE["halt"])
+    record = bench.record
+    halted = record.first("phase", PHASE["halt"], start)
+    assert halted is not None, "sequencer did not halt"
+    await bench.run(2000)
+
+    status = await bench.read(STATUS)
+    codes = await bench.read(CODES)
+    coarse, fine, sub, prop_en = codes & 31, (codes >> 8) & 63, (codes >> 16) & 15, (codes >> 20) & 15
+    note(f"capacitance x{capacitance}: no band after {(halted - start) * CONTROL_PERIOD_NS / 1e3:.2f} us, "
+         f"codes {coarse} {fine} {sub}, status {status:#06x}")
+    assert status & 8, "no-band status bit not set"
+    assert (coarse, fine, sub) == (16, 16, 8), f"codes {coarse} {fine} {sub}, not mid-scale"
+    assert prop_en == 0 and int(dut.prop_en.value) == 0, "prop units not parked"
+    assert not any(record.tracking[start:]) and not any(record.locked[start:]), "loop ran after no band"
+    assert all(phase == PHASE["halt"] for phase in record.phase[halted:]), "left the halt"
+    bench.stop()
+
+
+# ============================================================================
+# Held frequency offset
+# ============================================================================
+# Preset start with the DCO's codes held where they start, so the integral
+# cannot take out the offset. The prop units stay live.
+
+@cocotb.test()
+@cocotb.parametrize(offset_mhz=[-24.0, -11.0, -2.0, 0.6, 5.0, 17.0])
+async def held_offset(dut, offset_mhz):
+    params = model.place(nominal(), 16, 16 * 16 + 8, 2, offset_mhz * 1e6)
+    bench = LoopBench(dut, params)
+    bench.held_codes = (16, 16, 8)
+    await bench.power_up()
+    start = await bench.preset_start(16, 16, 8)
+    await bench.run(HELD_CLOCKS)
+    record = bench.record
+    slips = sum(record.slip[start:])
+    note(f"held offset {offset_mhz:+.1f} MHz: {slips} slips, tracking {any(record.tracking[start:])}, "
+         f"locked {any(record.locked[start:])}")
+    assert not any(record.tracking[start:]), "shifted to tracking on a held offset"
+    assert not any(record.locked[start:]), "locked on a held offset"
+    bench.stop()
+
+
+# ============================================================================
+# Gear shift with the preload
+# ============================================================================
+
+@cocotb.test()
+async def gear_shift(dut):
+    bench, start = await cold_start(dut, nominal())
+    locked = lock_clock(bench, start)
+    await bench.run(HOLD_CLOCKS)
+    record = bench.record
+    shift = record.first("tracking", 1, start)
+    assert shift is not None and shift < locked, "no shift before lock"
+    assert record.prop_en[shift - 1] == 0b1111 and record.prop_en[shift] == 0b0001, "prop units at the shift"
+
+    # The accumulator takes the preload plus that clock's decisions.
+    jump = record.code[shift] - record.code[shift - 1] - 38
+    assert jump in (-16, 0, 16), f"integral moved {jump + 38}/16 at the shift, not the preload"
+
+    # Without the preload the three parked units leave a 0.3 MHz step, which
+    # the tracking integral takes out over some 40 cycles while fb swings 5
+    # to 13 ps. With it the shift adds no swing to the acquisition gear's own.
+    before = peak_to_peak_ps(record.theta[2 * shift - 512:2 * shift])
+    after = peak_to_peak_ps(record.theta[2 * shift:2 * shift + 512])
+    note(f"gear shift at {(shift - start) * CONTROL_PERIOD_NS / 1e3:.2f} us: fb less ref {before:.2f} ps "
+         f"peak to peak in the 512 cycles before it, {after:.2f} ps in the 512 after, "
+         f"locked {(locked - shift) * CONTROL_PERIOD_NS / 1e3:.2f} us later")
+    assert after <= before, f"fb swings {after:.2f} ps after the shift, {before:.2f} ps before it"
+    assert not any(record.lol[start:]), "loss of lock through the shift"
+    check_hold(bench, locked + 1)
+    bench.stop()
+
+
+# ============================================================================
+# Loss of lock and recalibration
+# ============================================================================
+
+@cocotb.test()
+async def loss_after_lock(dut):
+    """A tank step of one band after lock: loss, a new band search, lock again."""
+    bench, start = await cold_start(dut, nominal())
+    locked = lock_clock(bench, start)
+    await bench.run(256)
+    step_clock = bench.clocks
+    bench.plant.params = nominal(capacitance_scale=1.012)
+    await bench.run(START_CLOCKS, until=lambda record: record.lol[-1] and locked_now(record))
+    record = bench.record
+    lost = record.first("lol", 1, step_clock)
+    assert lost is not None, "no loss of lock after the tank step"
+    searched = record.first("phase", PHASE["search"], lost)
+    relocked = record.first("locked", 1, lost)
+    note(f"tank step -30 MHz: loss after {lost - step_clock} clocks, band search again, "
+         f"hand-over {record.handover_hz[-1] / 1e6:+.3f} MHz, "
+         f"locked again {(relocked - lost) * CONTROL_PERIOD_NS / 1e3 if relocked else float('nan'):.2f} us later")
+    assert searched is not None, "loss of lock did not rerun the band search"
+    assert len(record.handover_hz) == 2 and abs(record.handover_hz[-1]) < HANDOVER_HZ, "second hand-over"
+    assert relocked is not None, "no lock after the recalibration"
+
+    # lol is sticky until written 1
+    status = await bench.read(STATUS)
+    assert status & 4 and status & 1, "STATUS does not show lol and locked"
+    await bench.write(STATUS, 4)
+    status = await bench.read(STATUS)
+    assert not status & 4 and status & 1, "lol not cleared by writing 1"
+    bench.stop()
+
+
+@cocotb.test()
+async def loss_before_lock(dut):
+    """A 5 MHz step at the shift: slips in tracking before lock are loss of lock."""
+    bench = LoopBench(dut, nominal())
+    await bench.power_up()
+    start = await bench.automatic_start()
+    await bench.run(START_CLOCKS, until=lambda record: record.tracking[-1] == 1)
+    record = bench.record
+    shift = record.first("tracking", 1, start)
+    assert shift is not None, "no shift"
+    bench.plant.params = bench.plant.params.replace(f_base_hz=bench.plant.params.f_base_hz + 5e6)
+    await bench.run(START_CLOCKS, until=lambda record: record.lol[-1] and locked_now(record))
+    lost = record.first("lol", 1, shift)
+    assert lost is not None, "no loss of lock after a 5 MHz step in tracking"
+    assert not any(record.locked[shift:lost + 1]), "lock declared between the shift and the loss"
+    note(f"5 MHz step at the shift: loss {lost - shift} clocks later, before lock; "
+         f"slips {sum(record.slip[shift:lost + 1])}")
+    relocked = record.first("locked", 1, lost)
+    assert relocked is not None, "no lock after the recalibration"
+    bench.stop()
+
+
+# ============================================================================
+# Acquisition exit with detector noise
+# ============================================================================
+# Settled, the acquisition gear's integral (half a sub LSB a decision) spans
+# 2 sub LSB a window at the planned 0.2 ps of detector noise, and 2 to 4 at
+# 0.5 ps, so span_acq is 3. A preset start on the lock code at 0.5 ps must
+# pass every window's span test and shift after the first two windows.
+
+@cocotb.test()
+@cocotb.parametrize(seed=[1, 2])
+async def acquisition_exit(dut, seed):
+    params = model.place(nominal(detector_noise_s=0.5e-12), 16, 264, 2, 0.0)
+    bench = LoopBench(dut, params, seed=seed, start_phase_s=0.0)
+    await bench.power_up()
+    start = await bench.preset_start(16, 16, 8)
+    limit = int(dut.span_acq.value)
+    spans = []
+    while bench.clocks - start < START_CLOCKS and not bench.record.tracking[-1]:
+        await bench.run(1)
+        if int(dut.lock_detect.window_end.value):
+            spans.append(int(dut.lock_detect.code_max.value) - int(dut.lock_detect.code_min.value))
+    shift = bench.record.first("tracking", 1, start)
+    note(f"0.5 ps detector noise, seed {seed}: acquisition windows span {spans} sub LSB against span_acq {limit}")
+    assert shift is not None, "no shift"
+    assert max(spans) <= limit, "a settled acquisition window spans more than span_acq"
+    assert len(spans) == 2, f"shift after {len(spans)} windows, not the first two"
+    bench.stop()
+
+
+# ============================================================================
+# Knee selection in the start-up sequence
+# ============================================================================
+# The stand-in's knee at code 32 (0.96 V) lies between settings 3 and 4.
+
+@cocotb.test()
+async def knee_selection(dut):
+    bench = LoopBench(dut, nominal(), knee_code=32)
+    await bench.power_up()
+    start = await bench.automatic_start(knee_enable=1)
+    await bench.run(START_CLOCKS, until=locked_now)
+    record = bench.record
+    searched = record.first("phase", PHASE["search"], start)
+    trimmed = record.first("phase", PHASE["trim"], start)
+    assert searched is not None and trimmed is not None, "no trim and band search"
+    status = await bench.read(STATUS)
+    codes = await bench.read(CODES)
+    note(f"knee selection: {(searched - trimmed) * CONTROL_PERIOD_NS / 1e3:.2f} us of trim and selection, "
+         f"setting {(status >> 8) & 7}, tail {(codes >> 24) & 63}, knee found {bool(status & 32)}")
+    assert status & 16 and status & 32, "trim done and knee found not both set"
+    assert (status >> 8) & 7 == 3, f"setting {(status >> 8) & 7} selected, the knee lies above setting 3"
+    locked = lock_clock(bench, start)
+    note(f"knee selection: locked {(locked - start) * CONTROL_PERIOD_NS / 1e3:.2f} us after the restart")
+    bench.stop()
+
+
+# ============================================================================
+# State sample on a boundary
+# ============================================================================
+
+@cocotb.test()
+@cocotb.parametrize(sample_ns=[0.0, 0.4])
+async def boundary_dither(dut, sample_ns):
+    bench = LoopBench(dut, nominal())
+    bench.plant.sample_offset_s = sample_ns * 1e-9
+    await bench.power_up()
+    start = await bench.automatic_start()
+    await bench.run(START_CLOCKS, until=locked_now)
+    locked = lock_clock(bench, start)
+    await bench.run(4096)
+    record = bench.record
+    states = sorted(set(record.state[locked:]))
+    note(f"sample {sample_ns} ns after the edge: states {[model.johnson_index(s) for s in states]} "
+         f"while locked, {sum(record.slip[start:])} slips from the restart")
+    assert len(states) >= 2, "the sample does not dither, so the case tests nothing"
+    check_hold(bench, locked + 1)
+    bench.stop()
+
+
+# ============================================================================
+# Lock with detector and DCO noise at the reset register values
+# ============================================================================
+
+@cocotb.test()
+@cocotb.parametrize(seed=[1, 2, 3])
+async def noise_lock(dut, seed):
+    start_phase = (0.05e-9, 0.15e-9, 0.25e-9)[seed - 1]
+    bench, start = await cold_start(dut, nominal(), seed=seed, start_phase_s=start_phase)
+    locked = lock_clock(bench, start)
+    await bench.run(4096)
+    spread = check_hold(bench, locked + 1)
+    note(f"noise seed {seed}: locked {(locked - start) * CONTROL_PERIOD_NS / 1e3:.2f} us after the restart, "
+         f"held 4096 clocks, {spread:.2f} ps peak to peak")
+    bench.stop()

@@ -1,0 +1,690 @@
+# ============================================================================
+# tests/test_model.py   closed-form tests of the z-domain loop model
+# ============================================================================
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hacpll import model
+from hacpll.model import F_TARGET, T_REF, ModelError, Params
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def nominal(**changes):
+    return Params.nominal().replace(**changes)
+
+
+def prop_phase(params=None):
+    """Phase moved a reference cycle by one prop unit, the closed-form limit cycle of a prop-only loop."""
+    params = params or Params.nominal()
+    return params.prop_step_hz / F_TARGET * T_REF
+
+
+# ============================================================================
+# Parameters
+# ============================================================================
+
+def test_nominal_is_the_plan():
+    params = Params.nominal()
+    assert params.band_hz[0] == 0
+    assert 4.53e9 < params.f_base_hz < 4.57e9
+    assert 5.43e9 < params.f_base_hz + params.band_hz[31] < 5.47e9
+    steps = np.diff(params.band_hz)
+    assert 25e6 < steps[15] < 35e6
+    middle = model.dco_frequency(params, 17, 16, 0, 0)
+    assert abs(middle - 5.0e9) < 50e6
+
+
+def test_missing_parameter_fails():
+    values = dataclasses.asdict(Params.nominal())
+    del values["prop_step_hz"]
+    with pytest.raises(TypeError):
+        Params(**values)
+
+
+@pytest.mark.parametrize("change", [
+    dict(band_hz=tuple(range(31))),
+    dict(band_hz="0 1 2"),
+    dict(band_hz=tuple(np.arange(32.0)[::-1] - 31)),
+    dict(carry_error_hz=(0.0, 0.0)),
+    dict(carry_error_hz=(0.0, "x", 0.0)),
+    dict(prop_step_hz=float("nan")),
+    dict(prop_step_hz=-0.2e6),
+    dict(sub_step_hz=0.0),
+    dict(fine_step_hz=2.4e6),
+    dict(offset_s=0.3),
+    dict(detector_noise_s=0.2),
+    dict(pn_1mhz_dbc=110.0),
+    dict(capacitance_scale=0.0),
+    dict(f_base_hz=None),
+])
+def test_garbled_parameter_fails(change):
+    values = dict(dataclasses.asdict(Params.nominal()), **change)
+    with pytest.raises(ModelError):
+        Params(**values)
+
+
+def test_carry_errors_land_on_their_codes():
+    # unequal errors, so a swapped order or sign shows
+    carries = (-0.030e6, 0.010e6, 0.045e6)
+    params = nominal(carry_error_hz=carries, fine_step_hz=2.0e6 + carries[1])
+    coarse = 16
+    assert params.step_at_hz == pytest.approx(params.f_base_hz + params.band_hz[coarse])
+    for code, carry in zip(model.CARRY_CODES, carries):
+        below = model.dco_frequency(params, coarse, code, 15, 0)
+        above = model.dco_frequency(params, coarse, code + 1, 0, 0)
+        assert above - below - params.sub_step_hz == pytest.approx(carry, abs=1.0)
+    sub = model.dco_frequency(params, coarse, 16, 1, 0) - model.dco_frequency(params, coarse, 16, 0, 0)
+    assert sub == pytest.approx(params.sub_step_hz, rel=1e-9)
+
+
+def test_steps_follow_the_cube_of_the_band():
+    params = Params.nominal()
+    for coarse in (0, 31):
+        band = params.f_base_hz + params.band_hz[coarse]
+        step = model.dco_frequency(params, coarse, 1, 0, 0) - model.dco_frequency(params, coarse, 0, 0, 0)
+        assert step == pytest.approx(params.fine_step_hz * (band / params.step_at_hz) ** 3, rel=1e-9)
+
+
+def test_capacitance_scale_moves_by_its_square_root():
+    low = model.dco_frequency(nominal(capacitance_scale=1.12), 9, 20, 3, 1)
+    assert low == pytest.approx(model.dco_frequency(Params.nominal(), 9, 20, 3, 1) / math.sqrt(1.12))
+
+
+# ============================================================================
+# Registers and the logic's tables
+# ============================================================================
+
+def rtl_parameters():
+    text = (ROOT / "rtl/pll_cosim.sv").read_text()
+    found = re.findall(r"parameter\s+(?:bit|logic(?:\s*\[\d+:0\])?)\s+(\w+)\s*=\s*(?:\d+'[bd])?(\d+)", text)
+    return {name.lower(): int(value) for name, value in found}
+
+
+def test_reset_values_match_the_logic():
+    rtl = rtl_parameters()
+    assert rtl, "no parameters read from rtl/pll_cosim.sv"
+    regs = model.registers()
+    for name in ("win_len", "ki_acq", "ki_trk", "shift_preload", "sum_limit", "run_limit",
+                 "span_acq", "span_trk", "lol_limit", "start_wait", "trim_step"):
+        assert name in rtl, name
+    for name, value in rtl.items():
+        if name in regs:
+            assert regs[name] == value, name
+
+
+@pytest.mark.parametrize("values", [dict(ki_acc=8), dict(win_len=512), dict(ki_trk=-1), dict(ki_acq=2.5),
+                                    dict(sum_limit="16")])
+def test_garbled_register_fails(values):
+    with pytest.raises(ModelError):
+        model.registers(values)
+
+
+def test_johnson_table_matches_the_decoder():
+    text = (ROOT / "rtl/johnson_decode.sv").read_text()
+    table = {int(word.replace("_", ""), 2): int(index)
+             for word, index in re.findall(r"8'b([01_]{9}):\s*index\s*=\s*4'd(\d+)", text)}
+    assert len(table) == 16
+    for state, index in table.items():
+        assert model.johnson_index(state) == index
+        assert model.johnson_state(index) == state
+    assert model.johnson_index(0b0000_0101) is None
+
+
+# ============================================================================
+# Plant
+# ============================================================================
+
+def test_plant_sign_and_offset():
+    # offset_s is where the decision flips, positive with fb late
+    params = model.place(nominal(offset_s=0.4e-12), 16, 256, 0)
+    for phase, expected in ((0.5e-12, 1), (0.3e-12, 0), (-0.5e-12, 0)):
+        plant = model.Plant(params, phase_s=phase)
+        plant.set_codes(16, 16, 0, 0)
+        plant.step()
+        plant.step()
+        assert plant.phase_error_s == pytest.approx(phase, abs=1e-15)
+        assert plant.step()[0] == expected, phase
+
+
+def test_plant_prop_units_follow_the_retimed_decision():
+    params = Params.nominal()
+    placed = model.place(params, 16, 256, 0)
+    plant = model.Plant(placed, phase_s=5e-12)
+    plant.set_codes(16, 16, 0, 0b0101)
+    assert plant.frequency_hz == pytest.approx(F_TARGET + 2 * params.prop_step_hz, rel=1e-6, abs=2e3)
+    before = plant.phase_error_s
+    plant.step()
+    # two units on for the whole cycle: the DCO runs fast and fb moves early
+    assert before - plant.phase_error_s == pytest.approx(2 * prop_phase(params), rel=0.02)
+
+
+def test_plant_hold_and_restart():
+    plant = model.Plant(Params.nominal(), phase_s=1e-9)
+    plant.hold()
+    dec, dec_d, state = plant.step()
+    assert (dec, dec_d, state) == (1, 1, 0)
+    plant.restart(0.25e-9)
+    dec, dec_d, state = plant.step()
+    assert plant.phase_error_s == pytest.approx(0.25e-9)
+    assert dec == 1 and dec_d == 1
+    assert model.johnson_index(state) in (7, 8)
+    dec, dec_d, _ = plant.step()
+    assert (dec, dec_d) == (1, 1)      # fb late by 0.25 ns, and the held decision before it
+
+
+def test_plant_counts_sixteen_states_a_cycle():
+    params = Params.nominal()
+    placed = model.place(params, 16, 256, 0, error_hz=-2 / (128 * T_REF))
+    plant = model.Plant(placed)
+    plant.set_codes(16, 16, 0, 0)
+    # a DCO slow by 2.44 MHz falls one state (two DCO cycles) behind every 128 cycles
+    plant.sample_offset_s = 0.0
+    indices = []
+    for _ in range(1024):
+        _, _, state = plant.step()
+        index = model.johnson_index(state)
+        assert index is not None
+        indices.append(index)
+    assert len(set(indices)) >= 8
+    changes = np.count_nonzero(np.diff(indices))
+    assert 7 <= changes <= 9
+
+
+@pytest.mark.parametrize("codes", [(32, 0, 0, 0), (0, 33, 0, 0), (0, 0, 16, 0), (0, 0, 0, 16), (0, 1.5, 0, 0)])
+def test_plant_refuses_codes_outside_their_range(codes):
+    with pytest.raises(ModelError):
+        model.Plant(Params.nominal()).set_codes(*codes)
+
+
+def test_detector_noise_is_gaussian_and_seeded():
+    params = nominal(detector_noise_s=0.5e-12)
+    placed = model.place(params, 16, 256, 0)
+    decisions = []
+    for seed in range(1):
+        plant = model.Plant(placed, seed=seed, noise=True)
+        plant._dco = None
+        plant.set_codes(16, 16, 0, 0)
+        for _ in range(4000):
+            plant._excess = -0.5e-12 * F_TARGET
+            plant.step()
+            decisions.append(plant._sample)
+    # fb late by one sigma: P(dec = 1) = 0.841
+    assert np.mean(decisions) == pytest.approx(0.841, abs=0.03)
+    one = model.Plant(placed, seed=4, noise=True)
+    two = model.Plant(placed, seed=4, noise=True)
+    assert [one.step() for _ in range(50)] == [two.step() for _ in range(50)]
+
+
+def dco_phase_noise(pn, corner, offsets, cycles=2 ** 17, seed=2):
+    params = nominal(pn_1mhz_dbc=pn, pn_corner_hz=corner, detector_noise_s=0.0)
+    placed = model.place(params, 16, 256, 0)
+    plant = model.Plant(placed, seed=seed, noise=True)
+    plant.set_codes(16, 16, 0, 0)
+    samples = np.empty(2 * cycles)
+    for index in range(cycles):
+        plant.step()
+        samples[2 * index] = plant.midpoint_excess / F_TARGET
+        samples[2 * index + 1] = plant.excess_s
+    rate = 2 * model.F_REF
+    segment = 2 ** 13
+    window = np.hanning(segment)
+    time = np.arange(segment)
+    density = np.zeros(segment // 2 + 1)
+    count = 0
+    for start in range(0, samples.size - segment + 1, segment // 2):
+        piece = samples[start:start + segment]
+        piece = piece - np.polyval(np.polyfit(time, piece, 1), time)
+        density += np.abs(np.fft.rfft(piece * window)) ** 2
+        count += 1
+    density = 2 * density / count / (rate * np.sum(window ** 2))
+    frequency = np.fft.rfftfreq(segment, 1 / rate)
+    result = []
+    for offset in offsets:
+        band = (frequency > offset / 1.25) & (frequency < offset * 1.25)
+        result.append(10 * np.log10(np.mean(density[band]) * (2 * np.pi * F_TARGET) ** 2 / 2))
+    return result
+
+
+def test_dco_noise_meets_its_level():
+    # the band around 1 MHz averages 1/f^2 over a factor of 1.56, about +0.3 dB
+    level, = dco_phase_noise(-100.0, 0.0, [1e6])
+    assert level == pytest.approx(-100.0 + 0.3, abs=1.0)
+
+
+def test_dco_flicker_corner():
+    plain, = dco_phase_noise(-100.0, 0.0, [200e3])
+    corner, = dco_phase_noise(-100.0, 1e6, [200e3])
+    # L(f) rises by 1 + f_c / f = 6 at 200 kHz with a 1 MHz corner
+    assert corner - plain == pytest.approx(10 * math.log10(6), abs=1.5)
+
+
+def test_reference_floor_jitter():
+    assert model.reference_jitter_rms(-150) == pytest.approx(0.4027e-12, rel=1e-3)
+
+
+# ============================================================================
+# Logic copy
+# ============================================================================
+
+def test_integral_step_per_decision():
+    regs = model.registers(dict(ki_acq=8))
+    path = model.IntegralPath(16, 0)
+    start = path.accumulator
+    assert path.next(1, 1, 8, False, False, 0) - start == 16
+    assert path.next(0, 0, 8, False, False, 0) - start == -16
+    assert path.next(1, 0, 8, False, False, 0) == start
+    assert path.next(0, 1, 8, False, False, 0) == start
+    path.accumulator = model.TOP - 3
+    assert path.next(1, 1, 8, False, False, 0) == model.TOP
+    path.accumulator = 5
+    assert path.next(0, 0, 8, False, False, 0) == 0
+    path.accumulator = model.TOP
+    assert (path.fine, path.sub) == (32, 15)
+    del regs
+
+
+def test_integral_step_moves_the_dco():
+    # both decisions of a clock late: the code rises 2 x ki / 16 sub LSB a clock
+    params = Params.nominal()
+    regs = dict(ki_acq=8, win_len=511)
+    loop = model.Loop(model.place(params, 16, 264, 2), regs, coarse=16, code=264, phase_s=2e-9)
+    start = loop.plant.frequency_hz
+    loop.run(2 + 2 * 12)
+    # 13 clocks, the first after the restart skipped
+    assert loop.control.integral.accumulator == 264 * 16 + 12 * 16
+    assert loop.plant.frequency_hz - start == pytest.approx(12 * params.sub_step_hz, rel=0.01)
+
+
+def test_shift_preload():
+    regs = model.registers()
+    control = model.Control(regs, 16, 16, 8, tracking=False)
+    control.run_clocks = 7
+    control.detector.lock_event = True
+    before = control.integral.accumulator
+    control.clock(1, 0, 0xFF)
+    assert control.tracking and control.prop_en == model.TRACKING
+    assert control.integral.accumulator - before == regs["shift_preload"]
+    assert not control.detector.lock_event and control.detector.count == 0
+    # three parked units lose 3 x half a prop step, and the preload gives it back
+    preload = regs["shift_preload"] / model.FRACTION * Params.nominal().sub_step_hz
+    assert preload == pytest.approx(1.5 * Params.nominal().prop_step_hz, rel=0.02)
+
+
+def test_shift_keeps_the_lock():
+    params = Params.nominal()
+    loop = model.Loop(model.place(params, 16, 264, 2), None, coarse=16, code=264, phase_s=0.0)
+    trace = loop.run(4000, until_locked=True).arrays()
+    assert loop.control.locked and loop.control.losses == 0
+    shift = int(np.argmax(trace["tracking"]))
+    after = trace["theta"][shift:shift + 256]
+    assert np.ptp(after) < 6e-12
+
+
+def states_for(deviations):
+    return [model.johnson_state(8 + deviation) for deviation in deviations]
+
+
+def detector_slips(states):
+    regs = model.registers(dict(win_len=64))
+    detector = model.LockDetector()
+    flags = []
+    for index, state in enumerate(states):
+        detector.clock(True, False, index % 2, (index + 1) % 2, 264, state, regs, 1)
+        flags.append(detector.slip)
+    return flags
+
+
+def test_state_boundary_dither_is_no_slip():
+    assert not any(detector_slips(states_for([0, 1, 0, -1, 0, 1, 1, 0] * 4)))
+
+
+def test_two_states_are_a_slip():
+    flags = detector_slips(states_for([0, 0, 0, 2, 2, 2]))
+    assert flags[3] and not any(flags[:3])
+    flags = detector_slips(states_for([0, 0, -2]))
+    assert flags[2]
+    flags = detector_slips([model.johnson_state(8), 0b0101_0101])
+    assert flags[1]
+
+
+def test_lock_on_a_state_boundary_with_noise():
+    # the state sample on fb's own edge dithers between 7 and 8 in lock
+    params = Params.nominal()
+    loop = model.Loop(model.place(params, 16, 264, 2), None, coarse=16, code=264, phase_s=0.0,
+                      noise=True, seed=5)
+    loop.plant.sample_offset_s = 0.0
+    trace = loop.run(4000, until_locked=True).arrays()
+    assert loop.control.locked
+    assert not trace["slip"].any()
+
+
+def test_two_state_jump_is_loss_of_lock():
+    params = Params.nominal()
+    loop = model.Loop(model.place(params, 16, 264, 2), None, coarse=16, code=264, phase_s=0.0)
+    loop.run(4000, until_locked=True)
+    assert loop.control.locked
+    loop.plant._excess += 2 * model.DCO_A_STATE + 0.5
+    loop.run(8)
+    assert loop.control.losses == 1 and not loop.control.locked
+
+
+@pytest.mark.parametrize("offset_hz", [0.6e6, 3e6, 11e6, 24e6, -11e6])
+def test_held_frequency_offset_never_locks(offset_hz):
+    params = Params.nominal()
+    regs = dict(ki_acq=0, ki_trk=0)
+    loop = model.Loop(model.place(params, 16, 264, 2, offset_hz), regs, coarse=16, code=264, phase_s=0.0)
+    trace = loop.run(6000).arrays()
+    assert not trace["locked"].any()
+    assert not trace["tracking"].any()
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def test_prop_only_limit_cycle_is_one_prop_step():
+    # exact carry, lock code on an integer code, integral frozen
+    for prop in (0.2e6, 0.4e6):
+        params = nominal(prop_step_hz=prop)
+        samples, _ = model.limit_cycle(params, 264, 0.0, regs=dict(ki_trk=0))
+        assert model.peak_to_peak(samples) == pytest.approx(prop_phase(params), rel=0.02)
+
+
+def test_tracking_limit_cycle_is_about_half_a_picosecond():
+    worst = max(model.peak_to_peak(model.limit_cycle(Params.nominal(), 264, fraction)[0])
+                for fraction in (0.0, 0.25, 0.5, 0.75))
+    assert 0.3e-12 < worst < 0.6e-12
+
+
+def test_carry_error_widens_the_limit_cycle():
+    exact = model.peak_to_peak(model.limit_cycle(Params.nominal(), 16 * 16 + 15, 0.5)[0])
+    carries = (0.0, 0.15e6, 0.0)
+    wrong = nominal(carry_error_hz=carries, fine_step_hz=2.0e6 + carries[1])
+    worse = model.peak_to_peak(model.limit_cycle(wrong, 16 * 16 + 15, 0.5)[0])
+    assert worse > 1.5 * exact
+
+
+def test_step_response_known_answer():
+    params = Params.nominal()
+    late = model.step_response(params, 30e-12, 10)
+    early = model.step_response(params, -30e-12, 10)
+    assert len(late) == 11 and late[0] == pytest.approx(30e-12)
+    # four units on from the held decision and the first: -4 prop phases in the first cycle
+    assert late[0] - late[1] == pytest.approx(4 * prop_phase(params), rel=0.02)
+    # fb early: the held decision and the first cancel, then four units off
+    assert early[1] - early[0] == pytest.approx(0.0, abs=1e-15)
+    assert early[2] - early[1] == pytest.approx(4 * prop_phase(params), rel=0.02)
+    assert 5e-12 < late[0] - late[10] < 12e-12
+    assert 5e-12 < early[10] - early[0] < 12e-12
+
+
+@pytest.mark.parametrize("gear", ["fast", 2, None])
+def test_step_response_refuses_an_unknown_gear(gear):
+    with pytest.raises(ModelError):
+        model.step_response(Params.nominal(), 30e-12, 10, gear=gear)
+
+
+def test_integrated_jitter_known_answer():
+    rate = 2 * model.F_REF
+    time = np.arange(2 ** 19) / rate
+    tone = 1e-12 * np.sin(2 * np.pi * 1.0e6 * time)
+    assert model.integrated_jitter(tone, rate) == pytest.approx(1e-12 / math.sqrt(2), rel=0.02)
+    outside = 1e-12 * np.sin(2 * np.pi * 60e6 * time)
+    assert model.integrated_jitter(outside, rate) < 0.02e-12
+    with pytest.raises(ModelError):
+        model.integrated_jitter(tone[:1000], rate)
+
+
+def test_largest_spur_known_answer():
+    rate = 4 * model.F_REF
+    time = np.arange(2 ** 14) / rate
+    for amplitude in (0.1e-12, 0.2e-12):
+        samples = amplitude * np.sin(2 * np.pi * 39.0625e6 * time) + 0.01e-12 * np.sin(2 * np.pi * 5e6 * time)
+        level, where = model.largest_spur(samples, rate)
+        assert where == pytest.approx(39.0625e6, rel=1e-3)
+        assert level == pytest.approx(20 * math.log10(math.pi * F_TARGET * amplitude), abs=0.1)
+    with pytest.raises(ModelError):
+        model.largest_spur([0.0, float("nan")] * 200, rate)
+
+
+def test_quarter_samples_interpolate():
+    assert model.quarter_samples([0.0, 2.0, 4.0]).tolist() == [0.0, 1.0, 2.0, 3.0, 4.0]
+
+
+def test_fixed_phases_at_reset():
+    phases = model.fixed_phases()
+    assert phases == {"start": 83, "trim": 120, "knee": 560, "band_search": 3 + 792, "restart": 2}
+    assert model.fixed_phases(dict(count_len=32))["band_search"] == 3 + 12 * 34
+    assert model.fixed_phases(dict(trim_step=1))["trim"] == 12
+
+
+def test_fixed_phases_follow_the_logic():
+    trim = (ROOT / "rtl/amp_trim.sv").read_text()
+    sequencer = (ROOT / "rtl/sequencer.sv").read_text()
+    short = int(re.search(r"localparam\s+int\s+SHORT_BITS\s*=\s*(\d+)", trim)[1])
+    lead = int(re.search(r"SEARCH_LEAD\s*=\s*3'd(\d+)", sequencer)[1])
+    hold = int(re.search(r"RESTART_HOLD\s*=\s*3'd(\d+)", sequencer)[1])
+    assert model.KNEE_SEARCH[1] == short
+    assert (model.SEARCH_LEAD, model.RESTART_HOLD) == (lead, hold)
+
+
+def test_cold_start_matches_the_plans_count():
+    # the plan's per-cycle model shifted at cycle 772 and locked at 1284 from a near start
+    result = model.cold_start(Params.nominal(), 0.0, 1e6)
+    assert 760 <= result["shift_cycle"] <= 790
+    assert 1270 <= result["lock_cycle"] <= 1300
+    assert not result["false_lock"]
+
+
+# ============================================================================
+# Model bench measurements
+# ============================================================================
+
+def load_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+HEADER = """* slow
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_ss
+.option seed=1 
+.temp 125
+"""
+
+
+def test_mismatch_header_known_answer():
+    lines = bench.mismatch_header(HEADER, 7).splitlines()
+    assert lines[1] == ".lib /kit/models/cornerMOSlv.lib mos_ss_mismatch"
+    assert lines[2] == ".lib /kit/models/cornerMOShv.lib mos_ss_mismatch"
+    assert lines[3] == ".lib /kit/models/cornerRES.lib res_wcs_mismatch"
+    assert lines[4] == ".lib /kit/models/cornerCAP.lib cap_wcs_mismatch"
+    assert lines[5] == ".lib /kit/models/cornerHBT.lib hbt_wcs"
+    assert lines[6] == ".lib /kit/models/cornerDIO.lib dio_ss"
+    assert lines[7] == ".option seed=7"
+    assert lines[8] == ".temp 125"
+
+
+@pytest.mark.parametrize("header, seed", [
+    (HEADER.replace(".lib /kit/models/cornerRES.lib res_wcs\n", ""), 3),
+    (HEADER.replace(".option seed=1 \n", ""), 3),
+    (HEADER.replace("mos_ss\n", "mos_ss_mismatch\n"), 3),
+    ("", 3),
+    (HEADER, 0),
+    (HEADER, True),
+    (HEADER, "3"),
+])
+def test_mismatch_header_refuses(header, seed):
+    with pytest.raises(bench.BenchError):
+        bench.mismatch_header(header, seed)
+
+
+def test_code_pins_in_port_order():
+    text = (ROOT / "circuits/dco_core.sp").read_text()
+    ports = re.search(r"\.subckt\s+dco_core\s+(.*?)\n(?!\+)", text, re.S)[1].replace("+", " ").split()
+    pins = list(bench.pin_levels(52, bench.Window("x", 16, 16, 0)))
+    assert ports[3:-2] == pins
+
+
+def test_deck_shares_buffers_and_steps_lines():
+    windows = [bench.Window("a", 16, 0, 0), bench.Window("b", 16, 0, 15), bench.Window("c", 16, 1, 0)]
+    body, starts, stop = bench.dco_deck(windows, 52, "x.dat")
+    buffers = [line for line in body.splitlines() if line.startswith("xbuf_")]
+    # static low, static high, fine0, and the four sub lines
+    assert len(buffers) == 4
+    sub = next(line for line in body.splitlines() if line.startswith("vline") and line.count("{1*vdd}") == 2)
+    assert f"{starts[1]:.5e}" in sub and f"{starts[2]:.5e}" in sub
+    assert stop == pytest.approx(bench.START + 3 * (bench.SETTLE + bench.SPAN))
+
+
+def test_crossing_frequency_known_answer():
+    period = 1 / 4.87e9
+    edges = 3e-9 + period * np.arange(40) + 1e-15 * np.sin(np.arange(40))
+    assert bench.crossing_frequency(edges) == pytest.approx(4.87e9, rel=1e-6)
+    with pytest.raises(bench.BenchError):
+        bench.crossing_frequency(edges[:5])
+    with pytest.raises(bench.BenchError):
+        bench.crossing_frequency(np.delete(edges, 20))
+
+
+def test_window_frequencies_of_a_stepped_sine():
+    windows = [bench.Window("a", 16, 16, 0), bench.Window("b", 16, 16, 15)]
+    starts, stop = bench.schedule_times(windows)
+    time = np.arange(0, stop, 4e-12)
+    frequency = np.where(time < starts[1], 4.86e9, 4.862e9)
+    phase = 2 * np.pi * np.cumsum(frequency) * 4e-12
+    wave = {"time": time, "v(outp)": 1.2 + 0.4 * np.sin(phase), "v(outn)": 1.2 - 0.4 * np.sin(phase)}
+    found = bench.window_frequencies(wave, windows, starts)
+    assert found["a"] == pytest.approx(4.86e9, abs=3e3)
+    assert found["b"] == pytest.approx(4.862e9, abs=3e3)
+
+
+def synthetic_steps(windows, drift_per_s, carries=(-30e3, 12e3, 41e3), sub=0.125e6, prop=0.21e6):
+    """Window frequencies of a DCO with known steps, drifting linearly in time."""
+    starts, _ = bench.schedule_times(windows)
+    cells = {code: 16 * sub + carry for code, carry in zip(model.CARRY_CODES, carries)}
+    result = {}
+    for index, (window, start) in enumerate(zip(windows, starts)):
+        middle = start + (bench.START if index == 0 else 0.0) + window.settle + window.span / 2
+        base = 4.9e9 + 1.9e6 * window.fine
+        for code, cell in cells.items():
+            if window.fine == code + 1:
+                base = 4.9e9 + 1.9e6 * code + cell
+        result[window.label] = base + window.sub * sub + window.prop * prop + drift_per_s * middle
+    return result
+
+
+def test_bank_steps_cancel_a_linear_drift():
+    windows = bench.step_windows(16)
+    carries = (-30e3, 12e3, 41e3)
+    for drift in (0.0, 20e3 / 1e-9, -20e3 / 1e-9):
+        steps = bench.bank_steps(synthetic_steps(windows, drift, carries))
+        for code, carry in zip(model.CARRY_CODES, carries):
+            assert steps[f"carry_error_{code}_hz"] == pytest.approx(carry, abs=1.0)
+            assert steps[f"sub_step_{code}_hz"] == pytest.approx(0.125e6, abs=0.1)
+        assert steps["prop_step_hz"] == pytest.approx(0.21e6, abs=1.0)
+    assert steps["drift_16_hz"] < 0
+
+
+def test_bank_steps_refuse_a_wrong_sign():
+    windows = bench.step_windows(16)
+    frequencies = synthetic_steps(windows, 0.0, sub=-0.125e6)
+    with pytest.raises(bench.BenchError):
+        bench.bank_steps(frequencies)
+
+
+def test_band_fit_known_answer():
+    weights = [0.9e-21, 1.8e-21, 3.7e-21, 7.3e-21, 14.8e-21]
+    inverse = lambda code: 1 / 4.5e9 ** 2 - sum(w for bit, w in enumerate(weights) if (code >> bit) & 1)  # noqa: E731
+    frequencies = {f"c{code}": 1 / math.sqrt(inverse(code)) for code in bench.BAND_BITS}
+    bands, error = bench.band_fit(frequencies)
+    assert error < 1.0
+    for code in (0, 5, 16, 22, 31):
+        assert bands[code] == pytest.approx(1 / math.sqrt(inverse(code)), rel=1e-12)
+    frequencies["c31"] += 2e6
+    assert bench.band_fit(frequencies)[1] == pytest.approx(2e6, rel=1e-6)
+    assert np.all(np.diff(bands) > 0)
+
+
+def test_tail_from_sweep():
+    codes = (16, 24, 32, 40)
+    assert bench.tail_from_sweep(codes, (0.6, 0.8, 1.0, 1.1), 0.9) == 28
+    assert bench.tail_from_sweep(codes, (0.95, 1.0, 1.05, 1.1), 0.9) == 16
+    assert bench.tail_from_sweep(codes, (0.6, 0.7, 0.75, 0.78), 0.9) == 40
+    assert bench.tail_from_sweep(codes[::-1], (1.1, 1.0, 0.8, 0.6), 0.9) == 28
+    for swings in ((0.6, 0.8, 1.0), (0.6, float("nan"), 1.0, 1.1), (0.0, 0.8, 1.0, 1.1)):
+        with pytest.raises(bench.BenchError):
+            bench.tail_from_sweep(codes, swings, 0.9)
+
+
+def test_missing_detector_measure_fails(monkeypatch, tmp_path):
+    import sys
+    monkeypatch.setitem(sys.modules, "hacpll.detector", None)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(bench.BenchError):
+        bench.detector_offset_s(tmp_path / "bbpd", HEADER, 1)
+
+
+def test_garbled_detector_measure_fails(monkeypatch, tmp_path):
+    import sys
+    import types
+    stand_in = types.ModuleType("hacpll.detector")
+    stand_in.offset_ps = lambda folder, header, netlist, seed: float("nan")
+    monkeypatch.setitem(sys.modules, "hacpll.detector", stand_in)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(bench.BenchError):
+        bench.detector_offset_s(tmp_path / "bbpd", HEADER, 1)
+    with pytest.raises(bench.BenchError):
+        bench.detector_noise_s(tmp_path / "bbpd", HEADER)
+
+
+def measured_seeds(carries):
+    params = Params.nominal()
+    bands = [params.f_base_hz + band for band in params.band_hz]
+    seeds = []
+    for seed, (carry, prop) in enumerate(carries, start=1):
+        steps = {"prop_step_hz": prop}
+        for code, error in zip(model.CARRY_CODES, carry):
+            steps[f"sub_step_{code}_hz"] = 0.125e6
+            steps[f"fine_step_{code}_hz"] = 2.0e6 + error
+            steps[f"carry_error_{code}_hz"] = error
+        seeds.append(dict(seed=seed, steps=steps, offset_s=0.1e-12))
+    return dict(bands=bands, coarse=16, seeds=seeds)
+
+
+def test_model_figures_take_the_worst_seed_in_either_order(monkeypatch):
+    monkeypatch.setattr(bench, "PHASES", np.array([0.0, 0.3e-9]))
+    monkeypatch.setattr(bench, "RESIDUALS", np.array([1e6]))
+    monkeypatch.setattr(bench, "FRACTIONS", (0.5,))
+    monkeypatch.setattr(bench, "START_PHASES", (0.0, 0.4e-12))
+    monkeypatch.setattr(bench, "SPUR_CYCLES", 2 ** 12)
+    plain = ((0.0, 0.01e6, 0.0), 0.2e6)
+    wrong = ((0.0, 0.0, 0.15e6), 0.2e6)
+    first = bench.model_figures(measured_seeds([plain, wrong]))
+    second = bench.model_figures(measured_seeds([wrong, plain]))
+    assert first["dj_worst_seed"] == 2 and second["dj_worst_seed"] == 1
+    assert first["dj_worst_carry_code"] == second["dj_worst_carry_code"] == 31
+    assert first["dj_pp_ps"] == pytest.approx(second["dj_pp_ps"])
+    assert first["spur_dbc"] == pytest.approx(second["spur_dbc"])
+    assert first["lock_us"] == pytest.approx(second["lock_us"])
+    assert first["false_locks"] == 0 and first["cold_start_unlocked"] == 0
