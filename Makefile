@@ -71,10 +71,12 @@ signoff: build
 CORNER ?= typical
 
 # The whole transistor lock runs longer than sign-off's run limit, so it has a
-# configuration of its own outside signoff/.
+# configuration of its own outside signoff/. The plot is kept when the run
+# fails, because it shows where lock was lost.
 lock: build
-	signoff sim benches/lock.toml lock --corner typical
-	cp build/signoff/hacpll-lock.sim.lock/spec/lock/typical/lock_transient.png doc/lock_transient.png
+	signoff sim benches/lock.toml lock --corner typical; status=$$?; \
+	cp build/signoff/hacpll-lock.sim.lock/spec/lock/typical/lock_transient.png doc/lock_transient.png; \
+	exit $$status
 
 # Each block's shortest bench once at the corner crossings, outside sign-off.
 # The results are recorded in the README.

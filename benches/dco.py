@@ -53,6 +53,12 @@ CARRY_SEG    = 6e-9
 CARRY_WINDOW = 3e-9
 PROP_SEG     = 8e-9
 
+# The ends of the fine bank at the held codes, at the far temperature, one
+# run each: a kit buffer slews all 32 lines and their decoupling together for
+# over 10 ns.
+ENDS_START   = 8e-9
+ENDS_WINDOW  = 2e-9
+
 # Sweeps run down from the top code: a falling swing settles as fast as the
 # tank decays, and the oscillator never has to start again near threshold.
 SWEEP_CODES  = list(range(63, 2, -3))
@@ -68,8 +74,9 @@ TOP_SETTING  = 7
 STRESS_GAIN  = 1.15        # top setting plus the trim's 15 % allowance
 KNEE_RATIO   = 2.0         # code step that ends the knee selection, against the lowest settings'
 SWEEP_BANKS  = dict(coarse=16, fine=16, sub=8, prop=2)
-RESIDUAL     = 3.0         # MHz left by band search at hand-over
-ROOM         = 5.0         # MHz the fine bank must keep to its end after drift
+RESIDUAL     = 3e6         # Hz left by band search at hand-over
+SHARE        = 80.0        # % of the fine room that residual and drift may take
+FINE_CELLS   = (0, 16, 31) # cells whose steps the carry runs measure
 
 # ----------------------------------------------------------------------------
 # Loads
@@ -289,27 +296,6 @@ def sweep(tag, temp, codes):
                temp=temp, stress=True)
 
 
-def trim(codes, swings):
-    """The bench's own trim: the code a SAR against each setting ends on, and
-    the setting that the knee selection keeps, the highest whose code step
-    stays below twice the mean step of the lowest settings."""
-    trimmed = {}
-    for setting in SETTINGS:
-        code = measure.reach_code(codes, swings, level(setting))
-        if code is None:
-            break
-        trimmed[setting] = math.ceil(code)
-    if len(trimmed) < 3:
-        raise measure.MeasureError(f"the tail reaches only settings {sorted(trimmed)}")
-    first = (trimmed[2] - trimmed[0]) / 2
-    chosen = 2
-    for setting in range(3, len(trimmed)):
-        if trimmed[setting] - trimmed[setting - 1] >= KNEE_RATIO * first:
-            break
-        chosen = setting
-    return trimmed, chosen
-
-
 class Tail:
     """Swing against tail code at one temperature, and the trim on it."""
 
@@ -322,7 +308,8 @@ class Tail:
         self.currents = [-run.mean("i(vdco)", index, SWEEP_WINDOW) for index in self.order]
         self.frequencies = [run.frequency(index, SWEEP_WINDOW) if alive else math.nan
                             for index, alive in zip(self.order, running)]
-        self.trimmed, self.setting = trim(self.codes, self.swings)
+        self.trimmed, self.setting = measure.trim_setting(self.codes, self.swings, [level(setting) for setting in SETTINGS],
+                                                          KNEE_RATIO)
         self.code = self.trimmed[self.setting]
 
     def knee(self):
@@ -364,7 +351,7 @@ def band_runs(tail):
             for fine in (0, 32)]
 
 
-CARRIES = (0, 16, 31)
+CARRIES = FINE_CELLS
 
 
 def carry_runs(tail):
@@ -380,6 +367,13 @@ def carry_runs(tail):
         segments = [dict(tail=tail, coarse=16, fine=fine, sub=sub, prop=prop) for fine, sub, prop in codes]
         runs.append(Run(f"carry{cell}", segments, STAIR_START, lengths))
     return runs
+
+
+def end_runs(name, tail, temp):
+    """The fine bank's top and bottom at coarse 16, a run each."""
+    return [Run(f"ends_{name}_fine{fine}", [dict(tail=tail, coarse=16, fine=fine, sub=0, prop=0)],
+                ENDS_START, ENDS_WINDOW, temp=temp)
+            for fine in (32, 0)]
 
 
 def reference_runs(tail, fine=0, sub=0):
@@ -436,13 +430,18 @@ def main():
         tails.setdefault(name, tails["corner"])
     here = tails["corner"]
     here.print(f"{corner_temp:g} C")
+    for name, temp in (("cold", COLD), ("hot", HOT)):
+        if tails[name] is not here:
+            tails[name].print(f"{temp:g} C")
 
-    # bands, carries and the reference code at this corner's trim
+    # bands, carries and the reference code at this corner's trim, and the
+    # fine bank's ends where each trim's codes are held
     tail = here.code
     bands = band_runs(tail)
     carries = carry_runs(tail)
     references = reference_runs(tail)
-    run_all(bands + carries + references)
+    held_up, held_down = end_runs("hot", tails["cold"].code, HOT), end_runs("cold", tails["hot"].code, COLD)
+    run_all(bands + carries + references + held_up + held_down)
 
     # tail and trim
     figures["ibias_ua"] = sweeps["corner"].mean("i(vmeter)", 0, SWEEP_WINDOW) * 1e6
@@ -498,21 +497,30 @@ def main():
     figures["sub_step_mhz"] = figures["sub_step_16_mhz"]
     figures["carry_error_mhz"] = abs(measure.worst(errors, key=abs))
 
-    # stress at the code the trim reaches at the top setting plus 15 %
-    reach = measure.reach_code(here.codes, here.swings, STRESS_GAIN * level(TOP_SETTING))
+    # stress at the code the trim reaches at the top setting plus 15 %, or
+    # at the top code where the swing stops short of it
+    target = STRESS_GAIN * level(TOP_SETTING)
+    reach = measure.reach_code(here.codes, here.swings, target)
     figures["stress_code"] = here.codes[-1] if reach is None else math.ceil(reach)
     figures["stress_swing_v"], _, (figures["vmax_v"], device) = here.at(figures["stress_code"])
-    print(f"worst device voltage at code {figures['stress_code']}: {device}")
+    short_of = "" if reach is not None else f", where the swing stops short of {target:.4g} V"
+    print(f"worst device voltage at code {figures['stress_code']}{short_of}: {device}")
 
-    # codes held across temperature
+    # codes held across temperature. Each temperature is a run of its own
+    # from the same codes, so the way back repeats the start exactly, and
+    # the two directions differ only in where the trim ran.
+    def corrected(frequency):
+        return measure.trap_corrected(frequency, at_step, correction)
+
     trimmed_cold, trimmed_hot = tails["cold"], tails["hot"]
     cold_swing, cold_frequency, _ = trimmed_cold.at(trimmed_cold.code)
     up_swing, up_frequency, (up_stress, up_device) = trimmed_hot.at(trimmed_cold.code)
     hot_swing, hot_frequency, _ = trimmed_hot.at(trimmed_hot.code)
     down_swing, down_frequency, (down_stress, down_device) = trimmed_cold.at(trimmed_hot.code)
     figures["trim_code_cold"], figures["trim_code_hot"] = trimmed_cold.code, trimmed_hot.code
-    figures["drift_up_mhz"] = (up_frequency - cold_frequency) / 1e6
-    figures["drift_down_mhz"] = (down_frequency - hot_frequency) / 1e6
+    figures["drift_up_mhz"] = (corrected(up_frequency) - corrected(cold_frequency)) / 1e6
+    figures["drift_down_mhz"] = (corrected(down_frequency) - corrected(hot_frequency)) / 1e6
+    figures["drift_mhz"] = abs(measure.worst([figures["drift_up_mhz"], figures["drift_down_mhz"]], key=abs))
     held = [100 * (up_swing - level(trimmed_cold.setting)) / level(trimmed_cold.setting),
             100 * (down_swing - level(trimmed_hot.setting)) / level(trimmed_hot.setting)]
     figures["held_up_swing_v"], figures["held_up_error_pct"] = up_swing, held[0]
@@ -523,14 +531,34 @@ def main():
           f"at {HOT:g} C to setting {trimmed_hot.setting} (code {trimmed_hot.code}); "
           f"worst devices {up_device} and {down_device}")
 
-    # fine room left after drift, for the band search's start offset
-    drift = max(abs(figures["drift_up_mhz"]), abs(figures["drift_down_mhz"]))
-    figures["fine_room_mhz"] = 16 * figures["fine_step_mhz"] - RESIDUAL - drift
-    figures["fine_offset_codes"] = max(0, math.ceil((ROOM - figures["fine_room_mhz"]) / figures["fine_step_mhz"]))
+    # residual and drift against the fine room at the far temperature, from
+    # the middle code and from the start offset that keeps them in the
+    # middle 80 %
+    steps = [figures[f"fine_step_{cell}_mhz"] * 1e6 for cell in FINE_CELLS]
+    shares = []
+    for direction, runs in (("up", held_up), ("down", held_down)):
+        top, bottom = (corrected(run.frequency(0, ENDS_WINDOW)) for run in runs)
+        drift = figures[f"drift_{direction}_mhz"] * 1e6
+        below, above = measure.fine_rooms(FINE_CELLS, steps, top - bottom, 16)
+        figures[f"fine_range_{direction}_mhz"] = (top - bottom) / 1e6
+        shares.append(measure.drift_share(below, above, drift, RESIDUAL))
+        figures[f"drift_share_{direction}_pct"] = shares[-1]
+
+        # the share row stands on its own, so a drift too large for any
+        # start offset leaves only the offset out
+        try:
+            offset = measure.fine_offset(FINE_CELLS, steps, top - bottom, drift, RESIDUAL, SHARE)
+        except measure.MeasureError as error:
+            print(f"fine offset, {direction}: {error}")
+            continue
+        offset_rooms = measure.fine_rooms(FINE_CELLS, steps, top - bottom, 16 + offset)
+        figures[f"fine_offset_{direction}"] = offset
+        figures[f"drift_share_{direction}_offset_pct"] = measure.drift_share(*offset_rooms, drift, RESIDUAL)
+    figures["drift_share_pct"] = measure.worst(shares, key=lambda value: value)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for run in list(sweeps.values()) + bands + carries + references:
+    for run in list(sweeps.values()) + bands + carries + references + held_up + held_down:
         print(f"{run.name}: {run.stop * 1e9:.0f} ns at {run.step * 1e12:g} ps in {run.wall:.1f} s", file=sys.stderr)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)

@@ -5,6 +5,7 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -22,11 +23,13 @@ PRESET_OFFSET = -8             # sub-bank steps from the predicted tracking code
 START_ERROR   = 25e-12         # fb late against the detector's zero
 HOLD_CYCLES   = 16
 AFTER_LOCK    = 24             # tracking cycles run after lock is declared, the hold and its margin
-CYCLES        = 400            # bound of the run, reference cycles after the restart
+CYCLES        = 300            # bound of the run, reference cycles after the restart
 
-# benches/lock.toml gives the bench 600 minutes; ngspice gets less, so that a
-# run that passes it still ends in a readable failure.
-MINUTES       = 570
+# ngspice gets the bench's own minutes less half an hour, so that a run that
+# passes its bound still ends in a readable failure.
+CONFIG        = Path(__file__).resolve().parent / "lock.toml"
+MINUTES       = next(bench["minutes"] for bench in tomllib.loads(CONFIG.read_text())["bench"]
+                     if bench["name"] == "lock") - 30
 
 PROBES = loop.LOOP_PROBES + ["v(tracking)", "v(locked)", "v(lol)", "i(vsense)"] + loopdeck.CODE_PROBES
 
@@ -35,7 +38,7 @@ def main(cycles):
     folder = spice.environment()["SIGNOFF_DIR"]
 
     # nominal figures, then the tracking lock code from the loaded DCO
-    fit = loop.Fit(loop.measure_fit(folder))
+    fit = loop.Fit(loop.measure_fit(folder, workers=1))
     coarse, code = loop.choose_codes(fit, loop.TRACKING_UNITS)
     lock, miss, surveys = loop.start_code(fit, coarse, code, folder / "survey", units=loop.TRACKING_UNITS)
     predicted = lock - miss / fit.sub_step_hz

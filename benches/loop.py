@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # ============================================================================
 # loop.py   ten-cycle transistor runs and the behavioural settling run
 # ============================================================================
@@ -28,7 +27,9 @@ STEP_ERROR     = 30e-12
 TEN_CYCLES     = 10
 FIRST_SIDE     = 0.8e-9        # first edge moved clear of fb, on the step's side
 STEP_TOLERANCE = 10e-12        # a step that misses its target by more did not take
-TEN_MINUTES    = 20
+SURVEY_AFTER   = 0.25e-9       # survey window after the release, ended before the first decision
+SURVEY_SPAN    = 1.8e-9
+TEN_MINUTES    = 25
 
 # settling run
 PRESET_OFFSET  = -8            # sub-bank steps from the predicted tracking code
@@ -125,7 +126,7 @@ def in_folder(folder):
 
 
 # ============================================================================
-# Ten cycles on transistors
+# Opened-core survey, for the lock bench's start code
 # ============================================================================
 
 SURVEY_RELEASE = 2e-9          # dividers released early in the survey
@@ -186,22 +187,32 @@ def start_code(fit, coarse, code, folder, units=ACQUISITION_UNITS):
     return preset, miss, done
 
 
+# ============================================================================
+# Ten cycles on transistors
+# ============================================================================
+
 def ten_cycles(fit, coarse, preset, sign, folder):
-    """One ten-cycle run: started in lock in the acquisition gear, fb stepped by sign x STEP_ERROR
-    about the detector's zero at the second edge after the divider release."""
+    """One ten-cycle run: the DCO surveyed on its preset codes just after the divider release,
+    the reference set to lock at that frequency, then fb stepped by sign x STEP_ERROR about the
+    detector's zero at the second edge after the release, in one session."""
     in_folder(folder)
     tag = "ten_plus" if sign > 0 else "ten_minus"
     values = registers(fit, coarse, preset)
     vvp = cosim.build(folder, tag, **values)
     target = fit.offset_s + sign * STEP_ERROR
+    survey_plan = loopdeck.Survey(SURVEY_AFTER, SURVEY_SPAN, 4, ACQUISITION_UNITS, fit.prop_step_hz)
 
     # The first edge after the release is moved well clear of fb's first rise,
     # on the step's side, so its decision agrees with the step's.
     steps = [PhaseStep(0, move=-sign * FIRST_SIDE), PhaseStep(1, target=target)]
     stop = loopdeck.FAST_UNTIL + (TEN_CYCLES + 8) * REF_PERIOD
-    probes = LOOP_PROBES + DCO_PROBES + ["i(vsense)"] + loopdeck.CODE_PROBES + COARSE_PROBES
+    probes = (LOOP_PROBES + DCO_PROBES + ["v(ref_in)", "v(dec)", "i(vsense)"] + loopdeck.CODE_PROBES
+              + COARSE_PROBES)
     trace, log = loopdeck.run_loop(tag, vvp, values, stop, STEP_MAX, probes, steps, cycles=TEN_CYCLES + 1,
-                                   minutes=TEN_MINUTES)
+                                   minutes=TEN_MINUTES, survey=survey_plan)
+    printed = spice.values(log)
+    if not {"survey_dco_offset_mhz", "survey_units", "survey_lock_offset_mhz"} <= printed.keys():
+        raise spice.SimulationError(f"{tag}: the survey printed no DCO frequency")
 
     # phase errors from the step on
     release, ref, fb = loopdeck.edges(trace)
@@ -215,8 +226,13 @@ def ten_cycles(fit, coarse, preset, sign, folder):
         raise spice.SimulationError(f"{tag}: the step starts at band {coarse_at}, code {codes[0]}, "
                                     f"not the preset band {coarse}, code {preset}")
 
-    # DCO cycles between consecutive fb edges over the ten cycles
+    # first decision after the step, and the reference buffer's delay
+    decision = int(loopdeck.levels(trace, ["v(dec)"], ref[:1] + 3 * REF_PERIOD / 4)[0, 0])
     time = trace["time"]
+    ref_in = measure.crossings(time, trace["v(ref_in)"], spice.vdd() / 2, "rise")
+    buffer = ref - ref_in[np.searchsorted(ref_in, ref) - 1]
+
+    # DCO cycles between consecutive fb edges over the ten cycles
     dco_edges = measure.crossings(time, trace["v(outp)"] - trace["v(outn)"], 0.0, "rise")
     fb_used = fb[(fb > ref[0] - REF_PERIOD / 2) & (fb < ref[-1] + REF_PERIOD / 2)]
     counts = measure.dco_cycles_between(dco_edges, fb_used)
@@ -225,7 +241,11 @@ def ten_cycles(fit, coarse, preset, sign, folder):
     window = (time >= ref[0]) & (time <= ref[-1])
     power = np.trapezoid(trace["i(vsense)"][window], time[window]) / (ref[-1] - ref[0]) * spice.vdd()
 
-    return dict(sign=sign, errors=errors, counts=counts, codes=codes, power=power, cpu=analysis_time(log))
+    return dict(sign=sign, errors=errors, counts=counts, codes=codes, power=power, cpu=analysis_time(log),
+                surveyed_hz=F_TARGET + printed["survey_dco_offset_mhz"] * 1e6,
+                survey_units=printed["survey_units"], lock_hz=F_TARGET + printed["survey_lock_offset_mhz"] * 1e6,
+                decision_late=decision, release=release,
+                buffer=float(np.mean(buffer)), period=float(np.mean(np.diff(ref))))
 
 
 def analysis_time(log):
@@ -360,10 +380,12 @@ def model_params(fit, given, coarse):
     def optional(name, default):
         return given.get(name, default) if isinstance(given, dict) else getattr(given, name, default)
 
-    carry = fit.fine_step_hz - 16 * fit.sub_step_hz
+    carry = optional("carry_error_hz", None)
+    if carry is None:
+        raise ValueError("the fit has no carry_error_hz")
     return model.Params(f_base_hz=fit.f_base_hz, band_hz=tuple(fit.band_hz), fine_step_hz=fit.fine_step_hz,
                         sub_step_hz=fit.sub_step_hz, prop_step_hz=fit.prop_step_hz,
-                        carry_error_hz=tuple(optional("carry_error_hz", (carry, carry, carry))),
+                        carry_error_hz=tuple(carry),
                         offset_s=fit.offset_s, detector_noise_s=0.0, pn_1mhz_dbc=-110.0, pn_corner_hz=0.0,
                         step_at_hz=optional("step_at_hz", fit.f_base_hz + fit.band_hz[coarse]))
 
@@ -372,8 +394,8 @@ def model_error(params, result, coarse, preset, values, frequency_error):
     """Worst gap between the transistor errors and the model's on the same step, in % of the correction.
 
     The model starts at the first fb edge after the restart, one edge before
-    the step, so its start is set back by its own first cycle. It runs at the
-    frequency error that the survey left at the preset."""
+    the step, so its start is set back by its own first cycle. The runs lock
+    their reference to the surveyed DCO, so the model starts in lock too."""
     from hacpll import model
     regs = {key: value for key, value in values.items() if key in model.REGISTERS}
     measured = result["errors"]
@@ -400,26 +422,21 @@ class LoopError(spice.SimulationError):
 
 
 def run(fit, folder):
-    """The two ten-cycle transistor runs and the settling run, side by side. Returns the figures."""
+    """The two ten-cycle transistor runs and the settling run. Returns the figures."""
     given, fit, folder = fit, Fit(fit), Path(folder)
     coarse, code = choose_codes(fit, ACQUISITION_UNITS)
-    figures = dict(ten_coarse_code=coarse, ten_fit_code=code, tail_code=fit.tail,
+    preset = int(round(code))
+    values = registers(fit, coarse, preset)
+    figures = dict(ten_coarse_code=coarse, ten_fit_code=code, ten_preset_code=preset, tail_code=fit.tail,
                    detector_offset_ps=fit.offset_s * 1e12)
     figures.update({f"register_{key}": value for key, value in REGISTERS.items()})
     failures = []
 
-    with ProcessPoolExecutor(max_workers=min(3, spice.workers(2))) as pool:
-        settling = pool.submit(settle, fit, folder / "settle")
-
-        # the start code from the loaded DCO, then both steps from it
-        preset, miss, surveys = pool.submit(start_code, fit, coarse, code, folder / "survey").result()
-        values = registers(fit, coarse, preset)
-        for number, (surveyed, frequency, cpu) in enumerate(surveys):
-            figures.update({f"survey{number}_code": surveyed, f"survey{number}_offset_mhz": (frequency - F_TARGET) / 1e6,
-                            f"survey{number}_cpu_s": cpu})
-        figures.update(ten_preset_code=preset, ten_frequency_error_mhz=miss / 1e6)
+    # both steps first, the settling run behind them
+    with ProcessPoolExecutor(max_workers=spice.workers()) as pool:
         pending = {sign: pool.submit(ten_cycles, fit, coarse, preset, sign, folder / f"ten_{name}")
                    for sign, name in ((+1, "plus"), (-1, "minus"))}
+        settling = pool.submit(settle, fit, folder / "settle")
         results = {}
         for sign, job in pending.items():
             try:
@@ -431,35 +448,49 @@ def run(fit, folder):
         except (spice.SimulationError, measure.MeasureError) as error:
             failures.append(f"settling run: {error}")
 
+    corrections = {}
+    for sign, result in results.items():
+        name = "plus" if sign > 0 else "minus"
+        corrections[sign] = measure.correction(result["errors"], TEN_CYCLES, fit.offset_s)
+        figures[f"correction_{name}_ps"] = corrections[sign] * 1e12
+        figures[f"start_error_{name}_ps"] = (result["errors"][0] - fit.offset_s) * 1e12
+        figures[f"end_error_{name}_ps"] = (result["errors"][TEN_CYCLES] - fit.offset_s) * 1e12
+        figures[f"first_decision_late_{name}"] = result["decision_late"]
+        figures[f"count_errors_{name}"] = measure.count_errors(result["counts"], DIVIDE)
+        figures[f"power_{name}_mw"] = result["power"] * 1e3
+        figures[f"survey_{name}_mhz"] = result["surveyed_hz"] / 1e6
+        figures[f"release_{name}_ns"] = result["release"] * 1e9
+        figures[f"cpu_{name}_s"] = result["cpu"]
+        if result["decision_late"] != (sign > 0):
+            print(f"loop: the first decision after the {sign * STEP_ERROR * 1e12:+.0f} ps step is on the "
+                  "wrong side of the detector's zero", file=sys.stderr)
     if results:
-        corrections = {}
-        for sign, result in results.items():
-            name = "plus" if sign > 0 else "minus"
-            corrections[sign] = measure.correction(result["errors"], TEN_CYCLES, fit.offset_s)
-            figures[f"correction_{name}_ps"] = corrections[sign] * 1e12
-            figures[f"start_error_{name}_ps"] = (result["errors"][0] - fit.offset_s) * 1e12
-            figures[f"count_errors_{name}"] = measure.count_errors(result["counts"], DIVIDE)
-            figures[f"power_{name}_mw"] = result["power"] * 1e3
-            figures[f"cpu_{name}_s"] = result["cpu"]
-        if len(results) == 2:
-            figures["correction_ps"] = measure.worst(corrections.values(), key=lambda value: -value) * 1e12
-            figures["count_errors"] = sum(figures[f"count_errors_{name}"] for name in ("plus", "minus"))
-            figures["power_mw"] = measure.worst([result["power"] for result in results.values()],
-                                                key=lambda value: value) * 1e3
+        first = next(iter(results.values()))
+        figures["survey_units"] = first["survey_units"]
+        figures["ten_reference_mhz"] = 1e-6 / first["period"]
+        figures["ten_lock_offset_mhz"] = (first["lock_hz"] - F_TARGET) / 1e6
+        figures["ref_buffer_delay_ps"] = first["buffer"] * 1e12
+        figures["loop_zero_from_ref_in_ps"] = (first["buffer"] + fit.offset_s) * 1e12
 
-            # the model on the same steps; a missing model leaves the figure out, so its row fails
-            try:
-                params = model_params(fit, given, coarse)
-                gaps = {}
-                for sign, result in results.items():
-                    gaps[sign], theta = model_error(params, result, coarse, preset, values, miss)
-                    figures[f"model_correction_{'plus' if sign > 0 else 'minus'}_ps"] = \
-                        measure.correction(theta, TEN_CYCLES, fit.offset_s) * 1e12
-                figures["model_error_pct"] = measure.worst(gaps.values(), key=abs)
-            except ImportError as error:
-                print(f"loop: no model_error_pct, the model does not load ({error})", file=sys.stderr)
-            except (ValueError, measure.MeasureError) as error:
-                print(f"loop: no model_error_pct, the model run failed ({error})", file=sys.stderr)
+    if len(results) == 2:
+        figures["correction_ps"] = measure.worst(corrections.values(), key=lambda value: -value) * 1e12
+        figures["count_errors"] = sum(figures[f"count_errors_{name}"] for name in ("plus", "minus"))
+        figures["power_mw"] = measure.worst([result["power"] for result in results.values()],
+                                            key=lambda value: value) * 1e3
+
+        # the model on the same steps, started in lock as the runs are
+        try:
+            params = model_params(fit, given, coarse)
+            gaps = {}
+            for sign, result in results.items():
+                gaps[sign], theta = model_error(params, result, coarse, preset, values, 0.0)
+                figures[f"model_correction_{'plus' if sign > 0 else 'minus'}_ps"] = \
+                    measure.correction(theta, TEN_CYCLES, fit.offset_s) * 1e12
+            figures["model_error_pct"] = measure.worst(gaps.values(), key=abs)
+        except ImportError as error:
+            print(f"loop: no model_error_pct, the model does not load ({error})", file=sys.stderr)
+        except (ValueError, measure.MeasureError) as error:
+            print(f"loop: no model_error_pct, the model run failed ({error})", file=sys.stderr)
 
     if failures:
         raise LoopError("; ".join(failures), figures)
@@ -467,15 +498,15 @@ def run(fit, folder):
 
 
 # ============================================================================
-# Alone: the figures the loop needs, measured here
+# Fit for the lock bench
 # ============================================================================
 
-def measure_fit(folder):
+def measure_fit(folder, workers=None):
     """Tail code, bands, bank steps and the detector's zero, by the model bench's own nominal
     measurements at the loop's step, as its loop mode hands them to run()."""
     import model as model_bench
     header = spice.environment()["SIGNOFF_HEADER"].read_text()
-    with ProcessPoolExecutor(max_workers=spice.workers()) as pool:
+    with ProcessPoolExecutor(max_workers=workers or spice.workers()) as pool:
         measured = model_bench.measure_corner(folder, header, (None,), pool, STEP_MAX)
     in_folder(folder)
     params = model_bench.params_for(measured, measured["seeds"][0])
@@ -483,30 +514,3 @@ def measure_fit(folder):
                 sub_step_hz=params.sub_step_hz, prop_step_hz=params.prop_step_hz,
                 carry_error_hz=list(params.carry_error_hz), offset_s=params.offset_s, step_at_hz=params.step_at_hz,
                 tail=measured["tail"], swing_v=measured["swing"])
-
-
-def main():
-    folder = spice.environment()["SIGNOFF_DIR"]
-    fit = measure_fit(folder)
-    for name in ("fine_step_hz", "sub_step_hz", "prop_step_hz"):
-        print(f"fit_{name[:-3]}_mhz = {fit[name] / 1e6:.5f}")
-    print(f"fit_swing_v = {fit['swing_v']:.4f}")
-    try:
-        figures = run(fit, folder)
-    except LoopError as error:
-        report(error.figures)
-        raise
-    report(figures)
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)

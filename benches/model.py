@@ -36,8 +36,9 @@ SEEDS        = tuple(range(1, 11))
 
 # windows: settle after the code change, then measure
 SETTLE       = 2.0e-9
-SPAN         = 2.5e-9
-JUMP_SETTLE  = 20e-9           # after a jump of many fine cells
+SPAN         = 10e-9           # about one period of the DCO's frequency ripple
+FIRST_SETTLE = 30e-9           # after START, before the first step window
+JUMP_SETTLE  = 60e-9           # after a jump of many fine cells
 BAND_SETTLE  = 4e-9
 BAND_SPAN    = 3e-9
 
@@ -51,6 +52,13 @@ RESIDUALS    = np.linspace(-3e6, 3e6, 7)          # band search hand-over error
 FRACTIONS    = (0.0, 0.25, 0.5, 0.75)             # lock point across a carry, in sub LSB
 START_PHASES = (-0.6e-12, -0.2e-12, 0.2e-12, 0.6e-12)  # about the detector offset, for the limit cycle
 REFERENCE_FLOOR = -150                            # dBc/Hz, the reference the system assumes
+START_LIMIT  = 8192                               # reference cycles a start may take to lock
+UNLOCKED_LISTED = 8
+
+# The DCO's noise is measured only at typical, so the noisy starts at the
+# other corners take the phase noise row's limit, -100 dBc/Hz at 1 MHz, with
+# the flicker corner the typical run measured on the first core.
+DCO_NOISE_LIMIT = (-100.0, 443e3)
 JITTER_CYCLES = 2 ** 18
 SPUR_CYCLES  = 2 ** 13
 
@@ -316,18 +324,20 @@ def tail_from_sweep(codes, swings, target_v):
 def step_windows(coarse):
     """Code points of one seed, each group in palindromic order about its centre.
 
-    The DCO settles slowly after its start (the coarse plates' bias, about
-    60 ns) and for some ns after a fine jump or a sub-code change (the bank
-    node), while a carry (fine k sub 15 to fine k+1 sub 0) moves no net
-    charge. Each group A B C B' A' (with P, a prop unit, at the centre of the
-    fine 16 group) takes every difference between windows placed
-    symmetrically about one centre, so a linear drift cancels; drift_hz
-    (A' less A) shows what is left. Differences are taken at an 8 ps step,
+    The DCO settles slowly after its start and after a jump of many fine
+    cells, and once settled its frequency still ripples by about 0.04 MHz
+    with a period near 14 ns (typical, 2.5 ns windows). Each group A B C B' A'
+    (with P, a prop unit, at the centre of the fine 16 group) takes every
+    difference between windows placed symmetrically about one centre, so a
+    linear drift cancels; drift_hz (A' less A) shows what is left. Windows
+    of 2.5 ns after settles of 30 and 40 ns read a carry error of 0.165 MHz
+    at fine 16 and a prop step of 0.112 MHz without mismatch, where these
+    windows read 0.046 and 0.203 MHz. Differences are taken at an 8 ps step,
     where they agree with 4 ps within about 2 kHz; the absolute frequency
     reads about 20 MHz low, as trap's square law gives."""
     windows = []
     for code in model.CARRY_CODES:
-        settle = JUMP_SETTLE if windows else SETTLE
+        settle = JUMP_SETTLE if windows else FIRST_SETTLE
         below, top, above = (code, 0), (code, 15), (code + 1, 0)
         if code == 16:
             group, middle = [("A", below), ("B", top), ("C", above)], [("P", above)]
@@ -502,7 +512,8 @@ def params_for(measured, result, detector_noise=0.0, pn=(-110.0, 0.0)):
         prop_step_hz=steps["prop_step_hz"],
         carry_error_hz=tuple(steps[f"carry_error_{code}_hz"] for code in model.CARRY_CODES),
         offset_s=result["offset_s"], detector_noise_s=detector_noise,
-        pn_1mhz_dbc=pn[0], pn_corner_hz=pn[1], step_at_hz=bands[measured["coarse"]])
+        pn_1mhz_dbc=pn[0], pn_corner_hz=pn[1], step_at_hz=bands[measured["coarse"]],
+        sub_steps_hz=tuple(steps[f"sub_step_{code}_hz"] for code in model.CARRY_CODES))
 
 
 def print_measured(measured):
@@ -528,11 +539,11 @@ def carry_runs(params):
         rest = code * model.SUB_STEPS + 15
         for fraction in FRACTIONS:
             for phase in START_PHASES:
-                samples, _ = model.limit_cycle(params, rest, fraction, cycles=SPUR_CYCLES, settle=4096,
-                                               coarse=_coarse(params), phase_s=params.offset_s + phase)
+                samples, loop = model.limit_cycle(params, rest, fraction, cycles=SPUR_CYCLES, settle=4096,
+                                                  coarse=_coarse(params), phase_s=params.offset_s + phase)
                 spur, where = model.largest_spur(model.quarter_samples(samples), 4 * model.F_REF)
                 runs.append(dict(code=code, fraction=fraction, phase_s=phase, pp_s=model.peak_to_peak(samples),
-                                 spur_dbc=spur, spur_hz=where))
+                                 spur_dbc=spur, spur_hz=where, losses=loop.control.losses))
     return runs
 
 
@@ -558,18 +569,20 @@ def cold_start_grid(params, noise=False, seed=1):
     for phase in PHASES:
         for residual in RESIDUALS:
             results.append(model.cold_start(params, float(phase), float(residual), coarse=coarse,
-                                            code=16 * 16 + 8, noise=noise, seed=seed))
+                                            code=16 * 16 + 8, noise=noise, seed=seed, limit=START_LIMIT))
     return results
 
 
-def model_figures(measured, noise=None):
-    """Limit cycle, spurs, cold start and (with noise figures) random jitter."""
+def model_figures(measured, noise=None, jitter=True):
+    """Limit cycle, spurs, cold start and, with noise figures, the noisy starts and
+    (with jitter) random jitter."""
     figures = {}
-    worst_cycle, worst_spur, starts = None, None, []
+    worst_cycle, worst_spur, starts, losses = None, None, [], 0
     for result in measured["seeds"]:
         params = params_for(measured, result)
         for run in carry_runs(params):
             run["seed"] = result["seed"]
+            losses += run["losses"]
             if worst_cycle is None or run["pp_s"] > worst_cycle["pp_s"]:
                 worst_cycle = run
             if worst_spur is None or run["spur_dbc"] > worst_spur["spur_dbc"]:
@@ -578,6 +591,7 @@ def model_figures(measured, noise=None):
             start["seed"] = result["seed"]
             starts.append(start)
 
+    figures["tracking_losses"] = losses
     figures["dj_pp_ps"] = worst_cycle["pp_s"] * 1e12
     figures["dj_worst_seed"] = worst_cycle["seed"]
     figures["dj_worst_carry_code"] = worst_cycle["code"]
@@ -595,14 +609,15 @@ def model_figures(measured, noise=None):
             start["seed"] = worst["seed"]
             start["noise"] = True
             starts.append(start)
+    if noise is not None and jitter:
         # at the middle code and resting on the worst carry; the larger is the figure
         rests = {"middle": (16 * model.SUB_STEPS + 8, 0.5),
                  "carry": (worst_cycle["code"] * model.SUB_STEPS + 15, worst_cycle["fraction"])}
-        jitter = {name: random_jitter(noisy, 11 + index, rest=rest) for index, (name, rest) in enumerate(rests.items())}
-        worst_rest = max(jitter, key=jitter.get)
-        figures["rj_middle_ps"] = jitter["middle"] * 1e12
-        figures["rj_carry_ps"] = jitter["carry"] * 1e12
-        figures["rj_ps"] = jitter[worst_rest] * 1e12
+        found = {name: random_jitter(noisy, 11 + index, rest=rest) for index, (name, rest) in enumerate(rests.items())}
+        worst_rest = max(found, key=found.get)
+        figures["rj_middle_ps"] = found["middle"] * 1e12
+        figures["rj_carry_ps"] = found["carry"] * 1e12
+        figures["rj_ps"] = found[worst_rest] * 1e12
         figures["rj_with_reference_ps"] = random_jitter(noisy, 13, floor=REFERENCE_FLOOR, rest=rests[worst_rest]) * 1e12
 
     unlocked = [start for start in starts if not start["locked"]]
@@ -612,14 +627,22 @@ def model_figures(measured, noise=None):
     booked = model.fixed_phases()
     for name, clocks in booked.items():
         figures[f"booked_{name}_us"] = clocks * model.T_CTRL * 1e6
-    for index, start in enumerate(unlocked):
+    for index, start in enumerate(unlocked[:UNLOCKED_LISTED]):
         figures[f"unlocked_{index}_phase_ns"] = start["phase_s"] * 1e9
         figures[f"unlocked_{index}_residual_mhz"] = start["residual_hz"] / 1e6
         figures[f"unlocked_{index}_noise"] = int(bool(start.get("noise")))
         figures[f"unlocked_{index}_seed"] = start["seed"]
-    if not unlocked:
+    booked_s = sum(booked.values()) * model.T_CTRL
+    if unlocked:
+        # A start that never locks has no lock time. The figure is the end of
+        # its run, a lower bound that fails the row, and the unlocked starts
+        # are listed above.
+        figures["lock_us"] = (booked_s + START_LIMIT * model.T_REF) * 1e6
+        figures["lock_is_bound"] = 1
+    else:
         slowest = max(starts, key=lambda start: start["lock_s"])
         figures["lock_us"] = slowest["lock_s"] * 1e6
+        figures["lock_is_bound"] = 0
         figures["lock_worst_phase_ns"] = slowest["phase_s"] * 1e9
         figures["lock_worst_residual_mhz"] = slowest["residual_hz"] / 1e6
         figures["lock_worst_cycles"] = slowest["lock_cycle"]
@@ -636,21 +659,19 @@ def mode_model(folder, header):
     corner = spice.corner()
     with ProcessPoolExecutor(max_workers=spice.workers()) as pool:
         measured = measure_corner(folder, header, SEEDS, pool)
-        noise = None
-        if corner == "typical":
-            detector = pool.submit(detector_noise_s, folder / "bbpd_noise", header)
-            dco = pool.submit(dco_noise, folder / "pn")
-            noise = (detector.result(), dco.result())
+        detector = pool.submit(detector_noise_s, folder / "bbpd_noise", header)
+        dco = pool.submit(dco_noise, folder / "pn") if corner == "typical" else None
+        noise = (detector.result(), dco.result() if dco else DCO_NOISE_LIMIT)
     print_measured(measured)
-    if noise is not None:
-        print(f"detector_noise_ps = {noise[0] * 1e12:.4f}")
-        print(f"dco_pn_1mhz_dbc = {noise[1][0]:.2f}")
-        print(f"dco_pn_corner_hz = {noise[1][1]:.4g}")
+    print(f"detector_noise_ps = {noise[0] * 1e12:.4f}")
+    print(f"dco_pn_1mhz_dbc = {noise[1][0]:.2f}")
+    print(f"dco_pn_corner_hz = {noise[1][1]:.4g}")
+    print(f"dco_pn_measured = {int(dco is not None)}")
     for name, seconds in measured["seconds"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
 
     modelled = clock.process_time()
-    figures = model_figures(measured, noise)
+    figures = model_figures(measured, noise, jitter=corner == "typical")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_model_s = {clock.process_time() - modelled:.1f}")

@@ -6,6 +6,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
@@ -41,7 +42,7 @@ RESET_TIME  = 0.2e-9           # rst_n release
 KICK_TIME   = 0.5e-9           # preset tail on from power-up, so the kick follows at once
 SETTLE      = 2e-9             # trim_done to swing window
 WINDOW      = 4e-9             # swing and clk_out window
-MINUTES     = 19               # ngspice limit a run
+MINUTES     = 25               # ngspice limit a run
 
 # The tank's own noise restarts the oscillation after a trial below its
 # threshold. Eight tones of 0.3 uA from 4.65 to 5.35 GHz across the tank
@@ -54,25 +55,35 @@ NOISE_AMP   = 0.3e-6
 # ----------------------------------------------------------------------------
 # Logic registers
 # ----------------------------------------------------------------------------
-# The product's reset values for the calibration, passed explicitly. Only
-# start_wait is the bench's own: the bias starts settled from the operating
-# point (its start-up is the bias bench's), so the 1 us wait is cut to 2 clocks.
-KNEE_ENABLE = 1
-TRIM_STEP   = 3                # control clocks a SAR step, set from the settle figures below
+# The calibration runs the logic's own reset values, read from the RTL. The
+# bench sets only start_wait and the manual start with its preset codes. The
+# bias starts settled from the operating point (its start-up is the bias
+# bench's), so the 1 us wait is cut to 2 clocks, and the band search is left
+# out because it follows the trim.
+def reset_value(name):
+    text = (spice.ROOT / "rtl/pll_cosim.sv").read_text()
+    found = re.search(rf"\b{name}\s*=\s*\d+'([bdh])([0-9a-fA-F_]+)", text)
+    if not found:
+        raise spice.SimulationError(f"no reset value of {name} in rtl/pll_cosim.sv")
+    return int(found[2].replace("_", ""), {"b": 2, "d": 10, "h": 16}[found[1]])
+
+
+KNEE_ENABLE = reset_value("KNEE_ENABLE")
+TRIM_STEP   = reset_value("TRIM_STEP")
 AMP_CAP     = 7                # amp_target, the stress cap of the knee selection
 START_WAIT  = 2
 PRESET      = dict(manual=1, preset_coarse=16, preset_fine=16, preset_sub=0, preset_tail=32)
 
 SETTINGS       = range(8)
 SAMPLE_SETTING = 4             # the one setting a mismatch sample trims, knee selection off
-SHORT_BITS     = 4             # amp_trim's short search, trials a setting above the lowest
+SHORT_BITS     = 3             # amp_trim's short search, trials a setting above the lowest
 
 # ----------------------------------------------------------------------------
 # Swing against code
 # ----------------------------------------------------------------------------
-# Downward, so no code waits for a restart. Code 47 is above the top
-# setting's code and well past the knee at every corner.
-SWEEP_CODES = list(range(47, 8, -2))
+# Downward, so no code waits for a restart. From the top of the DAC, so the
+# curve shows which settings the tail can reach at all.
+SWEEP_CODES = list(range(63, 8, -2))
 SWEEP_START = 8e-9
 SWEEP_DWELL = 6e-9
 SWEEP_READ  = 2.5e-9                   # read over the last part of each dwell
@@ -80,10 +91,12 @@ SWEEP_READ  = 2.5e-9                   # read over the last part of each dwell
 # ----------------------------------------------------------------------------
 # Settling bands
 # ----------------------------------------------------------------------------
-BAND_CURRENT  = 0.02           # of the trial's final tail current
+BAND_CURRENT  = 1.0            # of the trial's final tail current over its code, one LSB
+CURRENT_MEAN  = 1e-9           # five tank cycles, so the supply ripple averages out
 BAND_SWING    = 0.02           # of the trial's final swing, at least 5 mV
 FLOOR_SWING   = 5e-3
 BAND_DETECTOR = 2e-3           # V of pk - rep, about 5 mV of swing
+DETECTOR_READ = 0.3e-9         # before the comparator clock edge, clear of its kickback
 
 
 def level(setting):
@@ -248,16 +261,20 @@ def calibrate(folder, knee, setting, step):
                       trim_step=step, start_wait=START_WAIT, **PRESET)
     stop = max(ctrl_edges(trim_clocks(knee, step))[1]) + CTRL_PERIOD + SETTLE + WINDOW
     buffers, nets = code_buffers(bits("tail", 6) + bits("target", 3))
-    # the run stops once an RC on trim_done has passed 0.9 of vdd, about 7 ns after it
-    late = "\n".join(["rlate trim_done late 3k", "clate late 0 1p"])
+    # the run stops once an RC on trim_done has passed 0.9 of vdd, about 9 ns after it
+    late = "\n".join(["rlate trim_done late 4k", "clate late 0 1p"])
     deck = "\n".join([supplies(), "", control_clock(), "", logic(vvp), "", buffers, "", tank(nets), "",
                       start(), "", late, "",
-                      control(TRIM_PROBES, stop, "trim", early="stop when v(late) > {0.9*vdd}")])
+                      control(TRIM_PROBES, stop, "trim", early=f"stop when v(late) > {0.9 * spice.vdd():.3f}")])
     title = f"swing bench, {'knee selection to' if knee else 'trim at'} amp_target {setting}, trim step {step}"
     spice.run("trim", deck, title=title, minutes=MINUTES)
     trace = measure.read_wrdata(folder / "trim.txt", TRIM_PROBES)
-    seconds = clock.process_time() - began + child_seconds()
+    figures = calibration_figures(trace, title)
+    figures.update(seconds=clock.process_time() - began + child_seconds(), knee=knee, step=step)
+    return figures
 
+
+def calibration_figures(trace, title):
     # trim_done must rise once and stay high through the window
     time, half = trace["time"], spice.vdd() / 2
     done = measure.crossings(time, trace["v(trim_done)"], half, "rise")
@@ -265,21 +282,47 @@ def calibrate(folder, knee, setting, step):
         raise spice.SimulationError(f"{title}: the calibration did not finish ({done.size} rising edges of trim_done)")
     begin, end = done[0] + SETTLE, min(done[0] + SETTLE + WINDOW, time[-1])
 
-    # codes at every control clock edge, read a quarter period after it
+    # codes a quarter period after every control clock edge up to the one
+    # that raised trim_done, and the decision that the logic took at each edge
     edges = measure.crossings(time, trace["v(clk_ctrl)"], half, "rise")
     edges = edges[edges + CTRL_PERIOD / 4 < done[0] + CTRL_PERIOD]
     tails = measure.bus_values(trace, "v(tail{})", 6, edges + CTRL_PERIOD / 4, half)
     targets = measure.bus_values(trace, "v(target{})", 3, edges + CTRL_PERIOD / 4, half)
+    highs = measure.bus_values(trace, "v(amp_hi)", 1, np.maximum(edges - 1e-9, time[0]), half)
 
-    figures = dict(seconds=seconds, knee=knee, step=step,
-                   code=int(measure.bus_values(trace, "v(tail{})", 6, [end], half)[0]),
+    figures = dict(code=int(measure.bus_values(trace, "v(tail{})", 6, [end], half)[0]),
                    setting=int(measure.bus_values(trace, "v(target{})", 3, [end], half)[0]),
                    swing=measure.window_swing(time, trace["v(outp)"], trace["v(outn)"], begin, end),
-                   clk_out_pct=100 * (trace["v(clk_out)"][(time >= begin) & (time <= end)].ptp()) / spice.vdd(),
+                   clk_out_pct=weakest_cycle_pct(time, trace["v(clk_out)"], half, begin, end),
                    clk_out_ghz=measure.frequency(time, trace["v(clk_out)"], half, begin, end) / 1e9,
-                   visits=visits(tails, targets))
-    figures.update(settling(trace, edges, done[0]))
+                   clk_out_duty_pct=duty(time, trace["v(clk_out)"], half, begin, end),
+                   visits=visits(tails, targets, highs)[0])
+    # first trial of the knee selection, the edge at which the level lines leave amp_target
+    first = visits(tails, targets, highs)[1]
+    figures["clocks"] = int(round((edges[-1] - edges[first]) / CTRL_PERIOD))
+    figures.update(settling(trace, edges))
     return figures
+
+
+def weakest_cycle_pct(time, value, level, begin, end):
+    """Smallest peak-to-peak of the whole cycles in the window, as a share of vdd."""
+    rises = measure.crossings(time, value, level, "rise")
+    rises = rises[(rises >= begin) & (rises <= end)]
+    if rises.size < 3:
+        raise measure.MeasureError(f"clk_out has {rises.size} rising edges in its window, need three")
+    swings = [np.ptp(value[(time >= first) & (time <= last)]) for first, last in zip(rises[:-1], rises[1:])]
+    return 100 * float(min(swings)) / spice.vdd()
+
+
+def duty(time, value, level, begin, end):
+    """Mean high time over the mean period of the whole cycles in the window, in %."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    rises = rises[(rises >= begin) & (rises <= end)]
+    if rises.size < 3:
+        raise measure.MeasureError(f"clk_out has {rises.size} rising edges in its window, need three")
+    highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
+    return 100 * float(np.mean(highs)) / float(np.mean(np.diff(rises)))
 
 
 def child_seconds():
@@ -287,47 +330,53 @@ def child_seconds():
     return usage.children_user + usage.children_system
 
 
-def visits(tails, targets):
-    """(setting, last code) for each setting in the order the calibration
-    trimmed them. The level lines show amp_target before the start and return
-    to the selected setting at the end, and neither is a visit."""
+def visits(tails, targets, highs):
+    """(setting, trimmed code) for each setting in the order the calibration
+    trimmed it. The last sample is the result shown after the decision. A
+    setting's code is its last trial less the comparator's last decision,
+    because the logic clears the trial LSB on a high comparator. The level
+    lines show amp_target before the start, which is no visit."""
     runs = []
-    for tail, target in zip(tails, targets):
-        if runs and runs[-1][0] == target:
-            runs[-1] = (int(target), int(tail))
+    for index in range(len(tails) - 1):
+        if runs and runs[-1][0] == targets[index]:
+            runs[-1][2] = index
         else:
-            runs.append((int(target), int(tail)))
+            runs.append([int(targets[index]), index, index])
     if len(runs) > 1 and runs[1][0] == 0 and runs[0][0] != 0:
         runs = runs[1:]
-    if len(runs) > 1 and runs[-1][0] < runs[-2][0]:
-        runs = runs[:-1]
-    return runs
+    return [(setting, int(tails[last]) - int(highs[last + 1])) for setting, _, last in runs], runs[0][1]
 
 
-def settling(trace, edges, done):
-    """Worst settling over the calibration's trials of the tail current, the
-    swing and the detector's pk - rep, each from the code change to the last
-    time it leaves its band about the trial's final value."""
+def settling(trace, edges):
+    """Worst settling over the calibration's trials, from the code change:
+    the tail current and the swing to the last time each leaves its band
+    about the trial's final value, and the detector's pk - rep, read just
+    before each comparator clock edge, to the first edge from which it stays
+    within its band of the reading at the trial's last edge."""
     time = trace["time"]
     half = spice.vdd() / 2
     tails = measure.bus_values(trace, "v(tail{})", 6, edges + CTRL_PERIOD / 4, half)
     targets = measure.bus_values(trace, "v(target{})", 3, edges + CTRL_PERIOD / 4, half)
-    changes = [edges[index] for index in range(1, len(edges))
+    changes = [index for index in range(1, len(edges) - 1)
                if tails[index] != tails[index - 1] or targets[index] != targets[index - 1]]
-    changes.append(done)
-    current = measure.cycle_mean(time, -trace["i(vdco)"], 0.2e-9)
+    changes.append(len(edges) - 1)
+    current = measure.cycle_mean(time, -trace["i(vdco)"], CURRENT_MEAN)
     times, swings = measure.cycle_swings(time, trace["v(outp)"], trace["v(outn)"])
     detector = trace["v(xpeak.pk)"] - trace["v(xpeak.rep)"]
+    readings = np.interp(edges - DETECTOR_READ, time, detector)
 
     worst = dict(settle_current_ns=0.0, settle_swing_ns=0.0, settle_detector_ns=0.0)
-    for begin, end in zip(changes[:-1], changes[1:]):
+    for first, last in zip(changes[:-1], changes[1:]):
+        begin = edges[first]
         # the next change moves the lines a little after its clock edge
-        stop = end - 0.1e-9
+        stop = edges[last] - 0.1e-9
         final_current = float(np.mean(current[(time > stop - 1e-9) & (time <= stop)]))
+        lsb_current = abs(final_current) / max(int(tails[first]), 1)
+        outside = np.flatnonzero(np.abs(readings[first + 1:last + 1] - readings[last]) > BAND_DETECTOR)
         found = {
-            "settle_current_ns": measure.settle_time(time, current, begin, stop, BAND_CURRENT * abs(final_current)),
+            "settle_current_ns": measure.settle_time(time, current, begin, stop, BAND_CURRENT * lsb_current),
             "settle_swing_ns": swing_settle(times, swings, begin, stop),
-            "settle_detector_ns": measure.settle_time(time, detector, begin, stop, BAND_DETECTOR),
+            "settle_detector_ns": edges[first + 1 + outside[-1] + 1] - begin if outside.size else CTRL_PERIOD,
         }
         for key, value in found.items():
             worst[key] = max(worst[key], value * 1e9)
@@ -411,7 +460,10 @@ def plain(folder):
         calibration = pool.submit(calibrate, folder / "calibration", KNEE_ENABLE, AMP_CAP, TRIM_STEP)
         curve = pool.submit(sweep, folder / "sweep")
         calibration, curve = calibration.result(), curve.result()
+    report(calibration, curve)
 
+
+def report(calibration, curve):
     # each visited setting's swing, at the code it trimmed to, from the swing curve
     codes, swings = curve["codes"], curve["swings"]
     errors = []
@@ -434,15 +486,22 @@ def plain(folder):
     print(f"knee_found = {int(calibration['setting'] < AMP_CAP)}")
     print(f"knee_code = {knee_code:.2f}")
     print(f"knee_swing_v = {knee_swing:.4f}")
-    print(f"knee_error_codes = {calibration['code'] - knee_code:.2f}")
+    print(f"knee_code_error = {calibration['code'] - knee_code:.2f}")
+    print(f"selection_clocks = {calibration['clocks']}")
     print(f"setting_step_codes = {step:.2f}")
+    print(f"swing_top_v = {swings[-1]:.4f}")
+    print(f"top_setting_reached = {max([setting for setting in SETTINGS if level(setting) <= swings[-1]], default=-1)}")
     print(f"error_pct = {max(errors):.2f}")
     print(f"clk_out_swing_pct = {calibration['clk_out_pct']:.1f}")
     print(f"clk_out_ghz = {calibration['clk_out_ghz']:.4f}")
+    print(f"clk_out_duty_pct = {calibration['clk_out_duty_pct']:.2f}")
     for key in ("settle_current_ns", "settle_swing_ns", "settle_detector_ns"):
         print(f"{key} = {calibration[key]:.2f}")
-    needed = 1 + math.ceil((calibration["settle_detector_ns"] * 1e-9) / CTRL_PERIOD)
+    # the comparator decides step - 1 clocks after the code change
+    slowest = max(calibration[key] for key in ("settle_current_ns", "settle_swing_ns", "settle_detector_ns"))
+    needed = 1 + math.ceil(round(slowest * 1e-9 / CTRL_PERIOD, 3))
     print(f"trim_step_needed = {needed}")
+    print(f"trim_step_margin = {calibration['step'] - needed}")
     print(f"calibration_cpu_s = {calibration['seconds']:.0f}")
     print(f"sweep_cpu_s = {curve['seconds']:.0f}")
     for code, swing, current in zip(codes, swings, curve["currents"]):

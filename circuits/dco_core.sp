@@ -39,27 +39,29 @@ cw_limg_n limg_n vss 5f
 * The reference runs at about 0.15 V of overdrive, so the bias output keeps
 * its headroom at the slow corner. The filter is on the mirror gate and the
 * code switches are below the tank, so a code change moves the tail at once.
-* The rppd from vdd adds about as much again as the bias block gives at
-* 25 C and hardly moves with temperature, so at a held code the tail rises
-* about 1.5 times from -40 C to 125 C where the bias current doubles. Codes
-* trimmed hot and held cold lost 30 % of their swing on the bias alone.
+* The rppd from vdd gives about three quarters of the reference and hardly
+* moves with temperature. The bias block's current doubles from -40 C to
+* 125 C, so at a held code the tail rises about 1.23 times, close to the
+* fall of the coil's parallel resistance, and the swing holds. An equal
+* share lost 17 % of the swing from 125 C to -40 C at the slow corner. The
+* smaller share also takes the bias block's noise in the tail down 5.5 dB.
 * The filter is kept near 1 ns: at 14 ns it dragged the swing, and through it
 * the frequency, for tens of ns after start and after every tail step.
-xm_diode ibias ibias vss vss sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u        $ 0.48 V at 100 uA, twice minimum length for flicker
-xr_flat  vdd ibias vss rppd w=0.5u l=27.7u b=0                                                          $ 14.4 kohm, about 50 uA
+xm_diode ibias ibias vss vss sg13_lv_nmos w=15u l=0.26u ng=6 ad=2.85p as=3.6p pd=17.85u ps=23.6u         $ 0.47 V at 188 uA, twice minimum length for flicker
+xr_flat  vdd ibias vss rppd w=1u l=20.4u b=0                                                            $ 5.2 kohm, about 138 uA
 xr_filt ibias tail_gate vss rppd w=0.5u l=0.6u b=0                                                      $ 312 ohm
 xc_filt tail_gate vss cap_cmim w=26u l=26u                                                              $ 1 pF, about 1 ns with the leg gates
-xm_leg0 leg0 tail_gate vss vss sg13_lv_nmos w=12u l=0.26u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u    $ 1.5 x the reference, 0.15 mA
+xm_leg0 leg0 tail_gate vss vss sg13_lv_nmos w=12u l=0.26u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u    $ 0.8 x the reference, 0.15 mA
 xm_tsw0 tail tail0 leg0 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ about 30 mV at the leg current
-xm_leg1 leg1 tail_gate vss vss sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u   $ 3 x the reference, 0.30 mA
+xm_leg1 leg1 tail_gate vss vss sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u   $ 1.6 x the reference, 0.30 mA
 xm_tsw1 tail tail1 leg1 vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-xm_leg2 leg2 tail_gate vss vss sg13_lv_nmos w=48u l=0.26u ng=24 ad=9.12p as=9.72p pd=57.12u ps=61.72u   $ 6 x the reference, 0.60 mA
+xm_leg2 leg2 tail_gate vss vss sg13_lv_nmos w=48u l=0.26u ng=24 ad=9.12p as=9.72p pd=57.12u ps=61.72u   $ 3.2 x the reference, 0.60 mA
 xm_tsw2 tail tail2 leg2 vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
-xm_leg3 leg3 tail_gate vss vss sg13_lv_nmos w=96u l=0.26u ng=48 ad=18.24p as=18.84p pd=114.2u ps=118.8u  $ 12 x the reference, 1.20 mA
+xm_leg3 leg3 tail_gate vss vss sg13_lv_nmos w=96u l=0.26u ng=48 ad=18.24p as=18.84p pd=114.2u ps=118.8u  $ 6.4 x the reference, 1.20 mA
 xm_tsw3 tail tail3 leg3 vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u
-xm_leg4 leg4 tail_gate vss vss sg13_lv_nmos w=192u l=0.26u ng=96 ad=36.48p as=37.08p pd=228.5u ps=233.1u  $ 24 x the reference, 2.40 mA
+xm_leg4 leg4 tail_gate vss vss sg13_lv_nmos w=192u l=0.26u ng=96 ad=36.48p as=37.08p pd=228.5u ps=233.1u  $ 12.8 x the reference, 2.40 mA
 xm_tsw4 tail tail4 leg4 vss sg13_lv_nmos w=48u l=0.13u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u
-xm_leg5 leg5 tail_gate vss vss sg13_lv_nmos w=384u l=0.26u ng=192 ad=72.96p as=73.56p pd=457u ps=461.6u  $ 48 x the reference, 4.80 mA
+xm_leg5 leg5 tail_gate vss vss sg13_lv_nmos w=384u l=0.26u ng=192 ad=72.96p as=73.56p pd=457u ps=461.6u  $ 25.6 x the reference, 4.80 mA
 xm_tsw5 tail tail5 leg5 vss sg13_lv_nmos w=96u l=0.13u ng=32 ad=18.24p as=19.14p pd=108.2u ps=114.8u
 cw_tail   tail      vss 15f                                                                             $ wire estimate
 cw_gate   tail_gate vss 20f                                                                             $ wire estimate
@@ -75,8 +77,12 @@ xc_padn   outn vss cap_cmim w=18.0u l=18.0u
 * ----------------------------------------------------------------------------
 * Bank bias
 * ----------------------------------------------------------------------------
-xr_div_hi vdd vbank vss rppd w=0.5u l=4.8u b=0                                                          $ 2.5 kohm each, vbank = vdd/2
-xr_div_lo vbank vss vss rppd w=0.5u l=4.8u b=0
+* vbank sits at 0.6 vdd so that a cell whose line is low is well into
+* inversion at the slow corner. At vdd/2 the fine range fell to 54 MHz at
+* slow, and the drift with codes held from 125 C to -40 C filled 96 % of
+* the room below the middle code.
+xr_div_hi vdd vbank vss rppd w=0.5u l=3.84u b=0                                                         $ 2.0 kohm
+xr_div_lo vbank vss vss rppd w=0.5u l=5.76u b=0                                                         $ 3.0 kohm, vbank = 0.6 vdd
 xc_vbank  vbank vss cap_cmim w=10u l=10u
 cw_vbank  vbank vss 10f                                                                                 $ wire estimate
 
@@ -201,10 +207,10 @@ xm_sub0_p sub0 bank_p sub0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.1
 xm_sub1_p sub1 bank_p sub1 vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u
 xm_sub2_p sub2 bank_p sub2 vss sg13_lv_nmos w=1.2u l=0.13u ng=4 ad=0.228p as=0.318p pd=2.72u ps=3.92u
 xm_sub3_p sub3 bank_p sub3 vss sg13_lv_nmos w=2.4u l=0.13u ng=8 ad=0.456p as=0.546p pd=5.44u ps=6.64u
-xm_prop0_p prop0 bank_p prop0 vss sg13_lv_nmos w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u  $ 1.6 sub fingers, about 0.2 MHz
-xm_prop1_p prop1 bank_p prop1 vss sg13_lv_nmos w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u
-xm_prop2_p prop2 bank_p prop2 vss sg13_lv_nmos w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u
-xm_prop3_p prop3 bank_p prop3 vss sg13_lv_nmos w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u
+xm_prop0_p prop0 bank_p prop0 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u  $ 1.4 sub fingers, about 0.2 MHz
+xm_prop1_p prop1 bank_p prop1 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xm_prop2_p prop2 bank_p prop2 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xm_prop3_p prop3 bank_p prop3 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 
 * outn
 xc_bank_n outn bank_n cap_cmim w=20.0u l=20.0u
@@ -246,10 +252,10 @@ xm_sub0_n sub0 bank_n sub0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.1
 xm_sub1_n sub1 bank_n sub1 vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u
 xm_sub2_n sub2 bank_n sub2 vss sg13_lv_nmos w=1.2u l=0.13u ng=4 ad=0.228p as=0.318p pd=2.72u ps=3.92u
 xm_sub3_n sub3 bank_n sub3 vss sg13_lv_nmos w=2.4u l=0.13u ng=8 ad=0.456p as=0.546p pd=5.44u ps=6.64u
-xm_prop0_n prop0 bank_n prop0 vss sg13_lv_nmos w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u
-xm_prop1_n prop1 bank_n prop1 vss sg13_lv_nmos w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u
-xm_prop2_n prop2 bank_n prop2 vss sg13_lv_nmos w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u
-xm_prop3_n prop3 bank_n prop3 vss sg13_lv_nmos w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u
+xm_prop0_n prop0 bank_n prop0 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xm_prop1_n prop1 bank_n prop1 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xm_prop2_n prop2 bank_n prop2 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xm_prop3_n prop3 bank_n prop3 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 
 * ----------------------------------------------------------------------------
 * Code line decoupling
@@ -294,9 +300,9 @@ xc_dsub0   sub0 vss cap_cmim w=2.04u l=2.04u   $ 6.25 fF
 xc_dsub1   sub1 vss cap_cmim w=2.89u l=2.89u   $ 12.5 fF
 xc_dsub2   sub2 vss cap_cmim w=4.08u l=4.08u   $ 25 fF
 xc_dsub3   sub3 vss cap_cmim w=5.77u l=5.77u   $ 50 fF
-xc_dprop0  prop0 vss cap_cmim w=2.58u l=2.58u   $ 10 fF, 1.6 fingers
-xc_dprop1  prop1 vss cap_cmim w=2.58u l=2.58u
-xc_dprop2  prop2 vss cap_cmim w=2.58u l=2.58u
-xc_dprop3  prop3 vss cap_cmim w=2.58u l=2.58u
+xc_dprop0  prop0 vss cap_cmim w=2.415u l=2.415u   $ 8.75 fF, 1.4 fingers
+xc_dprop1  prop1 vss cap_cmim w=2.415u l=2.415u
+xc_dprop2  prop2 vss cap_cmim w=2.415u l=2.415u
+xc_dprop3  prop3 vss cap_cmim w=2.415u l=2.415u
 
 .ends dco_core

@@ -180,3 +180,160 @@ signoff/pending.
        swing bench includes the bias block and the tail filter.
      - swing bench, trimmed code at a 2-clock step against a slow step.
      - closed
+
+A review of the first loop, with its benches run at all three corners, found
+the faults below. Each is repaired in the circuit, logic or bench named in the
+fix column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 24 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - RV-1
+     - The tail reference diode's 0.5 V of overdrive left the bias output
+       82 mV at slow, so the tail ran in triode, the swing stopped at 0.84 V
+       and settings 4 to 7 could not be reached.
+     - high
+     - Low-overdrive tail reference in dco_core; the bias bench loads each
+       output with its consumer's own mirror device.
+     - swing bench swing.error_pct at every corner; bias bench.
+     - RV1_STATUS
+   * - RV-2
+     - With no knee the swing rose to 1.61 V at fast, and the dco bench took
+       its worst voltage at a code the trim never selects.
+     - high
+     - Worst voltage measured after trim at the top setting plus 15 %, and
+       knee selection capped at the stress limit.
+     - dco bench dco.vmax_v; swing bench knee row.
+     - RV2_STATUS
+   * - RV-3
+     - The fine node's capacitance changes with code, so the carry error
+       reached 0.31 MHz at fine 31 where only fine 16 was measured.
+     - high
+     - Sub and prop fingers on the fine node of their side; the carry is
+       measured at fine 0, 16 and 31.
+     - dco bench dco.carry_error_mhz at every corner.
+     - RV3_STATUS
+   * - RV-4
+     - clkbuf stopped below 0.8 V of input at slow, and nothing checked
+       clk_out at the trimmed swing.
+     - high
+     - clkbuf rebuilt with a gain stage at its input; clkbuf, div2 and div16
+       rows at the lowest trimmed swing less 15 % and the highest plus 15 %.
+     - rows div2_*, div16_*, clkbuf_* at every corner, met; crossings run.
+     - closed
+   * - RV-5
+     - A fb chain matched at typical left -1.49 ps of detector offset at slow
+       and +0.89 ps at fast, because the sampler's aperture moves with corner.
+     - medium
+     - ref and fb race into one StrongARM through identical buffers, so the
+       aperture is common to both.
+     - bbpd rows: offset -0.03 ps and no sign error at every corner and
+       crossing, met.
+     - closed
+   * - RV-6
+     - make lock ran into ngspice's default 30-minute limit and ended before
+       lock plus 16 tracking cycles.
+     - high
+     - The bench's minutes reach ngspice, and the run lasts about 150
+       reference cycles.
+     - make lock, result in the README.
+     - RV6_STATUS
+   * - RV-7
+     - The loop benches' lock windows were too short for any lock-detector
+       test to fail.
+     - high
+     - Bench windows in which every test can fail, stated beside the figures;
+       the reset values run in the model and the logic bench.
+     - loop bench settle rows; logic bench at the reset values.
+     - RV7_STATUS
+   * - RV-8
+     - Slips between the shift and lock were ignored.
+     - medium
+     - Loss of lock on any slip in tracking.
+     - tb_pll_ctrl (slip between the shift and lock); logic bench loss-of-lock
+       case.
+     - closed
+   * - RV-9
+     - The README held placeholders and figures disagreed between documents.
+     - high
+     - Results table from the last sign-off run, each figure once with its
+       run; install step first.
+     - README section 2.
+     - closed
+   * - RV-10
+     - Code travel was an absolute excursion, so travel the wrong way or an
+       overshoot passed.
+     - medium
+     - Signed travel toward the predicted code, taken at the end of the run.
+     - measurement tests in both directions and for overshoot.
+     - RV10_STATUS
+   * - RV-11
+     - The ten-cycle correction mixed the loop's correction with the DCO's
+       drift after start.
+     - medium
+     - Steps of +30 and -30 ps from one start, each with a correction of the
+       right sign, the smaller reported.
+     - loop bench loop.correction_ps and loop.count_errors.
+     - RV11_STATUS
+   * - RV-12
+     - The waveform reader guessed its layout, bus widths were loose, and the
+       dco bench's own measures were untested.
+     - medium
+     - Layout from the header, exact bus widths, the bench measures in
+       hacpll/measure.py with known-answer tests, worst-picks tested in both
+       orders.
+     - tests/test_measure.py.
+     - RV12_STATUS
+   * - RV-13
+     - CI overran its time on a busy machine.
+     - high
+     - The ten-cycle run continues from its survey, band gains from DCO-only
+       runs in parallel, worker pools sized from the machine's cores, no bench
+       over 30 minutes a corner.
+     - CI and bench times in the README.
+     - RV13_STATUS
+   * - RV-14
+     - A low-overdrive tail alone puts the knee above the top setting, so the
+       plateau is not realised.
+     - high
+     - A headroom element referred to vdd sets the knee between about 0.8 and
+       1.15 V of differential peak.
+     - swing bench knee code and swing against code at every corner.
+     - RV14_STATUS
+   * - RV-15
+     - Knee selection by full trims at eight settings took 12.3 us.
+     - high
+     - Each new setting is trimmed from the previous code by a short search.
+     - tb_amp_trim; model cold-start row at the reset register values.
+     - RV15_STATUS
+   * - RV-16
+     - Mismatch drawn per instance gives each carry a sigma of about
+       0.035 MHz, enough for over 1.2 ps of limit cycle at the worst seed.
+     - high
+     - Carry errors over the model bench's 10 seeds, limit cycle and spurs
+       judged at the worst seed.
+     - model bench limit-cycle and spur rows.
+     - RV16_STATUS
+   * - RV-17
+     - Identical chains still left the sampler's aperture as offset, and the
+       ten-cycle steps started from zero pin skew.
+     - medium
+     - The racing StrongARM of RV-5; the ten-cycle steps start from the zero
+       measured for the pll_core drive.
+     - bbpd offset row; loop bench correction rows.
+     - RV17_STATUS
+   * - RV-18
+     - With codes held after a lock at 25 C the tail current rises 1.5 times
+       at 125 C and the swing with it, above the stress limit.
+     - high
+     - The knee of RV-14 clamps the swing; the dco bench holds the codes from
+       -40 to 125 C and back.
+     - dco bench held-code swing and worst voltage.
+     - RV18_STATUS

@@ -53,6 +53,11 @@ only as the loop started, so the tail turned on one control clock before the
 divider restart. A start wait (start_wait, control clocks) now holds the preset
 codes with the dividers in reset while bias and DCO start.
 
+**Slips between the shift and lock ignored.** Loss of lock needed both
+tracking and locked, so a Johnson state advancing one step every four clocks
+after the shift gave 250 slips with no loss of lock. Loss of lock now follows
+any slip in tracking (tb_pll_ctrl, slip between the shift and lock).
+
 3. Behavioural models
 ---------------------
 
@@ -75,9 +80,21 @@ past its crossing drives a spare dac_bridge, which forces a time point there.
 
 **StrongARM sampled about 64 ps late (bbpd).** With two inverters on the clock
 and on fb, the decision flipped only when fb was 64 ps late at the pins, about
-50 ps of it the sampler's own aperture while its tail node empties. fb and fbb
-now pass a four-stage chain whose third stage nulls the offset at typical. The
-offset still moves with corner (-1.49 ps slow, +0.89 ps fast).
+50 ps of it the sampler's own aperture while its tail node empties. A four-stage
+fb chain trimmed to null the offset at typical left -1.49 ps at slow and
++0.89 ps at fast, because the aperture moves with corner and the trim does not.
+ref and fb now race into one StrongARM through identical buffers, each input
+driving one side of the pair and one of two parallel tail devices, so the first
+edge both arms the sampler and leads the race. The offset is -0.03 ps at every
+corner and crossing (bbpd bench, schematic).
+
+**Loop zero off the detector's zero (pll_core).** The bbpd bench drives ref and
+fb with equal edges. In pll_core the reference buffer drives a loaded net with a
+slow upper half against the divider's output stage, so the loop settles with fb
+16.5 ps late at typical, 22.4 ps at slow and 10.7 ps at fast. The error is static
+and common to both decisions, so the loop holds it as a fixed skew. The loop
+and model benches take their zero from hacpll.detector at the pll_core drive.
+Not removed yet.
 
 **Decision memory of 4 ps (bbpd).** A NAND latch on the sampler outputs loaded
 them differently with its state, so the flip point moved 4 ps with the previous
@@ -90,10 +107,14 @@ it.
 **Keepers latched (clkbuf).** Keepers on the second stage held the output still
 below 0.6 V of input. Small keepers on the fourth stage only.
 
-**No output at the slow corner (clkbuf).** A four-stage chain did not switch at
-slow with 0.8 V of input, because the high time stretched through slow stages.
-Five stages at a lower fanout, PMOS three times the NMOS. Slow still stops
-below 0.8 V of input.
+**No output at the slow corner (clkbuf).** A five-stage self-biased chain did
+not switch at slow below 0.8 V of differential input, and the DCO reaches no
+more than that at slow. The buffer was rebuilt with a gain stage at its input:
+an AC-coupled NMOS pair with a mirror tail and rppd loads, a PMOS-mirror stage
+from differential to single-ended, and a duty loop on the last inverters. It
+switches from 0.3825 V (the lowest trimmed swing less 15 %) to 1.3225 V of
+differential peak at every corner and crossing, at 3.82 mW at typical
+(clkbuf bench, schematic).
 
 **Comparator hysteresis (peakdet).** A NAND latch straight on the StrongARM
 outputs gave about 15 mV of hysteresis, and code 0 tripped at 0.483 V against
@@ -130,20 +151,60 @@ bank was scaled by 0.76 and a 0.91 pF MIM per side added.
 
 **No sharp plateau.** With 0.26 um tail legs the swing still rose at code 63,
 and with 1.04 um legs the knee is soft, at code 50 to 52 and 1.34 V, above the
-detector's top level. Not fixed yet.
+detector's top level. A headroom element referred to vdd (the limiter) now
+sets the knee at 0.94 to 0.98 V of differential peak at every corner (dco bench,
+schematic).
 
 **Carry error at the corners.** 0.067 MHz at typical with exact scaling,
 because the sub node's rppd and wiring do not scale. A 2 % wider sub MIM brings
-typical to 0.021 MHz, but slow is 0.071 and fast 0.096 MHz. Not fixed yet.
+typical to 0.021 MHz, but slow is 0.071 and fast 0.096 MHz. With the sub and
+prop fingers on the fine node of their side, the real carry at fine 0, 16 and
+31 is within 0.02 MHz at every corner (dco bench, schematic).
 
 **Tail sags after the legs switch on.** The legs' gate-drain charge kicked the
 filtered mirror gate (20 kohm, 1 pF), and the swing sagged 2.6 % at typical and
-5 % at fast for about 40 ns. The filter resistor is 5 kohm (10 ns).
+5 % at fast for about 40 ns. The filter resistor is now 312 ohm (0.3 ns).
 
 **Slow corner cannot reach the top swing levels.** At 1.14 V and 125 C the
 tail legs leave saturation early, the swing stops at 0.82 V at code 63, and the
 amplitude trim ends at 63 for settings 4 to 7 (swing bench, 28.75 % error).
 Not fixed yet.
+
+**Coil loss silent in the noise analysis.** The coil's loss resistors were
+written with temper expressions, which ngspice's .noise treats as noiseless, so
+the tank's own noise was missing from the phase-noise figure. They are plain
+resistors with tc1 and tc2 fitted to the same Q over temperature.
+
+**Phase noise at fast from the bias.** With a 5 kohm and 1 pF tail-gate
+filter the pn bench read -97.75 dBc/Hz at 1 MHz at the fast corner, 97 % of it
+from the bias block's output devices (XRf, XM3). A filter corner of tens of
+MHz does nothing at a 1 MHz offset, so the filter is not the cure. The tail
+reference now takes three quarters of its current from a flat rppd (5.2 kohm)
+and a quarter from the bias block, so the bias noise reaches the tail through
+a mirror 1.9 times smaller. Fast reads -108.44 dBc/Hz (pn bench, schematic).
+
+**Held swing lost at slow.** The tail reference was split equally between the
+bias block, whose current doubles from -40 to 125 C, and the flat rppd. A
+held code's tail therefore rose 1.44 times across the range, and codes trimmed
+at 125 C and held to -40 C lost 16.6 % of their swing at slow. With three
+quarters on the rppd the rise is 1.23 times and the held swing stays within
+5.3 % at every corner (dco bench, schematic).
+
+**dco bench could not start under signoff.** The bench instantiates bias, but
+its bench entry listed only the coil and dco_core, so every run stopped on an
+unknown subcircuit. The cell list holds bias.
+
+**Fine-bank ends read 5 MHz apart instead of 65 MHz.** One run switched all 32
+fine lines at once through the bench's shared kit buffer, which slews their
+32 x 100 fF of decoupling for more than 10 ns. Each end now has a run of its
+own.
+
+**Drift fills the fine bank at slow.** Codes trimmed and searched at 125 C and
+held to -40 C raise the frequency 19.4 MHz at slow, where the fine bank spans
+53.6 MHz (1.57 MHz a cell at mid-code). The 3 MHz search residual and the drift
+take 96.1 % of the fine room below the middle code, against 80 %. A fine_offset
+of +3 for a search at 125 C gives 79.4 %, but the register resets to 0 and no
+rule sets it by temperature. Not fixed yet.
 
 6. Loop benches
 ---------------

@@ -11,16 +11,22 @@ vdd/2 crossing and the fb edge is where fb crosses fbb, as the loop benches
 take them, so the offset returned is the zero that a loop run sees.
 
 The search is a bisection in one ngspice session. A first short run measures
-the skew from the sources to the pins. Each trial is then a run of two
-reference edges: the first, with fb 200 ps early, leaves the latch holding an
-early decision, and the second holds the trial delay. The trial reads the SR
-latch 0.6 ns after the second edge, because the retiming flop only copies it.
-The first two trials check that -50 and +50 ps read early and late, and
-eleven halvings bring the bracket to 0.05 ps. The offset is the midpoint of
-the closest early and late trials, as pin delays. The reference period of the
-search is 1.6 ns instead of 6.4 ns, which leaves the detector 0.8 ns of
-precharge and cuts the CPU time by more than half. At typical the 6.4 ns
-period gave the same offset to 0.001 ps.
+the skew from the sources to the pins. Each trial is then a run of one
+reference edge, from an operating point with the SR latch held early by .ic
+and the sampler fully precharged, as it is after the 3.2 ns low half of the
+reference in the loop. The trial reads the latch 0.6 ns after the edge,
+because the retiming flop only copies it, and a trial whose latch is not
+early before the edge fails the search. The fb edge is moved by alter,
+because a reset loads the models again. The first two trials check that -50
+and +50 ps read early and late, and eleven halvings bring the bracket to
+0.05 ps. The offset is the midpoint of the closest early and late trials, as
+pin delays. Near the flip the decision carries about 0.1 ps of numerical
+noise from the time step, so an early trial may lie a little above a late
+one; up to TIE_PS of such overlap is taken as the flip's own spread and its
+midpoint returned. At typical, with mismatch seeds 1, 2, 3 and 10, these
+trials gave the offset of two-edge trials (a first edge with fb 200 ps
+early, then the trial edge 1.6 ns later) within 0.04 ps, and within 0.31 ps
+at seed 3, whose flip carries 0.13 ps of that noise, at half the CPU time.
 
 noise_ps estimates the detector's random timing noise from .noise at the
 switching points. The pins are tied to one noiseless DC source, set so that
@@ -51,6 +57,8 @@ SEARCH_PS  = 50.0
 HALVINGS   = 11
 PERIOD     = 1.6e-9
 READ       = 0.6e-9
+LEAD       = 0.1e-9
+TIE_PS     = 0.25
 STEP       = 10e-12
 MINUTES    = 10
 
@@ -62,7 +70,7 @@ CAPACITIVE = (2e10, 1e11)
 
 MOS_LIB = re.compile(r"^(\s*\.lib\s+\S+\s+)(mos_\w+?)(\s*)$", re.I)
 SEED    = re.compile(r"^\s*\.option\s+seed\s*=\s*\S+\s*$", re.I)
-TRIAL   = re.compile(r"^trial\s+([-+0-9.eE]+)\s+([01])\s*$", re.M)
+TRIAL   = re.compile(r"^trial\s+([-+0-9.eE]+)\s+([01])\s+([01])\s*$", re.M)
 
 
 class DetectorError(spice.SimulationError):
@@ -106,26 +114,31 @@ def mismatch_header(text, seed):
 def flip_point(trials):
     """Pin delay (ps) at which the decision turns from early to late.
 
-    trials holds (pin delay in ps, True for a late decision). Every early
-    trial must lie below every late one, and the answer is the midpoint of the
-    closest pair across the flip."""
+    trials holds (pin delay in ps, True for a late decision). The answer is
+    the midpoint of the closest early and late trials across the flip. Early
+    trials up to TIE_PS above a late one are the flip's numerical spread, and
+    the midpoint of the overlap is returned; more fails."""
     trials = [(float(delay), bool(late)) for delay, late in trials]
     early = [delay for delay, late in trials if not late]
     late = [delay for delay, late in trials if late]
     if not early or not late:
         raise DetectorError(f"no flip: {len(early)} early and {len(late)} late trials")
     below, above = max(early), min(late)
-    if below >= above:
+    if below - above > TIE_PS:
         raise DetectorError(f"decisions out of order: early at {below} ps and late at {above} ps")
     return (below + above) / 2
 
 
 def read_trials(text):
-    """The (pin delay ps, late) pairs that the search deck printed, in order."""
-    found = [(float(delay), flag == "1") for delay, flag in TRIAL.findall(text)]
+    """The (pin delay ps, late) pairs that the search deck printed, in order. A trial
+    whose latch was not early before its edge fails."""
+    found = TRIAL.findall(text)
     if len(found) != HALVINGS + 2:
         raise DetectorError(f"search printed {len(found)} trials, not {HALVINGS + 2}")
-    return found
+    unheld = [delay for delay, _, held in found if held != "1"]
+    if unheld:
+        raise DetectorError(f"latch not early before the edge in the trials at {', '.join(unheld)} ps")
+    return [(float(delay), flag == "1") for delay, flag, _ in found]
 
 
 # ============================================================================
@@ -156,11 +169,7 @@ cw_ref  ref      0  10f
 cw_dec  dec      0  6f
 
 * fb and fbb from a copy of the output stage of div16_tspc, driven at qb7
-.param ra = {{t0+d0-skew}}
-.param rb = {{t0+period+d1-skew}}
-Vfb     fb_src   0  PWL(0 0 {{ra-te}} 0 {{ra+te}} {{vdd}} {{ra+half-te}} {{vdd}} {{ra+half+te}} 0
-+ {{rb-te}} 0 {{rb+te}} {{vdd}} {{rb+half-te}} {{vdd}} {{rb+half+te}} 0)
-Xqb7    qb7      fb_src   vdd  0  sg13g2_inv_1
+{fb_source}Xqb7    qb7      fb_src   vdd  0  sg13g2_inv_1
 XMB1    fbbi   qb7     vdd    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
 XMB2    fbbi   qb7     0      0   sg13_lv_nmos w=0.75u l=0.13u ng=1  ad=0.255p as=0.255p pd=2.18u  ps=2.18u
 XMB3    qb7    vdd     fbi    0   sg13_lv_nmos w=0.75u l=0.13u ng=1  ad=0.255p as=0.255p pd=2.18u  ps=2.18u
@@ -181,17 +190,31 @@ cw_fbb  fbb      0  4f
 Xdut    ref  fb  fbb  dec  decb  vdd  0  bbpd
 """
 
+FB_EDGES = """\
+.param ra = {t0+d0-skew}
+.param rb = {t0+period+d1-skew}
+Vfb     fb_src   0  PWL(0 0 {ra-te} 0 {ra+te} {vdd} {ra+half-te} {vdd} {ra+half+te} 0
++ {rb-te} 0 {rb+te} {vdd} {rb+half-te} {vdd} {rb+half+te} 0)
+"""
+
+# one fb edge, moved by alter so that a trial needs no reset, which would
+# load the models again
+FB_EDGE = """\
+Vfb     fb_src   0  PULSE(0 {vdd} {t0-te} {tedge} {tedge} {half-tedge} 1)
+"""
+
 SEARCH = """\
+.ic v(xdut.late)=0 v(xdut.early)={{vdd}}
 .control
 set num_threads=1
 let vth = vdd/2
+let high = vdd
 
 tran 1p {cal_stop} 0 {step}
 meas tran cal_ref when v(ref)=vth rise=1
 meas tran cal_fb  when v(fb)=v(fbb) rise=1
-let skew = cal_fb - cal_ref
-alterparam skew = $&skew
-alterparam d0 = -200e-12
+let origin = {t0} - {te} - (cal_fb - cal_ref)
+set origin = "$&origin"
 
 set lo = -{search}
 set hi = {search}
@@ -207,17 +230,19 @@ repeat {trials}
       set trial = "$&mid"
     end
   end
-  let trial_s = $trial*1e-12
-  alterparam d1 = $&trial_s
-  reset
+  let start = $origin + $trial*1e-12
+  alter @vfb[pulse] = [ 0 $&high $&start {tedge} {tedge} {width} 1 ]
   tran 1p {trial_stop} 0 {step}
-  meas tran tr when v(ref)=vth rise=2
-  meas tran tx when v(fb)=v(fbb) rise=2
+  meas tran tr when v(ref)=vth rise=1
+  meas tran tx when v(fb)=v(fbb) rise=1
+  let tbefore = tr - {lead}
   let tread = tr + {read}
+  meas tran vbefore find v(xdut.late) at=$&tbefore
   meas tran vlate find v(xdut.late) at=$&tread
   let pin_ps = (tx - tr)*1e12
+  let held = vbefore lt vth
   let late = vlate gt vth
-  echo trial $&pin_ps $&late
+  echo trial $&pin_ps $&late $&held
   if vlate gt vth
     set hi = $trial
   else
@@ -232,9 +257,10 @@ end
 
 def offset_deck(header_path, netlist_path):
     """The search deck: header, cell netlist, kit cells, sources and search."""
-    stop = 0.3e-9 + PERIOD + READ + 0.15e-9
-    body = SOURCES.format(period=PERIOD) + SEARCH.format(
-        cal_stop=0.3e-9 + 0.3e-9, trial_stop=stop, step=STEP, read=READ, search=SEARCH_PS, trials=HALVINGS + 2)
+    stop = 0.3e-9 + READ + 0.15e-9
+    body = SOURCES.format(period=PERIOD, fb_source=FB_EDGE) + SEARCH.format(
+        cal_stop=0.3e-9 + 0.3e-9, trial_stop=stop, step=STEP, read=READ, lead=LEAD, search=SEARCH_PS,
+        trials=HALVINGS + 2, t0=0.3e-9, te=20e-12, tedge=40e-12, width=PERIOD / 2 - 40e-12, period=PERIOD)
     includes = [f'.include "{header_path}"', f'.include "{netlist_path}"', f'.include "{spice.stdcells()}"']
     return "bbpd offset search in the drive of pll_core\n" + "\n".join(includes) + "\n" + body + ".end\n"
 
@@ -375,7 +401,7 @@ def slope_deck(header_path, netlist_path):
                      f"let slope_{node} = (edge_hi - edge_lo)/abs(high_{node} - low_{node})",
                      f"echo slope_{node} = $&slope_{node}"]
     measures = "\n".join(measures)
-    body = SOURCES.format(period=PERIOD) + SLOPES.format(stop=0.3e-9 + PERIOD + READ, step=STEP,
+    body = SOURCES.format(period=PERIOD, fb_source=FB_EDGES) + SLOPES.format(stop=0.3e-9 + PERIOD + READ, step=STEP,
                                                          measures=measures)
     includes = [f'.include "{header_path}"', f'.include "{netlist_path}"', f'.include "{spice.stdcells()}"']
     return "bbpd edge slopes in the drive of pll_core\n" + "\n".join(includes) + "\n" + body + ".end\n"

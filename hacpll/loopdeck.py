@@ -246,7 +246,21 @@ class PhaseStep:
     move: float = 0.0
 
 
-def control(name, probes, stop, step, phase_steps, cycles=None, until=None):
+@dataclass
+class Survey:
+    """The DCO's frequency over `span` from `after` past the divider release,
+    with the dividers running and `gates` prop units following the held
+    decision. At the first phase step the reference is rescaled to the 32nd
+    part of that frequency moved to the gear's mean (`mean` units of
+    `unit_hz`), so the run starts in lock at its preset codes."""
+    after: float
+    span: float
+    gates: int
+    mean: float
+    unit_hz: float
+
+
+def control(name, probes, stop, step, phase_steps, cycles=None, until=None, survey=None):
     """Runs to the divider release, makes the phase steps, then runs `cycles`
     more reference cycles after the last step's edge, or with until = (line,
     count), count cycles after that logic line (tracking, locked) rises.
@@ -266,6 +280,7 @@ def control(name, probes, stop, step, phase_steps, cycles=None, until=None):
         f"stop when v(xcore.div_rst) < {half:.4f}",
         "resume",
         f"meas tran loop_release when v(xcore.div_rst)={half:.4f} fall=last",
+        f"let loop_period = {REF_PERIOD:.6e}",
 
         # the falling edge that released the dividers, then every later corner on the 156.25 MHz grid
         "let loop_corners = @vref[pwl]",
@@ -285,30 +300,37 @@ def control(name, probes, stop, step, phase_steps, cycles=None, until=None):
         "while loop_index lt loop_count",
         "  if loop_corners[loop_index] gt loop_release",
         "    let loop_quarter = loop_order - 4 * floor(loop_order / 4)",
-        f"    let loop_corners[loop_index] = loop_fall + {REF_PERIOD / 2:.6e} + floor(loop_order / 4) * {REF_PERIOD:.6e}"
-        f" + (loop_quarter eq 1) * {EDGE:.6e} + (loop_quarter eq 2) * {REF_PERIOD / 2:.6e}"
-        f" + (loop_quarter eq 3) * {REF_PERIOD / 2 + EDGE:.6e}",
+        "    let loop_corners[loop_index] = loop_fall + loop_period / 2 + floor(loop_order / 4) * loop_period"
+        f" + (loop_quarter eq 1) * {EDGE:.6e} + (loop_quarter eq 2) * loop_period / 2"
+        f" + (loop_quarter eq 3) * (loop_period / 2 + {EDGE:.6e})",
         "    let loop_order = loop_order + 1",
         "  end",
         "  let loop_index = loop_index + 2",
         "end",
         "alter @vref[pwl] = loop_corners",
-        f"let loop_first = loop_fall + {REF_PERIOD / 2:.6e}",
+        "let loop_first = loop_fall + loop_period / 2",
         "let loop_shift = 0",
     ]
 
-    # phase steps
+    # phase steps, the first timed one after the survey
+    first_timed = next((index for index, phase in enumerate(phase_steps) if phase.edge > 0), None)
+    if survey is not None and first_timed is None:
+        raise spice.SimulationError("a survey needs a phase step after the release")
     for index, phase in enumerate(phase_steps):
         if phase.edge == 0:
             lines += ["let loop_pause = loop_release", f"let loop_move = {phase.move:.6e}"]
         else:
             lines += [
-                f"let loop_pause = loop_first + {phase.edge - 1} * {REF_PERIOD:.6e} + {REF_PERIOD / 4:.6e} + loop_shift",
+                f"let loop_pause = loop_first + {phase.edge - 1} * loop_period + loop_period / 4 + loop_shift",
                 "delete all",
                 "stop when time > $&loop_pause",
                 "resume",
                 f"meas tran loop_fb{index} when v(fb)=v(xcore.fbb) rise=last",
                 f"meas tran loop_ref{index} when v(ref)={half:.4f} rise=last",
+            ]
+            if survey is not None and index == first_timed:
+                lines += survey_lines(survey, half, f"loop_ref{index}")
+            lines += [
                 f"let loop_move = loop_fb{index} - loop_ref{index} - ({phase.target:.6e})",
             ]
         lines += [
@@ -329,13 +351,13 @@ def control(name, probes, stop, step, phase_steps, cycles=None, until=None):
     # run on
     last = max([phase.edge for phase in phase_steps] + [1])
     if until is None:
-        lines += [f"let loop_end = loop_first + {last + cycles - 1} * {REF_PERIOD:.6e} + {END_MARGIN:.6e} + loop_shift"]
+        lines += [f"let loop_end = loop_first + {last + cycles - 1} * loop_period + {END_MARGIN:.6e} + loop_shift"]
     else:
         lines += [
             "delete all",
             f"stop when v({until[0]}) > {half:.4f}",
             "resume",
-            f"let loop_end = time[length(time) - 1] + {until[1] * REF_PERIOD:.6e}",
+            f"let loop_end = time[length(time) - 1] + {until[1]} * loop_period",
         ]
 
     # A run whose line never rose has already ended at stop.
@@ -352,8 +374,41 @@ def control(name, probes, stop, step, phase_steps, cycles=None, until=None):
     return "\n".join(lines)
 
 
+def survey_lines(survey, half, last_edge):
+    """DCO frequency after the release, and every reference corner after the
+    pause rescaled about the last rising edge to the period that frequency
+    locks to."""
+    count = int(survey.span * F_TARGET * 0.9)
+    return [
+        f"let loop_from = loop_release + {survey.after:.6e}",
+        f"let loop_middle = loop_from + {survey.span / 2:.6e}",
+        "meas tran loop_dco_first when v(outp)=v(outn) rise=1 td=$&loop_from",
+        f"meas tran loop_dco_last when v(outp)=v(outn) rise={count + 1} td=$&loop_from",
+        "meas tran loop_decision find v(dec) at=$&loop_middle",
+        f"let loop_dco_hz = {count} / (loop_dco_last - loop_dco_first)",
+        f"let loop_units = {survey.gates} * (loop_decision gt {half:.4f})",
+        f"let loop_lock_hz = loop_dco_hz + ({survey.mean:.4f} - loop_units) * {survey.unit_hz:.6e}",
+        f"let loop_scale = {DIVIDE} / loop_lock_hz / loop_period",
+        "let loop_period = loop_period * loop_scale",
+        "let loop_corners = @vref[pwl]",
+        "let loop_index = 0",
+        "while loop_index lt length(loop_corners)",
+        "  if loop_corners[loop_index] gt loop_pause",
+        f"    let loop_corners[loop_index] = {last_edge} + (loop_corners[loop_index] - {last_edge}) * loop_scale",
+        "  end",
+        "  let loop_index = loop_index + 2",
+        "end",
+        "alter @vref[pwl] = loop_corners",
+        f"let loop_dco_mhz = (loop_dco_hz - {F_TARGET:.6e}) / 1e6",
+        f"let loop_lock_mhz = (loop_lock_hz - {F_TARGET:.6e}) / 1e6",
+        "echo survey_dco_offset_mhz = $&loop_dco_mhz",
+        "echo survey_units = $&loop_units",
+        "echo survey_lock_offset_mhz = $&loop_lock_mhz",
+    ]
+
+
 def run_loop(name, vvp, registers, stop, step, probes, phase_steps, cycles=None, until=None,
-             dco_model=None, divider_model=None, minutes=30):
+             dco_model=None, divider_model=None, minutes=30, survey=None):
     """One closed-loop transient in the bench folder; returns the probed traces and the log."""
     folder = spice.environment()["SIGNOFF_DIR"]
     behavioural = dco_model is not None
@@ -362,7 +417,7 @@ def run_loop(name, vvp, registers, stop, step, probes, phase_steps, cycles=None,
     body = "\n".join([
         core(behavioural), supplies(), reference(stop), logic(vvp, behavioural), levels,
         ".control", *loads,
-        control(name, probes, stop, step, phase_steps, cycles, until),
+        control(name, probes, stop, step, phase_steps, cycles, until, survey),
         ".endc",
     ])
     log = spice.run(name, body, title=f"loop {name}", extra=core_files(folder, dco_model, divider_model),

@@ -431,6 +431,27 @@ def reach_code(codes, swings, target):
     return float(c0 + (target - s0) / (s1 - s0) * (c1 - c0))
 
 
+def trim_setting(codes, swings, levels, ratio=2.0):
+    """Code that a SAR against each level ends on, for the levels the swing
+    reaches, and the setting that the knee selection keeps: the highest whose
+    code step stays below ratio times the mean step of the lowest three."""
+    trimmed = {}
+    for setting, target in enumerate(levels):
+        code = reach_code(codes, swings, target)
+        if code is None:
+            break
+        trimmed[setting] = math.ceil(code)
+    if len(trimmed) < 3:
+        raise MeasureError(f"the swing reaches only settings {sorted(trimmed)}")
+    first = (trimmed[2] - trimmed[0]) / 2
+    chosen = 2
+    for setting in range(3, len(trimmed)):
+        if trimmed[setting] - trimmed[setting - 1] >= ratio * first:
+            break
+        chosen = setting
+    return trimmed, chosen
+
+
 def knee(codes, swings, low=0.45, high=0.65, ratio=0.5):
     """Knee of swing against tail code: (code, swing) where the swing per code
     step first falls to ratio times its mean between the low and high swings,
@@ -481,6 +502,43 @@ def carry_error(below, top, carried, above):
     if lsb <= 0:
         raise MeasureError(f"sub bank does not raise the frequency: LSBs {top - below:.4g} and {above - carried:.4g} Hz")
     return (carried - top) - lsb
+
+
+def fine_rooms(cells, steps, fine_range, start):
+    """Frequency from fine code start down to code 0 and up to the bank's top,
+    (below, above). The cell step is linear in code between the cells whose
+    steps were measured, scaled so that the 32 steps add up to fine_range."""
+    cells = np.asarray(cells, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if cells.ndim != 1 or cells.shape != steps.shape or cells.size < 2 or np.any(np.diff(cells) <= 0):
+        raise MeasureError(f"cells must rise and match the steps, not {cells} and {steps}")
+    if not (np.all(np.isfinite(steps)) and np.all(steps > 0) and math.isfinite(fine_range) and fine_range > 0):
+        raise MeasureError(f"fine steps {steps} and range {fine_range} must be positive")
+    if start != int(start) or not 0 <= start <= FINE_BITS:
+        raise MeasureError(f"start code {start} is not a fine code")
+    profile = np.interp(np.arange(FINE_BITS), cells, steps)
+    profile *= fine_range / profile.sum()
+    return float(profile[:int(start)].sum()), float(profile[int(start):].sum())
+
+
+def drift_share(below, above, drift, residual):
+    """Residual plus held-code drift as a percentage of the fine room in the
+    drift's direction. A falling frequency is made up by raising the fine
+    code, so it takes the room above."""
+    room = above if drift < 0 else below
+    if not all(math.isfinite(value) for value in (below, above, drift, residual)) or room <= 0:
+        raise MeasureError(f"no room for a drift of {drift:.4g} Hz: {below:.4g} Hz below, {above:.4g} Hz above")
+    return 100 * (residual + abs(drift)) / room
+
+
+def fine_offset(cells, steps, fine_range, drift, residual, share=80.0, middle=FINE_BITS // 2):
+    """Smallest start offset from the middle code, signed as the band search's
+    fine_offset register, that keeps the drift share within share."""
+    for distance in range(middle + 1):
+        offset = -distance if drift < 0 else distance
+        if drift_share(*fine_rooms(cells, steps, fine_range, middle + offset), drift, residual) <= share:
+            return offset
+    raise MeasureError(f"a drift of {drift / 1e6:.2f} MHz does not fit the fine bank from any start")
 
 
 def _curve(codes, swings):

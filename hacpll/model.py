@@ -69,8 +69,15 @@ class Params:
     step_at_hz (fine 0); on another band they scale with the cube of its
     frequency, because a fixed capacitance step moves f by f/2 x dC/C and C
     goes as 1/f^2. carry_error_hz holds the real carry (fine k with sub 15 to
-    fine k+1 with sub 0, less one sub LSB) at fine 0, 16 and 31, and fine cell
-    k is fine_step_hz plus the carry error interpolated at k less that at 16.
+    fine k+1 with sub 0, less one sub LSB) at fine 0, 16 and 31.
+
+    Every bank finger sits on one inner node, whose attenuation changes with
+    the fine code, so all steps share one gain against the fine code.
+    sub_steps_hz, the sub LSB at fine 0, 16 and 31, gives that gain, g(k) =
+    sub(k) / sub_step_hz, interpolated between the codes; without it the
+    gain is 1. Fine cell k is g(k) (fine_step_hz - carry(16)) + carry(k), and
+    the sub LSB and the prop unit at fine code k are g(k) times their values
+    at fine 16.
     """
     f_base_hz:         float
     band_hz:           tuple
@@ -84,6 +91,7 @@ class Params:
     pn_corner_hz:      float
     capacitance_scale: float = 1.0
     step_at_hz:        float = 0.0
+    sub_steps_hz:      tuple = ()
 
     def __post_init__(self):
         set_ = lambda name, value: object.__setattr__(self, name, value)  # noqa: E731
@@ -92,6 +100,14 @@ class Params:
         for name in ("fine_step_hz", "sub_step_hz", "prop_step_hz", "capacitance_scale"):
             set_(name, _number(name, getattr(self, name), positive=True))
         set_("carry_error_hz", _numbers("carry_error_hz", self.carry_error_hz, len(CARRY_CODES)))
+        if self.sub_steps_hz is None or (hasattr(self.sub_steps_hz, "__len__") and len(self.sub_steps_hz) == 0):
+            set_("sub_steps_hz", ())
+        else:
+            set_("sub_steps_hz", _numbers("sub_steps_hz", self.sub_steps_hz, len(CARRY_CODES)))
+            if min(self.sub_steps_hz) <= 0:
+                raise ModelError("sub_steps_hz must all be above zero")
+            if abs(self.sub_steps_hz[1] / self.sub_step_hz - 1) > 0.01:
+                raise ModelError("sub_steps_hz[1] is the sub LSB at fine 16 and must equal sub_step_hz")
         set_("offset_s", _number("offset_s", self.offset_s))
         set_("detector_noise_s", _number("detector_noise_s", self.detector_noise_s, minimum=0))
         set_("pn_1mhz_dbc", _number("pn_1mhz_dbc", self.pn_1mhz_dbc))
@@ -115,7 +131,7 @@ class Params:
         if abs(mismatch) > self.sub_step_hz / 4:
             raise ModelError(f"fine_step_hz, sub_step_hz and carry_error_hz[1] disagree by "
                              f"{mismatch / 1e6:.4f} MHz: the fine step must be 16 sub LSB plus the carry error")
-        if not 0.25 < self.prop_step_hz / self.sub_step_hz < 16:
+        if not 0.25 < self.prop_step_hz / self.sub_step_hz < 64:
             raise ModelError("prop_step_hz against sub_step_hz is out of all proportion")
 
     @classmethod
@@ -144,10 +160,18 @@ def carry_error(params, cell):
     return float(np.interp(cell, CARRY_CODES, params.carry_error_hz))
 
 
+def bank_gain(params, fine):
+    """Gain of every bank step at fine code `fine` against fine 16."""
+    if not params.sub_steps_hz:
+        return 1.0
+    return float(np.interp(fine, CARRY_CODES, params.sub_steps_hz)) / params.sub_step_hz
+
+
 def fine_cells(params):
     """Frequency step of each fine cell at the band where the steps were measured."""
     middle = params.carry_error_hz[1]
-    return [params.fine_step_hz + carry_error(params, cell) - middle for cell in range(FINE_CELLS)]
+    return [bank_gain(params, cell) * (params.fine_step_hz - middle) + carry_error(params, cell)
+            for cell in range(FINE_CELLS)]
 
 
 def dco_frequency(params, coarse, fine, sub, prop_units, cells=None):
@@ -155,7 +179,8 @@ def dco_frequency(params, coarse, fine, sub, prop_units, cells=None):
     band = params.f_base_hz + params.band_hz[coarse]
     gain = (band / params.step_at_hz) ** 3
     cells = fine_cells(params) if cells is None else cells
-    tuning = sum(cells[:fine]) + sub * params.sub_step_hz + prop_units * params.prop_step_hz
+    fingers = bank_gain(params, fine) * (sub * params.sub_step_hz + prop_units * params.prop_step_hz)
+    tuning = sum(cells[:fine]) + fingers
     return (band + gain * tuning) / math.sqrt(params.capacitance_scale)
 
 
@@ -165,7 +190,7 @@ def dco_frequency(params, coarse, fine, sub, prop_units, cells=None):
 
 # reset value and width of each register (rtl/pll_cosim.sv, README section 4.2)
 REGISTERS = {
-    "manual":        (1, 1),
+    "manual":        (0, 1),
     "start_gear":    (0, 1),
     "preset_coarse": (16, 5),
     "preset_fine":   (16, 6),
@@ -173,17 +198,17 @@ REGISTERS = {
     "preset_tail":   (32, 6),
     "trim_enable":   (1, 1),
     "start_wait":    (80, 8),
-    "knee_enable":   (0, 1),
+    "knee_enable":   (1, 1),
     "amp_target":    (7, 3),
-    "trim_step":     (20, 8),
+    "trim_step":     (3, 8),
     "win_len":       (128, 9),
     "ki_acq":        (8, 8),
     "ki_trk":        (1, 8),
     "shift_preload": (38, 8),
     "sum_limit":     (16, 10),
-    "run_limit":     (10, 6),
+    "run_limit":     (16, 6),
     "span_acq":      (3, 8),
-    "span_trk":      (1, 8),
+    "span_trk":      (2, 8),
     "lol_limit":     (64, 10),
     "count_len":     (64, 8),
     "count_gap":     (2, 8),
@@ -779,7 +804,7 @@ def quarter_samples(half_samples):
 # ----------------------------------------------------------------------------
 
 SAR_STEPS    = 6
-KNEE_SEARCH  = (7, 4)          # short searches of the higher settings, steps each (rtl/amp_trim.sv)
+SHORT_STEPS  = 3               # short search of each higher setting (rtl/amp_trim.sv SHORT_BITS)
 BAND_WINDOWS = 12              # coarse SAR 5, neighbour check 2, fine steps 5 (rtl/band_search.sv)
 START_CLOCKS = 3               # reset synchroniser and the load clock
 SEARCH_LEAD  = 3               # released dividers before the band search (rtl/sequencer.sv)
@@ -789,14 +814,15 @@ RESTART_HOLD = 2               # dividers held before acquisition
 def fixed_phases(regs=None):
     """Control clocks of the start-up phases before the divider restart, at these registers.
 
-    The knee selection is booked at its longest, every setting searched."""
+    With knee_enable set, the knee selection is booked at its longest: every
+    setting up to amp_target searched from the one below."""
     regs = registers(regs)
     step = max(regs["trim_step"], 2)
-    searches, steps = KNEE_SEARCH
+    searches = regs["amp_target"] if regs["knee_enable"] else 0
     return {
         "start": START_CLOCKS + regs["start_wait"],
         "trim": SAR_STEPS * step,
-        "knee": searches * steps * step,
+        "knee": searches * SHORT_STEPS * step,
         "band_search": SEARCH_LEAD + BAND_WINDOWS * (regs["count_len"] + max(regs["count_gap"], 2)),
         "restart": RESTART_HOLD,
     }

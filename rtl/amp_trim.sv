@@ -79,7 +79,7 @@ module amp_trim (
         result    = base + kept;
         step      = kept;
         reached   = (result != 6'd63) && (full || kept != 6'(WINDOW - 1));
-        linear    = reached && ({1'b0, step} <= limit);
+        linear    = reached && ({1'b0, step} < limit);
     end
 
     function automatic logic [5:0] applied(input logic [5:0] from, input logic [5:0] trial);
@@ -91,12 +91,14 @@ module amp_trim (
     // ------------------------------------------------------------------------
     // Setting 0 (or amp_target without knee selection) takes a full 6-step
     // SAR. Each higher setting takes a short SAR from the code below. A
-    // setting is kept while its code step is at most twice the step in the
+    // setting is kept while its code step is below twice the step in the
     // current-limited region: twice the first step at setting 2, and the sum
     // of the first two above it. Steps are whole codes, two or three at the
-    // lowest settings, so the sum halves the quantisation of one step and a
-    // step equal to it, where the slope has just halved, still counts. The
-    // first setting that fails ends the selection on the one below.
+    // lowest settings, so the sum halves the quantisation of one step. A step
+    // equal to the limit has the knee inside it and is not kept, because the
+    // limiter bends the curve gradually and at the fast corner every step up
+    // to the top setting stayed within an inclusive limit. The first setting
+    // that fails ends the selection on the one below.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tail       <= '0;

@@ -392,7 +392,7 @@ def test_held_reset_fails(osdi, tmp_path):
 # Phase steps of the loop decks
 # ----------------------------------------------------------------------------
 
-def phase_step_deck(phase_steps, cycles):
+def phase_step_deck(phase_steps, cycles, frequency=FREQUENCY, survey=None):
     """The loop decks' reference and control script around the behavioural DCO
     at exactly 32 reference periods and div32_beh, so fb keeps each phase that
     a step gives it. The dividers are released just after a falling reference
@@ -402,7 +402,7 @@ def phase_step_deck(phase_steps, cycles):
     from hacpll import loopdeck
 
     stop = 160e-9
-    model = dict(MODEL, f_base=FREQUENCY, coarse_step=0, coarse_curve=0, phase0=0.3)
+    model = dict(MODEL, f_base=frequency, coarse_step=0, coarse_curve=0, phase0=0.3)
     sources, nodes = code_sources({"coarse": 0, "fine": 0, "sub": 0, "prop": 0})
     probes = ["v(ref)", "v(fb)", "v(xcore.fbb)", "v(xcore.div_rst)"]
     return f"""loop deck phase steps
@@ -423,10 +423,11 @@ Vdd vdd 0 {VDD}
 {loopdeck.reference(stop)}
 Rbuf ref_in ref 100
 Cref ref 0 20f
+Vdec dec 0 0
 xcore ref fb outp outn vdd core
 
 .control
-{loopdeck.control("steps", probes, stop, 4e-12, phase_steps, cycles)}
+{loopdeck.control("steps", probes, stop, 4e-12, phase_steps, cycles, survey=survey)}
 .endc
 .end
 """, probes
@@ -477,3 +478,38 @@ def test_phase_steps_reject_a_wrong_target(osdi, tmp_path):
     loopdeck.check_step(errors[0], 40e-12, 0.3e-12, "steps")
     with pytest.raises(loopdeck.spice.SimulationError, match="phase step reached"):
         loopdeck.check_step(errors[0], -40e-12, 5e-12, "steps")
+
+
+def test_survey_locks_the_reference_to_the_dco(osdi, tmp_path):
+    from hacpll.loopdeck import PhaseStep, Survey
+    frequency = FREQUENCY + 3.1e6
+    steps = [PhaseStep(0, move=-0.8e-9), PhaseStep(1, target=10e-12)]
+    survey = Survey(0.25e-9, 1.8e-9, 4, 0.0, 0.4e6)
+    text, probes = phase_step_deck(steps, 6, frequency=frequency, survey=survey)
+    trace, loopdeck = run_steps(text, probes, tmp_path, osdi)
+    printed = loopdeck.spice.values((tmp_path / "steps.log").read_text())
+    release, ref, fb = loopdeck.edges(trace)
+    _, errors = loopdeck.phase_errors(trace, 2)
+
+    # the survey reads the DCO, and the reference runs at its 32nd part
+    assert FREQUENCY + printed["survey_dco_offset_mhz"] * 1e6 == pytest.approx(frequency, abs=50e3)
+    assert printed["survey_units"] == 0
+    assert np.diff(ref[1:]) == pytest.approx(np.full(len(ref) - 2, 32 / frequency), abs=0.1e-12)
+
+    # so fb holds the phase that the step gave it, within the survey's error
+    assert errors == pytest.approx([10e-12] * len(errors), abs=0.5e-12)
+
+
+def test_survey_moves_the_reference_to_the_mean_of_the_gear(osdi, tmp_path):
+    from hacpll.loopdeck import PhaseStep, Survey
+    unit = 0.4e6
+    steps = [PhaseStep(0, move=-0.8e-9), PhaseStep(1, target=0.0)]
+    text, probes = phase_step_deck(steps, 6, survey=Survey(0.25e-9, 1.8e-9, 4, 2.0, unit))
+    trace, loopdeck = run_steps(text, probes, tmp_path, osdi)
+    release, ref, fb = loopdeck.edges(trace)
+    _, errors = loopdeck.phase_errors(trace, 2)
+
+    # dec is low, so the lock sits two units above the surveyed DCO, and fb falls behind
+    period = 32 / (FREQUENCY + 2 * unit)
+    assert np.diff(ref[1:]) == pytest.approx(np.full(len(ref) - 2, period), abs=0.1e-12)
+    assert np.diff(errors) == pytest.approx(np.full(len(errors) - 1, 32 / FREQUENCY - period), abs=0.1e-12)

@@ -122,6 +122,12 @@ def test_flip_point_sign():
     assert late_side == pytest.approx(1.5)
 
 
+def test_flip_point_takes_a_small_overlap_as_the_flip():
+    # numerical noise at the flip: an early trial 0.13 ps above a late one
+    trials = [(-50.0, False), (50.0, True), (14.298, False), (14.165, True), (14.212, True)]
+    assert flip_point(trials) == pytest.approx((14.298 + 14.165) / 2)
+
+
 def test_flip_point_swapped_decisions_fail():
     swapped = [(delay, not late) for delay, late in bisection(4.0)]
     with pytest.raises(DetectorError, match="out of order"):
@@ -132,7 +138,7 @@ def test_flip_point_swapped_decisions_fail():
     ([], "0 early and 0 late"),
     ([(-50, False), (50, False)], "2 early and 0 late"),
     ([(-50, True), (50, True)], "0 early and 2 late"),
-    ([(1.0, False), (1.0, True)], "out of order"),
+    ([(1.3, False), (1.0, True)], "out of order"),
 ])
 def test_flip_point_without_flip_fails(trials, message):
     with pytest.raises(DetectorError, match=message):
@@ -143,9 +149,9 @@ def test_flip_point_without_flip_fails(trials, message):
 # Search log
 # ============================================================================
 
-def log_of(trials):
+def log_of(trials, held=1):
     lines = ["Circuit: bbpd offset search"]
-    lines += [f"trial {delay:.3f} {int(late)}" for delay, late in trials]
+    lines += [f"trial {delay:.3f} {int(late)} {held}" for delay, late in trials]
     lines += ["vlate               =  1.200000e+00"]
     return "\n".join(lines) + "\n"
 
@@ -160,6 +166,11 @@ def test_read_trials_round_trip():
 def test_read_trials_short_log_fails():
     with pytest.raises(DetectorError, match="printed 12 trials"):
         read_trials(log_of(bisection(1.0)[:-1]))
+
+
+def test_read_trials_latch_not_held_fails():
+    with pytest.raises(DetectorError, match="latch not early"):
+        read_trials(log_of(bisection(1.0), held=0))
 
 
 def test_read_trials_garbled_line_fails():

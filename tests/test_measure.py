@@ -604,6 +604,32 @@ def test_knee_absent_or_bad_input_raises():
         knee(PLATEAU_CODES, PLATEAU[:-1])
 
 
+from hacpll.measure import trim_setting  # noqa: E402
+
+LEVELS = [0.45 + 0.10 * setting for setting in range(8)]
+
+
+def test_trim_setting_stops_at_the_knee():
+    # 20 mV a code up to code 40, then 4 mV a code
+    codes = np.arange(64)
+    swings = np.where(codes <= 40, 0.02 * codes, 0.8 + 0.004 * (codes - 40))
+    trimmed, chosen = trim_setting(codes, swings, LEVELS)
+    assert trimmed == {0: 23, 1: 28, 2: 33, 3: 38, 4: 53}
+    assert chosen == 3
+
+
+def test_trim_setting_without_a_knee_keeps_the_top():
+    codes = np.arange(64)
+    trimmed, chosen = trim_setting(codes, 0.025 * codes, LEVELS)
+    assert len(trimmed) == 8 and chosen == 7
+
+
+def test_trim_setting_too_low_raises():
+    codes = np.arange(64)
+    with pytest.raises(MeasureError, match="only settings"):
+        trim_setting(codes, 0.009 * codes, LEVELS)
+
+
 def test_band_overlaps():
     low = [4.50e9, 4.53e9, 4.56e9]
     high = [4.56e9, 4.59e9, 4.62e9]
@@ -647,6 +673,58 @@ def test_carry_error_bad_input_raises():
         carry_error(5e9 + 1e6, 5e9, 5e9 + 2e6, 5e9 + 1e6)
     with pytest.raises(MeasureError, match="finite"):
         carry_error(5e9, float("inf"), 5e9, 5e9)
+
+
+from hacpll.measure import drift_share, fine_offset, fine_rooms  # noqa: E402
+
+
+def test_fine_rooms_even_steps():
+    assert fine_rooms([0, 16, 31], [2e6, 2e6, 2e6], 64e6, 16) == pytest.approx((32e6, 32e6))
+    assert fine_rooms([0, 31], [2e6, 2e6], 64e6, 10) == pytest.approx((20e6, 44e6))
+    assert fine_rooms([0, 31], [2e6, 2e6], 64e6, 0) == pytest.approx((0, 64e6))
+
+
+def test_fine_rooms_rising_steps():
+    # steps 1 + 2 c / 31 MHz add up to 64 MHz; below code 16 they add to 16 + 240 / 31
+    below, above = fine_rooms([0, 31], [1e6, 3e6], 64e6, 16)
+    assert below == pytest.approx((16 + 240 / 31) * 1e6)
+    assert below + above == pytest.approx(64e6)
+
+
+def test_fine_rooms_scale_to_the_range():
+    assert fine_rooms([0, 31], [1e6, 1e6], 64e6, 16) == pytest.approx((32e6, 32e6))
+
+
+def test_fine_rooms_bad_input_raises():
+    with pytest.raises(MeasureError, match="not a fine code"):
+        fine_rooms([0, 31], [2e6, 2e6], 64e6, 33)
+    with pytest.raises(MeasureError, match="must rise"):
+        fine_rooms([31, 0], [2e6, 2e6], 64e6, 16)
+    with pytest.raises(MeasureError, match="positive"):
+        fine_rooms([0, 31], [2e6, -2e6], 64e6, 16)
+
+
+def test_drift_share_takes_the_drift_direction():
+    assert drift_share(20e6, 40e6, -10e6, 3e6) == pytest.approx(32.5)
+    assert drift_share(20e6, 40e6, 10e6, 3e6) == pytest.approx(65)
+
+
+def test_drift_share_without_room_raises():
+    with pytest.raises(MeasureError, match="no room"):
+        drift_share(0.0, 40e6, 10e6, 3e6)
+
+
+def test_fine_offset_known_answer():
+    even = ([0, 31], [2e6, 2e6], 64e6)
+    assert fine_offset(*even, 22e6, 3e6) == 0
+    # 30 MHz needs 37.5 MHz of room above: three codes down from the middle
+    assert fine_offset(*even, -27e6, 3e6) == -3
+    assert fine_offset(*even, 27e6, 3e6) == 3
+
+
+def test_fine_offset_out_of_reach_raises():
+    with pytest.raises(MeasureError, match="does not fit"):
+        fine_offset([0, 31], [2e6, 2e6], 64e6, 60e6, 3e6)
 
 
 # the dco bench's worst-picks, each with unequal values in both orders

@@ -84,6 +84,28 @@ def test_carry_errors_land_on_their_codes():
     assert sub == pytest.approx(params.sub_step_hz, rel=1e-9)
 
 
+def test_bank_gain_follows_the_sub_step_at_each_code():
+    # the sub LSB at fine 0, 16 and 31 sets one gain for every finger at that code
+    subs = (0.100e6, 0.125e6, 0.150e6)
+    params = nominal(sub_steps_hz=subs)
+    coarse = 16
+    for code, sub in zip(model.CARRY_CODES, subs):
+        step = model.dco_frequency(params, coarse, code, 1, 0) - model.dco_frequency(params, coarse, code, 0, 0)
+        assert step == pytest.approx(sub, rel=1e-9)
+        prop = model.dco_frequency(params, coarse, code, 0, 1) - model.dco_frequency(params, coarse, code, 0, 0)
+        assert prop == pytest.approx(params.prop_step_hz * sub / subs[1], rel=1e-9)
+        cell = model.dco_frequency(params, coarse, code + 1, 0, 0) - model.dco_frequency(params, coarse, code, 0, 0)
+        assert cell == pytest.approx(16 * sub, rel=1e-9)
+    plain = Params.nominal()
+    assert model.fine_cells(nominal(sub_steps_hz=(0.125e6,) * 3)) == pytest.approx(model.fine_cells(plain))
+
+
+@pytest.mark.parametrize("subs", [(0.1e6, 0.2e6, 0.15e6), (0.1e6, 0.125e6), (0.0, 0.125e6, 0.15e6)])
+def test_garbled_sub_steps_fail(subs):
+    with pytest.raises(ModelError):
+        nominal(sub_steps_hz=subs)
+
+
 def test_steps_follow_the_cube_of_the_band():
     params = Params.nominal()
     for coarse in (0, 31):
@@ -459,10 +481,17 @@ def test_quarter_samples_interpolate():
 
 
 def test_fixed_phases_at_reset():
+    regs = model.registers()
+    step = max(regs["trim_step"], 2)
+    knee = regs["amp_target"] * 3 * step if regs["knee_enable"] else 0
     phases = model.fixed_phases()
-    assert phases == {"start": 83, "trim": 120, "knee": 560, "band_search": 3 + 792, "restart": 2}
-    assert model.fixed_phases(dict(count_len=32))["band_search"] == 3 + 12 * 34
+    assert phases == {"start": 3 + regs["start_wait"], "trim": 6 * step, "knee": knee,
+                      "band_search": 3 + 12 * (regs["count_len"] + 2), "restart": 2}
+    assert model.fixed_phases(dict(count_len=32, count_gap=2))["band_search"] == 3 + 12 * 34
+    assert model.fixed_phases(dict(trim_step=20))["trim"] == 120
     assert model.fixed_phases(dict(trim_step=1))["trim"] == 12
+    assert model.fixed_phases(dict(knee_enable=1, amp_target=5, trim_step=20))["knee"] == 5 * 3 * 20
+    assert model.fixed_phases(dict(knee_enable=0))["knee"] == 0
 
 
 def test_fixed_phases_follow_the_logic():
@@ -471,7 +500,7 @@ def test_fixed_phases_follow_the_logic():
     short = int(re.search(r"localparam\s+int\s+SHORT_BITS\s*=\s*(\d+)", trim)[1])
     lead = int(re.search(r"SEARCH_LEAD\s*=\s*3'd(\d+)", sequencer)[1])
     hold = int(re.search(r"RESTART_HOLD\s*=\s*3'd(\d+)", sequencer)[1])
-    assert model.KNEE_SEARCH[1] == short
+    assert model.SHORT_STEPS == short
     assert (model.SEARCH_LEAD, model.RESTART_HOLD) == (lead, hold)
 
 
@@ -633,9 +662,19 @@ def test_tail_from_sweep():
             bench.tail_from_sweep(codes, swings, 0.9)
 
 
-def test_missing_detector_measure_fails(monkeypatch, tmp_path):
+def stand_in_detector(monkeypatch, module):
+    """Put module in place of hacpll.detector, also where an earlier import left it on the package."""
     import sys
-    monkeypatch.setitem(sys.modules, "hacpll.detector", None)
+    import hacpll
+    monkeypatch.setitem(sys.modules, "hacpll.detector", module)
+    if module is None:
+        monkeypatch.delattr(hacpll, "detector", raising=False)
+    else:
+        monkeypatch.setattr(hacpll, "detector", module, raising=False)
+
+
+def test_missing_detector_measure_fails(monkeypatch, tmp_path):
+    stand_in_detector(monkeypatch, None)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -644,11 +683,10 @@ def test_missing_detector_measure_fails(monkeypatch, tmp_path):
 
 
 def test_garbled_detector_measure_fails(monkeypatch, tmp_path):
-    import sys
     import types
     stand_in = types.ModuleType("hacpll.detector")
     stand_in.offset_ps = lambda folder, header, netlist, seed: float("nan")
-    monkeypatch.setitem(sys.modules, "hacpll.detector", stand_in)
+    stand_in_detector(monkeypatch, stand_in)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -688,3 +726,17 @@ def test_model_figures_take_the_worst_seed_in_either_order(monkeypatch):
     assert first["spur_dbc"] == pytest.approx(second["spur_dbc"])
     assert first["lock_us"] == pytest.approx(second["lock_us"])
     assert first["false_locks"] == 0 and first["cold_start_unlocked"] == 0
+
+
+def test_a_start_that_never_locks_gives_a_failing_bound(monkeypatch):
+    monkeypatch.setattr(bench, "PHASES", np.array([0.3e-9]))
+    monkeypatch.setattr(bench, "RESIDUALS", np.array([1e6]))
+    monkeypatch.setattr(bench, "FRACTIONS", (0.5,))
+    monkeypatch.setattr(bench, "START_PHASES", (0.0,))
+    monkeypatch.setattr(bench, "SPUR_CYCLES", 2 ** 12)
+    monkeypatch.setattr(bench, "START_LIMIT", 600)
+    figures = bench.model_figures(measured_seeds([((0.0, 0.0, 0.0), 0.2e6)]))
+    booked = sum(model.fixed_phases().values()) * model.T_CTRL
+    assert figures["cold_start_unlocked"] == 1 and figures["lock_is_bound"] == 1
+    assert figures["lock_us"] == pytest.approx((booked + 600 * T_REF) * 1e6)
+    assert figures["unlocked_0_phase_ns"] == pytest.approx(0.3)

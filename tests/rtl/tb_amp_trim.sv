@@ -115,7 +115,7 @@ module tb_amp_trim;
         "DAC end below setting 6",
         "steps wider than the window",
         "step equal to the limit",
-        "step one above the limit"
+        "step one below the limit"
     };
     real case_slopes[]  = '{50.0, 46.0, 50.0, 50.0, 50.0, 50.0, 50.0, 20.0, 20.0, 50.0,  20.0, 12.0, 40.0, 40.0};
     real case_uppers[]  = '{ 0.0,  0.0,  0.0, 20.0, 20.0,  0.0,  0.0, 20.0, 20.0,  0.0,  20.0, 12.0, 17.0, 18.0};
@@ -123,10 +123,10 @@ module tb_amp_trim;
     real case_offsets[] = '{ 0.0,  0.0,  0.0,  0.0,  0.0,  0.0,  0.0,  0.0,  0.0,  0.0, 300.0,  0.0,  0.0,  0.0};
     int  case_caps[]    = '{   7,    7,    7,    7,    7,    7,    7,    7,    4,    0,     7,    7,    7,    7};
     int  case_steps[]   = '{   2,    2,    5,    2,    2,    2,    2,    2,    3,    2,     2,    2,    2,    2};
-    int  want_setting[] = '{   5,    5,    5,    4,    7,    0,    0,    7,    4,    0,     5,    0,    5,    5};
-    int  want_code[]    = '{  19,   20,   19,   18,   39,   63,    9,   57,   42,    9,    62,   37,   26,   25};
-    bit  want_found[]   = '{   1,    1,    1,    1,    0,    1,    1,    0,    0,    0,     1,    1,    1,    1};
-    int  want_highest[] = '{   6,    6,    6,    5,    7,    0,    1,    7,    4,    0,     6,    1,    6,    6};
+    int  want_setting[] = '{   5,    5,    5,    4,    2,    0,    0,    7,    4,    0,     5,    0,    4,    5};
+    int  want_code[]    = '{  19,   20,   19,   18,   14,   63,    9,   57,   42,    9,    62,   37,   21,   25};
+    bit  want_found[]   = '{   1,    1,    1,    1,    1,    1,    1,    0,    0,    0,     1,    1,    1,    1};
+    int  want_highest[] = '{   6,    6,    6,    5,    3,    0,    1,    7,    4,    0,     6,    1,    5,    6};
 
     // codes trimmed at each setting, by hand, for the trial checks
     int equal_codes[]   = '{9, 11, 13, 15, 17, 19};

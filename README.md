@@ -85,23 +85,36 @@ The level above takes the reference and the logic's lines and gives the clock an
 
 ### 4.2 Registers
 
-The registers are inputs of pll_ctrl; the co-simulation wrapper `rtl/pll_cosim.sv` ties them to parameters with these reset values. The APB register block comes later.
+pll_ctrl holds its registers in an APB3 slave (`rtl/apb_regs.sv`, 32-bit words, pclk is the control clock, no wait states). A write to a read-only or unmapped word, or a read of an unmapped word, answers with pslverr. The reset values below are the product's; the co-simulation wrapper `rtl/pll_cosim.sv` takes the same values as parameters.
 
-| register | reset | meaning |
-|---|---|---|
-| manual | 1 | start from the presets (band search comes later) |
-| start_gear | 0 | 0 acquisition, 1 tracking |
-| preset_coarse, preset_fine, preset_sub, preset_tail | 16, 16, 0, 32 | preset codes, shown on the code lines in reset |
-| trim_enable | 1 | run the amplitude trim before the loop |
-| start_wait | 80 | control clocks for bias and DCO start (1.02 us) |
-| amp_target | 7 | swing level, nearest the typical knee |
-| trim_step | 20 | control clocks a SAR step (2 at least) |
-| win_len | 128 | control clocks a lock window |
-| ki_acq, ki_trk | 8, 1 | integral step per decision, 1/16 sub LSB |
-| shift_preload | 38 | integral preload at the shift, 1/16 sub LSB |
-| sum_limit, run_limit | 16, 10 | window decision sum and longest run of equal decisions |
-| span_acq, span_trk | 3, 1 | integral span a window, sub LSB, per gear |
-| lol_limit | 64 | window sum that is loss of lock |
+| address | word | bits | field | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | manual | 0 | 1 starts from the presets in the chosen gear, with no band search |
+| | | 1 | start_gear | 0 | manual start gear, 0 acquisition, 1 tracking |
+| | | 2 | trim_enable | 1 | run the amplitude trim before the band search |
+| | | 3 | knee_enable | 1 | select amp_target at the plateau knee |
+| | | 4 | lol_search | 1 | after loss of lock, search the band again |
+| | | 8 | restart | 0 | write 1 to restart the sequencer (reads 0) |
+| 0x04 | PRESET | 4:0, 13:8, 19:16, 29:24 | preset_coarse, preset_fine, preset_sub, preset_tail | 16, 16, 0, 32 | codes in reset and in a manual start |
+| 0x08 | TRIM | 7:0 | start_wait | 80 | control clocks for bias and DCO start (1.02 us) |
+| | | 15:8 | trim_step | 3 | control clocks a trim SAR trial (38.4 ns) |
+| | | 18:16 | amp_target | 7 | swing level, 0.45 V + 0.10 V x code differential peak |
+| 0x0C | SEARCH | 7:0 | count_len | 64 | control clocks a band-search count |
+| | | 15:8 | count_gap | 2 | control clocks from a code change to its count |
+| | | 21:16 | fine_offset | 0 | signed fine start offset from mid-scale after the search |
+| 0x10 | GAIN | 7:0, 15:8 | ki_acq, ki_trk | 8, 1 | integral step a decision, 1/16 sub LSB |
+| | | 23:16 | shift_preload | 38 | integral preload at the shift, 1/16 sub LSB |
+| 0x14 | WINDOW | 8:0 | win_len | 128 | control clocks a lock window |
+| | | 21:16 | run_limit | 16 | longest run of equal decisions in a window |
+| 0x18 | LIMIT | 9:0 | sum_limit | 16 | window decision sum for lock |
+| | | 25:16 | lol_limit | 64 | window decision sum that is loss of lock |
+| 0x1C | SPAN | 7:0, 15:8 | span_acq, span_trk | 3, 2 | integral span a window, sub LSB, per gear |
+| 0x20 | STATUS | 0 to 6 | locked, tracking, lol, no_band, trim_done, knee_found, search_busy | 0 | status; write 1 to bit 2 clears lol |
+| | | 10:8, 14:12, 15 | target, phase, div_rst | | selected amp_target, sequencer phase, divider restart |
+| 0x24 | CODES | 4:0, 13:8, 19:16, 23:20, 29:24 | coarse, fine, sub, prop_en, tail | | codes on the lines to dco_core (read only) |
+| 0x28 | BAND | 4:0, 15:8 | band, residual | | band found and its last count residual (read only) |
+
+The sequencer's phases are LOAD (0), WAIT (1), TRIM (2), SEARCH (3), RESTART (4), RUN (5) and HALT (6). HALT is entered when the band search finds no band; no_band is then set, the codes sit at mid-scale and the prop units are parked.
 
 ## 5. Documents
 
