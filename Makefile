@@ -6,7 +6,7 @@ PYTHON  ?= python3
 BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := div2 div16 bbpd bias peakdet clkbuf dco swing pn model loop logic rtl
-CROSSED := bias peakdet bbpd div2 div16 clkbuf
+CROSSED := bias peakdet bbpd div2 div16 clkbuf dco
 
 .PHONY: all build test test-python test-behavioural test-rtl test-cosim test-logic synth-logic signoff lock crossings $(BENCHES:%=bench-%) clean
 

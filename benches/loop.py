@@ -432,8 +432,9 @@ def run(fit, folder):
     figures.update({f"register_{key}": value for key, value in REGISTERS.items()})
     failures = []
 
-    # both steps first, the settling run behind them
-    with ProcessPoolExecutor(max_workers=spice.workers()) as pool:
+    # Both steps and the settling run side by side: one after another they pass
+    # the bench's 30 minutes on a loaded machine.
+    with ProcessPoolExecutor(max_workers=3) as pool:
         pending = {sign: pool.submit(ten_cycles, fit, coarse, preset, sign, folder / f"ten_{name}")
                    for sign, name in ((+1, "plus"), (-1, "minus"))}
         settling = pool.submit(settle, fit, folder / "settle")

@@ -42,7 +42,7 @@ RESET_TIME  = 0.2e-9           # rst_n release
 KICK_TIME   = 0.5e-9           # preset tail on from power-up, so the kick follows at once
 SETTLE      = 2e-9             # trim_done to swing window
 WINDOW      = 4e-9             # swing and clk_out window
-MINUTES     = 25               # ngspice limit a run
+MINUTES     = 28               # ngspice limit a run
 
 # The tank's own noise restarts the oscillation after a trial below its
 # threshold. Eight tones of 0.3 uA from 4.65 to 5.35 GHz across the tank

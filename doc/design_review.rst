@@ -35,17 +35,18 @@ The first table holds the findings of the first review of the plan.
        dividers restart on a reference edge (restart flop in pll_core), and
        band search hands over within 3 MHz.
      - Model cold-start row over a grid of start phases and residuals at every
-       corner; logic bench divider restart case. Neither is built yet.
-     - open
+       corner, with detector and DCO noise at the worst seed; logic bench
+       lock cases.
+     - closed
    * - DR-2
      - Counting fb over 128 cycles resolves 39 MHz, more than a band, so a
        coarse SAR ends outside the fine range.
      - high
      - div16_tspc is a synchronous Johnson counter whose state the logic
        samples, for one 2.5 GHz cycle of resolution.
-     - div16 bench (Johnson sequence, count of 16). Band search and its logic
-       bench case are not built yet.
-     - open
+     - div16 bench (Johnson sequence, count of 16); logic bench band search
+       over plus or minus 12 % of tank capacitance and the no-band case.
+     - closed
    * - DR-3
      - A window-sum lock detector accepts a loop beating 11 to 24 MHz off.
      - high
@@ -53,24 +54,26 @@ The first table holds the findings of the first review of the plan.
        run of equal decisions, the integral within a span, and an exact
        counted divider advance.
      - RTL unit tests (held frequency offset never locks, long run fails a
-       window). The model's no-false-lock check over the cold-start grid is not
-       built yet.
-     - open
+       window); logic bench held offset; model_false_lock over the cold-start
+       grid.
+     - closed
    * - DR-4
      - A carry error of 0.06 to 0.2 MHz gives 1.2 to 3.8 ps of limit cycle.
      - high
      - The fine cell is the sub cell's varactor and MIM scaled by 16.
-     - dco bench carry_error_mhz at every corner. The model's limit-cycle and
-       spur rows locked on a carry are not built yet.
+     - dco bench carry rows at fine 0, 16 and 31 at every corner; model bench
+       limit-cycle and spur rows locked on a carry at the worst of 10 seeds.
+       The limit cycle is 1.249 ps at slow against 1.2 ps, set by the carry
+       mismatch of RV-16.
      - open
    * - DR-5
      - One prop unit is plus or minus 0.1 MHz about the mean, so ten tracking
        cycles remove at most 1.28 ps.
      - high
      - The transistor runs start in the acquisition gear.
-     - lock bench, preset in the acquisition gear. The ten-cycle run of the
-       loop bench is not built yet.
-     - open
+     - loop bench ten-cycle runs, started in the acquisition gear, at every
+       corner.
+     - closed
    * - DR-6
      - Parking three prop units at the shift steps the frequency by 0.3 MHz
        and can trip loss of lock.
@@ -85,8 +88,9 @@ The first table holds the findings of the first review of the plan.
      - medium
      - Varactors are AC-coupled by their series MIM; knee and bank biasing
        respect 1.65 V.
-     - dco bench vmax_v at every corner.
-     - open
+     - dco bench vmax_v after trim at the top setting plus 15 %, and with
+       codes held over temperature, at every corner.
+     - closed
    * - DR-8
      - The longest runs as planned exceed the run limit.
      - high
@@ -107,8 +111,9 @@ The first table holds the findings of the first review of the plan.
      - A tail filter of 0.24 ms is still moving during trim and band search.
      - medium
      - The tail DAC switches its legs outside the filtered gate.
-     - bias bench settle_ns; swing bench trims with the bias block and filter.
-     - open
+     - bias bench settle_ns; swing bench trims with the bias block and filter
+       and prints the settling of tail, swing and detector.
+     - closed
    * - DR-11
      - No block makes dec_d, so the integral gets half its gain.
      - low
@@ -147,30 +152,33 @@ signoff/pending.
        n-1, n and n+1, so a one-LSB span limit never lets acquisition exit.
      - high
      - The acquisition gear has its own span limit (span_acq, reset 3 sub
-       LSB). The lock runs with detector and DCO noise at every corner need
-       the model, which is not built.
-     - RTL unit test of the span limits, row rtl_unit_tests. Noise runs open.
-     - open
+       LSB). The noisy runs showed the tracking tests to be the tighter ones,
+       so run_limit resets to 16 and span_trk to 2.
+     - RTL unit test of the span limits; logic bench lock cases with detector
+       and DCO noise; model cold-start grid with noise at every corner.
+     - closed
    * - R2-3
      - Trimming to the typical knee swing does not put the tail at the knee
        at the other corners; at slow the SAR can end at code 63.
      - medium
-     - The start-up sequencer must pick the amp_target at the knee, found
-       from the change of trimmed code per target step, and a row must compare
-       the trimmed code with the knee code at every corner. The sequencer is
-       not built.
-     - swing bench prints the trimmed code of every setting at each corner;
-       the knee row is open.
-     - open
+     - The start-up sequence selects the amp_target at the knee, found from
+       the change of trimmed code per target step, each setting trimmed from
+       the previous code by a short search.
+     - swing bench row swing_knee_code at every corner (-1.65, +0.52 and +3.33
+       codes).
+     - closed
    * - R2-4
      - Warming from -40 to 125 C in lock drifts the DCO by the change of coil
        Q and device capacitance, which can use up the fine range after band
        search.
      - medium
      - A DCO figure for drift with codes held between -40 and 125 C, in both
-       directions, and a start code offset by temperature. Not built.
-     - dco bench drift figure, open.
-     - open
+       directions. The fine range was widened at slow (bank bias at 0.6 vdd),
+       so no start offset by temperature is needed; the fine_offset register
+       remains for one.
+     - dco bench row dco_drift (73.8 % of the fine room at slow against 80 %).
+       The search's landing code is not yet in the figure (pending list).
+     - closed
    * - R2-5
      - A tail filter of 0.2 us with the DAC ahead of it is still moving when
        the SAR decides, so trim ends low.
@@ -178,7 +186,7 @@ signoff/pending.
      - The tail DAC switches its legs in series below the tank, outside the
        filtered mirror gate, so a code change moves the tail at once. The
        swing bench includes the bias block and the tail filter.
-     - swing bench, trimmed code at a 2-clock step against a slow step.
+     - swing bench with the bias block and its filter, row swing_trim_step.
      - closed
 
 A review of the first loop, with its benches run at all three corners, found
@@ -203,7 +211,7 @@ fix column.
      - Low-overdrive tail reference in dco_core; the bias bench loads each
        output with its consumer's own mirror device.
      - swing bench swing.error_pct at every corner; bias bench.
-     - RV1_STATUS
+     - closed
    * - RV-2
      - With no knee the swing rose to 1.61 V at fast, and the dco bench took
        its worst voltage at a code the trim never selects.
@@ -211,7 +219,7 @@ fix column.
      - Worst voltage measured after trim at the top setting plus 15 %, and
        knee selection capped at the stress limit.
      - dco bench dco.vmax_v; swing bench knee row.
-     - RV2_STATUS
+     - closed
    * - RV-3
      - The fine node's capacitance changes with code, so the carry error
        reached 0.31 MHz at fine 31 where only fine 16 was measured.
@@ -219,7 +227,7 @@ fix column.
      - Sub and prop fingers on the fine node of their side; the carry is
        measured at fine 0, 16 and 31.
      - dco bench dco.carry_error_mhz at every corner.
-     - RV3_STATUS
+     - closed
    * - RV-4
      - clkbuf stopped below 0.8 V of input at slow, and nothing checked
        clk_out at the trimmed swing.
@@ -252,7 +260,7 @@ fix column.
      - Bench windows in which every test can fail, stated beside the figures;
        the reset values run in the model and the logic bench.
      - loop bench settle rows; logic bench at the reset values.
-     - RV7_STATUS
+     - closed
    * - RV-8
      - Slips between the shift and lock were ignored.
      - medium
@@ -273,7 +281,7 @@ fix column.
      - medium
      - Signed travel toward the predicted code, taken at the end of the run.
      - measurement tests in both directions and for overshoot.
-     - RV10_STATUS
+     - closed
    * - RV-11
      - The ten-cycle correction mixed the loop's correction with the DCO's
        drift after start.
@@ -281,7 +289,7 @@ fix column.
      - Steps of +30 and -30 ps from one start, each with a correction of the
        right sign, the smaller reported.
      - loop bench loop.correction_ps and loop.count_errors.
-     - RV11_STATUS
+     - closed
    * - RV-12
      - The waveform reader guessed its layout, bus widths were loose, and the
        dco bench's own measures were untested.
@@ -290,7 +298,7 @@ fix column.
        hacpll/measure.py with known-answer tests, worst-picks tested in both
        orders.
      - tests/test_measure.py.
-     - RV12_STATUS
+     - closed
    * - RV-13
      - CI overran its time on a busy machine.
      - high
@@ -298,7 +306,7 @@ fix column.
        runs in parallel, worker pools sized from the machine's cores, no bench
        over 30 minutes a corner.
      - CI and bench times in the README.
-     - RV13_STATUS
+     - open
    * - RV-14
      - A low-overdrive tail alone puts the knee above the top setting, so the
        plateau is not realised.
@@ -306,13 +314,13 @@ fix column.
      - A headroom element referred to vdd sets the knee between about 0.8 and
        1.15 V of differential peak.
      - swing bench knee code and swing against code at every corner.
-     - RV14_STATUS
+     - closed
    * - RV-15
      - Knee selection by full trims at eight settings took 12.3 us.
      - high
      - Each new setting is trimmed from the previous code by a short search.
      - tb_amp_trim; model cold-start row at the reset register values.
-     - RV15_STATUS
+     - closed
    * - RV-16
      - Mismatch drawn per instance gives each carry a sigma of about
        0.035 MHz, enough for over 1.2 ps of limit cycle at the worst seed.
@@ -320,7 +328,7 @@ fix column.
      - Carry errors over the model bench's 10 seeds, limit cycle and spurs
        judged at the worst seed.
      - model bench limit-cycle and spur rows.
-     - RV16_STATUS
+     - open
    * - RV-17
      - Identical chains still left the sampler's aperture as offset, and the
        ten-cycle steps started from zero pin skew.
@@ -328,7 +336,7 @@ fix column.
      - The racing StrongARM of RV-5; the ten-cycle steps start from the zero
        measured for the pll_core drive.
      - bbpd offset row; loop bench correction rows.
-     - RV17_STATUS
+     - closed
    * - RV-18
      - With codes held after a lock at 25 C the tail current rises 1.5 times
        at 125 C and the swing with it, above the stress limit.
@@ -336,4 +344,4 @@ fix column.
      - The knee of RV-14 clamps the swing; the dco bench holds the codes from
        -40 to 125 C and back.
      - dco bench held-code swing and worst voltage.
-     - RV18_STATUS
+     - closed

@@ -166,45 +166,27 @@ filtered mirror gate (20 kohm, 1 pF), and the swing sagged 2.6 % at typical and
 5 % at fast for about 40 ns. The filter resistor is now 312 ohm (0.3 ns).
 
 **Slow corner cannot reach the top swing levels.** At 1.14 V and 125 C the
-tail legs leave saturation early, the swing stops at 0.82 V at code 63, and the
-amplitude trim ends at 63 for settings 4 to 7 (swing bench, 28.75 % error).
-Not fixed yet.
+tail reference diode's 0.5 V of overdrive left the bias output 82 mV, the legs
+ran in triode, the swing stopped at 0.82 V at code 63, and the amplitude trim
+ended at 63 for settings 4 to 7 (swing bench, 28.75 % error). A low-overdrive
+reference and the limiter knee bring code 63 to 1.145 V at slow, and the worst
+trimmed error is 5.4 % (swing bench, schematic).
 
-**Coil loss silent in the noise analysis.** The coil's loss resistors were
-written with temper expressions, which ngspice's .noise treats as noiseless, so
-the tank's own noise was missing from the phase-noise figure. They are plain
-resistors with tc1 and tc2 fitted to the same Q over temperature.
+**Knee selection missed the knee at fast.** The trimmed codes at fast rose by
+2 to 5 codes a setting, and a step equal to the limit was counted as below the
+knee, so every setting was kept and the selection ended at the cap, 8.3 codes
+above the knee. The limiter bends the curve gradually, so a step equal to the
+limit already holds the knee. A setting is now kept only while its step is
+below the limit, and fast selects 3.3 codes above the knee (swing bench,
+schematic).
 
-**Phase noise at fast from the bias.** With a 5 kohm and 1 pF tail-gate
-filter the pn bench read -97.75 dBc/Hz at 1 MHz at the fast corner, 97 % of it
-from the bias block's output devices (XRf, XM3). A filter corner of tens of
-MHz does nothing at a 1 MHz offset, so the filter is not the cure. The tail
-reference now takes three quarters of its current from a flat rppd (5.2 kohm)
-and a quarter from the bias block, so the bias noise reaches the tail through
-a mirror 1.9 times smaller. Fast reads -108.44 dBc/Hz (pn bench, schematic).
-
-**Held swing lost at slow.** The tail reference was split equally between the
-bias block, whose current doubles from -40 to 125 C, and the flat rppd. A
-held code's tail therefore rose 1.44 times across the range, and codes trimmed
-at 125 C and held to -40 C lost 16.6 % of their swing at slow. With three
-quarters on the rppd the rise is 1.23 times and the held swing stays within
-5.3 % at every corner (dco bench, schematic).
-
-**dco bench could not start under signoff.** The bench instantiates bias, but
-its bench entry listed only the coil and dco_core, so every run stopped on an
-unknown subcircuit. The cell list holds bias.
-
-**Fine-bank ends read 5 MHz apart instead of 65 MHz.** One run switched all 32
-fine lines at once through the bench's shared kit buffer, which slews their
-32 x 100 fF of decoupling for more than 10 ns. Each end now has a run of its
-own.
-
-**Drift fills the fine bank at slow.** Codes trimmed and searched at 125 C and
-held to -40 C raise the frequency 19.4 MHz at slow, where the fine bank spans
-53.6 MHz (1.57 MHz a cell at mid-code). The 3 MHz search residual and the drift
-take 96.1 % of the fine room below the middle code, against 80 %. A fine_offset
-of +3 for a search at 125 C gives 79.4 %, but the register resets to 0 and no
-rule sets it by temperature. Not fixed yet.
+**Trim step read noise as settling.** The first settling figures used a 2 %
+band on the tail current, inside its own ripple, and a continuous band on the
+detector output, which caught the comparator's kickback at every clock, so
+every trial read as unsettled. The current is now taken as a five-cycle mean
+within one LSB, and the detector is read just before each comparator edge. The
+detector is the slowest at 25.6 ns after an amp_target change, so the trim
+step resets to 3 control clocks.
 
 6. Loop benches
 ---------------
@@ -259,6 +241,44 @@ probes are saved.
 
 **trim_done read too early.** trim_done rises about 0.3 ns after its reference
 edge, so the check needs 1 ns of margin.
+
+**Swing bench stopped before its window.** A brace expression inside the
+bench's stop condition is not expanded in .control, so the run stopped 4 ns
+after trim_done, before the settle and the window. The threshold is written as
+a number, with a 4 ns RC on trim_done.
+
+**Model bench read steps the DCO does not have.** With codes held, the DCO's
+frequency ripples by about 0.04 MHz near a 14 ns period and settles slowly after
+a jump of many fine cells. Read in 2.5 ns windows after 30 ns, the carry at fine
+16 came out at 0.165 MHz and the prop step at 0.112 MHz, where 10 ns windows
+after 60 ns read 0.046 and 0.203 MHz. The wrong steps had given a 2 ps limit
+cycle, -37.9 dBc spurs and starts that never locked. The bench uses the longer
+windows, at about 28 CPU-minutes a corner.
+
+**Noisy starts never reached lock.** With detector and DCO noise the tracking
+gear's lock tests failed on a run of more than 10 equal decisions and on an
+integral span over 1 sub LSB, because the DCO's random walk at the phase-noise
+row's limit is larger per cycle than the tracking prop unit. Cold start read
+38.6 us at typical and some starts at slow and fast never locked (model bench).
+run_limit now resets to 16 and span_trk to 2, which the model locks within
+27.1 to 28.75 us with no false lock, and held offsets still never lock
+(logic bench).
+
+**Ten-cycle start off lock by the dividers' own load.** A survey with the
+dividers held in reset read the DCO 1.85 MHz above its running frequency, so fb
+fell behind about 1.9 ps a cycle and the +30 ps step read -15.8 ps of
+correction. The survey now runs just after the divider release, in the same
+ngspice session as the ten cycles.
+
+**Fit code off the loaded DCO.** The fit's nearest code puts the loaded DCO
+5.27 MHz above 5 GHz at typical, which would be a 5 MHz ramp in the ten cycles.
+The ten-cycle runs lock their reference to the surveyed DCO (156.415 MHz at
+typical), which leaves the loop's gains unchanged.
+
+**Detector offset search reloaded the models.** A reset before every trial
+reloaded the kit, and a single-edge trial could start with the latch late. The
+fb edge is moved by alter, and the latch is held early by .ic and checked
+before each edge.
 
 7. Block benches
 ----------------

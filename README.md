@@ -2,7 +2,7 @@
 
 hacpll is a 5.0 GHz bang-bang digital PLL for the forwarded clock of a die-to-die link on IHP SG13G2 at 1.2 V. It multiplies a 156.25 MHz reference by 32 with an NMOS-only LC DCO, a CML divide-by-2 and a synchronous TSPC Johnson divide-by-16. A StrongARM detector drives the proportional varactor units directly, and synthesised logic at 78.125 MHz holds the integral path, the gears, the lock detector and the amplitude trim. The DCO tail sits at the amplitude plateau: at every start a 6-step SAR in the logic trims the tail DAC against a peak detector and clocked comparator on the tank, so the swing equals its register setting at every corner.
 
-The first loop is built: every analog block is a first-cut transistor schematic, the logic is SystemVerilog co-simulated in Icarus through ngspice's d_cosim, and the loop locks at the typical corner. Nothing is drawn yet, so every figure below is from schematics (with junction areas and estimated wire loads) or from behavioural models fitted to them.
+Every analog block is a transistor schematic on the kit's sg13_lv devices, MIM capacitors and rppd resistors, with junction areas and estimated wire loads. The logic is SystemVerilog, co-simulated in Icarus through ngspice's d_cosim, and the loop's behaviour over many cycles comes from a z-domain model fed by the block benches at each corner. Nothing is drawn yet, so every figure below is from schematics or from the model.
 
 ## 1. Block diagram
 
@@ -24,14 +24,14 @@ Each block is one hand-written subcircuit in `circuits/`; `circuits/pll_core.sp`
 | block | file | function |
 |---|---|---|
 | coil | `circuits/coil.sp` | centre-tapped coil, pi model, L_diff 1.2 nH, Q 12, 11, 10 at -40, 25, 125 C |
-| dco_core | `circuits/dco_core.sp` | cross-coupled NMOS pair, 6-bit tail DAC switched below the tank outside its filtered mirror gate, 5-bit MIM coarse bank, 32 fine cells, 4-bit sub bank and 4 prop units as varactor and MIM structures |
+| dco_core | `circuits/dco_core.sp` | cross-coupled NMOS pair, amplitude limiter that sets the plateau knee near 0.95 V of differential peak, 6-bit tail DAC switched below the tank outside its filtered low-overdrive mirror gate, 5-bit MIM coarse bank, 32 fine cells, 4-bit sub bank and 4 prop units on the fine node of their side |
 | div2_cml | `circuits/div2_cml.sp` | two CML latches, AC-coupled clock pair, reset |
 | div16_tspc | `circuits/div16_tspc.sp` | CML-to-CMOS input stage, 8-stage TSPC Johnson counter, reset, fb/fbb and buffered state |
-| bbpd | `circuits/bbpd.sp` | StrongARM, NOR latch, retiming flops on the falling reference edge |
+| bbpd | `circuits/bbpd.sp` | ref and fb racing into one StrongARM through identical buffers, NOR latch, retiming flops |
 | bias | `circuits/bias.sp` | constant-gm reference with start-up and enable, 50, 50 and 20 uA outputs |
 | peakdet | `circuits/peakdet.sp` | AC-coupled peak detector with replica, 8-level rppd ladder, clocked comparator |
-| clkbuf | `circuits/clkbuf.sp` | AC-coupled self-biased CML-to-CMOS buffer into 50 fF |
-| pll_ctrl | `rtl/*.sv` | integral path, gears, lock detector, amplitude trim, start wait and manual presets |
+| clkbuf | `circuits/clkbuf.sp` | AC-coupled gain pair, differential-to-single-ended stage and CMOS driver with duty loop, into 50 fF |
+| pll_ctrl | `rtl/*.sv` | start-up sequencer, amplitude trim with knee selection, band search, integral path, gears, lock detector, APB3 registers |
 
 ## 2. Results
 
@@ -52,13 +52,13 @@ LOCK_PLOT
 Two commands on a fresh machine, from a clone:
 
 ```
-make lock      # the main job: the whole transistor loop at typical, trimmed, preset and locked
-.ci/run        # installs the Python packages, then make test
+.ci/run        # installs the Python packages, then make test, which ends in the sign-off run
+make lock      # the whole transistor loop at typical, outside CI, 2 to 3 hours on one core
 ```
 
-`make test` builds the behavioural DCO (OpenVAF) and the co-simulated logic (Icarus), runs the measurement, behavioural, logic and co-simulation tests, and then `signoff run` on each configuration in `signoff/`. While designing, `make bench-NAME CORNER=typical` runs one bench (NAME is div2, div16, bbpd, bias, peakdet, clkbuf, dco, swing, loop or rtl).
+`make test` builds the behavioural DCO (OpenVAF) and the co-simulated logic (Icarus), runs the measurement, model, behavioural, RTL and co-simulation tests, and then `signoff run` on each configuration in `signoff/`. While designing, `make bench-NAME CORNER=typical` runs one bench (NAME is div2, div16, bbpd, bias, peakdet, clkbuf, dco, swing, pn, model, loop, logic or rtl). `make crossings` runs each block's shortest bench at the corner crossings, and `make test-logic` and `make synth-logic` run the logic bench and a Yosys synthesis of pll_ctrl on their own.
 
-The project needs these tools of the machine: `signoff` (the project's sign-off; only its last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with d_cosim and OpenVAF's OSDI, Icarus Verilog 13, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy 2.4.6, matplotlib 3.10.0 and pytest 8.3.4 (installed by `.ci/run`).
+The project needs these tools of the machine: `signoff` (the project's sign-off; only its last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with d_cosim and OpenVAF's OSDI, Icarus Verilog 13, OpenVAF, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy 2.4.6, matplotlib 3.10.0, pytest 8.3.4 and cocotb 2.1.0 (installed by `.ci/run`).
 
 RUN_TIMES
 
