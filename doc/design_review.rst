@@ -251,8 +251,9 @@ fix column.
      - high
      - The bench's minutes reach ngspice, and the run lasts about 150
        reference cycles.
-     - make lock, result in the README.
-     - RV6_STATUS
+     - make lock, result in the README. Its last run reached the 300-cycle
+       bound without tracking, because div_rst never rose in that run.
+     - open
    * - RV-7
      - The loop benches' lock windows were too short for any lock-detector
        test to fail.

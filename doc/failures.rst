@@ -280,6 +280,15 @@ reloaded the kit, and a single-edge trial could start with the latch late. The
 fb edge is moved by alter, and the latch is held early by .ic and checked
 before each edge.
 
+**Whole lock run without its reference rescale.** make lock ran its whole
+bound of 300 reference cycles and never reached tracking. In that run div_rst
+stayed low from the start, so the control script's release measure found no
+falling edge, every later pause failed for want of loop_pause, the reference
+was never rescaled to the surveyed DCO, and its PWL received non-increasing
+points. The run used the circuits, logic and loop deck as they stood before this
+release's changes, and why div_rst never rose there has not been traced. Not
+fixed yet.
+
 7. Block benches
 ----------------
 

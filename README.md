@@ -35,17 +35,96 @@ Each block is one hand-written subcircuit in `circuits/`; `circuits/pll_core.sp`
 
 ## 2. Results
 
-The table gives each figure of the specification and of the project's own block rows, with the run that made it. Status follows the last `signoff run signoff/hacpll.toml`; every open row is listed with its reason in `signoff/pending`.
+The table below gives every row of the specification and the project's own block rows at the three sign-off corners (typical: tt, 1.2 V, 25 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C). Every figure is from the last clean-clone sign-off run (`.ci/run` on a clean clone of this release, 8 cores) on schematics, kind schematic, except the model rows, which are from the z-domain model fed by that run's own block measurements at the corner. A dash marks a corner that the specification does not bound. Every row that is not met is listed with its reason in `signoff/pending`.
 
-RESULTS_TABLE
+| row | figure | worst value, limit and corner; range over the corners | status |
+|---|---|---|---|
+| band_low | dco.f_min_ghz | 4.70674 GHz (at most 4.88) at fast; 3 values from 4.4267 to 4.7067 | met |
+| band_high | dco.f_max_ghz | 5.27767 GHz (at least 5.12) at slow; 3 values from 5.2777 to 5.5008 | met |
+| band_overlap | dco.overlap_min_pct | 48.0046 % (at least 25) at slow; 3 values from 48.005 to 65.924 | met |
+| swing_after_trim | swing.error_pct | 5.51 % (at most 15) at typical; 3 values from 3.41 to 5.51 | met |
+| swing_mismatch | swing.error_pct | 6.16 % (at most 15) at typical sample 8; 8 values from 1.16 to 6.16 | met |
+| phase_noise | pn.pn_1mhz_dbc | -107.502 dBc/Hz (at most -100) at typical; 3 values from -108.52 to -107.5 | met |
+| random_jitter | model.rj_ps | 0.375653 ps rms (at most 1.5) at typical | met |
+| limit_cycle_jitter | model.dj_pp_ps | 1.24895 ps pp (at most 1.2) at slow; 3 values from 1.1747 to 1.249, 1 outside | open |
+| spurs | model.spur_dbc | -41.3894 dBc (at most -40) at slow; 3 values from -42.651 to -41.389 | met |
+| cold_start | model.lock_us | 28.7488 us (at most 30) at slow; 3 values from 27.11 to 28.749 | met |
+| power | loop.power_mw | 17.2583 mW (at most 36) at typical | met |
+| divider_count | loop.count_errors | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
+| correction_sign | loop.correction_ps | 6.38739 ps (at least 2) at slow; 3 values from 6.3874 to 7.9569 | met |
+| model_agreement | loop.model_error_pct | 36.0524 % (at most 20) at slow; 3 values from 22.024 to 36.052, 3 outside | open |
+| settle_start_error | loop.settle_start_error_ps | 24.7077 ps (at least 20) at slow; 3 values from 24.708 to 26.003 | met |
+| settle_code_travel | loop.settle_code_travel | 7 sub-bank steps (at least 4) at typical; 3 values from 7 to 8 | met |
+| settle_hold | loop.settle_hold_pp_ps | 0.589755 ps pp (at most 2) at slow; 3 values from 0.46696 to 0.58976 | met |
+| lock_start_error | lock.start_error_ps | not run in CI (no bench lock yet) | open |
+| lock_code_travel | lock.code_travel | not run in CI (no bench lock yet) | open |
+| lock_hold | lock.hold_pp_ps | not run in CI (no bench lock yet) | open |
+| logic_bench | logic.failures | 0 cases (at most 0) at typical | met |
+| logic_reset | logic.reset_unknown_outputs | 0 outputs (at most 0) at typical | met |
+| logic_setup_slack | flow.setup_slack_ns | not run in CI (no bench flow yet) | open |
+| logic_hold_slack | flow.hold_slack_ns | not run in CI (no bench flow yet) | open |
+| logic_routing | flow.route_violations | not run in CI (no bench flow yet) | open |
+| div2_ratio_low | div2.ratio_low | 1.99995 (at least 1.999, at most 2.001) at slow; 3 values from 1.9999 to 2 | met |
+| div2_ratio_high | div2.ratio_high | 1.99979 (at least 1.999, at most 2.001) at fast; 3 values from 1.9998 to 1.9999 | met |
+| div2_swing_low | div2.out_swing_low_mv | 729.243 mV pp (at least 400) at slow; 3 values from 729.24 to 838.72 | met |
+| div2_swing_high | div2.out_swing_high_mv | 1509.9 mV pp (at least 400) at slow; 3 values from 1509.9 to 1772.7 | met |
+| div16_ratio_low | div16.ratio_low | 16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16 | met |
+| div16_ratio_high | div16.ratio_high | 16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16 | met |
+| div16_sequence_low | div16.sequence_errors_low | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
+| div16_sequence_high | div16.sequence_errors_high | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
+| div16_reset_low | div16.reset_errors_low | 0 faults (at most 0) at typical; 3 values from 0 to 0 | met |
+| div16_reset_high | div16.reset_errors_high | 0 faults (at most 0) at typical; 3 values from 0 to 0 | met |
+| clkbuf_duty_low | clkbuf.duty_low_pct | 50.4984 % (at least 45, at most 55) at slow; 3 values from 49.872 to 50.498 | met |
+| clkbuf_duty_high | clkbuf.duty_high_pct | 50.425 % (at least 45, at most 55) at fast; 3 values from 50.191 to 50.425 | met |
+| clkbuf_swing_low | clkbuf.swing_low_pct | 104.307 % (at least 90) at slow; 3 values from 104.31 to 109.45 | met |
+| clkbuf_swing_high | clkbuf.swing_high_pct | 104.389 % (at least 90) at slow; 3 values from 104.39 to 109.48 | met |
+| clkbuf_cin | clkbuf.cin_p_low_ff | 14.3988 fF (at most 15) at fast; 3 values from 13.269 to 14.399 | met |
+| clkbuf_power | clkbuf.power_high_mw | 3.82319 mW (at most 4.8) at typical | met |
+| bbpd_sign | bbpd.sign_errors | 0 cases (at most 0) at typical; 3 values from 0 to 0 | met |
+| bbpd_offset | bbpd.offset_ps | -0.032 ps (at least -0.5, at most 0.5) at typical; 3 values from -0.032 to -0.0295 | met |
+| bias_settle | bias.settle_ns | 247.16 ns (at most 1000) at slow; 3 values from 196.23 to 247.16 | met |
+| peakdet_error | peakdet.trip_error_pct | 2.90361 % (at most 5) at slow; 3 values from 1.1472 to 2.9036 | met |
+| dco_carry_0 | dco.carry_0_mhz | 0.0146146 MHz (at least -0.05, at most 0.05) at typical; 3 values from 0.00031625 to 0.014615 | met |
+| dco_carry_16 | dco.carry_16_mhz | 0.00183862 MHz (at least -0.05, at most 0.05) at fast; 3 values from 0.00029783 to 0.0018386 | met |
+| dco_carry_31 | dco.carry_31_mhz | -0.00822631 MHz (at least -0.05, at most 0.05) at slow; 3 values from -0.0082263 to -0.0012494 | met |
+| dco_device_voltage | dco.vmax_v | 1.50882 V (at most 1.65) at fast; 3 values from 1.3435 to 1.5088 | met |
+| dco_drift | dco.drift_share_pct | 73.778 % (at most 80) at slow; 3 values from 35.79 to 73.778 | met |
+| dco_held_swing | dco.held_swing_error_pct | 5.25305 % (at most 15) at fast; 3 values from 1.8839 to 5.253 | met |
+| dco_held_voltage | dco.held_vmax_v | 1.27112 V (at most 1.65) at fast; 3 values from 1.2027 to 1.2711 | met |
+| swing_knee_code | swing.knee_code_error | 3.33 codes (at least -4, at most 4) at fast; 3 values from -1.74 to 3.33 | met |
+| swing_trim_step | swing.trim_step_margin | 0 clocks (at least 0) at typical; 3 values from 0 to 0 | met |
+| swing_clk_out_swing | swing.clk_out_swing_pct | 103.8 % (at least 90) at slow; 3 values from 103.8 to 106.4 | met |
+| swing_clk_out_duty | swing.clk_out_duty_pct | 50.53 % (at least 45, at most 55) at fast; 3 values from 50.24 to 50.53 | met |
+| model_false_lock | model.false_locks | 0 starts (at most 0) at typical; 3 values from 0 to 0 | met |
+| rtl_unit_tests | rtl.failures | 0 checks (at most 0) at typical | met |
 
-The whole transistor lock at typical (`make lock`) is longer than the 30-minute run limit of a sign-off run: pll_core on transistors with the logic co-simulated ran at 5.1 s per simulated nanosecond at a 4 ps maximum step (241 ns in 20.4 minutes), and a preset start needs about 120 reference cycles (0.8 us) to pass the shift and hold 16 cycles in tracking. The lock rows therefore stay open, and the loop bench stands as the evidence of lock at each corner with two runs: the settling run, with the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner and the BBPD, glue and logic as in the loop, from a preset code and a phase error through the shift to the hold; and ten reference cycles on transistors, trimmed by the amplitude SAR, started in lock in the acquisition gear with fb stepped 30 ps early.
+The loop benches run their own lock-detector registers, stated here because they differ from the reset values: win_len 16, sum_limit 2, lol_limit 8, run_limit 10, span_acq 3, span_trk 1, ki_acq 8, ki_trk 1, shift_preload 38, with a manual start from preset codes in the acquisition gear and the trim replaced by the fitted tail code. The windows are short enough for a transistor run and long enough that every lock-detector test can fail. The model, the logic bench, the swing bench and the dco bench run the reset values of section 4.2.
 
-The loop was closed first on the behavioural DCO and dividers with the BBPD on transistors, and then run whole on transistors. The intermediate runs with one block swapped at a time were not made.
+The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure.
 
-![settling run](doc/settle_transient.png)
+![settling run at typical](doc/settle_transient.png)
 
-LOCK_PLOT
+The whole transistor lock (`make lock`) takes 2 to 3 hours on one core, longer than the 30-minute limit of a sign-off bench, so it runs outside CI and the three lock rows stay open. Its last run failed and gave no lock figures. It was started on the circuits and logic as they stood before this release's DCO and reset-value changes, and ran its whole bound of 300 reference cycles (1.97 us simulated, about 3 CPU-hours, typical). In that run div_rst stayed low from the start, so the control script found no divider release, the reference was never rescaled to the surveyed DCO, and the loop did not reach tracking (doc/failures.rst, section 6). The bench then refused the run. The settling and ten-cycle runs of the loop bench stand as the evidence of lock.
+
+Phase noise is an estimate: the impulse sensitivity function from small charge kicks in one transient, and each device's noise from .noise with the tank held at points of the cycle. The plot below splits it by source at typical.
+
+![phase noise by source at typical](doc/phase_noise.png)
+
+### 2.1 Corner crossings
+
+`make crossings` runs each block's shortest bench once at four pairings beside the sign-off corners: slow and cold (ss, 1.14 V, -40 C, slow passives), fast and hot at low supply (ff, 1.14 V, 125 C, fast passives), and slow transistors with fast passives and the reverse, at 1.2 V and 25 C. The table gives the figures of the project rows there (schematic).
+
+| block | figure | row | slow and cold | fast and hot, low supply | slow transistors, fast passives | fast transistors, slow passives |
+|---|---|---|---|---|---|---|
+| bbpd | sign errors / offset (ps) | 0 / within 0.5 | 0 / -0.033 | 0 / -0.031 | 0 / -0.031 | 0 / -0.031 |
+| div2_cml | ratio at the lowest and highest swing | 2 | 2.000 / 2.000 | 2.000 / 2.000 | 2.000 / 2.000 | 2.000 / 2.000 |
+| div16_tspc | ratio / sequence errors, both swings | 16 / 0 | 16 / 0 | 16 / 0 | 16 / 0 | 16 / 0 |
+| clkbuf | duty (%) / swing (% of vdd), lowest swing | 45 to 55 / 90 | 50.16 / 109.8 | 50.73 / 107.2 | 50.25 / 108.8 | 49.89 / 108.8 |
+| clkbuf | duty (%) / swing (% of vdd), highest swing | 45 to 55 / 90 | 49.96 / 109.8 | 50.75 / 107.3 | 50.25 / 108.8 | 50.22 / 108.9 |
+| bias | settling (ns) / mirror error (%) | 1000 / - | 246.9 / 1.15 | 204.2 / 0.88 | 201.9 / 0.85 | 236.7 / 1.50 |
+| peakdet | trip error (%) / decision errors | 5 / - | **10.77 / 8** | 4.40 / **1** | 1.27 / 0 | 1.45 / 0 |
+
+The peak detector misses at slow and cold, where its levels read about 10 % low, and makes one wrong decision at fast and hot with low supply. Both are open in `signoff/pending`. dco_core and the coil have no crossing run yet. The bias runs are on the present dco_core; the others do not include it.
 
 ## 3. Running it
 
@@ -60,7 +139,21 @@ make lock      # the whole transistor loop at typical, outside CI, 2 to 3 hours 
 
 The project needs these tools of the machine: `signoff` (the project's sign-off; only its last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with d_cosim and OpenVAF's OSDI, Icarus Verilog 13, OpenVAF, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy 2.4.6, matplotlib 3.10.0, pytest 8.3.4 and cocotb 2.1.0 (installed by `.ci/run`).
 
-RUN_TIMES
+### 3.1 Run times
+
+The last clean-clone `.ci/run` took 65.7 minutes of wall time on an 8-core machine and 363 CPU-minutes in all (user and system time of every process it started). The sign-off spec check took 2266 s and the three faults 1626 s, most of it the model bench rerun at three corners under the planted prop unit. This is over the 200 CPU-minutes that CI aims at, and a 2-core machine would not finish within 120 minutes. The cause and the fixes are listed in `signoff/pending` (ci-cpu).
+
+Each bench's CPU time was measured in its own runs while the bench was designed, one bench at a time on the same machine. The table gives the CPU minutes per corner.
+
+| bench | typical | slow | fast | note |
+|---|---|---|---|---|
+| dco | 5.5 | 4.2 | 4.4 | two workers, under 3 minutes of wall time a corner |
+| swing | 14.4 | 12.0 | 18.9 | plus 8 mismatch samples at typical, about 3.5 each |
+| pn | 2.3 | 2.3 | 2.75 | |
+| model | 29.5 | 28.4 | 27.8 | 10 seeds of DCO steps take about 23 of it |
+| loop | 27.9 | 29.0 | 28.6 | ten-cycle pair and settling run side by side |
+| block decks, logic, rtl | | | | not timed one by one; seconds to a few minutes each |
+
 
 ## 4. Interfaces
 
