@@ -1,6 +1,6 @@
 # hacpll
 
-hacpll is a 5.0 GHz bang-bang digital PLL for the forwarded clock of a die-to-die link on IHP SG13G2 at 1.2 V. It multiplies a 156.25 MHz reference by 32 with an NMOS-only LC DCO, a CML divide-by-2 and a synchronous TSPC Johnson divide-by-16. A StrongARM detector drives the proportional varactor units directly, and synthesised logic at 78.125 MHz holds the integral path, the gears, the lock detector and the amplitude trim. The DCO tail sits at the amplitude plateau: at every start a 6-step SAR in the logic trims the tail DAC against a peak detector and clocked comparator on the tank, so the swing equals its register setting at every corner.
+hacpll is a 5.0 GHz bang-bang digital PLL for the forwarded clock of a die-to-die link on IHP SG13G2 at 1.2 V. It multiplies a 156.25 MHz reference by 32 with an NMOS-only LC DCO, a CML divide-by-2 and a synchronous TSPC Johnson divide-by-16. A StrongARM detector drives the proportional varactor units directly, and synthesised logic at 78.125 MHz holds the integral path, the gears, the lock detector and the amplitude trim. The DCO tail sits at the amplitude plateau: at every start a SAR in the logic trims the tail DAC against a peak detector and clocked comparator on the tank, then steps the swing setting up by short searches until the trimmed code shows the knee, so the tail ends at the knee at every corner.
 
 Every analog block is a transistor schematic on the kit's sg13_lv devices, MIM capacitors and rppd resistors, with junction areas and estimated wire loads. The logic is SystemVerilog, co-simulated in Icarus through ngspice's d_cosim, and the loop's behaviour over many cycles comes from a z-domain model fed by the block benches at each corner. Nothing is drawn yet, so every figure below is from schematics or from the model.
 
