@@ -6,7 +6,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
@@ -60,16 +59,8 @@ NOISE_AMP   = 0.3e-6
 # bias starts settled from the operating point (its start-up is the bias
 # bench's), so the 1 us wait is cut to 2 clocks, and the band search is left
 # out because it follows the trim.
-def reset_value(name):
-    text = (spice.ROOT / "rtl/pll_cosim.sv").read_text()
-    found = re.search(rf"\b{name}\s*=\s*\d+'([bdh])([0-9a-fA-F_]+)", text)
-    if not found:
-        raise spice.SimulationError(f"no reset value of {name} in rtl/pll_cosim.sv")
-    return int(found[2].replace("_", ""), {"b": 2, "d": 10, "h": 16}[found[1]])
-
-
-KNEE_ENABLE = reset_value("KNEE_ENABLE")
-TRIM_STEP   = reset_value("TRIM_STEP")
+KNEE_ENABLE = cosim.reset_value("KNEE_ENABLE")
+TRIM_STEP   = cosim.reset_value("TRIM_STEP")
 AMP_CAP     = 7                # amp_target, the stress cap of the knee selection
 START_WAIT  = 2
 PRESET      = dict(manual=1, preset_coarse=16, preset_fine=16, preset_sub=0, preset_tail=32)

@@ -2,6 +2,7 @@
 # hacpll/cosim.py   control logic in Icarus for the loop benches
 # ============================================================================
 
+import re
 import subprocess
 
 from hacpll import spice
@@ -40,3 +41,12 @@ def instance(vvp, inputs=INPUTS, outputs=OUTPUTS):
         f"adac [{' '.join(digital_out)}] [{' '.join(outputs)}] ctrl_dac",
         ".model ctrl_dac dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p",
     ])
+
+
+def reset_value(name):
+    """Reset value of one register, the parameter NAME of rtl/pll_cosim.sv."""
+    text = (spice.ROOT / "rtl/pll_cosim.sv").read_text()
+    found = re.search(rf"\b{name.upper()}\s*=\s*\d+'([bdh])([0-9a-fA-F_]+)", text)
+    if not found:
+        raise spice.SimulationError(f"no reset value of {name.upper()} in rtl/pll_cosim.sv")
+    return int(found[2].replace("_", ""), {"b": 2, "d": 10, "h": 16}[found[1]])

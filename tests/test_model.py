@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hacpll import model
+from hacpll import cosim, model
 from hacpll.model import F_TARGET, T_REF, ModelError, Params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -740,3 +740,8 @@ def test_a_start_that_never_locks_gives_a_failing_bound(monkeypatch):
     assert figures["cold_start_unlocked"] == 1 and figures["lock_is_bound"] == 1
     assert figures["lock_us"] == pytest.approx((booked + 600 * T_REF) * 1e6)
     assert figures["unlocked_0_phase_ns"] == pytest.approx(0.3)
+
+
+def test_register_resets_follow_the_rtl():
+    for name, (reset, _) in model.REGISTERS.items():
+        assert reset == cosim.reset_value(name), name
