@@ -281,15 +281,16 @@ def calibration_figures(trace, title):
     targets = measure.bus_values(trace, "v(target{})", 3, edges + CTRL_PERIOD / 4, half)
     highs = measure.bus_values(trace, "v(amp_hi)", 1, np.maximum(edges - 1e-9, time[0]), half)
 
+    visited, first = visits(tails, targets, highs)
     figures = dict(code=int(measure.bus_values(trace, "v(tail{})", 6, [end], half)[0]),
                    setting=int(measure.bus_values(trace, "v(target{})", 3, [end], half)[0]),
                    swing=measure.window_swing(time, trace["v(outp)"], trace["v(outn)"], begin, end),
                    clk_out_pct=weakest_cycle_pct(time, trace["v(clk_out)"], half, begin, end),
                    clk_out_ghz=measure.frequency(time, trace["v(clk_out)"], half, begin, end) / 1e9,
                    clk_out_duty_pct=duty(time, trace["v(clk_out)"], half, begin, end),
-                   visits=visits(tails, targets, highs)[0])
-    # first trial of the knee selection, the edge at which the level lines leave amp_target
-    first = visits(tails, targets, highs)[1]
+                   visits=visited)
+    # first is the first trial of the knee selection, the edge at which the
+    # level lines leave amp_target
     figures["clocks"] = int(round((edges[-1] - edges[first]) / CTRL_PERIOD))
     figures.update(settling(trace, edges))
     return figures
