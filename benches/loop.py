@@ -432,9 +432,9 @@ def run(fit, folder):
     figures.update({f"register_{key}": value for key, value in REGISTERS.items()})
     failures = []
 
-    # Both steps and the settling run side by side: one after another they pass
-    # the bench's 30 minutes on a loaded machine.
-    with ProcessPoolExecutor(max_workers=3) as pool:
+    # Both steps and the settling run side by side where the machine has the
+    # cores: one after another they pass the bench's 30 minutes.
+    with ProcessPoolExecutor(max_workers=min(3, spice.workers(share=2))) as pool:
         pending = {sign: pool.submit(ten_cycles, fit, coarse, preset, sign, folder / f"ten_{name}")
                    for sign, name in ((+1, "plus"), (-1, "minus"))}
         settling = pool.submit(settle, fit, folder / "settle")
@@ -479,15 +479,22 @@ def run(fit, folder):
         figures["power_mw"] = measure.worst([result["power"] for result in results.values()],
                                             key=lambda value: value) * 1e3
 
-        # the model on the same steps, started in lock as the runs are
+        # The model on the same steps, started in lock as the runs are. The
+        # figure compares the pair's odd parts; the even part, which both runs
+        # share whatever the step's sign, is printed beside it.
         try:
             params = model_params(fit, given, coarse)
-            gaps = {}
+            theta = {}
             for sign, result in results.items():
-                gaps[sign], theta = model_error(params, result, coarse, preset, values, 0.0)
-                figures[f"model_correction_{'plus' if sign > 0 else 'minus'}_ps"] = \
-                    measure.correction(theta, TEN_CYCLES, fit.offset_s) * 1e12
-            figures["model_error_pct"] = measure.worst(gaps.values(), key=abs)
+                name = "plus" if sign > 0 else "minus"
+                figures[f"model_error_{name}_pct"], theta[sign] = model_error(params, result, coarse, preset,
+                                                                              values, 0.0)
+                figures[f"model_correction_{name}_ps"] = measure.correction(theta[sign], TEN_CYCLES, fit.offset_s) * 1e12
+            measured = [results[sign]["errors"][:TEN_CYCLES + 1] for sign in (+1, -1)]
+            modelled = [theta[sign] for sign in (+1, -1)]
+            figures["model_error_pct"] = measure.pair_error_pct(*measured, *modelled)
+            figures["pair_drift_ps"] = measure.pair_drift(*measured) * 1e12
+            figures["model_pair_drift_ps"] = measure.pair_drift(*modelled) * 1e12
         except ImportError as error:
             print(f"loop: no model_error_pct, the model does not load ({error})", file=sys.stderr)
         except (ValueError, measure.MeasureError) as error:

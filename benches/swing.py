@@ -67,7 +67,7 @@ PRESET      = dict(manual=1, preset_coarse=16, preset_fine=16, preset_sub=0, pre
 
 SETTINGS       = range(8)
 SAMPLE_SETTING = 4             # the one setting a mismatch sample trims, knee selection off
-SHORT_BITS     = 3             # amp_trim's short search, trials a setting above the lowest
+SHORT_BITS     = cosim.localparam("amp_trim", "SHORT_BITS")   # trials a setting above the lowest
 
 # ----------------------------------------------------------------------------
 # Swing against code

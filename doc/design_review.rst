@@ -288,8 +288,10 @@ fix column.
        drift after start.
      - medium
      - Steps of +30 and -30 ps from one start, each with a correction of the
-       right sign, the smaller reported.
-     - loop bench loop.correction_ps and loop.count_errors.
+       right sign, the smaller reported. The model agreement row compares the
+       pair's odd part, and the drift both runs share is printed beside it.
+     - loop bench loop.correction_ps, loop.count_errors, loop.model_error_pct
+       and loop.pair_drift_ps.
      - closed
    * - RV-12
      - The waveform reader guessed its layout, bus widths were loose, and the

@@ -275,6 +275,24 @@ ngspice session as the ten cycles.
 The ten-cycle runs lock their reference to the surveyed DCO (156.415 MHz at
 typical), which leaves the loop's gains unchanged.
 
+**Model agreement spoilt by the start's drift.** Compared sign by sign, the
+model missed the ten-cycle runs by 25.5 % at typical, 36.1 % at slow and 22.0 %
+at fast (loop bench, schematic, clean-clone sign-off run). The transistors
+corrected the -30 ps step 1.7 to 4 ps more than the +30 ps step, while the
+model corrected both alike. Read from that run's traces, the DCO's frequency,
+less what its codes and prop units give by the fit's steps, falls by about
+0.14 MHz over the ten cycles in both runs alike (typical), because the DCO
+starts from its operating point only 8.5 ns before the divider release and is
+still settling, and the divider delay grows by about 0.17 ps a cycle in the
+first cycles after the release. That drift is common to the pair and adds to
+one step's correction and takes from the other's. The row now compares the
+pair's odd part, (plus - minus) / 2, with the model's, which removes what both
+runs share. Rerun at typical, the loop bench reads 2.5 % (schematic). The
+even part is printed beside it (loop.pair_drift_ps, 1.9 ps in ten cycles at
+typical, against -0.19 ps in the model), and the per-sign gaps stay printed
+too (25.5 % and 20.9 %). The correction row still takes the smaller of the two
+corrections, drift and all.
+
 **Detector offset search reloaded the models.** A reset before every trial
 reloaded the kit, and a single-edge trial could start with the latch late. The
 fb edge is moved by alter, and the latch is held early by .ic and checked

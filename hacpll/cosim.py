@@ -50,3 +50,12 @@ def reset_value(name):
     if not found:
         raise spice.SimulationError(f"no reset value of {name.upper()} in rtl/pll_cosim.sv")
     return int(found[2].replace("_", ""), {"b": 2, "d": 10, "h": 16}[found[1]])
+
+
+def localparam(module, name):
+    """An integer localparam of rtl/MODULE.sv."""
+    text = (spice.ROOT / f"rtl/{module}.sv").read_text()
+    found = re.search(rf"\blocalparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+    if not found:
+        raise spice.SimulationError(f"no integer localparam {name} in rtl/{module}.sv")
+    return int(found[1])

@@ -239,6 +239,37 @@ def step_error_pct(measured, model):
     return float(100 * np.max(np.abs(measured - model)) / removed)
 
 
+def pair_parts(plus, minus):
+    """Odd and even parts of a +/- phase-step pair run from one start.
+
+    The odd part, (plus - minus) / 2, is the loop's response to the step. The
+    even part, (plus + minus) / 2, is what both runs share whatever the step's
+    sign: drift from the start and any difference between up and down steps.
+    """
+    plus = np.asarray(plus, dtype=float)
+    minus = np.asarray(minus, dtype=float)
+    if plus.ndim != 1 or plus.shape != minus.shape or plus.size < 2:
+        raise MeasureError(f"a pair of {plus.shape} and {minus.shape} edges does not compare")
+    if not (np.all(np.isfinite(plus)) and np.all(np.isfinite(minus))):
+        raise MeasureError("a step response holds a value that is not finite")
+    if not plus[0] > minus[0]:
+        raise MeasureError("the pair's plus step does not start above its minus step")
+    return (plus - minus) / 2, (plus + minus) / 2
+
+
+def pair_error_pct(plus, minus, model_plus, model_minus):
+    """step_error_pct of the pair's odd part against the model's odd part on the same steps."""
+    measured, _ = pair_parts(plus, minus)
+    model, _ = pair_parts(model_plus, model_minus)
+    return step_error_pct(measured, model)
+
+
+def pair_drift(plus, minus):
+    """Movement of the pair's even part from the step to the last edge, in s."""
+    _, even = pair_parts(plus, minus)
+    return float(even[-1] - even[0])
+
+
 # ============================================================================
 # Bank codes
 # ============================================================================

@@ -10,7 +10,8 @@ import pytest
 
 from hacpll.measure import (MeasureError, code_from_bits, code_travel, correction, count_errors,
                             crossings, dco_cycles_between, frequency, hold_pp, phase_errors,
-                            read_wrdata, step_error_pct, swing, worst)
+                            pair_drift, pair_error_pct, pair_parts, read_wrdata, step_error_pct, swing,
+                            worst)
 
 T_REF = 6.4e-9
 T_DCO = 0.2e-9
@@ -243,6 +244,37 @@ def test_step_error_pct_bad_input_raises():
         step_error_pct(np.full(11, 30e-12), measured)
     with pytest.raises(MeasureError, match="not finite"):
         step_error_pct(measured, np.full(11, float("nan")))
+
+
+def test_pair_parts_split_drift_from_the_step():
+    response = loop_response(30e-12, 1e-12) - 30e-12
+    drift = np.arange(11) * 0.2e-12
+    odd, even = pair_parts(30e-12 + response + drift, -30e-12 - response + drift)
+    assert np.allclose(odd, 30e-12 + response, atol=1e-18)
+    assert np.allclose(even, drift, atol=1e-18)
+    assert pair_drift(30e-12 + response + drift, -30e-12 - response + drift) == pytest.approx(2e-12, rel=1e-9)
+
+
+def test_pair_error_pct_known_answer():
+    plus, minus = loop_response(30e-12, 1e-12), -loop_response(30e-12, 1e-12)
+    drift = np.arange(11) * 0.3e-12
+    # a drift shared by both runs leaves the odd part as it was
+    assert pair_error_pct(plus + drift, minus + drift, plus, minus) == pytest.approx(0.0, abs=1e-9)
+    # 1 ps of 10 ps removed, at the last edge
+    model = loop_response(30e-12, 0.9e-12)
+    assert pair_error_pct(plus, minus, model, -model) == pytest.approx(10.0, rel=1e-9)
+    # a model wrong on one sign only counts half
+    assert pair_error_pct(plus, minus, model, minus) == pytest.approx(5.0, rel=1e-9)
+
+
+def test_pair_parts_bad_input_raises():
+    plus = loop_response(30e-12, 1e-12)
+    with pytest.raises(MeasureError, match="does not compare"):
+        pair_parts(plus, -plus[:-1])
+    with pytest.raises(MeasureError, match="not finite"):
+        pair_parts(plus, np.full(11, float("nan")))
+    with pytest.raises(MeasureError, match="does not start above"):
+        pair_parts(-plus, plus)
 
 
 # ============================================================================

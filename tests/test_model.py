@@ -495,9 +495,8 @@ def test_fixed_phases_at_reset():
 
 
 def test_fixed_phases_follow_the_logic():
-    trim = (ROOT / "rtl/amp_trim.sv").read_text()
     sequencer = (ROOT / "rtl/sequencer.sv").read_text()
-    short = int(re.search(r"localparam\s+int\s+SHORT_BITS\s*=\s*(\d+)", trim)[1])
+    short = cosim.localparam("amp_trim", "SHORT_BITS")
     lead = int(re.search(r"SEARCH_LEAD\s*=\s*3'd(\d+)", sequencer)[1])
     hold = int(re.search(r"RESTART_HOLD\s*=\s*3'd(\d+)", sequencer)[1])
     assert model.SHORT_STEPS == short

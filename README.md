@@ -100,7 +100,7 @@ The table below gives every row of the specification and the project's own block
 
 The loop benches run their own lock-detector registers, stated here because they differ from the reset values: win_len 16, sum_limit 2, lol_limit 8, run_limit 10, span_acq 3, span_trk 1, ki_acq 8, ki_trk 1, shift_preload 38, with a manual start from preset codes in the acquisition gear and the trim replaced by the fitted tail code. The windows are short enough for a transistor run and long enough that every lock-detector test can fail. The model, the logic bench, the swing bench and the dco bench run the reset values of section 4.2.
 
-The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure.
+The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure. The model agreement figure compares the pair's odd part, half the difference of the two runs, with the model's on the same steps. The even part, half their sum, is what both runs share whatever the step's sign, mostly the DCO still settling from its start a few nanoseconds before the divider release, and the bench prints it as loop.pair_drift_ps beside the model's own (loop.model_pair_drift_ps), with each sign's gap (loop.model_error_plus_pct and loop.model_error_minus_pct).
 
 ![settling run at typical](doc/settle_transient.png)
 
