@@ -27,7 +27,7 @@ from hacpll import measure, model, spice  # noqa: E402
 STEP         = 8e-12           # differences only; see the note at step_windows
 LOOP_STEP    = 4e-12           # the loop benches' maximum step, for the figures the loop takes
 KICK         = 0.8             # initial differential offset of the tank, V
-START        = 30e-9           # DCO start and the first of its slow settling
+START        = 20e-9           # DCO start and the limiter gates' evening out
 EDGE         = 50e-12          # code line source edge
 LINE_RSOURCE = 200             # ohm, code line source into its kit buffer
 LOAD_PER_SIDE = "76f"          # div2_cml 54 fF, clkbuf 15 fF and peakdet 6.5 fF inputs at 5 GHz
@@ -35,10 +35,10 @@ LOAD_PER_SIDE = "76f"          # div2_cml 54 fF, clkbuf 15 fF and peakdet 6.5 fF
 SEEDS        = tuple(range(1, 11))
 
 # windows: settle after the code change, then measure
-SETTLE       = 2.0e-9
-SPAN         = 10e-9           # about one period of the DCO's frequency ripple
-FIRST_SETTLE = 30e-9           # after START, before the first step window
-JUMP_SETTLE  = 60e-9           # after a jump of many fine cells
+SETTLE       = 8e-9            # six time constants of the bank nodes
+SPAN         = 2.5e-9
+FIRST_SETTLE = 20e-9           # after START, before the first step window
+JUMP_SETTLE  = 30e-9           # after a jump of many fine cells on one shared line buffer
 BAND_SETTLE  = 4e-9
 BAND_SPAN    = 3e-9
 
@@ -221,7 +221,7 @@ def window_frequencies(wave, windows, starts):
     from a least-squares line through its rising zero crossings."""
     time = wave["time"]
     value = wave["v(outp)"] - wave["v(outn)"]
-    edges = measure.crossings(time, value, 0.0, "rise")
+    edges = measure.crossings_smooth(time, value, 0.0, "rise")
     result = {}
     for index, (window, start) in enumerate(zip(windows, starts)):
         begin = start + (START if index == 0 else 0.0) + window.settle
@@ -324,17 +324,20 @@ def tail_from_sweep(codes, swings, target_v):
 def step_windows(coarse):
     """Code points of one seed, each group in palindromic order about its centre.
 
-    The DCO settles slowly after its start and after a jump of many fine
-    cells, and once settled its frequency still ripples by about 0.04 MHz
-    with a period near 14 ns (typical, 2.5 ns windows). Each group A B C B' A'
-    (with P, a prop unit, at the centre of the fine 16 group) takes every
-    difference between windows placed symmetrically about one centre, so a
-    linear drift cancels; drift_hz (A' less A) shows what is left. Windows
-    of 2.5 ns after settles of 30 and 40 ns read a carry error of 0.165 MHz
-    at fine 16 and a prop step of 0.112 MHz without mismatch, where these
-    windows read 0.046 and 0.203 MHz. Differences are taken at an 8 ps step,
-    where they agree with 4 ps within about 2 kHz; the absolute frequency
-    reads about 20 MHz low, as trap's square law gives."""
+    Each group A B C B' A' (with P, a prop unit, at the centre of the fine 16
+    group) takes every difference between windows placed symmetrically about
+    one centre, so a linear drift cancels; drift_hz (A' less A) shows what is
+    left. After a code step the bank nodes return to vbank with a 1.3 ns time
+    constant, and a step of 15 sub fingers leaves about 0.27 MHz to settle,
+    so SETTLE is 8 ns. A jump of 16 fine cells shares one kit buffer and
+    slews for about 12 ns. At typical without mismatch these windows read
+    the carry errors and the prop step within 0.0032 MHz of 10 ns windows
+    after 15 ns settles. Settles of 2 ns read the carries about 0.01 MHz
+    high. The crossings are read through a polynomial, because a straight
+    line between 8 ps samples gives a ripple of about 0.04 MHz in 2.5 ns
+    windows that beats with the step grid. Differences are taken at an 8 ps
+    step, where they agree with 4 ps within about 2 kHz; the absolute
+    frequency reads about 20 MHz low, as trap's square law gives."""
     windows = []
     for code in model.CARRY_CODES:
         settle = JUMP_SETTLE if windows else FIRST_SETTLE

@@ -344,8 +344,10 @@ def isf_from_run(trace, times, charges, inductance):
     kicked, reference = differential(trace), differential(trace, "_ref")
     edges = {}
     for label, value in (("kicked", kicked), ("reference", reference)):
-        edges[label] = np.sort(np.concatenate([waves.crossings(time, value, 0.0, "rise"),
-                                               waves.crossings(time, value, 0.0, "fall")]))
+        found = np.sort(np.concatenate([waves.crossings(time, value, 0.0, "rise"),
+                                        waves.crossings(time, value, 0.0, "fall")]))
+        # the tank dithers about zero at its operating point before the start pulse
+        edges[label] = found[found > START_TIME + START_WIDTH]
     rises = waves.crossings(time, reference, 0.0, "rise")
     frequency = waves.frequency(time, reference, 0.0, ISF_SETTLE, time[-1])
     swing = waves.swing(time, trace["v(outp_ref)"], trace["v(outn_ref)"], ISF_SETTLE, time[-1])

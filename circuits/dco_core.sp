@@ -21,14 +21,17 @@ xm_pair_n outn outp tail vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=11.4p as=12p pd
 * tank from about 1 V of differential peak and sets the plateau knee. A tail
 * cascode with its gate at vdd does not: the tail node sits near vdd less the
 * pair's Vgs and hardly dips at 1 V, and the legs below keep their current.
+* The gate resistor is kept low because the gates start unequal after a
+* kick or a start, and at 20 kohm they took about 20 ns to even out, with
+* the frequency sliding 2.4 MHz over the first 50 ns.
 xr_lim_hi vdd vlim vss rppd w=0.5u l=15.4u b=0                                                          $ 8 kohm, vlim = 0.733 vdd
 xr_lim_lo vlim vss vss rppd w=0.5u l=42.2u b=0                                                          $ 22 kohm
 xc_lim    vlim vss cap_cmim w=10u l=10u
 xc_limg_p outn limg_p cap_cmim w=22u l=22u                                                              $ 0.73 pF against about 0.3 pF of gate
-xr_limg_p vlim limg_p vss rppd w=0.5u l=38.4u b=0                                                       $ 20 kohm, 15 ns with the MIM
+xr_limg_p vlim limg_p vss rppd w=0.5u l=9.6u b=0                                                        $ 5 kohm, about 5 ns with the MIM
 xm_lim_p vdd limg_p outp vss sg13_lv_nmos w=160u l=0.13u ng=80 ad=30.4p as=31p pd=190.4u ps=195u        $ strength sets the plateau slope
 xc_limg_n outp limg_n cap_cmim w=22u l=22u
-xr_limg_n vlim limg_n vss rppd w=0.5u l=38.4u b=0
+xr_limg_n vlim limg_n vss rppd w=0.5u l=9.6u b=0
 xm_lim_n vdd limg_n outn vss sg13_lv_nmos w=160u l=0.13u ng=80 ad=30.4p as=31p pd=190.4u ps=195u
 cw_limg_p limg_p vss 5f
 cw_limg_n limg_n vss 5f
@@ -81,8 +84,12 @@ xc_padn   outn vss cap_cmim w=18.0u l=18.0u
 * inversion at the slow corner. At vdd/2 the fine range fell to 54 MHz at
 * slow, and the drift with codes held from 125 C to -40 C filled 96 % of
 * the room below the middle code.
-xr_div_hi vdd vbank vss rppd w=0.5u l=3.84u b=0                                                         $ 2.0 kohm
-xr_div_lo vbank vss vss rppd w=0.5u l=5.76u b=0                                                         $ 3.0 kohm, vbank = 0.6 vdd
+* A code step moves charge onto both bank nodes together, and the frequency
+* follows their common level at about 0.15 MHz a mV. The divider is kept
+* at 300 ohm so that this charge leaves in about 1.3 ns. At 1.2 kohm a step
+* of 15 sub fingers left a 0.27 MHz tail with a 3.4 ns time constant.
+xr_div_hi vdd vbank vss rppd w=2u l=3.84u b=0                                                           $ 500 ohm
+xr_div_lo vbank vss vss rppd w=2u l=5.76u b=0                                                           $ 750 ohm, vbank = 0.6 vdd
 xc_vbank  vbank vss cap_cmim w=10u l=10u
 cw_vbank  vbank vss 10f                                                                                 $ wire estimate
 
@@ -162,7 +169,7 @@ xr_cbn4   cn4 cbias4 vss rppd w=0.5u l=76.8u b=0
 * because an rppd of the needed value loads a femtofarad cell with more
 * parasitic capacitance than the cell has.
 * A code step moves charge onto both nodes with its lines. The low node rppd
-* and bank bias let it leave in about 3 ns; at 2.5 kohm and 5 kohm a quarter
+* and bank bias let it leave in about 1.3 ns; at 2.5 kohm and 5 kohm a quarter
 * of every step still crept in over 10 ns.
 * The varactors use rfmode=0: at 0.13 um the channel is far faster than 5 GHz,
 * and the NQS model of rfmode=1 triples the CPU time of every DCO transient.

@@ -142,6 +142,22 @@ clocks, and the loop bench's DCO drifted 14 MHz over 80 ns after start. The
 fine node's rppd is 2.5 kohm and the bank bias divider 5 kohm a side, 2.4 % of
 the tank loss.
 
+**Bank nodes, not the limiter, set the settling after a code step.** The
+limiter gates stayed within 0.2 mV of vlim through every step. The common level
+of the two bank nodes follows each step's charge and returned to vbank through
+the 1.25 kohm rppds and the 1.2 kohm vbank divider in 3.4 ns, at about
+0.15 MHz per mV. A step of 15 sub fingers left a 0.27 MHz tail, and the model
+bench's 2 ns settles read the carries about 0.01 MHz high at typical. The
+divider is now 500 and 750 ohm (1.3 ns), which costs 0.86 mW, and the bench
+settles 8 ns (DCO-only runs at typical, schematic).
+
+**DCO drift after a start.** The start kick left the limiter gates 0.44 V
+apart. Through 20 kohm and about 1 pF they evened out in about 20 ns, and the
+frequency slid 2.4 MHz over the first 50 ns (typical). At 5 kohm it slides
+0.22 MHz over the same time, for about 2 % more tank loss. The swing at each
+setting fell 1 to 2 %, and the error after trim at fast rose from 5.04 % to
+7.25 % (swing bench, schematic).
+
 **Bank bias collapsed to 0.2 V.** The coarse plate resistors went to the
 shared bank bias, and closed bits pulled it down through their pull-downs.
 Each coarse bit has its own divider from its code line.
@@ -247,13 +263,19 @@ bench's stop condition is not expanded in .control, so the run stopped 4 ns
 after trim_done, before the settle and the window. The threshold is written as
 a number, with a 4 ns RC on trim_done.
 
-**Model bench read steps the DCO does not have.** With codes held, the DCO's
-frequency ripples by about 0.04 MHz near a 14 ns period and settles slowly after
-a jump of many fine cells. Read in 2.5 ns windows after 30 ns, the carry at fine
-16 came out at 0.165 MHz and the prop step at 0.112 MHz, where 10 ns windows
-after 60 ns read 0.046 and 0.203 MHz. The wrong steps had given a 2 ps limit
-cycle, -37.9 dBc spurs and starts that never locked. The bench uses the longer
-windows, at about 28 CPU-minutes a corner.
+**Model bench read steps the DCO does not have.** Read in 2.5 ns windows after
+30 ns, the carry at fine 16 came out at 0.165 MHz and the prop step at
+0.112 MHz, where 10 ns windows after 60 ns read 0.046 and 0.203 MHz. The wrong
+steps had given a 2 ps limit cycle, -37.9 dBc spurs and starts that never
+locked. The apparent ripple of about 0.04 MHz near 14 ns came from the bench's
+own frequency estimate. A straight line between 8 ps samples misplaces each
+crossing by up to about 23 fs, the error beats with the step grid, and short
+windows read the beat as a ripple (0.06 to 0.09 MHz peak to peak on a held
+DCO). Crossings from a quintic through six samples read 0.006 to 0.009 MHz on
+the same waveform. The bench now reads its windows that way, 2.5 ns after 8 ns
+settles, which agree with 10 ns windows after 15 ns settles within 0.0032 MHz
+(typical, no mismatch) and 0.0048 MHz (seed 1). With the settled reads the
+worst carry over the seeds fell from 0.127 to 0.114 MHz at slow.
 
 **Noisy starts never reached lock.** With detector and DCO noise the tracking
 gear's lock tests failed on a run of more than 10 equal decisions and on an

@@ -131,6 +131,38 @@ def crossings(time, value, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def crossings_smooth(time, value, level, edge, order=5):
+    """Crossing times from a polynomial of the given order through the samples
+    about each crossing.
+
+    A straight line between samples of a sine misplaces each crossing by tens
+    of fs at 25 samples a cycle, and the error beats with the grid, so short
+    frequency windows read it as a ripple of several tens of kHz."""
+    time, value = _trace(time, value)
+    linear = crossings(time, value, level, edge)
+    above = value >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    before = (order - 1) // 2
+    result = []
+    for start, guess in zip(index, linear):
+        first = start - before
+        if first < 0 or first + order + 1 > time.size:
+            continue
+        points = time[first:first + order + 1] - time[start]
+        poly = np.polyfit(points, value[first:first + order + 1] - level, order)
+        slope = np.polyder(poly)
+        offset = guess - time[start]
+        for _ in range(6):
+            offset -= np.polyval(poly, offset) / np.polyval(slope, offset)
+        if not time[start] - 1e-15 <= time[start] + offset <= time[start + 1] + 1e-15:
+            offset = guess - time[start]
+        result.append(time[start] + offset)
+    return np.asarray(result, dtype=float)
+
+
 def frequency(time, value, level, start, stop):
     """f = (N - 1) / (t_N - t_1) over the N rising crossings in [start, stop]."""
     edges = crossings(time, value, level, "rise")

@@ -9,9 +9,9 @@ import numpy as np
 import pytest
 
 from hacpll.measure import (MeasureError, code_from_bits, code_travel, correction, count_errors,
-                            crossings, dco_cycles_between, frequency, hold_pp, phase_errors,
-                            pair_drift, pair_error_pct, pair_parts, read_wrdata, step_error_pct, swing,
-                            worst)
+                            crossings, crossings_smooth, dco_cycles_between, frequency, hold_pp,
+                            pair_drift, pair_error_pct, pair_parts, phase_errors, read_wrdata,
+                            step_error_pct, swing, worst)
 
 T_REF = 6.4e-9
 T_DCO = 0.2e-9
@@ -113,6 +113,21 @@ def test_crossings_interpolate_between_samples():
 def test_crossings_bad_edge_raises():
     with pytest.raises(MeasureError, match="rise"):
         crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_crossings_smooth_on_a_coarse_grid():
+    # rising zeros stay at whole periods, and the cosine term bends the wave there
+    period, phase = 199.3e-12, 17e-12
+    time = np.arange(0, 5e-9, 8e-12)
+    angle = 2 * np.pi * (time - phase) / period
+    value = np.sin(angle) + 0.2 * (1 - np.cos(angle))
+    exact = phase + period * np.arange(25)
+    exact = exact[exact < time[-6]]
+    linear = crossings(time, value, 0.0, "rise")[:exact.size]
+    smooth = crossings_smooth(time, value, 0.0, "rise")[:exact.size]
+    assert np.abs(linear - exact).max() > 20e-15
+    assert smooth == pytest.approx(exact, abs=2e-15)
+    assert crossings_smooth(time, value, 0.0, "fall").size == crossings(time, value, 0.0, "fall").size
 
 
 def test_frequency_dco_and_fb():

@@ -37,6 +37,7 @@ Each block is one hand-written subcircuit in `circuits/`; `circuits/pll_core.sp`
 
 The table below gives every row of the specification and the project's own block rows at the three sign-off corners (typical: tt, 1.2 V, 25 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C). Every figure is from the last clean-clone sign-off run (`.ci/run` on a clean clone of this release, 8 cores) on schematics, kind schematic, except the model rows, which are from the z-domain model fed by that run's own block measurements at the corner. A dash marks a corner that the specification does not bound. Every row that is not met is listed with its reason in `signoff/pending`.
 
+<!-- results table, made by doc/results_table.py from the sign-off report -->
 | row | figure | worst value, limit and corner; range over the corners | status |
 |---|---|---|---|
 | band_low | dco.f_min_ghz | 4.70674 GHz (at most 4.88) at fast; 3 values from 4.4267 to 4.7067 | met |
@@ -97,6 +98,7 @@ The table below gives every row of the specification and the project's own block
 | swing_clk_out_duty | swing.clk_out_duty_pct | 50.53 % (at least 45, at most 55) at fast; 3 values from 50.24 to 50.53 | met |
 | model_false_lock | model.false_locks | 0 starts (at most 0) at typical; 3 values from 0 to 0 | met |
 | rtl_unit_tests | rtl.failures | 0 checks (at most 0) at typical | met |
+<!-- end of results table -->
 
 The loop benches run their own lock-detector registers, stated here because they differ from the reset values: win_len 16, sum_limit 2, lol_limit 8, run_limit 10, span_acq 3, span_trk 1, ki_acq 8, ki_trk 1, shift_preload 38, with a manual start from preset codes in the acquisition gear and the trim replaced by the fitted tail code. The windows are short enough for a transistor run and long enough that every lock-detector test can fail. The model, the logic bench, the swing bench and the dco bench run the reset values of section 4.2.
 
