@@ -125,8 +125,12 @@ Phase noise is an estimate: the impulse sensitivity function from small charge k
 | clkbuf | duty (%) / swing (% of vdd), highest swing | 45 to 55 / 90 | 49.96 / 109.8 | 50.75 / 107.3 | 50.25 / 108.8 | 50.22 / 108.9 |
 | bias | settling (ns) / mirror error (%) | 1000 / - | 246.9 / 1.15 | 204.2 / 0.88 | 201.9 / 0.85 | 236.7 / 1.50 |
 | peakdet | trip error (%) / decision errors | 5 / - | **10.77 / 8** | 4.40 / **1** | 1.27 / 0 | 1.45 / 0 |
+| dco_core | lowest / highest frequency (GHz) | 4.88 / 5.12 | 4.437 / 5.282 | 4.699 / 5.493 | 4.761 / 5.562 | 4.395 / 5.246 |
+| dco_core | band overlap (%) / worst carry (MHz) | 25 / 0.05 | 49.6 / 0.011 | 60.0 / 0.010 | 57.4 / 0.007 | 59.6 / 0.002 |
+| dco_core | knee (V) / worst device voltage (V) | 0.8 to 1.15 / 1.65 | 1.031 / 1.358 | 0.851 / 1.393 | 1.024 / 1.499 | 0.911 / 1.390 |
+| dco_core | drift share (%) / held swing error (%) | 80 / 15 | 71.7 / 2.13 | 48.0 / 2.53 | 61.1 / 1.36 | 45.3 / 4.08 |
 
-The peak detector misses at slow and cold, where its levels read about 10 % low, and makes one wrong decision at fast and hot with low supply. Both are open in `signoff/pending`. dco_core and the coil have no crossing run yet. The bias runs are on the present dco_core; the others do not include it.
+The peak detector misses at slow and cold, where its levels read about 10 % low, and makes one wrong decision at fast and hot with low supply. Both are open in `signoff/pending`. The dco rows are from the dco bench on the present dco_core with its coil, and every one is met at the four pairings. The pn bench has no crossing run. The bias rows were run on the dco_core before its limiter and bank divider changed; the other blocks do not include it.
 
 ## 3. Running it
 
