@@ -41,6 +41,7 @@ def main(cycles):
     fit = loop.Fit(loop.measure_fit(folder, workers=1))
     coarse, code = loop.choose_codes(fit, loop.TRACKING_UNITS)
     lock, miss, surveys = loop.start_code(fit, coarse, code, folder / "survey", units=loop.TRACKING_UNITS)
+    loop.in_folder(folder)
     predicted = lock - miss / fit.sub_step_hz
     preset = lock + PRESET_OFFSET
     values = loop.registers(fit, coarse, preset)

@@ -320,14 +320,15 @@ reloaded the kit, and a single-edge trial could start with the latch late. The
 fb edge is moved by alter, and the latch is held early by .ic and checked
 before each edge.
 
-**Whole lock run without its reference rescale.** make lock ran its whole
-bound of 300 reference cycles and never reached tracking. In that run div_rst
-stayed low from the start, so the control script's release measure found no
-falling edge, every later pause failed for want of loop_pause, the reference
-was never rescaled to the surveyed DCO, and its PWL received non-increasing
-points. The run used the circuits, logic and loop deck as they stood before this
-release's changes, and why div_rst never rose there has not been traced. Not
-fixed yet.
+**Whole lock run without its logic.** make lock ran its whole bound of 300
+reference cycles twice and never reached tracking. In both runs div_rst
+stayed low, the release measure found no falling edge, and every later pause
+failed. The lock bench compiled the logic into its own folder but ran ngspice
+in the folder of its last survey, so d_cosim could not open the logic ("Unable
+to open input file") and the core ran with its logic lines undriven. Each run
+cost about 2.2 CPU-hours before the bench read the failure. The bench now
+returns to its own folder after the surveys, and every loop run refuses to
+start when the logic is not in its run folder.
 
 7. Block benches
 ----------------

@@ -411,6 +411,9 @@ def run_loop(name, vvp, registers, stop, step, probes, phase_steps, cycles=None,
              dco_model=None, divider_model=None, minutes=30, survey=None):
     """One closed-loop transient in the bench folder; returns the probed traces and the log."""
     folder = spice.environment()["SIGNOFF_DIR"]
+    if not (folder / vvp).is_file():
+        raise spice.SimulationError(f"{name}: the logic {vvp} is not in the run folder {folder}, "
+                                    "so d_cosim would run without it")
     behavioural = dco_model is not None
     loads = [f"pre_osdi {spice.ROOT / 'build/behavioural/dco_beh.osdi'}"] if behavioural else []
     levels = "" if behavioural else preset_levels(registers)

@@ -513,3 +513,17 @@ def test_survey_moves_the_reference_to_the_mean_of_the_gear(osdi, tmp_path):
     period = 32 / (FREQUENCY + 2 * unit)
     assert np.diff(ref[1:]) == pytest.approx(np.full(len(ref) - 2, period), abs=0.1e-12)
     assert np.diff(errors) == pytest.approx(np.full(len(errors) - 1, 32 / FREQUENCY - period), abs=0.1e-12)
+
+
+def test_loop_run_refuses_logic_outside_its_folder(tmp_path, monkeypatch):
+    import sys
+    sys.path.insert(0, str(ROOT))
+    from hacpll import loopdeck, spice
+
+    (tmp_path / "run").mkdir()
+    (tmp_path / "ctrl_lock.vvp").write_text("")
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_DIR", tmp_path / "run")):
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises(spice.SimulationError, match="not in the run folder"):
+        loopdeck.run_loop("lock", "ctrl_lock.vvp", {}, 1e-9, 4e-12, ["v(ref)"], [])
