@@ -63,9 +63,9 @@ The first table holds the findings of the first review of the plan.
      - The fine cell is the sub cell's varactor and MIM scaled by 16.
      - dco bench carry rows at fine 0, 16 and 31 at every corner; model bench
        limit-cycle and spur rows locked on a carry at the worst of 10 seeds.
-       The limit cycle is 1.249 ps at slow against 1.2 ps, set by the carry
-       mismatch of RV-16.
-     - open
+       The limit cycle is 1.097, 1.064 and 1.184 ps at typical, slow and fast
+       against 1.2 ps (model bench, clean-clone sign-off run).
+     - closed
    * - DR-5
      - One prop unit is plus or minus 0.1 MHz about the mean, so ten tracking
        cycles remove at most 1.28 ps.
@@ -330,8 +330,11 @@ fix column.
      - high
      - Carry errors over the model bench's 10 seeds, limit cycle and spurs
        judged at the worst seed.
-     - model bench limit-cycle and spur rows.
-     - open
+     - model bench limit-cycle and spur rows. With the windows read after the
+       bank nodes settle, the worst carry over the seeds is 0.114 MHz at slow
+       and the limit cycle is met at every corner (DR-4); the prop unit fault
+       moves it past its row.
+     - closed
    * - RV-17
      - Identical chains still left the sampler's aperture as offset, and the
        ten-cycle steps started from zero pin skew.

@@ -309,10 +309,11 @@ still settling, and the divider delay grows by about 0.17 ps a cycle in the
 first cycles after the release. That drift is common to the pair and adds to
 one step's correction and takes from the other's. The row now compares the
 pair's odd part, (plus - minus) / 2, with the model's, which removes what both
-runs share. Rerun at typical, the loop bench reads 2.5 % (schematic). The
-even part is printed beside it (loop.pair_drift_ps, 1.9 ps in ten cycles at
-typical, against -0.19 ps in the model), and the per-sign gaps stay printed
-too (25.5 % and 20.9 %). The correction row still takes the smaller of the two
+runs share. With the faster-settling DCO of section 5, the clean-clone sign-off run
+reads 1.2 %, 8.6 % and 5.3 % at typical, slow and fast (loop bench,
+schematic). The even part is printed beside it (loop.pair_drift_ps, 1.4 to
+1.7 ps in ten cycles, against at most 0.02 ps in the model), and so are the
+per-sign gaps (8.0 % to 32.6 %). The correction row still takes the smaller of the two
 corrections, drift and all.
 
 **Detector offset search reloaded the models.** A reset before every trial

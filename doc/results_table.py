@@ -6,6 +6,7 @@
 # build/signoff/hacpll/report.json, the last `signoff run signoff/hacpll.toml`.
 
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -13,7 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results table, made by doc/results_table.py from the sign-off report -->"
 END = "<!-- end of results table -->"
-NOT_RUN = "there is no [[bench]] named lock yet"
+NOT_RUN = re.compile(r"there is no \[\[bench\]\] named (\w+) yet")
+OUTSIDE = {"lock": "make lock, section 2"}
 
 
 def figures():
@@ -34,8 +36,9 @@ def table(report):
              "|---|---|---|---|"]
     for item in report["checks"]["spec"]["items"]:
         text = item["text"]
-        if text == NOT_RUN:
-            text = "not run in CI (make lock, section 2)"
+        missing = NOT_RUN.fullmatch(text)
+        if missing:
+            text = f"not run in CI ({OUTSIDE.get(missing[1], f'no bench {missing[1]} yet')})"
         status = {"pass": "met", "fail": "open"}.get(item["status"], item["status"])
         lines.append(f"| {item['name']} | {names.get(item['name'], '')} | {text} | {status} |")
     return lines

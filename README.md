@@ -40,26 +40,26 @@ The table below gives every row of the specification and the project's own block
 <!-- results table, made by doc/results_table.py from the sign-off report -->
 | row | figure | worst value, limit and corner; range over the corners | status |
 |---|---|---|---|
-| band_low | dco.f_min_ghz | 4.70674 GHz (at most 4.88) at fast; 3 values from 4.4267 to 4.7067 | met |
-| band_high | dco.f_max_ghz | 5.27767 GHz (at least 5.12) at slow; 3 values from 5.2777 to 5.5008 | met |
-| band_overlap | dco.overlap_min_pct | 48.0046 % (at least 25) at slow; 3 values from 48.005 to 65.924 | met |
-| swing_after_trim | swing.error_pct | 5.51 % (at most 15) at typical; 3 values from 3.41 to 5.51 | met |
-| swing_mismatch | swing.error_pct | 6.16 % (at most 15) at typical sample 8; 8 values from 1.16 to 6.16 | met |
-| phase_noise | pn.pn_1mhz_dbc | -107.502 dBc/Hz (at most -100) at typical; 3 values from -108.52 to -107.5 | met |
-| random_jitter | model.rj_ps | 0.375653 ps rms (at most 1.5) at typical | met |
-| limit_cycle_jitter | model.dj_pp_ps | 1.24895 ps pp (at most 1.2) at slow; 3 values from 1.1747 to 1.249, 1 outside | open |
-| spurs | model.spur_dbc | -41.3894 dBc (at most -40) at slow; 3 values from -42.651 to -41.389 | met |
-| cold_start | model.lock_us | 28.7488 us (at most 30) at slow; 3 values from 27.11 to 28.749 | met |
-| power | loop.power_mw | 17.2583 mW (at most 36) at typical | met |
+| band_low | dco.f_min_ghz | 4.69513 GHz (at most 4.88) at fast; 3 values from 4.427 to 4.6951 | met |
+| band_high | dco.f_max_ghz | 5.27832 GHz (at least 5.12) at slow; 3 values from 5.2783 to 5.4918 | met |
+| band_overlap | dco.overlap_min_pct | 47.7719 % (at least 25) at slow; 3 values from 47.772 to 64.087 | met |
+| swing_after_trim | swing.error_pct | 7.25 % (at most 15) at fast; 3 values from 2.71 to 7.25 | met |
+| swing_mismatch | swing.error_pct | 4.32 % (at most 15) at typical sample 8; 8 values from 0.16 to 4.32 | met |
+| phase_noise | pn.pn_1mhz_dbc | -107.429 dBc/Hz (at most -100) at typical; 3 values from -108.29 to -107.43 | met |
+| random_jitter | model.rj_ps | 0.385048 ps rms (at most 1.5) at typical | met |
+| limit_cycle_jitter | model.dj_pp_ps | 1.1838 ps pp (at most 1.2) at fast; 3 values from 1.064 to 1.1838 | met |
+| spurs | model.spur_dbc | -42.2889 dBc (at most -40) at fast; 3 values from -43.314 to -42.289 | met |
+| cold_start | model.lock_us | 27.1104 us (at most 30) at typical; 3 values from 27.11 to 27.11 | met |
+| power | loop.power_mw | 18.0727 mW (at most 36) at typical | met |
 | divider_count | loop.count_errors | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
-| correction_sign | loop.correction_ps | 6.38739 ps (at least 2) at slow; 3 values from 6.3874 to 7.9569 | met |
-| model_agreement | loop.model_error_pct | 36.0524 % (at most 20) at slow; 3 values from 22.024 to 36.052, 3 outside | open |
-| settle_start_error | loop.settle_start_error_ps | 24.7077 ps (at least 20) at slow; 3 values from 24.708 to 26.003 | met |
-| settle_code_travel | loop.settle_code_travel | 7 sub-bank steps (at least 4) at typical; 3 values from 7 to 8 | met |
-| settle_hold | loop.settle_hold_pp_ps | 0.589755 ps pp (at most 2) at slow; 3 values from 0.46696 to 0.58976 | met |
-| lock_start_error | lock.start_error_ps | not run in CI (no bench lock yet) | open |
-| lock_code_travel | lock.code_travel | not run in CI (no bench lock yet) | open |
-| lock_hold | lock.hold_pp_ps | not run in CI (no bench lock yet) | open |
+| correction_sign | loop.correction_ps | 6.52604 ps (at least 2) at slow; 3 values from 6.526 to 7.8011 | met |
+| model_agreement | loop.model_error_pct | 8.63347 % (at most 20) at slow; 3 values from 1.1908 to 8.6335 | met |
+| settle_start_error | loop.settle_start_error_ps | 24.8665 ps (at least 20) at slow; 3 values from 24.866 to 25.955 | met |
+| settle_code_travel | loop.settle_code_travel | 7.5 sub-bank steps (at least 4) at typical; 3 values from 7.5 to 8.125 | met |
+| settle_hold | loop.settle_hold_pp_ps | 1.61148 ps pp (at most 2) at typical; 3 values from 0.63896 to 1.6115 | met |
+| lock_start_error | lock.start_error_ps | not run in CI (make lock, section 2) | open |
+| lock_code_travel | lock.code_travel | not run in CI (make lock, section 2) | open |
+| lock_hold | lock.hold_pp_ps | not run in CI (make lock, section 2) | open |
 | logic_bench | logic.failures | 0 cases (at most 0) at typical | met |
 | logic_reset | logic.reset_unknown_outputs | 0 outputs (at most 0) at typical | met |
 | logic_setup_slack | flow.setup_slack_ns | not run in CI (no bench flow yet) | open |
@@ -85,24 +85,24 @@ The table below gives every row of the specification and the project's own block
 | bbpd_offset | bbpd.offset_ps | -0.032 ps (at least -0.5, at most 0.5) at typical; 3 values from -0.032 to -0.0295 | met |
 | bias_settle | bias.settle_ns | 247.16 ns (at most 1000) at slow; 3 values from 196.23 to 247.16 | met |
 | peakdet_error | peakdet.trip_error_pct | 2.90361 % (at most 5) at slow; 3 values from 1.1472 to 2.9036 | met |
-| dco_carry_0 | dco.carry_0_mhz | 0.0146146 MHz (at least -0.05, at most 0.05) at typical; 3 values from 0.00031625 to 0.014615 | met |
-| dco_carry_16 | dco.carry_16_mhz | 0.00183862 MHz (at least -0.05, at most 0.05) at fast; 3 values from 0.00029783 to 0.0018386 | met |
-| dco_carry_31 | dco.carry_31_mhz | -0.00822631 MHz (at least -0.05, at most 0.05) at slow; 3 values from -0.0082263 to -0.0012494 | met |
-| dco_device_voltage | dco.vmax_v | 1.50882 V (at most 1.65) at fast; 3 values from 1.3435 to 1.5088 | met |
-| dco_drift | dco.drift_share_pct | 73.778 % (at most 80) at slow; 3 values from 35.79 to 73.778 | met |
-| dco_held_swing | dco.held_swing_error_pct | 5.25305 % (at most 15) at fast; 3 values from 1.8839 to 5.253 | met |
-| dco_held_voltage | dco.held_vmax_v | 1.27112 V (at most 1.65) at fast; 3 values from 1.2027 to 1.2711 | met |
-| swing_knee_code | swing.knee_code_error | 3.33 codes (at least -4, at most 4) at fast; 3 values from -1.74 to 3.33 | met |
+| dco_carry_0 | dco.carry_0_mhz | -0.00412054 MHz (at least -0.05, at most 0.05) at slow; 3 values from -0.0041205 to 0.001659 | met |
+| dco_carry_16 | dco.carry_16_mhz | -0.0123252 MHz (at least -0.05, at most 0.05) at fast; 3 values from -0.012325 to -6.2571e-05 | met |
+| dco_carry_31 | dco.carry_31_mhz | -0.00149381 MHz (at least -0.05, at most 0.05) at slow; 3 values from -0.0014938 to 0.0012968 | met |
+| dco_device_voltage | dco.vmax_v | 1.50379 V (at most 1.65) at fast; 3 values from 1.3396 to 1.5038 | met |
+| dco_drift | dco.drift_share_pct | 73.9084 % (at most 80) at slow; 3 values from 36.375 to 73.908 | met |
+| dco_held_swing | dco.held_swing_error_pct | 4.40093 % (at most 15) at fast; 3 values from 2.5327 to 4.4009 | met |
+| dco_held_voltage | dco.held_vmax_v | 1.27466 V (at most 1.65) at fast; 3 values from 1.2296 to 1.2747 | met |
+| swing_knee_code | swing.knee_code_error | 2.87 codes (at least -4, at most 4) at fast; 3 values from -1.09 to 2.87 | met |
 | swing_trim_step | swing.trim_step_margin | 0 clocks (at least 0) at typical; 3 values from 0 to 0 | met |
-| swing_clk_out_swing | swing.clk_out_swing_pct | 103.8 % (at least 90) at slow; 3 values from 103.8 to 106.4 | met |
-| swing_clk_out_duty | swing.clk_out_duty_pct | 50.53 % (at least 45, at most 55) at fast; 3 values from 50.24 to 50.53 | met |
+| swing_clk_out_swing | swing.clk_out_swing_pct | 103.7 % (at least 90) at slow; 3 values from 103.7 to 106.5 | met |
+| swing_clk_out_duty | swing.clk_out_duty_pct | 50.53 % (at least 45, at most 55) at fast; 3 values from 50.21 to 50.53 | met |
 | model_false_lock | model.false_locks | 0 starts (at most 0) at typical; 3 values from 0 to 0 | met |
 | rtl_unit_tests | rtl.failures | 0 checks (at most 0) at typical | met |
 <!-- end of results table -->
 
 The loop benches run their own lock-detector registers, stated here because they differ from the reset values: win_len 16, sum_limit 2, lol_limit 8, run_limit 10, span_acq 3, span_trk 1, ki_acq 8, ki_trk 1, shift_preload 38, with a manual start from preset codes in the acquisition gear and the trim replaced by the fitted tail code. The windows are short enough for a transistor run and long enough that every lock-detector test can fail. The model, the logic bench, the swing bench and the dco bench run the reset values of section 4.2.
 
-The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure. The model agreement figure compares the pair's odd part, half the difference of the two runs, with the model's on the same steps. The even part, half their sum, is what both runs share whatever the step's sign, mostly the DCO still settling from its start a few nanoseconds before the divider release, and the bench prints it as loop.pair_drift_ps beside the model's own (loop.model_pair_drift_ps), with each sign's gap (loop.model_error_plus_pct and loop.model_error_minus_pct).
+The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure. The model agreement figure compares the pair's odd part, half the difference of the two runs, with the model's on the same steps. The even part, half their sum, is what both runs share whatever the step's sign, and the bench prints it as loop.pair_drift_ps beside the model's own (loop.model_pair_drift_ps), with each sign's gap (loop.model_error_plus_pct and loop.model_error_minus_pct). It is 1.4 to 1.7 ps in ten cycles against at most 0.02 ps in the model. On the DCO before its limiter and bank divider changed, the traces showed it as the DCO still settling from its start; on the present DCO its cause has not been traced.
 
 ![settling run at typical](doc/settle_transient.png)
 
@@ -147,17 +147,17 @@ The project needs these tools of the machine: `signoff` (the project's sign-off;
 
 ### 3.1 Run times
 
-The last clean-clone `.ci/run` took 65.7 minutes of wall time on an 8-core machine and 363 CPU-minutes in all (user and system time of every process it started). The sign-off spec check took 2266 s and the three faults 1626 s, most of it the model bench rerun at three corners under the planted prop unit. This is over the 200 CPU-minutes that CI aims at, and a 2-core machine would not finish within 120 minutes. The cause and the fixes are listed in `signoff/pending` (ci-cpu).
+The last clean-clone `.ci/run` took 56.9 minutes of wall time on an 8-core machine and 320 CPU-minutes in all (user and system time of every process it started, 19170 s). The sign-off spec check took 1968 s and the three faults 1402 s, most of it the model bench rerun at three corners under the planted prop unit. This is over the 200 CPU-minutes that CI aims at, and a 2-core machine would not finish within 120 minutes. The cause and the fixes are listed in `signoff/pending` (ci-cpu).
 
-Each bench's CPU time was measured in its own runs while the bench was designed, one bench at a time on the same machine. The table gives the CPU minutes per corner.
+Each bench's CPU time was measured in its own runs on the same machine, one bench a corner with at most one other run beside it, with `/usr/bin/time`. The table gives the CPU minutes per corner. CPU time grows under load: in the sign-off run the loop bench's three ngspice runs took 40.7, 40.2 and 35.7 CPU-minutes at typical, slow and fast by ngspice's own count.
 
 | bench | typical | slow | fast | note |
 |---|---|---|---|---|
-| dco | 5.5 | 4.2 | 4.4 | two workers, under 3 minutes of wall time a corner |
-| swing | 14.4 | 12.0 | 18.9 | plus 8 mismatch samples at typical, about 3.5 each |
-| pn | 2.3 | 2.3 | 2.75 | |
-| model | 29.5 | 28.4 | 27.8 | 10 seeds of DCO steps take about 23 of it |
-| loop | 27.9 | 29.0 | 28.6 | ten-cycle pair and settling run side by side |
+| dco | 4.7 | 4.5 | 4.0 | two workers, under 3 minutes of wall time a corner |
+| swing | not timed | not timed | 20.4 | fast without its mismatch samples; 8 samples at typical, about 3.5 each on the circuit before this release |
+| pn | 2.2 | 2.6 | 2.4 | |
+| model | 27.2 | 21.7 | 18.2 | 10 seeds of DCO steps take 16 to 20 of it |
+| loop | 22.0 | not timed | not timed | typical on the circuit before this release, by ngspice's own count of its three runs, on a quiet machine |
 | block decks, logic, rtl | | | | not timed one by one; seconds to a few minutes each |
 
 
