@@ -254,17 +254,23 @@ def correction(errors, cycles=10, zero=0.0):
     return float(np.sign(errors[0]) * (errors[0] - errors[cycles]))
 
 
+def _responses(first, second):
+    """Two phase-step responses at the same reference edges, as arrays."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < 2:
+        raise MeasureError(f"responses of {first.shape} and {second.shape} edges do not compare")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError("a step response holds a value that is not finite")
+    return first, second
+
+
 def step_error_pct(measured, model):
     """Largest gap between two phase-step responses, as a share of the measured correction.
 
     Both hold the phase error at the same reference edges, from the step on.
     """
-    measured = np.asarray(measured, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if measured.ndim != 1 or measured.shape != model.shape or measured.size < 2:
-        raise MeasureError(f"responses of {measured.shape} and {model.shape} edges do not compare")
-    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
-        raise MeasureError("a step response holds a value that is not finite")
+    measured, model = _responses(measured, model)
     removed = abs(measured[0] - measured[-1])
     if removed == 0:
         raise MeasureError("the measured response removes no phase error")
@@ -278,12 +284,7 @@ def pair_parts(plus, minus):
     even part, (plus + minus) / 2, is what both runs share whatever the step's
     sign: drift from the start and any difference between up and down steps.
     """
-    plus = np.asarray(plus, dtype=float)
-    minus = np.asarray(minus, dtype=float)
-    if plus.ndim != 1 or plus.shape != minus.shape or plus.size < 2:
-        raise MeasureError(f"a pair of {plus.shape} and {minus.shape} edges does not compare")
-    if not (np.all(np.isfinite(plus)) and np.all(np.isfinite(minus))):
-        raise MeasureError("a step response holds a value that is not finite")
+    plus, minus = _responses(plus, minus)
     if not plus[0] > minus[0]:
         raise MeasureError("the pair's plus step does not start above its minus step")
     return (plus - minus) / 2, (plus + minus) / 2

@@ -284,7 +284,7 @@ def test_pair_error_pct_known_answer():
 
 def test_pair_parts_bad_input_raises():
     plus = loop_response(30e-12, 1e-12)
-    with pytest.raises(MeasureError, match="does not compare"):
+    with pytest.raises(MeasureError, match="do not compare"):
         pair_parts(plus, -plus[:-1])
     with pytest.raises(MeasureError, match="not finite"):
         pair_parts(plus, np.full(11, float("nan")))
