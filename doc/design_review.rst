@@ -251,8 +251,9 @@ fix column.
      - high
      - The bench's minutes reach ngspice, and the run lasts about 150
        reference cycles.
-     - make lock, result in the README. Its last run reached the 300-cycle
-       bound without tracking, because div_rst never rose in that run.
+     - make lock, result in the README. Its last two runs reached the
+       300-cycle bound without tracking, because the logic was not in the
+       run folder and div_rst never fell; the bench is mended.
      - open
    * - RV-7
      - The loop benches' lock windows were too short for any lock-detector
