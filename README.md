@@ -106,7 +106,7 @@ The loop bench has two runs at each corner. The settling run has the Verilog-A D
 
 ![settling run at typical](doc/settle_transient.png)
 
-The whole transistor lock (`make lock`) takes 2 to 3 hours on one core, longer than the 30-minute limit of a sign-off bench, so it runs outside CI and the three lock rows stay open. Its last two runs gave no lock figures. Each ran its whole bound of 300 reference cycles (1.97 us simulated, about 2.2 CPU-hours, typical) with its logic missing: the bench ran ngspice in the folder of its last survey while the logic was compiled in its own folder, so d_cosim could not open it and div_rst never fell (doc/failures.rst, section 6). The bench now runs in its own folder and every loop run refuses to start without its logic, but make lock has not been run since. The settling and ten-cycle runs of the loop bench stand as the evidence of lock.
+The whole transistor lock (`make lock`) takes 2 to 3 hours on one core, longer than the 30-minute limit of a sign-off bench, so it runs outside CI and the three lock rows stay open. Its last two runs gave no lock figures. Each ran its whole bound of 300 reference cycles (1.97 us simulated, about 2.2 CPU-hours, typical) with its logic missing: the bench ran ngspice in the folder of its last survey while the logic was compiled in its own folder, so d_cosim could not open it and div_rst never fell (doc/failures.rst, section 6). The bench now runs in its own folder and every loop run refuses to start without its logic. A run on the mended bench was started after the sign-off run and had not finished when this release was made, so there is still no lock figure. The settling and ten-cycle runs of the loop bench stand as the evidence of lock.
 
 Phase noise is an estimate: the impulse sensitivity function from small charge kicks in one transient, and each device's noise from .noise with the tank held at points of the cycle. The plot below splits it by source at typical.
 
