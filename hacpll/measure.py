@@ -116,16 +116,20 @@ def _first_fault(lines, first, width):
 # Edges and frequency
 # ============================================================================
 
+def _crossing_index(value, level, edge):
+    """Index of the sample before each rising or falling pass of level."""
+    above = value >= level
+    if edge == "rise":
+        return np.flatnonzero(~above[:-1] & above[1:])
+    if edge == "fall":
+        return np.flatnonzero(above[:-1] & ~above[1:])
+    raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+
 def crossings(time, value, level, edge):
     """Times where value passes level, rising or falling, linear between samples."""
     time, value = _trace(time, value)
-    above = value >= level
-    if edge == "rise":
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    elif edge == "fall":
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    else:
-        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    index = _crossing_index(value, level, edge)
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
@@ -140,11 +144,7 @@ def crossings_smooth(time, value, level, edge, order=5):
     frequency windows read it as a ripple of several tens of kHz."""
     time, value = _trace(time, value)
     linear = crossings(time, value, level, edge)
-    above = value >= level
-    if edge == "rise":
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
+    index = _crossing_index(value, level, edge)
     before = (order - 1) // 2
     result = []
     for start, guess in zip(index, linear):
