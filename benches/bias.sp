@@ -76,6 +76,7 @@ Xref   en r_dco r_div r_pd vdd_ref 0 bias
 .tran 0.2n 1600n 0 1n
 
 .control
+set num_threads=1
 run
 
 meas tran i_off_dco avg i(vi_dco) from=150n to=195n

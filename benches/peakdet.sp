@@ -87,6 +87,7 @@ cw_amp amp_hi 0 5f
 .tran 16p 320.1n 0 16p
 
 .control
+set num_threads=1
 run
 
 let tclk = 12.8e-9

@@ -212,7 +212,7 @@ def simulate(name, body, title):
 
 
 def transient(name, body, step, stop, vectors, title):
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
                f"wrdata {name}.dat {' '.join(vectors)}", ".endc"]
     simulate(name, body + "\n" + "\n".join(control), title)
@@ -231,7 +231,7 @@ def coil(frequencies):
     """Admittances Y_pp, Y_nn and Y_pn of the coil with its centre tap grounded at each
     frequency, and its differential inductance well below the self-resonance."""
     lines = ["vct     ct 0 {vdd}", "vport_p p 0 dc {vdd} ac 1", "vport_n n 0 dc {vdd} ac 0", "xcoil   p n ct coil",
-             ".control"]
+             ".control", "set num_threads=1"]
     points = list(frequencies) + [1e9]
     for index, at in enumerate(points):
         for drive, other in (("p", "n"), ("n", "p")):
@@ -407,7 +407,7 @@ def frozen_noise(ports, code, plus, minus, frequency):
             "",
             "* KLU breaks .noise",
             ".options sparse",
-            ".control", "set filetype=binary"]
+            ".control", "set num_threads=1", "set filetype=binary"]
     count = sweep().size
     for point, (high, low) in enumerate(zip(plus, minus)):
         body += [f"alter vhold_p dc = {high:.6f}", f"alter vhold_n dc = {low:.6f}",

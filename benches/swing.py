@@ -220,6 +220,7 @@ def start():
 def control(probes, stop, name, early=None):
     return "\n".join([
         ".control",
+        "set num_threads=1",
         f"set xtrtol={XTRTOL}",
         "set wr_singlescale",
         "set wr_vecnames",
