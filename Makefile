@@ -59,10 +59,12 @@ synth-logic:
 	mkdir -p $(BUILD)/synth
 	yosys -q -l $(BUILD)/synth/pll_ctrl.log -p "read_slang --top pll_ctrl $(wildcard rtl/*.sv); synth; stat"
 
+# Half as many benches side by side as cores, because the long benches keep
+# two or three ngspice runs going each (hacpll/spice.py).
 signoff: build
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	set -e; jobs=$$($(PYTHON) -m hacpll.spice); for config in $(CONFIGS); do signoff run -j $$jobs $$config; done
 
 # ----------------------------------------------------------------------------
 # Benches, one corner while designing

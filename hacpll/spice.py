@@ -29,12 +29,27 @@ def environment():
     return {name: Path(os.environ[name]) for name in names}
 
 
-def workers(share=4):
-    """Worker processes a bench may run beside the others: one for every share cores.
+def cores():
+    return len(os.sched_getaffinity(0))
 
-    signoff counts a command bench as one core and runs benches side by side,
-    so a bench's own pool takes only its part of the machine."""
-    return max(1, len(os.sched_getaffinity(0)) // share)
+
+def side_by_side():
+    """Benches that signoff runs at once: the Makefile passes it as -j.
+
+    signoff counts a command bench as one core, while the long benches run
+    two or three ngspice runs at once. With a bench on every core the sign-off
+    run kept about 18 runs on 8 cores, each run took about twice its CPU time
+    alone, and the longest ones came within two minutes of their limit."""
+    return max(1, cores() // 2)
+
+
+def workers():
+    """ngspice runs a bench may keep going at once: its share of the cores."""
+    return max(1, cores() // side_by_side())
+
+
+if __name__ == "__main__":
+    print(side_by_side())
 
 
 def corner():
