@@ -307,9 +307,11 @@ fix column.
      - CI overran its time on a busy machine.
      - high
      - The ten-cycle run continues from its survey, band gains from DCO-only
-       runs in parallel, worker pools sized from the machine's cores, no bench
-       over 30 minutes a corner.
-     - CI and bench times in the README.
+       runs in parallel, no bench over 30 minutes a corner. signoff runs half
+       as many benches as cores and each bench's pool is its share, one
+       ngspice thread a run (attempts in doc/attempts/ci_cpu.rst).
+     - CI and bench times in the README; the CPU budget is still missed
+       (ci-cpu in the pending list).
      - open
    * - RV-14
      - A low-overdrive tail alone puts the knee above the top setting, so the

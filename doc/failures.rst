@@ -91,7 +91,7 @@ corner and crossing (bbpd bench, schematic).
 **Loop zero off the detector's zero (pll_core).** The bbpd bench drives ref and
 fb with equal edges. In pll_core the reference buffer drives a loaded net with a
 slow upper half against the divider's output stage, so the loop settles with fb
-16.5 ps late at typical, 22.4 ps at slow and 10.7 ps at fast. The error is static
+16.5 ps late at typical, 22.6 ps at slow and 10.7 ps at fast. The error is static
 and common to both decisions, so the loop holds it as a fixed skew. The loop
 and model benches take their zero from hacpll.detector at the pll_core drive.
 Not removed yet.
@@ -310,10 +310,10 @@ first cycles after the release. That drift is common to the pair and adds to
 one step's correction and takes from the other's. The row now compares the
 pair's odd part, (plus - minus) / 2, with the model's, which removes what both
 runs share. With the faster-settling DCO of section 5, the clean-clone sign-off run
-reads 1.2 %, 8.6 % and 5.3 % at typical, slow and fast (loop bench,
-schematic). The even part is printed beside it (loop.pair_drift_ps, 1.4 to
-1.7 ps in ten cycles, against at most 0.02 ps in the model), and so are the
-per-sign gaps (8.0 % to 32.6 %). The correction row still takes the smaller of the two
+reads 1.1 %, 8.7 % and 5.5 % at typical, slow and fast (loop bench,
+schematic). The even part is printed beside it (loop.pair_drift_ps, 1.0 to
+1.8 ps in ten cycles, against at most 0.02 ps in the model), and so are the
+per-sign gaps (7.3 % to 31.3 %). The correction row still takes the smaller of the two
 corrections, drift and all.
 
 **Detector offset search reloaded the models.** A reset before every trial
@@ -341,3 +341,25 @@ integrates the time above vdd/2.
 
 **ngspice control syntax.** A `>` inside a `let` is taken as a redirection.
 The control code uses gt and lt.
+
+8. Sign-off runs
+----------------
+
+**CI failed on time with no row named.** A commit that changed no figure
+failed CI's sign-off run after 56 minutes with the spec check failed, and the
+tail that CI printed held only the notes after it. A clean-clone rerun on this
+machine passed, but the swing bench's calibration at fast finished 27.5
+minutes into its 28-minute ngspice limit, the model bench took 26.4 minutes at
+typical and the loop bench 23.7. signoff ran a bench on every core and the
+benches' own pools made about 18 ngspice runs on 8 cores, so every run took
+about twice its CPU time alone, and four benches let ngspice start a second
+thread. signoff now runs half as many benches as cores, each with a pool of
+two, and every run sets one thread.
+
+**Ten-cycle figures move with the step.** A maximum step of 8 ps would have
+cut the loop bench's CPU time by a third, but at slow the model agreement read
+39.3 % against 8.6 % at 4 ps, because the coarser step reads the tank about
+20 MHz low and the bench picks a band one higher. At 6 ps it read 15.0 %, so
+the figures are not settled even between 4 and 6 ps. The runs stay at 4 ps.
+No run at a smaller step has finished, so how far the 4 ps figures are from
+settled is not known.

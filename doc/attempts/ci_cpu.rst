@@ -1,0 +1,85 @@
+.. ===========================================================================
+.. ci_cpu.rst   attempts at CI's CPU budget
+.. ===========================================================================
+
+CI's CPU time
+=============
+
+CI aims at 30 minutes on 8 cores and about 200 CPU-minutes in all, and must
+finish within 120 minutes on 2 cores. Every figure below is the user and
+system time of every process that a clean clone's ``.ci/run`` started, read by
+``/usr/bin/time`` on the 8-core machine of this project, schematic benches.
+
+1. Starting point
+-----------------
+
+The sign-off run of the first loop used 283 CPU-minutes in 102 minutes and
+failed on time. The dco and swing benches passed their 30 minutes and the loop
+bench its 50 at typical, and the loop bench alone at typical on a quiet
+machine took 58 minutes, because its behavioural settling run passed
+ngspice's 30-minute limit.
+
+2. Attempt 1: the loop bench restructured
+-----------------------------------------
+
+The ten-cycle runs continue from their survey in one ngspice session, the band
+gains come from DCO-only runs side by side, and every bench's pool is sized
+from the machine's cores. Result: 363 CPU-minutes in 65.7 minutes, no bench
+over its limit. The wall time fell, the CPU time grew, because the corners'
+loop benches now ran side by side with more runs each.
+
+3. Attempt 2: a faster DCO and shorter model windows
+----------------------------------------------------
+
+The limiter gate resistor and the bank dividers were resized so that the DCO
+settles in nanoseconds after a code step (design failures, section 5), and the
+model bench reads 2.5 ns windows after 8 ns settles, so a seed's run fell from
+378 to 254.5 ns. Result: 320 CPU-minutes in 56.9 minutes. The project's CI
+then failed on the next commit, which changed no figure, after 56 minutes
+with the spec check failed. Its printed tail named no row (design failures,
+section 8).
+
+4. Attempt 3: fewer runs at once
+--------------------------------
+
+A rerun of attempt 2 with one ngspice thread in every bench showed where the
+time goes. signoff ran a bench on each of the 8 cores, and the benches' own
+pools made about 18 ngspice runs at once. Each run then took about twice its
+CPU time alone, and the swing bench's calibration at fast took 27.5 minutes of
+its 28, the model bench 26.4 minutes at typical and the loop bench 23.7
+minutes at typical. Three changes were made:
+
+- every ngspice run of the benches sets one thread (four of them did not);
+- the loop decks put back ngspice's default truncation tolerance (xtrtol 7),
+  which the co-simulated logic cuts to 1. The behavioural settling run takes
+  about a fifth fewer points with it;
+- signoff runs half as many benches side by side as the machine has cores,
+  and each bench's pool is its share, two runs on any machine (the loop
+  bench's three runs are one over).
+
+A larger maximum step for the ten-cycle runs was tried and rejected. At 8 ps
+the loop bench's runs took 842 CPU-seconds at typical, against about 1320 at
+4 ps on a quiet machine, but
+the slow corner's model agreement read 39.3 % against 8.6 % at 4 ps, because
+the coarser step reads the tank about 20 MHz low and the bench picks a band
+one higher. At 6 ps it read 15.0 %. The ten-cycle figures at slow still move
+between 4 and 6 ps, so the runs stay at 4 ps.
+
+Result: 328 CPU-minutes in 84.8 minutes. The CPU time did not fall, but no
+bench came within 11 minutes of its limit. The longest was the swing bench at
+fast, 18.9 minutes, against 27.5 in the rerun before the change. Its
+calibration alone takes 1128 CPU-seconds on a core of its own. The loop
+bench's ten-cycle runs took 433 to 516 CPU-seconds each, about half of what
+they took with 18 runs on the machine. The wall time grew from 56.9 minutes,
+because single-run benches such as the swing bench's mismatch samples leave
+a core of their share idle, and the faults check reruns the model bench at
+one or two corners at a time.
+
+5. What remains
+---------------
+
+Most of the CPU time is the whole DCO on transistors: the swing bench's
+calibration (about 1.1 us at fast), the model bench's ten seeds of DCO steps at
+each corner and again under the prop unit fault, and the loop bench's two
+ten-cycle runs at a 4 ps step. None of them can be shortened without a figure
+moving, so the row stays open with its best figure.

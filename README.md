@@ -52,11 +52,11 @@ The table below gives every row of the specification and the project's own block
 | cold_start | model.lock_us | 27.1104 us (at most 30) at typical; 3 values from 27.11 to 27.11 | met |
 | power | loop.power_mw | 18.0727 mW (at most 36) at typical | met |
 | divider_count | loop.count_errors | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
-| correction_sign | loop.correction_ps | 6.52604 ps (at least 2) at slow; 3 values from 6.526 to 7.8011 | met |
-| model_agreement | loop.model_error_pct | 8.63347 % (at most 20) at slow; 3 values from 1.1908 to 8.6335 | met |
-| settle_start_error | loop.settle_start_error_ps | 24.8665 ps (at least 20) at slow; 3 values from 24.866 to 25.955 | met |
-| settle_code_travel | loop.settle_code_travel | 7.5 sub-bank steps (at least 4) at typical; 3 values from 7.5 to 8.125 | met |
-| settle_hold | loop.settle_hold_pp_ps | 1.61148 ps pp (at most 2) at typical; 3 values from 0.63896 to 1.6115 | met |
+| correction_sign | loop.correction_ps | 6.59075 ps (at least 2) at slow; 3 values from 6.5907 to 8.0839 | met |
+| model_agreement | loop.model_error_pct | 8.7312 % (at most 20) at slow; 3 values from 1.0512 to 8.7312 | met |
+| settle_start_error | loop.settle_start_error_ps | 24.8307 ps (at least 20) at fast; 3 values from 24.831 to 27.326 | met |
+| settle_code_travel | loop.settle_code_travel | 7.52679 sub-bank steps (at least 4) at typical; 3 values from 7.5268 to 8.2335 | met |
+| settle_hold | loop.settle_hold_pp_ps | 1.26659 ps pp (at most 2) at fast; 3 values from 0.47346 to 1.2666 | met |
 | lock_start_error | lock.start_error_ps | not run in CI (make lock, section 2) | open |
 | lock_code_travel | lock.code_travel | not run in CI (make lock, section 2) | open |
 | lock_hold | lock.hold_pp_ps | not run in CI (make lock, section 2) | open |
@@ -102,7 +102,7 @@ The table below gives every row of the specification and the project's own block
 
 The loop benches run their own lock-detector registers, stated here because they differ from the reset values: win_len 16, sum_limit 2, lol_limit 8, run_limit 10, span_acq 3, span_trk 1, ki_acq 8, ki_trk 1, shift_preload 38, with a manual start from preset codes in the acquisition gear and the trim replaced by the fitted tail code. The windows are short enough for a transistor run and long enough that every lock-detector test can fail. The model, the logic bench, the swing bench and the dco bench run the reset values of section 4.2.
 
-The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure. The model agreement figure compares the pair's odd part, half the difference of the two runs, with the model's on the same steps. The even part, half their sum, is what both runs share whatever the step's sign, and the bench prints it as loop.pair_drift_ps beside the model's own (loop.model_pair_drift_ps), with each sign's gap (loop.model_error_plus_pct and loop.model_error_minus_pct). It is 1.4 to 1.7 ps in ten cycles against at most 0.02 ps in the model. On the DCO before its limiter and bank divider changed, the traces showed it as the DCO still settling from its start; on the present DCO its cause has not been traced.
+The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure. The model agreement figure compares the pair's odd part, half the difference of the two runs, with the model's on the same steps. The even part, half their sum, is what both runs share whatever the step's sign, and the bench prints it as loop.pair_drift_ps beside the model's own (loop.model_pair_drift_ps), with each sign's gap (loop.model_error_plus_pct and loop.model_error_minus_pct). It is 1.0 to 1.8 ps in ten cycles against at most 0.02 ps in the model. On the DCO before its limiter and bank divider changed, the traces showed it as the DCO still settling from its start; on the present DCO its cause has not been traced.
 
 ![settling run at typical](doc/settle_transient.png)
 
@@ -147,18 +147,20 @@ The project needs these tools of the machine: `signoff` (the project's sign-off;
 
 ### 3.1 Run times
 
-The last clean-clone `.ci/run` took 56.9 minutes of wall time on an 8-core machine and 320 CPU-minutes in all (user and system time of every process it started, 19170 s). The sign-off spec check took 1968 s and the three faults 1402 s, most of it the model bench rerun at three corners under the planted prop unit. This is over the 200 CPU-minutes that CI aims at, and a 2-core machine would not finish within 120 minutes. The cause and the fixes are listed in `signoff/pending` (ci-cpu).
+The last clean-clone `.ci/run` took 84.8 minutes of wall time on an 8-core machine (`make test` 5089 s) and 328 CPU-minutes in all (user and system time of every process it started, 19703 s). signoff runs half as many benches side by side as the machine has cores (`-j 4` here), because the long benches keep two or three ngspice runs going each (`hacpll/spice.py`). The spec check took 2921 s and the three faults 2132 s, most of it the model bench rerun at the three corners under the planted prop unit. A `make lock` run took one more core of the same machine through the whole run. This is over the 200 CPU-minutes and the 30 minutes that CI aims at, and the benches' wall times below add up to about 184 minutes, so a 2-core machine running one bench at a time would not finish within 120 minutes. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
 
-Each bench's CPU time was measured in its own runs on the same machine, one bench a corner with at most one other run beside it, with `/usr/bin/time`. The table gives the CPU minutes per corner. CPU time grows under load: in the sign-off run the loop bench's three ngspice runs took 40.7, 40.2 and 35.7 CPU-minutes at typical, slow and fast by ngspice's own count.
+The table gives each bench's wall time per corner in that run, read from its run folder, and the CPU seconds that the bench printed for its own ngspice runs. No bench came within 11 minutes of its 30-minute limit.
 
-| bench | typical | slow | fast | note |
+| bench | typical (min) | slow (min) | fast (min) | CPU printed by the bench, typical / slow / fast |
 |---|---|---|---|---|
-| dco | 4.7 | 4.5 | 4.0 | two workers, under 3 minutes of wall time a corner |
-| swing | not timed | not timed | 20.4 | fast without its mismatch samples; 8 samples at typical, about 3.5 each on the circuit before this release |
-| pn | 2.2 | 2.6 | 2.4 | |
-| model | 27.2 | 21.7 | 18.2 | 10 seeds of DCO steps take 16 to 20 of it |
-| loop | 22.0 | not timed | not timed | typical on the circuit before this release, by ngspice's own count of its three runs, on a quiet machine |
-| block decks, logic, rtl | | | | not timed one by one; seconds to a few minutes each |
+| dco | 3.2 | 2.7 | 2.8 | not printed |
+| swing | 13.9 | 11.8 | 18.9 | calibration 810 / 707 / 1128 s, swing curve 139 / 90 / 169 s |
+| swing, 8 mismatch samples | 3.8 to 4.6 each | | | 225 to 273 s each |
+| pn | 2.6 | 2.8 | 3.1 | not printed |
+| model | 15.2 | 12.5 | 12.3 | DCO runs 1045 / 1011 / 1008 s, detector runs 117 / 128 / 111 s |
+| loop | 13.3 | 11.4 | 11.9 | ten-cycle runs 513 and 516 / 435 and 433 / 451 and 455 s, settling run 389 / 365 / 286 s |
+| block decks | 0.1 to 1.4 | 0.1 to 1.4 | 0.1 to 1.4 | not printed |
+| logic, rtl | 0.4, under 0.1 | | | not printed |
 
 
 ## 4. Interfaces
