@@ -31,7 +31,8 @@ CONFIG        = Path(__file__).resolve().parent / "lock.toml"
 MINUTES       = next(bench["minutes"] for bench in tomllib.loads(CONFIG.read_text())["bench"]
                      if bench["name"] == "lock") - 30
 
-PROBES = loop.LOOP_PROBES + ["v(tracking)", "v(locked)", "v(lol)", "i(vsense)"] + loopdeck.CODE_PROBES
+PROBES = (loop.LOOP_PROBES + ["v(tracking)", "v(locked)", "v(lol)", "v(slip)", "v(dec)", "v(dec_d)", "i(vsense)"]
+          + [f"v(state{index})" for index in range(8)] + loopdeck.CODE_PROBES)
 
 
 def main(cycles):

@@ -251,9 +251,10 @@ fix column.
      - high
      - The bench's minutes reach ngspice, and the run lasts about 150
        reference cycles.
-     - make lock, result in the README. Its last two runs reached the
-       300-cycle bound without tracking, because the logic was not in the
-       run folder and div_rst never fell; the bench is mended.
+     - make lock, result in the README. The bench's minutes reach ngspice
+       and the logic is in the run folder. The last run settled in phase and
+       code but reached its 300-cycle bound without shifting to tracking, so
+       there is no lock figure.
      - open
    * - RV-7
      - The loop benches' lock windows were too short for any lock-detector

@@ -331,6 +331,17 @@ cost about 2.2 CPU-hours before the bench read the failure. The bench now
 returns to its own folder after the surveys, and every loop run refuses to
 start when the logic is not in its run folder.
 
+**Whole lock run never shifted.** On the mended bench the logic ran, div_rst
+fell and the loop settled from a 25.9 ps start, its phase within about 1 to
+3 ps of the detector's zero and its code between 249 and 252 from about cycle
+80 (make lock, typical, schematic). The lock detector still never shifted to
+the tracking gear in the 300-cycle bound, where the behavioural settling run
+shifts at cycle 166 with the same registers. The code moves one sub step
+every control clock in a pattern of eight clocks, so the window's sum, run
+and span tests read from the code alone should pass. The run saved no
+decisions, Johnson states or slip flag, so the failing test is not known. The
+bench now saves them. Not fixed.
+
 7. Block benches
 ----------------
 

@@ -106,7 +106,9 @@ The loop bench has two runs at each corner. The settling run has the Verilog-A D
 
 ![settling run at typical](doc/settle_transient.png)
 
-The whole transistor lock (`make lock`) takes 2 to 3 hours on one core, longer than the 30-minute limit of a sign-off bench, so it runs outside CI and the three lock rows stay open. Its last two runs gave no lock figures. Each ran its whole bound of 300 reference cycles (1.97 us simulated, about 2.2 CPU-hours, typical) with its logic missing: the bench ran ngspice in the folder of its last survey while the logic was compiled in its own folder, so d_cosim could not open it and div_rst never fell (doc/failures.rst, section 6). The bench now runs in its own folder and every loop run refuses to start without its logic. A run on the mended bench was started after the sign-off run and had not finished when this release was made, so there is still no lock figure. The settling and ten-cycle runs of the loop bench stand as the evidence of lock.
+The whole transistor lock (`make lock`) runs longer than the 30-minute limit of a sign-off bench, so it runs outside CI and the three lock rows stay open. Its last run (a clean clone of this release's circuits, typical, schematic) took 2 hours 59 minutes on one core of a busy machine, 10277 CPU-seconds in ngspice, and ran its whole bound of 300 reference cycles. The logic was in the run, div_rst fell and the loop started 25.9 ps late of the detector's zero. From about cycle 80 the phase stays within about 1 to 3 ps of that zero and the code between 249 and 252, ending 7 sub steps above the preset of 244 against a predicted 252.0, with no loss of lock (18.1 mW). But the lock detector never shifted to the tracking gear, so there is no lock and no hold figure. With the same registers the behavioural settling run shifts at cycle 166. The run saved no decisions, Johnson states or slip flag, so which window test failed is not known, and the bench now saves them. The settling and ten-cycle runs of the loop bench stand as the evidence of lock.
+
+![whole transistor lock run at typical](doc/lock_transient.png)
 
 Phase noise is an estimate: the impulse sensitivity function from small charge kicks in one transient, and each device's noise from .noise with the tank held at points of the cycle. The plot below splits it by source at typical.
 
