@@ -73,7 +73,9 @@ bench's ten-cycle runs took 433 to 516 CPU-seconds each, about half of what
 they took with 18 runs on the machine. The wall time grew from 56.9 minutes,
 because single-run benches such as the swing bench's mismatch samples leave
 a core of their share idle, and the faults check reruns the model bench at
-one or two corners at a time.
+one or two corners at a time. A second clean-clone run of the same commit
+took 331 CPU-minutes in 86.0 minutes, with the swing bench at fast in 16.2
+minutes, and every figure the same.
 
 5. What remains
 ---------------

@@ -149,19 +149,19 @@ The project needs these tools of the machine: `signoff` (the project's sign-off;
 
 ### 3.1 Run times
 
-The last clean-clone `.ci/run` took 84.8 minutes of wall time on an 8-core machine (`make test` 5089 s) and 328 CPU-minutes in all (user and system time of every process it started, 19703 s). signoff runs half as many benches side by side as the machine has cores (`-j 4` here), because the long benches keep two or three ngspice runs going each (`hacpll/spice.py`). The spec check took 2921 s and the three faults 2132 s, most of it the model bench rerun at the three corners under the planted prop unit. A `make lock` run took one more core of the same machine through the whole run. This is over the 200 CPU-minutes and the 30 minutes that CI aims at, and the benches' wall times below add up to about 184 minutes, so a 2-core machine running one bench at a time would not finish within 120 minutes. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
+The last clean-clone `.ci/run` took 86.0 minutes of wall time on an 8-core machine (`make test` 5157 s) and 331 CPU-minutes in all (user and system time of every process it started, 19838 s). signoff runs half as many benches side by side as the machine has cores (`-j 4` here), because the long benches keep two or three ngspice runs going each (`hacpll/spice.py`). The spec check took 2865 s and the three faults 2241 s, most of it the model bench rerun at the three corners under the planted prop unit. A `make lock` run took one more core of the same machine for the first 48 minutes. This is over the 200 CPU-minutes and the 30 minutes that CI aims at. The benches' wall times below add up to about 178 minutes, so a 2-core machine running one bench at a time would not finish within 120 minutes. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
 
-The table gives each bench's wall time per corner in that run, read from its run folder, and the CPU seconds that the bench printed for its own ngspice runs. No bench came within 11 minutes of its 30-minute limit.
+The table gives each bench's wall time per corner in that run, read from its run folder, and the CPU seconds that the bench printed for its own ngspice runs. No bench came within 13 minutes of its 30-minute limit.
 
 | bench | typical (min) | slow (min) | fast (min) | CPU printed by the bench, typical / slow / fast |
 |---|---|---|---|---|
-| dco | 3.2 | 2.7 | 2.8 | not printed |
-| swing | 13.9 | 11.8 | 18.9 | calibration 810 / 707 / 1128 s, swing curve 139 / 90 / 169 s |
-| swing, 8 mismatch samples | 3.8 to 4.6 each | | | 225 to 273 s each |
-| pn | 2.6 | 2.8 | 3.1 | not printed |
-| model | 15.2 | 12.5 | 12.3 | DCO runs 1045 / 1011 / 1008 s, detector runs 117 / 128 / 111 s |
-| loop | 13.3 | 11.4 | 11.9 | ten-cycle runs 513 and 516 / 435 and 433 / 451 and 455 s, settling run 389 / 365 / 286 s |
-| block decks | 0.1 to 1.4 | 0.1 to 1.4 | 0.1 to 1.4 | not printed |
+| dco | 3.1 | 2.6 | 2.9 | not printed |
+| swing | 12.2 | 10.5 | 16.2 | calibration 711 / 627 / 969 s, swing curve 137 / 96 / 145 s |
+| swing, 8 mismatch samples | 3.3 to 3.6 each | | | 194 to 212 s each |
+| pn | 2.3 | 2.5 | 2.5 | not printed |
+| model | 15.6 | 12.8 | 13.0 | DCO runs 1021 / 1010 / 1061 s, detector runs 117 / 140 / 127 s |
+| loop | 14.5 | 12.8 | 13.3 | ten-cycle runs 567 and 578 / 488 and 498 / 497 and 498 s, settling run 416 / 383 / 292 s |
+| block decks | 0.1 to 1.3 | 0.1 to 1.5 | 0.2 to 1.5 | not printed |
 | logic, rtl | 0.4, under 0.1 | | | not printed |
 
 
