@@ -433,8 +433,7 @@ def run(fit, folder):
     failures = []
 
     # Both steps and the settling run side by side, one run over the bench's
-    # share of the cores: on two workers they come within minutes of the
-    # bench's 30 under load.
+    # share of the cores, so that none waits for another.
     with ProcessPoolExecutor(max_workers=min(3, spice.workers() + 1)) as pool:
         pending = {sign: pool.submit(ten_cycles, fit, coarse, preset, sign, folder / f"ten_{name}")
                    for sign, name in ((+1, "plus"), (-1, "minus"))}

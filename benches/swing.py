@@ -32,11 +32,9 @@ LOAD_DIV16  = "10f"            # div16_tspc input pair per side, estimated
 # ----------------------------------------------------------------------------
 # Trap's error on the tank is in frequency, not amplitude: swings at a 10 ps
 # step are within 0.3 % of those at 5 ps. At 12.5 ps the peaks are read
-# between samples by a parabola. The co-simulated logic makes ngspice cut
-# trtol to 1, which halves the step for no gain in the swing, so xtrtol puts
-# back the default of 7.
+# between samples by a parabola. The trtol cut of the co-simulated logic
+# would halve the step for no gain in the swing (spice.XTRTOL).
 STEP_MAX    = 12.5e-12
-XTRTOL      = 7
 RESET_TIME  = 0.2e-9           # rst_n release
 KICK_TIME   = 0.5e-9           # preset tail on from power-up, so the kick follows at once
 SETTLE      = 2e-9             # trim_done to swing window
@@ -221,7 +219,7 @@ def control(probes, stop, name, early=None):
     return "\n".join([
         ".control",
         "set num_threads=1",
-        f"set xtrtol={XTRTOL}",
+        f"set xtrtol={spice.XTRTOL}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(probes)}{' v(late)' if early else ''}",

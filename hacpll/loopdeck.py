@@ -27,11 +27,6 @@ RESET_TIME  = 0.5e-9           # rst_n release, before the first edge
 KICK        = 1e-3             # A for 40 ps, differential start kick on the tank
 WATCH       = FIRST_EDGE + 2 * FAST_PERIOD   # the restart flop has taken div_rst_req by now
 END_MARGIN  = REF_PERIOD / 8   # run past the last reference edge
-# The co-simulated logic makes ngspice cut trtol to 1; xtrtol puts back the
-# default of 7, as in the swing bench. At the 4 ps maximum step of the whole
-# core it changes no point; the behavioural settling run takes about a fifth
-# fewer points and CPU seconds with it (200 ns: 70 to 57 CPU-s, typical).
-XTRTOL      = 7
 
 STAND_INS = {"dco": ("dco_core", "dco_beh"), "div2": ("div2_cml", "div2_beh"), "div16": ("div16_tspc", "div16_beh")}
 
@@ -277,7 +272,9 @@ def control(name, probes, stop, step, phase_steps, cycles=None, until=None, surv
     half = spice.vdd() / 2
     lines = [
         "set num_threads=1",
-        f"set xtrtol={XTRTOL}",
+        # spice.XTRTOL: the behavioural settling run takes about a fifth
+        # fewer points with it (200 ns: 70 to 57 CPU-s, typical)
+        f"set xtrtol={spice.XTRTOL}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"stop when time > {WATCH:.6e}",

@@ -9,6 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# The co-simulated logic makes ngspice cut trtol to 1; decks with d_cosim put
+# back the default.
+XTRTOL = 7
+
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open|Too (few|many) parameters|"
                    r"mismatched XSPICE|unable to open|IC on non-existent node", re.M)
@@ -38,18 +42,14 @@ def side_by_side():
 
     signoff counts a command bench as one core, while the long benches run
     two or three ngspice runs at once. With a bench on every core the sign-off
-    run kept about 18 runs on 8 cores, each run took about twice its CPU time
-    alone, and the longest ones came within two minutes of their limit."""
+    run kept about 18 runs on 8 cores, the whole-core runs took about twice
+    their CPU time alone, and the longest ones came within two minutes of their limit."""
     return max(1, cores() // 2)
 
 
 def workers():
     """ngspice runs a bench may keep going at once: its share of the cores."""
     return max(1, cores() // side_by_side())
-
-
-if __name__ == "__main__":
-    print(side_by_side())
 
 
 def corner():
@@ -98,3 +98,7 @@ def run(name, body, title=None, extra=(), minutes=30):
 def values(text):
     """Every 'name = number' line of a log, the last value of each name."""
     return {name.lower(): float(number) for name, number in VALUE.findall(text)}
+
+
+if __name__ == "__main__":
+    print(side_by_side())
