@@ -19,11 +19,11 @@ import loop  # noqa: E402
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
-PRESET_OFFSET = -8             # sub-bank steps from the predicted tracking code
+PRESET_OFFSET = -6             # sub-bank steps from the predicted tracking code
 START_ERROR   = 25e-12         # fb late against the detector's zero
 HOLD_CYCLES   = 16
 AFTER_LOCK    = 24             # tracking cycles run after lock is declared, the hold and its margin
-CYCLES        = 300            # bound of the run, reference cycles after the restart
+CYCLES        = 420            # bound of the run, reference cycles after the restart
 
 # ngspice gets the bench's own minutes less half an hour, so that a run that
 # passes its bound still ends in a readable failure.

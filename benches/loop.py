@@ -39,12 +39,16 @@ HOLD_CYCLES    = 16
 SETTLE_CYCLES  = 400           # bound of the run
 SETTLE_MINUTES = 20
 
-# Bench windows: two windows of 32 decisions lock the acquisition gear in
-# about 170 cycles in the model. A run of 11 equal decisions, a sum beyond 2,
-# a code span beyond 3 (acquisition) or 1 (tracking) sub LSB and a slip each
-# fail a window, and a sum beyond 8 is loss of lock.
-REGISTERS = dict(win_len=16, sum_limit=2, lol_limit=8, run_limit=10, span_acq=3, span_trk=1,
-                 ki_acq=8, ki_trk=1, shift_preload=38)
+# Bench windows, sized with the model at these registers. The transistor
+# loop's acquisition limit cycle moves the code one sub LSB a clock in a
+# 10-clock pattern, so a 16-clock window sums up to 4 with a span of 2; a sum
+# limit of 4 passes it and still fails a window that moves 3. A span beyond
+# 3 (acquisition) or 1 (tracking) sub LSB, a run of 11 equal decisions and a
+# slip each fail a window, and a sum beyond 20 is loss of lock, above the
+# model's worst first tracking window after the shift (14). ki_acq 4 keeps
+# K_I (D + 2) within the acquisition prop half-step with the decision flops.
+REGISTERS = dict(win_len=16, sum_limit=4, lol_limit=20, run_limit=10, span_acq=3, span_trk=1,
+                 ki_acq=4, ki_trk=1, shift_preload=38)
 
 ACQUISITION_UNITS = 2.0        # mean prop units on with four toggling
 TRACKING_UNITS    = 0.5        # one toggling, three parked off

@@ -12,12 +12,16 @@
 + ref fb outp outn vdd vss
 
 * ----------------------------------------------------------------------------
-* Reference buffer and control clock
+* Reference buffers and control clock
 * ----------------------------------------------------------------------------
+* The detector's ref pin has a buffer of its own, loaded like fb, because a
+* shared buffer that also clocked the glue put the loop's zero 10.7 to
+* 22.6 ps late. The glue hangs on the second buffer.
 xrefbuf  ref ref_in vdd vss sg13g2_buf_2
-xrefinv  refb ref vdd vss sg13g2_inv_1
+xgluebuf ref_glue ref_in vdd vss sg13g2_buf_2
+xrefinv  refb ref_glue vdd vss sg13g2_inv_1
 * ref divided by 2; reset by en so the control clock starts from a known phase
-xctrlff  clk_ctrl clk_ctrl_n ref clk_ctrl_n en vdd vss sg13g2_dfrbp_1
+xctrlff  clk_ctrl clk_ctrl_n ref_glue clk_ctrl_n en vdd vss sg13g2_dfrbp_1
 
 * ----------------------------------------------------------------------------
 * Bias, tank and DCO
@@ -113,7 +117,9 @@ xdiv16   d2p d2n div_rst fb fbb state0 state1 state2 state3 state4 state5 state6
 xbuf_target0 target0 amp_target0 vdd vss sg13g2_buf_1
 xbuf_target1 target1 amp_target1 vdd vss sg13g2_buf_1
 xbuf_target2 target2 amp_target2 vdd vss sg13g2_buf_1
-xpeak    outp outn target0 target1 target2 clk_ctrl ibias_pd amp_hi vdd vss peakdet
+* The comparator decides on the falling control edge, so amp_hi has settled
+* half a control period before the logic samples it on the rising edge.
+xpeak    outp outn target0 target1 target2 clk_ctrl_n ibias_pd amp_hi vdd vss peakdet
 xclkbuf  outp outn clk_out vdd vss clkbuf
 
 * ----------------------------------------------------------------------------
@@ -132,7 +138,8 @@ cw_state4    state4    vss 6f
 cw_state5    state5    vss 6f
 cw_state6    state6    vss 6f
 cw_state7    state7    vss 6f
-cw_ref       ref       vss 10f
+cw_ref       ref       vss 4f
+cw_ref_glue  ref_glue  vss 10f
 cw_fb        fb        vss 4f
 cw_fbb       fbb       vss 4f
 .ends pll_core

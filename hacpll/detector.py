@@ -3,9 +3,10 @@
 # ============================================================================
 """Offset of the bang-bang detector in the drive of pll_core, for the model bench.
 
-The deck copies what pll_core puts around the detector: the reference buffer
-(sg13g2_buf_2) on a ref net with its 10 fF wire, the control-clock flop and the
-inverter that clocks the dec_d and restart flops, and a copy of the output
+The deck copies what pll_core puts around the detector: the detector's own
+reference buffer (sg13g2_buf_2) on a ref net with its 4 fF wire, the second
+buffer with its 10 fF wire that clocks the control-clock flop and the
+inverter of the dec_d and restart flops, and a copy of the output
 stage of div16_tspc on fb and fbb with their 4 fF wires. The ref edge is its
 vdd/2 crossing and the fb edge is where fb crosses fbb, as the loop benches
 take them, so the offset returned is the zero that a loop run sees.
@@ -158,14 +159,16 @@ SOURCES = """\
 
 Vsup    vdd      0  {{vdd}}
 
-* ref net of pll_core
+* ref nets of pll_core: the detector's own buffer, and the glue's
 Vref    ref_src  0  PULSE(0 {{vdd}} {{t0-te}} {{tedge}} {{tedge}} {{half-tedge}} {{period}})
 Xrefbuf ref      ref_src  vdd  0  sg13g2_buf_2
-Xrefinv refb     ref      vdd  0  sg13g2_inv_1
-Xctrlff ctl      ctl_n    ref  ctl_n  vdd  vdd  0  sg13g2_dfrbp_1
+Xgluebuf ref_glue ref_src vdd  0  sg13g2_buf_2
+Xrefinv refb     ref_glue vdd  0  sg13g2_inv_1
+Xctrlff ctl      ctl_n    ref_glue ctl_n  vdd  vdd  0  sg13g2_dfrbp_1
 Xdecdff dec_d    dec_d_n  refb dec    vdd  vdd  0  sg13g2_dfrbp_1
 Xrstff  rst      rst_n    refb 0      vdd  vdd  0  sg13g2_dfrbp_1
-cw_ref  ref      0  10f
+cw_ref  ref      0  4f
+cw_glue ref_glue 0  10f
 cw_dec  dec      0  6f
 
 * fb and fbb from a copy of the output stage of div16_tspc, driven at qb7

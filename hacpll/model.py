@@ -461,10 +461,12 @@ class IntegralPath:
     def __init__(self, fine, sub):
         self.accumulator = (min(fine, FINE_CELLS) * SUB_STEPS + sub) * FRACTION
 
-    def next(self, dec, dec_d, gain, preload_add, preload_remove, preload):
+    def next(self, dec, dec_d, gain, preload_add, preload_remove, preload, window_mean=0):
         step = 2 * gain if (dec and dec_d) else -2 * gain if not (dec or dec_d) else 0
         offset = preload if preload_add else -preload if preload_remove else 0
-        return min(max(self.accumulator + step + offset, 0), TOP)
+        # the shift starts from the last window's mean, not the dithered code
+        base = window_mean if preload_add else self.accumulator + step
+        return min(max(base + offset, 0), TOP)
 
     @property
     def code(self):
@@ -490,13 +492,16 @@ class LockDetector:
         self.previous_pass = False
         self.run_length = 0
         self.run_value = 0
+        self.level_sum = 0
+        self.window_mean = 0
         self.window_end = False
         self.window_pass = False
         self.lock_event = False
         self.sum_loss = False
         self.slip = False
 
-    def clock(self, enable, restart, dec, dec_d, code, state, regs, span_limit):
+    def clock(self, enable, restart, dec, dec_d, code, state, regs, span_limit, level=None):
+        level = code * FRACTION if level is None else level
         index = johnson_index(state)
         valid = index is not None
         index = index or 0
@@ -516,6 +521,11 @@ class LockDetector:
         deviation = (index - self.reference) % STATES
         slip_now = (not valid) or (not first and deviation not in (0, 1, STATES - 1))
 
+        # mean over the window's last 2^k clocks, 2^k the largest power of two within win_len
+        mean_shift = max(regs["win_len"].bit_length() - 1, 0)
+        mean_in = self.count + (1 << mean_shift) >= regs["win_len"]
+        level_now = (0 if first else self.level_sum) + (level if mean_in else 0)
+
         ok_now = (first or self.window_ok) and not run_fail and not slip_now
         pass_now = (last and ok_now and abs(sum_now) <= regs["sum_limit"]
                     and max_now - min_now <= span_limit)
@@ -534,11 +544,13 @@ class LockDetector:
         self.window_ok = ok_now
         self.run_length = run_new
         self.run_value = dec
+        self.level_sum = level_now
         if first or slip_now:
             self.reference = index
         self.lock_event = pass_now and self.previous_pass
         if last:
             self.previous_pass = pass_now
+            self.window_mean = level_now >> mean_shift
         self.window_end = last
         self.window_pass = pass_now
         self.sum_loss = last and abs(sum_now) > regs["lol_limit"]
@@ -548,7 +560,7 @@ class LockDetector:
 class Control:
     """pll_ctrl from the clock on which the run phase starts (div_rst falls, prop units enabled)."""
 
-    INTEGRATE_AFTER = 1
+    INTEGRATE_AFTER = 2
     DETECT_AFTER    = 3
 
     def __init__(self, regs, coarse, fine, sub, tracking=None):
@@ -562,6 +574,7 @@ class Control:
         self.integral = IntegralPath(fine, sub)
         self.detector = LockDetector()
         self.sync = [0, 0]
+        self.decisions = (0, 0)
         self.shifts = 0
         self.losses = 0
         self.searching = False
@@ -570,6 +583,9 @@ class Control:
         regs = self.regs
         if self.searching:
             return
+
+        # decision flops at pll_ctrl's inputs: the logic works on the last clock's pair
+        (dec, dec_d), self.decisions = self.decisions, (dec, dec_d)
         integrate = self.run_clocks >= self.INTEGRATE_AFTER
         detect = self.run_clocks >= self.DETECT_AFTER
         detector = self.detector
@@ -585,10 +601,12 @@ class Control:
         span = regs["span_trk"] if self.tracking else regs["span_acq"]
         state_sync = self.sync[1]
         confirm = detect and self.tracking and detector.lock_event
-        detector.clock(detect, restart, dec, dec_d, self.integral.code, state_sync, regs, span)
+        window_mean = detector.window_mean
+        detector.clock(detect, restart, dec, dec_d, self.integral.code, state_sync, regs, span,
+                       self.integral.accumulator)
         if integrate:
             self.integral.accumulator = self.integral.next(dec, dec_d, gain, shift, loss and not research,
-                                                           regs["shift_preload"])
+                                                           regs["shift_preload"], window_mean)
         self.sync = [state, self.sync[0]]
 
         if self.run_clocks != 7:

@@ -19,7 +19,9 @@ module integral_path (
     input  logic        preload_add,
     input  logic        preload_remove,
     input  logic [7:0]  preload,
+    input  logic [13:0] window_mean,
 
+    output logic [13:0] level,
     output logic [9:0]  code,
     output logic [31:0] fine,
     output logic [3:0]  sub
@@ -56,7 +58,13 @@ module integral_path (
         else
             offset = 16'sd0;
 
-        total = $signed({2'b00, accumulator}) + step + offset;
+        // The acquisition code dithers by up to 1.5 sub LSB, beyond the
+        // tracking prop's reach, so the shift starts from the last window's
+        // mean rather than from wherever the dither left the code.
+        if (preload_add)
+            total = $signed({2'b00, window_mean}) + offset;
+        else
+            total = $signed({2'b00, accumulator}) + step + offset;
 
         if (load)
             target = {preset_count, preset_sub, 4'b0000};
@@ -90,6 +98,7 @@ module integral_path (
         end
     end
 
-    assign code = accumulator[13:4];
+    assign level = accumulator;
+    assign code  = accumulator[13:4];
 
 endmodule

@@ -13,8 +13,9 @@ module lock_detect (
 
     input  logic       dec,
     input  logic       dec_d,
-    input  logic [9:0] code,
-    input  logic [7:0] state,
+    input  logic [9:0]  code,
+    input  logic [13:0] level,
+    input  logic [7:0]  state,
 
     input  logic [8:0] win_len,
     input  logic [9:0] sum_limit,
@@ -24,6 +25,7 @@ module lock_detect (
 
     output logic       window_end,
     output logic       window_pass,
+    output logic [13:0] window_mean,
     output logic       lock_event,
     output logic       sum_loss,
     output logic       slip
@@ -41,6 +43,7 @@ module lock_detect (
     logic               previous_pass;
     logic        [5:0]  run_length;
     logic               run_value;
+    logic        [22:0] level_sum;
 
     logic        [3:0]  index;
     logic               valid;
@@ -67,6 +70,10 @@ module lock_detect (
     logic               slip_now;
     logic               ok_now;
     logic               pass_now;
+    logic        [8:0]  mean_len;
+    logic        [3:0]  mean_shift;
+    logic               mean_in;
+    logic        [22:0] level_now;
 
     function automatic logic [5:0] extend(input logic [5:0] length);
         extend = (length == 6'd63) ? length : length + 6'd1;
@@ -95,6 +102,16 @@ module lock_detect (
         slip_now  = !valid ||
                     (!first && !(deviation == 4'd0 || deviation == 4'd1 || deviation == 4'd15));
 
+        // The mean is taken over the window's last 2^k clocks, where 2^k is
+        // the largest power of two within win_len, so that it is a shift.
+        mean_shift = 4'd0;
+        for (int bit_index = 0; bit_index < 9; bit_index++)
+            if (win_len[bit_index])
+                mean_shift = 4'(bit_index);
+        mean_len  = 9'd1 << mean_shift;
+        mean_in   = ({1'b0, count} + {1'b0, mean_len} >= {1'b0, win_len});
+        level_now = (first ? 23'd0 : level_sum) + (mean_in ? {9'd0, level} : 23'd0);
+
         ok_now   = (first || window_ok) && !run_fail && !slip_now;
         pass_now = last && ok_now &&
                    ({1'b0, sum_magnitude} <= {2'b00, sum_limit}) &&
@@ -115,6 +132,8 @@ module lock_detect (
             previous_pass <= 1'b0;
             run_length    <= '0;
             run_value     <= 1'b0;
+            level_sum     <= '0;
+            window_mean   <= '0;
             window_end    <= 1'b0;
             window_pass   <= 1'b0;
             lock_event    <= 1'b0;
@@ -138,12 +157,15 @@ module lock_detect (
             window_ok  <= ok_now;
             run_length <= run_new;
             run_value  <= dec;
+            level_sum  <= level_now;
 
             if (first || slip_now)
                 reference <= index;
 
-            if (last)
+            if (last) begin
                 previous_pass <= pass_now;
+                window_mean   <= 14'(level_now >> mean_shift);
+            end
 
             window_end  <= last;
             window_pass <= pass_now;

@@ -68,10 +68,13 @@ module pll_ctrl #(
 );
 
     logic        rst_sync_n;
+    logic        dec_q;
+    logic        dec_d_q;
     logic [7:0]  state_sync;
     logic [3:0]  index;
     logic        index_valid;
     logic [9:0]  code;
+    logic [13:0] level;
     logic [4:0]  coarse_held;
     logic [31:0] fine_held;
     logic [3:0]  sub_held;
@@ -130,6 +133,7 @@ module pll_ctrl #(
     logic        preload_remove;
     logic        window_end;
     logic        window_pass;
+    logic [13:0] window_mean;
     logic        lock_event;
     logic        sum_loss;
 
@@ -166,6 +170,20 @@ module pll_ctrl #(
         .rst_n      (rst_n),
         .rst_sync_n (rst_sync_n)
     );
+
+    // dec and dec_d change on the falling reference edge, 3.2 ns before the
+    // control edge, while the adder, saturation and thermometer behind them
+    // take about 6 ns at the slow corner. Both are registered here first; the
+    // control clock of latency is booked in the model.
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            dec_q   <= 1'b0;
+            dec_d_q <= 1'b0;
+        end else begin
+            dec_q   <= dec;
+            dec_d_q <= dec_d;
+        end
+    end
 
     bus_sync #(.WIDTH(8)) state_sync_flops (
         .clk   (clk),
@@ -338,12 +356,14 @@ module pll_ctrl #(
         .preset_fine    (search_set ? search_fine : preset_fine),
         .preset_sub     (search_set ? search_sub : preset_sub),
         .run            (integrate),
-        .dec            (dec),
-        .dec_d          (dec_d),
+        .dec            (dec_q),
+        .dec_d          (dec_d_q),
         .gain           (tracking ? ki_trk : ki_acq),
         .preload_add    (preload_add),
         .preload_remove (preload_remove),
         .preload        (shift_preload),
+        .window_mean    (window_mean),
+        .level          (level),
         .code           (code),
         .fine           (fine_held),
         .sub            (sub_held)
@@ -357,9 +377,10 @@ module pll_ctrl #(
         .rst_n       (rst_sync_n),
         .enable      (detect),
         .restart     (detect_restart),
-        .dec         (dec),
-        .dec_d       (dec_d),
+        .dec         (dec_q),
+        .dec_d       (dec_d_q),
         .code        (code),
+        .level       (level),
         .state       (state_sync),
         .win_len     (win_len),
         .sum_limit   (sum_limit),
@@ -368,6 +389,7 @@ module pll_ctrl #(
         .lol_limit   (lol_limit),
         .window_end  (window_end),
         .window_pass (window_pass),
+        .window_mean (window_mean),
         .lock_event  (lock_event),
         .sum_loss    (sum_loss),
         .slip        (slip)

@@ -49,11 +49,11 @@ module sequencer (
     // Phases
     // ------------------------------------------------------------------------
     // The divider restart flop releases the dividers on the next reference
-    // edge, so the decisions seen on the first clock after div_rst falls are
-    // still taken against a held fb. The integral skips that clock. The lock
-    // detector waits two more for the state synchroniser to show the
-    // running divider.
-    localparam logic [2:0] INTEGRATE_AFTER = 3'd1;
+    // edge, so the decisions sampled on the first clock after div_rst falls
+    // are still taken against a held fb. They reach the integral one clock
+    // later through the decision flops, so it skips two clocks. The lock
+    // detector waits for the state synchroniser to show the running divider.
+    localparam logic [2:0] INTEGRATE_AFTER = 3'd2;
     localparam logic [2:0] DETECT_AFTER    = 3'd3;
 
     // The band search starts four clocks after div_rst falls, once the

@@ -318,8 +318,8 @@ def test_integral_step_moves_the_dco():
     regs = dict(ki_acq=8, win_len=511)
     loop = model.Loop(model.place(params, 16, 264, 2), regs, coarse=16, code=264, phase_s=2e-9)
     start = loop.plant.frequency_hz
-    loop.run(2 + 2 * 12)
-    # 13 clocks, the first after the restart skipped
+    loop.run(2 + 2 * 13)
+    # 14 clocks, the first two after the restart skipped behind the decision flops
     assert loop.control.integral.accumulator == 264 * 16 + 12 * 16
     assert loop.plant.frequency_hz - start == pytest.approx(12 * params.sub_step_hz, rel=0.01)
 
@@ -329,10 +329,11 @@ def test_shift_preload():
     control = model.Control(regs, 16, 16, 8, tracking=False)
     control.run_clocks = 7
     control.detector.lock_event = True
-    before = control.integral.accumulator
+    control.detector.window_mean = control.integral.accumulator - 20
+    mean = control.detector.window_mean
     control.clock(1, 0, 0xFF)
     assert control.tracking and control.prop_en == model.TRACKING
-    assert control.integral.accumulator - before == regs["shift_preload"]
+    assert control.integral.accumulator - mean == regs["shift_preload"]
     assert not control.detector.lock_event and control.detector.count == 0
     # three parked units lose 3 x half a prop step, and the preload gives it back
     preload = regs["shift_preload"] / model.FRACTION * Params.nominal().sub_step_hz

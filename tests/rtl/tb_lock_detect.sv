@@ -17,6 +17,7 @@ module tb_lock_detect;
     logic       dec = 1'b0;
     logic       dec_d = 1'b0;
     logic [9:0] code = 10'd200;
+    logic [13:0] level = 14'd3200;
     logic [7:0] state = '0;
     logic [8:0] win_len = 9'(WINDOW);
     logic [9:0] sum_limit = 10'd4;
@@ -25,6 +26,7 @@ module tb_lock_detect;
     logic [9:0] lol_limit = 10'd8;
     logic       window_end;
     logic       window_pass;
+    logic [13:0] window_mean;
     logic       lock_event;
     logic       sum_loss;
     logic       slip;
@@ -68,11 +70,15 @@ module tb_lock_detect;
         clear_counts();
     endtask
 
-    // one control clock: older and newer decision, integer code, state index
-    task automatic cycle(input bit older, input bit newer, input int level, input int index);
+    // one control clock: older and newer decision, integer code, state index;
+    // the accumulator below the integer code carries `fraction`
+    int fraction = 0;
+
+    task automatic cycle(input bit older, input bit newer, input int integer_code, input int index);
         dec_d = older;
         dec   = newer;
-        code  = 10'(level);
+        code  = 10'(integer_code);
+        level = 14'(integer_code * 16 + fraction);
         state = johnson(index);
         @(negedge clk);
     endtask
@@ -86,6 +92,22 @@ module tb_lock_detect;
     task automatic healthy(input int clocks, input int base);
         for (int k = 0; k < clocks; k++)
             cycle(k % 2 == 0, k % 2 == 0, 200 + (k % 2), base + (k % 3 == 1));
+    endtask
+
+    // The transistor loop's acquisition limit cycle: both decisions agree on
+    // every clock, so the code moves one sub LSB a clock, in a 10-clock
+    // pattern. A 16-clock window sums twice the code change over six clocks.
+    localparam bit [9:0] ACQUISITION_PATTERN = 10'b10_1011_0100;
+
+    task automatic acquisition_cycle(input int clocks, input int base);
+        int level_now;
+        level_now = 200;
+        for (int k = 0; k < clocks; k++) begin
+            bit up;
+            up = ACQUISITION_PATTERN[k % 10];
+            level_now += up ? 1 : -1;
+            cycle(up, up, level_now, base + (k % 3 == 1));
+        end
     endtask
 
     // the same dither with the window's first sample on the upper state
@@ -104,6 +126,42 @@ module tb_lock_detect;
         check(windows == 4, $sformatf("four windows counted (%0d)", windows));
         check(passes == 4 && slips == 0, $sformatf("healthy cycle passes every window with no slip (%0d passes, %0d slips)", passes, slips));
         check(locks == 3, $sformatf("lock event from the second window on (%0d)", locks));
+
+        // acquisition limit cycle: span 2, window sums 0, -4, +4, -4, +4
+        span_limit = 8'd3;
+        begin_windows();
+        acquisition_cycle(10 * WINDOW, 5);
+        check(windows == 10 && slips == 0, "acquisition limit cycle counts ten windows with no slip");
+        check(passes == 10 && locks == 9, $sformatf("acquisition limit cycle locks with sum_limit 4 and span 3 (%0d passes, %0d locks)", passes, locks));
+        sum_limit = 10'd2;
+        begin_windows();
+        acquisition_cycle(10 * WINDOW, 5);
+        check(passes == 2 && locks == 0, $sformatf("sum_limit 2 never passes two of its windows in a row (%0d passes, %0d locks)", passes, locks));
+        sum_limit = 10'd4;
+        span_limit = 8'd1;
+        begin_windows();
+        acquisition_cycle(3 * WINDOW, 5);
+        check(passes == 0, "span of two fails the tracking span of one");
+        span_limit = 8'd3;
+
+        // window mean of the accumulator
+        begin_windows();
+        fraction = 4;
+        for (int k = 0; k < WINDOW; k++)
+            cycle(k % 2 == 0, k % 2 == 0, 200 + (k % 4 == 3 ? 2 : 0), 4);
+        @(posedge clk);
+        #1;
+        check(window_mean == 14'(200 * 16 + 4 + 8), $sformatf("window mean of the accumulator (%0d)", window_mean));
+        win_len = 9'd20;
+        begin_windows();
+        for (int k = 0; k < 20; k++)
+            cycle(k % 2 == 0, k % 2 == 0, (k < 4) ? 300 : 210, 4);
+        @(posedge clk);
+        #1;
+        check(window_mean == 14'(210 * 16 + 4), $sformatf("mean over the last 16 clocks of a 20-clock window (%0d)", window_mean));
+        win_len = 9'(WINDOW);
+        fraction = 0;
+        span_limit = 8'd1;
 
         // state wrapping through 15 to 0 on the boundary
         begin_windows();

@@ -132,8 +132,9 @@ module tb_pll_ctrl;
     // ------------------------------------------------------------------------
     // Integral monitor
     // ------------------------------------------------------------------------
-    // Predicts each accumulator update from the decisions, the gear and the
-    // register values, and counts preload additions and removals.
+    // Predicts each accumulator update from the registered decisions, the
+    // gear and the register values, and counts preload additions and
+    // removals. At the shift the accumulator takes the last window's mean.
     int clock_count;
     int mismatches;
     int adds;
@@ -152,6 +153,7 @@ module tb_pll_ctrl;
         bit remove;
         bit older;
         bit newer;
+        int mean;
 
         previous     = dut.integral.accumulator;
         was_tracking = tracking;
@@ -159,8 +161,9 @@ module tb_pll_ctrl;
         was_load     = dut.integral.load;
         add          = dut.integral.preload_add;
         remove       = dut.integral.preload_remove;
-        older        = dec_d;
-        newer        = dec;
+        older        = dut.dec_d_q;
+        newer        = dut.dec_q;
+        mean         = dut.integral.window_mean;
         clock_count++;
         #1;
         slips += slip;
@@ -168,7 +171,7 @@ module tb_pll_ctrl;
             gain     = was_tracking ? ki_trk : ki_acq;
             expected = previous + ((older && newer) ? 2 * gain : (!older && !newer) ? -2 * gain : 0);
             if (add) begin
-                expected += shift_preload;
+                expected  = mean + shift_preload;
                 adds++;
                 add_clock = clock_count;
             end
@@ -282,7 +285,7 @@ module tb_pll_ctrl;
         check(prop_en == 4'b1111 && !tracking, "acquisition gear enables four prop units");
         wait_for("integrate", 20, clocks);
         $display("INFO integral runs %0d clocks after the restart", clocks);
-        check(clocks == run_clock + 1, "integral starts one clock after the divider release");
+        check(clocks == run_clock + 2, "integral starts two clocks after the divider release, past the stale decisions in the decision flops");
         wait_for("detect", 20, clocks);
         $display("INFO lock detector runs %0d clocks after the restart", clocks);
         repeat (40) @(negedge clk);
