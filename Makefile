@@ -34,7 +34,7 @@ test: build test-python test-behavioural test-rtl test-cosim signoff
 
 # measurement, detector, phase-noise and model code, no simulator
 test-python:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_detector.py tests/test_phase_noise.py tests/test_model.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_detector.py tests/test_phase_noise.py tests/test_model.py tests/test_spice.py
 
 test-behavioural: $(BUILD)/behavioural/dco_beh.osdi
 	$(PYTHON) -m pytest -q tests/test_behavioural.py
@@ -59,12 +59,16 @@ synth-logic:
 	mkdir -p $(BUILD)/synth
 	yosys -q -l $(BUILD)/synth/pll_ctrl.log -p "read_slang --top pll_ctrl $(wildcard rtl/*.sv); synth; stat"
 
-# Half as many benches side by side as cores, because the long benches keep
-# two or three ngspice runs going each (hacpll/spice.py).
+# Every ngspice run of a command bench takes one of a pool of slots, one a
+# core, which the benches of all configurations and faults share
+# (hacpll/spice.py), so signoff may start a bench on every core.
+SLOTS := $(abspath $(BUILD)/ngspice-slots)
+
 signoff: build
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
-	set -e; jobs=$$($(PYTHON) -m hacpll.spice); for config in $(CONFIGS); do signoff run -j $$jobs $$config; done
+	set -e; jobs=$$($(PYTHON) -m hacpll.spice $(SLOTS)); \
+	for config in $(CONFIGS); do HACPLL_NGSPICE_SLOTS=$(SLOTS) signoff run -j $$jobs $$config; done
 
 # ----------------------------------------------------------------------------
 # Benches, one corner while designing

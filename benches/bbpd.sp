@@ -34,18 +34,26 @@ Vsup   vdd      0  {vdd}
 Vdut   vdd_dut  0  {vdd}
 
 * ----------------------------------------------------------------------------
-* Sources
+* Sources in the drive of pll_core
 * ----------------------------------------------------------------------------
 
-* ref, fb and fbb come from equal kit buffers into equal loads, so their edges
-* have one shape and only the detector can move the flip point. Every edge is
-* taken at its vdd/2 crossing. The zero in the drive of pll_core, a loaded
-* reference buffer against the divider's output stage, is measured by
-* hacpll.detector for the loop and model benches.
+* Every edge is timed as the loop benches time it: ref at vdd/2 and fb where
+* it crosses fbb, so offset_ps is the zero at which the loop rests.
+* fb_cross_ps is how far that crossing lies after fb's own vdd/2 crossing.
+
+* ref comes through pll_core's own detector buffer and its 4 fF wire. The
+* second buffer, with its 10 fF wire, clocks the control-clock flop and the
+* inverter of the dec_d and restart flops, as in pll_core.
 Vref    ref_src  0  PULSE(0 {vdd} {t0-tedge/2} {tedge} {tedge} {half-tedge} {period})
-Xrefdrv ref_drv  ref_src  vdd  0  sg13g2_buf_2
+Xrefbuf ref_drv  ref_src  vdd  0  sg13g2_buf_2
 Vsref   ref_drv  ref      0
-cw_ref  ref_drv  0        5f
+cw_ref  ref_drv  0        4f
+Xgluebuf ref_glue ref_src vdd  0  sg13g2_buf_2
+Xrefinv refb     ref_glue vdd  0  sg13g2_inv_1
+Xctrlff clk_ctrl clk_ctrl_n ref_glue clk_ctrl_n vdd vdd 0 sg13g2_dfrbp_1
+Xrstff  div_rst  div_rst_n refb 0 vdd vdd 0 sg13g2_dfrbp_1
+cw_glue ref_glue 0        10f
+cw_ctl  clk_ctrl 0        6f
 
 .param te = {tedge/2}
 .param r0={t0+0*period+d0-skew}   r1={t0+1*period+d1-skew}   r2={t0+2*period+d2-skew}
@@ -54,6 +62,7 @@ cw_ref  ref_drv  0        5f
 .param r9={t0+9*period+d9-skew}   r10={t0+10*period+d10-skew} r11={t0+11*period+d11-skew}
 .param r12={t0+12*period+d12-skew} r13={t0+13*period+d13-skew}
 
+* fb_src stands for the divider's clock at the last Johnson stage
 Vfb     fb_src  0  PWL(0 0
 + {r0-te}  0 {r0+te}  {vdd} {r0+half-te}  {vdd} {r0+half+te}  0
 + {r1-te}  0 {r1+te}  {vdd} {r1+half-te}  {vdd} {r1+half+te}  0
@@ -69,20 +78,37 @@ Vfb     fb_src  0  PWL(0 0
 + {r11-te} 0 {r11+te} {vdd} {r11+half-te} {vdd} {r11+half+te} 0
 + {r12-te} 0 {r12+te} {vdd} {r12+half-te} {vdd} {r12+half+te} 0
 + {r13-te} 0 {r13+te} {vdd} {r13+half-te} {vdd} {r13+half+te} 0)
-Bfbb    fbb_src  0  V={vdd}-v(fb_src)
 
-Xfbdrv  fb_drv   fb_src   vdd  0  sg13g2_buf_2
-Xfbbdrv fbb_drv  fbb_src  vdd  0  sg13g2_buf_2
+* fb and fbb from a copy of div16_tspc's last stage and fb drivers. b7 is
+* high through an fb rise, so XM711 is held on and XM709 takes the source
+* for the fall. qb7 carries its loads in stage 0 and the state7 buffer.
+XM709   qb7    fb_src  vdd    vdd sg13_lv_pmos w=4u    l=0.13u ng=2  ad=0.6p   as=1.2p   pd=4.6u   ps=9.2u
+XM710   qb7    fb_src  g7     0   sg13_lv_nmos w=2.4u  l=0.13u ng=2  ad=0.36p  as=0.72p  pd=3u     ps=6u
+XM711   g7     vdd     0      0   sg13_lv_nmos w=2.4u  l=0.13u ng=2  ad=0.36p  as=0.72p  pd=3u     ps=6u
+XM001   p0     qb7     vdd    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XM003   a0     qb7     0      0   sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XM714   state7 qb7     vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XM715   state7 qb7     0      0   sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+Xpin7   state7_pin state7 vdd 0 sg13g2_buf_1
+cw_st7  state7   0  6f
+XMB1    fbbi   qb7     vdd    vdd sg13_lv_pmos w=2.02u l=0.13u ng=1  ad=0.687p as=0.687p pd=4.72u  ps=4.72u
+XMB2    fbbi   qb7     0      0   sg13_lv_nmos w=1.01u l=0.13u ng=1  ad=0.343p as=0.343p pd=2.7u   ps=2.7u
+XMB3    qb7    vdd     fbi    0   sg13_lv_nmos w=0.75u l=0.13u ng=1  ad=0.255p as=0.255p pd=2.18u  ps=2.18u
+XMB4    qb7    0       fbi    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XMB5    fbi    fbbi    vdd    vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMB6    fbi    fbbi    0      0   sg13_lv_nmos w=0.15u l=0.13u ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMB7    fbbi   fbi     vdd    vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMB8    fbbi   fbi     0      0   sg13_lv_nmos w=0.15u l=0.13u ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMB9    fb_drv fbi     vdd    vdd sg13_lv_pmos w=3u    l=0.13u ng=2  ad=0.45p  as=0.9p   pd=3.6u   ps=7.2u
+XMB10   fb_drv fbi     0      0   sg13_lv_nmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XMB11   fbb_drv fbbi   vdd    vdd sg13_lv_pmos w=3u    l=0.13u ng=2  ad=0.45p  as=0.9p   pd=3.6u   ps=7.2u
+XMB12   fbb_drv fbbi   0      0   sg13_lv_nmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+cw_fbi  fbi      0  1f
+cw_fbbi fbbi     0  1f
 Vsfb    fb_drv   fb       0
 Vsfbb   fbb_drv  fbb      0
-cw_fb   fb_drv   0        5f
-cw_fbb  fbb_drv  0        5f
-
-* dec_d clock: a copy of pll_core's reference buffer and inverter, so that it
-* keeps the flop's timing without loading the ref pin
-Xckbuf  ref_ck   ref_src  vdd  0  sg13g2_buf_2
-Xrefn   ref_n    ref_ck   vdd  0  sg13g2_inv_1
-cw_ck   ref_ck   0        5f
+cw_fb   fb_drv   0        4f
+cw_fbb  fbb_drv  0        4f
 
 * ----------------------------------------------------------------------------
 * Detector
@@ -99,7 +125,7 @@ Xprop0  prop0  dec  vdd  vdd  0  sg13g2_and2_1
 Xprop1  prop1  dec  vdd  vdd  0  sg13g2_and2_1
 Xprop2  prop2  dec  vdd  vdd  0  sg13g2_and2_1
 Xprop3  prop3  dec  vdd  vdd  0  sg13g2_and2_1
-Xdecd   dec_d  dec_dn  ref_n  dec  vdd  vdd  0  sg13g2_dfrbp_1
+Xdecd   dec_d  dec_dn  refb  dec  vdd  vdd  0  sg13g2_dfrbp_1
 cw_dec  dec    0  6f
 cw_decb decb   0  2f
 
@@ -119,7 +145,7 @@ let ncase = length(cases)
 
 tran 1p 0.7n 0 $&tmax
 meas tran cal_ref when v(ref)=vth rise=1
-meas tran cal_fb  when v(fb)=vth rise=1
+meas tran cal_fb  when v(fb)=v(fbb) rise=1
 let skew = cal_fb - cal_ref
 alterparam skew = $&skew
 set tmax_s = "$&tmax"
@@ -141,12 +167,15 @@ let errors   = 0
 let bracket  = 1
 let worst_cq = 0
 let last     = 0
+let cross_sum = 0
 let k = 0
 while k lt ncase
   let n = k + 1
   meas tran tr when v(ref)=vth rise=$&n
   meas tran tf when v(ref)=vth fall=$&n
-  meas tran tx when v(fb)=vth rise=$&n
+  meas tran tx when v(fb)=v(fbb) rise=$&n
+  meas tran txm when v(fb)=vth rise=$&n
+  let cross_sum = cross_sum + tx - txm
   let delay = tx - tr
   let tread = tf + 1.0e-9
   meas tran dv find v(dec) at=$&tread
@@ -177,6 +206,7 @@ meas tran idd avg i(Vdut) from=6.8e-9 to=83.6e-9
 let power_mw      = -idd*supply*1e3
 let sign_errors   = errors
 let clk_to_dec_ps = worst_cq*1e12
+let fb_cross_ps  = cross_sum/ncase*1e12
 
 * input charge over a rising and a falling edge, as a capacitance
 meas tran ta when v(ref)=vth rise=2
@@ -203,6 +233,7 @@ let cin_fbb_ff = (qfbbs - qfbb)/(2*supply)*1e15
 set sign_errors   = "$&sign_errors"
 set bracket       = "$&bracket"
 set clk_to_dec_ps = "$&clk_to_dec_ps"
+set fb_cross_ps   = "$&fb_cross_ps"
 set power_mw      = "$&power_mw"
 set cin_ref_ff    = "$&cin_ref_ff"
 set cin_fb_ff     = "$&cin_fb_ff"
@@ -254,7 +285,7 @@ foreach pre -200 200
     tran 1p 10.9n 0 $tmax_s
     meas tran tr when v(ref)=vth rise=2
     meas tran tf when v(ref)=vth fall=2
-    meas tran tx when v(fb)=vth rise=2
+    meas tran tx when v(fb)=v(fbb) rise=2
     let tread = tf + 0.8e-9
     meas tran dv find v(dec) at=$&tread
     let pin_ps = (tx - tr)*1e12
@@ -280,6 +311,7 @@ echo sign_errors = $sign_errors
 echo offset_ps = $&offset_ps
 echo hysteresis_ps = $&hysteresis_ps
 echo clk_to_dec_ps = $clk_to_dec_ps
+echo fb_cross_ps = $fb_cross_ps
 echo power_mw = $power_mw
 echo cin_ref_ff = $cin_ref_ff
 echo cin_fb_ff = $cin_fb_ff

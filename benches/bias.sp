@@ -73,6 +73,9 @@ Vr_pd  r_pd  vhalf 0
 Vref   vdd_ref 0 {vdd}
 Xref   en r_dco r_div r_pd vdd_ref 0 bias
 
+.save i(vi_dco) i(vi_div) i(vi_pd) v(dco_pin) v(div_pin) v(pd_pin) i(vr_dco) i(vr_div) i(vr_pd)
++ i(vbias) v(vdd_bias) v(en)
+
 .tran 0.2n 1600n 0 1n
 
 .control

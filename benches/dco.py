@@ -52,6 +52,7 @@ CARRY_CODES  = ((0, 14), (0, 15), (1, 0), (1, 1))
 CARRY_SEG    = 6e-9
 CARRY_WINDOW = 3e-9
 PROP_SEG     = 8e-9
+PROP_UNITS   = 4
 
 # The ends of the fine bank at the held codes, at the far temperature, one
 # run each: a kit buffer slews all 32 lines and their decoupling together for
@@ -73,7 +74,7 @@ SETTINGS     = range(8)
 TOP_SETTING  = 7
 STRESS_GAIN  = 1.15        # top setting plus the trim's 15 % allowance
 KNEE_RATIO   = 2.0         # code step that ends the knee selection, against the lowest settings'
-SWEEP_BANKS  = dict(coarse=16, fine=16, sub=8, prop=2)
+SWEEP_BANKS  = dict(coarse=16, fine=16, sub=8, prop=0b0011)
 RESIDUAL     = 3e6         # Hz left by band search at hand-over
 SHARE        = 80.0        # % of the fine room that residual and drift may take
 FINE_CELLS   = (0, 16, 31) # cells whose steps the carry runs measure
@@ -81,13 +82,36 @@ FINE_CELLS   = (0, 16, 31) # cells whose steps the carry runs measure
 # ----------------------------------------------------------------------------
 # Loads
 # ----------------------------------------------------------------------------
-# div2_cml (54 fF), clkbuf (15 fF) and peakdet (6.5 fF) inputs per side, as a
-# kit MIM, so the load follows the capacitor corner as their coupling MIMs do.
-LOAD_SIDE    = "7.12u"
+# Each next stage's input on one tank side is a kit MIM in series with a kit
+# rppd that has that input's admittance at 5 GHz. Every input is a coupling
+# MIM into gates and a bias resistor, so its loss is in series with its
+# capacitance: the clock pairs' channels in div2_cml and clkbuf, and the 10
+# kohm bias against the small replica gate in peakdet. The values are the
+# fundamental of each block's input current at typical, driven on the tank's
+# common mode at 0.95 V differential peak with its own loads (div16_tspc,
+# 50 fF, a clocked comparator), as a series C and R a side. From 0.38 to
+# 1.32 V the capacitances move by under 4 % and the resistances by up to
+# 11 %, and clkbuf's two sides differ by 15 % in resistance. The kit sizes
+# give C and R at typical and follow the passive corners.
+#              name      C (fF)  R (ohm)  MIM side  rppd w    rppd l
+LOADS        = [("div",     54.4,   41,      "5.97u",  "4.9u",   "0.5u"),    # Q 14
+                ("clk",     13.5,   450,     "2.95u",  "1u",     "1.46u"),   # Q 5.2
+                ("pd",      7.0,    2200,    "2.11u",  "0.5u",   "4.07u")]   # Q 2.1
 BIAS_LOADS   = [
     "xm_div_ref ibias_div ibias_div 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u",
     "xm_pd_ref  ibias_pd  ibias_pd  0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u",
 ]
+
+
+def load_lines():
+    """The next stages' inputs on both tank sides."""
+    lines = []
+    for name, _, _, side, width, length in LOADS:
+        for tank in ("outp", "outn"):
+            node = f"load_{name}_{tank[-1]}"
+            lines.append(f"xc_{node} {tank} {node} cap_cmim w={side} l={side}")
+            lines.append(f"xr_{node} {node} 0 0 rppd w={width} l={length} b=0")
+    return lines
 
 
 def level(setting):
@@ -126,13 +150,14 @@ INNER = ({"tail", "tail_gate", "leg0", "leg5", "limg_p", "limg_n", "bank_p", "ba
 # ============================================================================
 
 def code_levels(tail, coarse, fine, sub, prop):
-    """Logic level of every code pin, in the port order of dco_core."""
+    """Logic level of every code pin, in the port order of dco_core. prop is a
+    mask of the units that are on, as prop_en is."""
     levels = {}
     levels.update({f"tail{bit}": (tail >> bit) & 1 for bit in range(6)})
     levels.update({f"coarse{bit}": (coarse >> bit) & 1 for bit in range(5)})
     levels.update({f"fine{cell}": int(cell < fine) for cell in range(32)})
     levels.update({f"sub{bit}": (sub >> bit) & 1 for bit in range(4)})
-    levels.update({f"prop{unit}": int(unit < prop) for unit in range(4)})
+    levels.update({f"prop{unit}": (prop >> unit) & 1 for unit in range(PROP_UNITS)})
     return levels
 
 
@@ -213,12 +238,12 @@ class Run:
                   "* DCO with its next stages",
                   "xcoil   outp outn vdd_dco coil",
                   f"xdut    outp outn ibias {' '.join(self.pins.values())} vdd_dco 0 dco_core",
-                  f"xload_p outp 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}",
-                  f"xload_n outn 0 cap_cmim w={LOAD_SIDE} l={LOAD_SIDE}",
+                  *load_lines(),
                   "",
                   "* a small differential charge as the tail turns on, standing for the noise that starts it",
                   f"ikick outp outn pulse(0 {KICK:g} 0.2n 10p 10p 40p 1)",
                   "",
+                  ".save " + " ".join(self.vectors),
                   f".tran {self.step:.4g} {self.stop:.6g} 0 {self.step:.4g}",
                   ".control",
                   "set num_threads=1",
@@ -354,16 +379,37 @@ def band_runs(tail):
 CARRIES = FINE_CELLS
 
 
+def prop_steps(run, before):
+    """Each prop unit's step, against the mean of the segments with all units
+    off on either side of it, so that a slow drift of the bank node cancels."""
+    steps = []
+    for unit in range(PROP_UNITS):
+        on = before + 1 + 2 * unit
+        off = (run.frequency(on - 1, CARRY_WINDOW) + run.frequency(on + 1, CARRY_WINDOW)) / 2
+        steps.append(run.frequency(on, CARRY_WINDOW) - off)
+    return steps
+
+
+def spread_pct(steps):
+    """Largest less smallest step over their mean's size."""
+    if not steps or np.mean(steps) == 0:
+        raise measure.MeasureError(f"no spread of steps {steps}")
+    mean = float(np.mean(steps))
+    return 100 * (max(steps) - min(steps)) / abs(mean)
+
+
 def carry_runs(tail):
     """The real carries at fine 0, 16 and 31 with an LSB either side, one run
-    each, and a prop unit after the carry at 16."""
+    each. After the carry at 16 each prop unit is on alone, between segments
+    with all off."""
     runs = []
     for cell in CARRIES:
         codes = [(cell, sub, 0) for sub in STAIR_LOW] + [(cell + step, sub, 0) for step, sub in CARRY_CODES]
         lengths = [STAIR_SEG] * len(STAIR_LOW) + [CARRY_SEG] * len(CARRY_CODES)
         if cell == 16:
-            codes.append((cell + 1, CARRY_CODES[-1][1], 1))
-            lengths.append(PROP_SEG)
+            for unit in range(PROP_UNITS):
+                codes += [(cell + 1, CARRY_CODES[-1][1], 1 << unit), (cell + 1, CARRY_CODES[-1][1], 0)]
+                lengths += [PROP_SEG, PROP_SEG]
         segments = [dict(tail=tail, coarse=16, fine=fine, sub=sub, prop=prop) for fine, sub, prop in codes]
         runs.append(Run(f"carry{cell}", segments, STAIR_START, lengths))
     return runs
@@ -492,7 +538,11 @@ def main():
         figures[f"fine_step_{cell}_mhz"] = (carried - top + 15 * lsb) / 1e6
         figures[f"carry_{cell}_mhz"] = errors[-1]
         if cell == 16:
-            figures["prop_step_mhz"] = (run.frequency(first + 4, CARRY_WINDOW) - above) / 1e6
+            units = prop_steps(run, first + len(CARRY_CODES) - 1)
+            for unit, step in enumerate(units):
+                figures[f"prop_step_{unit}_mhz"] = step / 1e6
+            figures["prop_step_mhz"] = figures["prop_step_0_mhz"]
+            figures["prop_spread_pct"] = spread_pct(units)
     figures["fine_step_mhz"] = figures["fine_step_16_mhz"]
     figures["sub_step_mhz"] = figures["sub_step_16_mhz"]
     figures["carry_error_mhz"] = abs(measure.worst(errors, key=abs))

@@ -1,4 +1,4 @@
-div16 bench: div16_tspc driven by div2_cml at both ends of the DCO swing range
+div16 bench: div16_tspc driven by div2_cml at both ends of the DCO swing range and of the band search
 * ============================================================================
 * div16.sp   Johnson sequence, reset, delays and power
 * ============================================================================
@@ -60,13 +60,28 @@ cfbb fbb 0 10f
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* Lowest trimmed swing less 15 %, then highest plus 15 %
+* Lowest trimmed swing less 15 %, then highest plus 15 %, at 5.0 GHz and at
+* the ends of the band search
 * ----------------------------------------------------------------------------
-set drive = low
+* Figures at 4.43 and 5.49 GHz carry the frequency in their names. Runs end
+* 55 DCO cycles after release, two and a half input cycles past the 25th
+* input edge that the ratio counts.
+foreach freq 5e9 4.43e9 5.49e9
+set band = ""
+if $freq lt 4.9e9
+  set band = _4g43
+end
+if $freq gt 5.1e9
+  set band = _5g49
+end
+set swing = low
 foreach peak 0.3825 1.3225
+  set drive = $swing$band
   alterparam vin = $peak
+  alterparam fin = $freq
   reset
-  tran 1p 12.5n
+  let tstop = 1.5e-9 + 55 / $freq
+  tran 1p $&tstop
 
   let half = v(vdd16)[0] / 2
   let din  = v(clkp) - v(clkn)
@@ -181,16 +196,21 @@ foreach peak 0.3825 1.3225
 
   * Ratio as the count of input edges in the first fb period. The first fb
   * edge after release trails its clock edge by up to 0.5 ps more than the
-  * next, which a ratio of periods would read as 15.999.
+  * next, which a ratio of periods would read as 15.999. The window is moved
+  * half an input cycle earlier, so that its ends fall between input edges:
+  * at slow and 5.49 GHz clock to fb is one input cycle to within 0.5 ps, and
+  * the plain window counted 15.
   * latency leaves out the 7 whole input cycles from the first edge after
   * release to the 8th, which makes fb, and latency_raw keeps them.
   if bad eq 0
     let ratio = 0
+    let topen  = tfb1 - tin / 2
+    let tclose = tfb2 - tin / 2
     let k = 1
     while k le 25
       let tedge = -1
       meas tran tedge when din=0 rise=$&k td=$&trel
-      if tedge gt tfb1 and tedge le tfb2
+      if tedge gt topen and tedge le tclose
         let ratio = ratio + 1
       end
       let k = k + 1
@@ -210,7 +230,8 @@ foreach peak 0.3825 1.3225
     echo "power_{$drive}_mw = $&power_mw"
   end
 
-  set drive = high
+  set swing = high
+end
 end
 .endc
 

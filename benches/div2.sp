@@ -1,4 +1,4 @@
-div2 bench: div2_cml at both ends of the DCO swing range, loaded by div16_tspc
+div2 bench: div2_cml at both ends of the DCO swing range and of the band search, loaded by div16_tspc
 * ============================================================================
 * div2.sp   divide-by-2 ratio, output swing, reset and power
 * ============================================================================
@@ -8,7 +8,6 @@ div2 bench: div2_cml at both ends of the DCO swing range, loaded by div16_tspc
 .param vin   = 0.3825
 .param rtank = 30
 .param trel  = 1.5n
-.param tend  = 7.5n
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -64,14 +63,29 @@ cfbb    fbb  0  10f
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* Lowest trimmed swing less 15 %, then highest plus 15 %
+* Lowest trimmed swing less 15 %, then highest plus 15 %, at 5.0 GHz and at
+* the ends of the band search
 * ----------------------------------------------------------------------------
 * amp_target sets 0.45 V to 1.15 V of differential peak, held within 15 %.
-set drive = low
+* Band search drives the divider from 4.43 to 5.49 GHz, and figures there
+* carry the frequency in their names. Runs end 25 input cycles after the
+* ratio window opens.
+foreach freq 5e9 4.43e9 5.49e9
+set band = ""
+if $freq lt 4.9e9
+  set band = _4g43
+end
+if $freq gt 5.1e9
+  set band = _5g49
+end
+set swing = low
 foreach peak 0.3825 1.3225
+  set drive = $swing$band
   alterparam vin = $peak
+  alterparam fin = $freq
   reset
-  tran 1p 7.5n
+  let tstop = 2.5e-9 + 25 / $freq
+  tran 1p $&tstop
 
   let half = v(vdd2)[0] / 2
   let dout = v(outp) - v(outn)
@@ -120,7 +134,8 @@ foreach peak 0.3825 1.3225
     echo "release_{$drive}_ps = $&release_ps"
   end
 
-  set drive = high
+  set swing = high
+end
 end
 .endc
 

@@ -5,7 +5,6 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -24,12 +23,6 @@ START_ERROR   = 25e-12         # fb late against the detector's zero
 HOLD_CYCLES   = 16
 AFTER_LOCK    = 24             # tracking cycles run after lock is declared, the hold and its margin
 CYCLES        = 420            # bound of the run, reference cycles after the restart
-
-# ngspice gets the bench's own minutes less half an hour, so that a run that
-# passes its bound still ends in a readable failure.
-CONFIG        = Path(__file__).resolve().parent / "lock.toml"
-MINUTES       = next(bench["minutes"] for bench in tomllib.loads(CONFIG.read_text())["bench"]
-                     if bench["name"] == "lock") - 30
 
 PROBES = (loop.LOOP_PROBES + ["v(tracking)", "v(locked)", "v(lol)", "v(slip)", "v(dec)", "v(dec_d)", "i(vsense)"]
           + [f"v(state{index})" for index in range(8)] + loopdeck.CODE_PROBES)
@@ -62,7 +55,7 @@ def main(cycles):
     steps = [PhaseStep(0, move=-loop.FIRST_SIDE), PhaseStep(1, target=target)]
     stop = loopdeck.FIRST_EDGE + (cycles + 8) * REF_PERIOD
     trace, log = loopdeck.run_loop("lock", vvp, values, stop, loop.STEP_MAX, PROBES, steps,
-                                   until=("locked", AFTER_LOCK), minutes=MINUTES)
+                                   until=("locked", AFTER_LOCK))
     print(f"cpu_s = {loop.analysis_time(log):.1f}")
 
     ref, errors = loopdeck.phase_errors(trace, 2)

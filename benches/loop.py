@@ -29,7 +29,6 @@ FIRST_SIDE     = 0.8e-9        # first edge moved clear of fb, on the step's sid
 STEP_TOLERANCE = 10e-12        # a step that misses its target by more did not take
 SURVEY_AFTER   = 0.25e-9       # survey window after the release, ended before the first decision
 SURVEY_SPAN    = 1.8e-9
-TEN_MINUTES    = 25
 
 # settling run
 PRESET_OFFSET  = -8            # sub-bank steps from the predicted tracking code
@@ -37,7 +36,6 @@ SETTLE_ERROR   = 25e-12        # fb late against the detector's zero
 AFTER_SHIFT    = 32            # reference cycles run after the shift to tracking
 HOLD_CYCLES    = 16
 SETTLE_CYCLES  = 400           # bound of the run
-SETTLE_MINUTES = 20
 
 # Bench windows, sized with the model at these registers. The transistor
 # loop's acquisition limit cycle moves the code one sub LSB a clock in a
@@ -150,6 +148,7 @@ def survey(fit, coarse, preset, folder, units=int(ACQUISITION_UNITS)):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save {' '.join(probes)}",
         f"tran 1p {SURVEY_WINDOW[1]:.6e} 0 {STEP_MAX:.3e}",
         "rusage time",
         f"wrdata survey.txt {' '.join(probes)}",
@@ -192,10 +191,94 @@ def start_code(fit, coarse, code, folder, units=ACQUISITION_UNITS):
 
 
 # ============================================================================
+# Settled start of the AC-coupled nodes
+# ============================================================================
+
+# Nodes behind coupling capacitors start at the operating point of a still
+# tank and creep once it runs: the open coarse bits' plates with a time
+# constant near 60 ns, div2_cml's clock bias and the limiter for about 20 ns.
+# In the ten-cycle runs that moved fb 1.0 to 1.7 ps, common to both steps,
+# and a 50 ns hold before the release removed only a tenth of it. The runs
+# start those nodes from a settled run of the tank instead.
+SETTLED_TIME  = 200e-9         # tank running on its preset codes, dividers held
+SETTLED_SPAN  = 20e-9          # window read at the end, and the one before it for the residual drift
+
+# AC-coupled nodes of pll_core and the tank node that couples into each
+# (None: a common node, between both sides)
+COUPLED = {"xdco.limg_p": "outn", "xdco.limg_n": "outp", "xdco.vlim": None,
+           "xdiv2.ckp": "outp", "xdiv2.ckn": "outn", "xdiv2.ckbias": None,
+           "xclkbuf.gp": "outp", "xclkbuf.gn": "outn", "xclkbuf.ctl": None, "xclkbuf.cz": None,
+           "xpeak.gp": "outp", "xpeak.gn": "outn", "xpeak.vb": None}
+
+
+def coupled_nodes(coarse):
+    """The AC-coupled nodes that start the ten-cycle runs. Closed coarse bits are held at
+    0 V by their pull-downs and left out."""
+    nodes = {}
+    for bit in range(5):
+        if (coarse >> bit) & 1:
+            nodes.update({f"xdco.cp{bit}": "outp", f"xdco.cn{bit}": "outn", f"xdco.cbias{bit}": None})
+    nodes.update(COUPLED)
+    return nodes
+
+
+def settled_levels(fit, coarse, preset, folder):
+    """Start values of the AC-coupled nodes, from the tank run on its preset codes until they settle.
+
+    A node behind a coupling capacitor keeps its charge while the tank builds
+    up, so the value it needs at the operating point of a still tank is the
+    one it has in the settled run at the instants when its tank node passes
+    its operating-point value. The tank carries every load it has in the
+    loop, with the dividers held in reset. Returns the values, the residual
+    drift (V over SETTLED_SPAN, worst node) and the run's CPU seconds."""
+    in_folder(folder)
+    vdd = spice.vdd()
+    values = registers(fit, coarse, preset)
+    levels = {f"coarse{bit}": (coarse >> bit) & 1 for bit in range(5)}
+    levels.update({f"fine{cell}": int(cell < preset // 16) for cell in range(32)})
+    levels.update({f"sub{bit}": ((preset % 16) >> bit) & 1 for bit in range(4)})
+    levels.update({f"tail{bit}": (fit.tail >> bit) & 1 for bit in range(6)})
+    levels.update({f"prop{unit}": int(unit < int(ACQUISITION_UNITS)) for unit in range(4)})
+    levels.update({f"target{bit}": (int(values["amp_target"]) >> bit) & 1 for bit in range(3)})
+    nodes = coupled_nodes(coarse)
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vhold rst 0 {vdd}",
+        "vclk clk 0 0",
+        *[f"vline_{line} {line} 0 {vdd * level:.4f}" for line, level in levels.items()],
+        "xbias en ibias_dco ibias_div ibias_pd vdd 0 bias",
+        "xcoil outp outn vdd coil",
+        "xdco outp outn ibias_dco " + loopdeck.bits("tail", 6) + " " + loopdeck.bits("coarse", 5) + " "
+        + loopdeck.bits("fine", 32) + " " + loopdeck.bits("sub", 4) + " " + loopdeck.bits("prop", 4) + " vdd 0 dco_core",
+        "xdiv2 outp outn rst ibias_div d2p d2n vdd 0 div2_cml",
+        f"xdiv16 d2p d2n rst fb fbb {loopdeck.bits('state', 8)} vdd 0 div16_tspc",
+        "xpeak outp outn target0 target1 target2 clk ibias_pd amp_hi vdd 0 peakdet",
+        "xclkbuf outp outn clk_out vdd 0 clkbuf",
+        f"cload clk_out 0 {loopdeck.LOAD_OUT}",
+        f"ikick outp outn pulse(0 {loopdeck.KICK:.3g} 0.2n 10p 10p 40p 1)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save v(outp) v(outn) {' '.join(f'v({node})' for node in nodes)}",
+        f"tran 1p {SETTLED_TIME:.6e} 0 {STEP_MAX:.3e}",
+        "rusage time",
+        f"wrdata settled.txt v(outp) v(outn) {' '.join(f'v({n})' for n in nodes)}",
+        ".endc",
+    ])
+    log = spice.run("settled", body, title="loop settled start, tank on its preset codes")
+    names = ["v(outp)", "v(outn)"] + [f"v({node})" for node in nodes]
+    trace = measure.read_wrdata(folder / "settled.txt", names)
+    values, drift = measure.coupled_levels(trace, nodes, SETTLED_SPAN)
+    return values, drift, analysis_time(log)
+
+
+# ============================================================================
 # Ten cycles on transistors
 # ============================================================================
 
-def ten_cycles(fit, coarse, preset, sign, folder):
+def ten_cycles(fit, coarse, preset, sign, folder, start=None):
     """One ten-cycle run: the DCO surveyed on its preset codes just after the divider release,
     the reference set to lock at that frequency, then fb stepped by sign x STEP_ERROR about the
     detector's zero at the second edge after the release, in one session."""
@@ -213,7 +296,7 @@ def ten_cycles(fit, coarse, preset, sign, folder):
     probes = (LOOP_PROBES + DCO_PROBES + ["v(ref_in)", "v(dec)", "i(vsense)"] + loopdeck.CODE_PROBES
               + COARSE_PROBES)
     trace, log = loopdeck.run_loop(tag, vvp, values, stop, STEP_MAX, probes, steps, cycles=TEN_CYCLES + 1,
-                                   minutes=TEN_MINUTES, survey=survey_plan)
+                                   survey=survey_plan, start=start)
     printed = spice.values(log)
     if not {"survey_dco_offset_mhz", "survey_units", "survey_lock_offset_mhz"} <= printed.keys():
         raise spice.SimulationError(f"{tag}: the survey printed no DCO frequency")
@@ -296,6 +379,7 @@ def divider_fit(fit, folder):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "save v(outp) v(outn) v(d2p) v(d2n) v(fb) v(fbb) v(state0)",
         f"tran 1p {stop:.6e} 0 {STEP_MAX:.3e}",
         "wrdata dividers.txt v(outp) v(outn) v(d2p) v(d2n) v(fb) v(fbb) v(state0)",
         ".endc",
@@ -344,7 +428,7 @@ def settle(fit, folder):
     stop = loopdeck.FIRST_EDGE + (SETTLE_CYCLES + 8) * REF_PERIOD
     probes = LOOP_PROBES + ["v(tracking)", "v(locked)", "v(lol)", "v(slip)", "v(dec)"] + loopdeck.CODE_PROBES
     trace, log = loopdeck.run_loop("settle", vvp, values, stop, SETTLE_STEP, probes, steps, until=("tracking", AFTER_SHIFT),
-                                   dco_model=dco_model, divider_model=dividers, minutes=SETTLE_MINUTES)
+                                   dco_model=dco_model, divider_model=dividers)
 
     ref, errors = loopdeck.phase_errors(trace, 2)
     loopdeck.check_step(errors[0], target, STEP_TOLERANCE, "settle")
@@ -431,17 +515,26 @@ def run(fit, folder):
     coarse, code = choose_codes(fit, ACQUISITION_UNITS)
     preset = int(round(code))
     values = registers(fit, coarse, preset)
+    # The loop rests where the detector flips in pll_core's own drive, fb
+    # timed where it crosses fbb as every loop figure times it.
     figures = dict(ten_coarse_code=coarse, ten_fit_code=code, ten_preset_code=preset, tail_code=fit.tail,
-                   detector_offset_ps=fit.offset_s * 1e12)
+                   zero_ps=fit.offset_s * 1e12)
     figures.update({f"register_{key}": value for key, value in REGISTERS.items()})
     failures = []
 
-    # Both steps and the settling run side by side, one run over the bench's
-    # share of the cores, so that none waits for another.
+    # The settling run beside the tank's settled start, then both steps, one
+    # run over the bench's share of the cores.
     with ProcessPoolExecutor(max_workers=min(3, spice.workers() + 1)) as pool:
-        pending = {sign: pool.submit(ten_cycles, fit, coarse, preset, sign, folder / f"ten_{name}")
-                   for sign, name in ((+1, "plus"), (-1, "minus"))}
         settling = pool.submit(settle, fit, folder / "settle")
+        started = pool.submit(settled_levels, fit, coarse, preset, folder / "settled")
+        pending = {}
+        try:
+            start, drift, cpu = started.result()
+            figures.update(settled_drift_mv=drift * 1e3, settled_cpu_s=cpu)
+            pending = {sign: pool.submit(ten_cycles, fit, coarse, preset, sign, folder / f"ten_{name}", start)
+                       for sign, name in ((+1, "plus"), (-1, "minus"))}
+        except (spice.SimulationError, measure.MeasureError) as error:
+            failures.append(f"settled start of the ten-cycle runs: {error}")
         results = {}
         for sign, job in pending.items():
             try:

@@ -8,7 +8,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
@@ -49,8 +48,8 @@ TAIL_SPAN    = 3e-9
 # model runs
 PHASES       = np.linspace(-0.3e-9, 0.3e-9, 7)    # fb against ref at the first edge after the restart
 RESIDUALS    = np.linspace(-3e6, 3e6, 7)          # band search hand-over error
-FRACTIONS    = (0.0, 0.25, 0.5, 0.75)             # lock point across a carry, in sub LSB
-START_PHASES = (-0.6e-12, -0.2e-12, 0.2e-12, 0.6e-12)  # about the detector offset, for the limit cycle
+FRACTIONS    = np.arange(16) / 16                 # lock point across a carry, in sub LSB
+START_PHASES = np.linspace(-1e-12, 1e-12, 17)     # about the detector offset, for the limit cycle
 REFERENCE_FLOOR = -150                            # dBc/Hz, the reference the system assumes
 START_LIMIT  = 8192                               # reference cycles a start may take to lock
 UNLOCKED_LISTED = 8
@@ -196,10 +195,9 @@ def run_deck(folder, name, header, body, title):
     deck.write_text(f"{title}\n{header}\n.include \"{netlist}\"\n.include \"{spice.stdcells()}\"\n{body}\n.end\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=20 * 60)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{deck}: ngspice ran past 20 minutes") from error
+        done = spice.ngspice(deck)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
@@ -535,18 +533,22 @@ def print_measured(measured):
 # Model figures
 # ============================================================================
 
-def carry_runs(params):
-    """Noiseless tracking runs resting on each measured carry, over lock points and start phases."""
+def carry_runs(params, code):
+    """Noiseless tracking runs resting on one measured carry, over lock points and start phases.
+
+    Every fraction and start phase of the grid runs side by side in
+    model.limit_cycles, which is the same run as model.limit_cycle."""
+    rest = code * model.SUB_STEPS + 15
+    samples, losses = model.limit_cycles(params, rest, FRACTIONS, params.offset_s + np.asarray(START_PHASES),
+                                         cycles=SPUR_CYCLES, settle=4096, coarse=_coarse(params))
     runs = []
-    for code in model.CARRY_CODES:
-        rest = code * model.SUB_STEPS + 15
-        for fraction in FRACTIONS:
-            for phase in START_PHASES:
-                samples, loop = model.limit_cycle(params, rest, fraction, cycles=SPUR_CYCLES, settle=4096,
-                                                  coarse=_coarse(params), phase_s=params.offset_s + phase)
-                spur, where = model.largest_spur(model.quarter_samples(samples), 4 * model.F_REF)
-                runs.append(dict(code=code, fraction=fraction, phase_s=phase, pp_s=model.peak_to_peak(samples),
-                                 spur_dbc=spur, spur_hz=where, losses=loop.control.losses))
+    for row, fraction in enumerate(FRACTIONS):
+        for column, phase in enumerate(START_PHASES):
+            trace = samples[row, column]
+            spur, where = model.largest_spur(model.quarter_samples(trace), 4 * model.F_REF)
+            runs.append(dict(code=code, fraction=float(fraction), phase_s=float(phase),
+                             pp_s=model.peak_to_peak(trace), spur_dbc=spur, spur_hz=where,
+                             losses=int(losses[row, column])))
     return runs
 
 
@@ -566,62 +568,95 @@ def random_jitter(params, seed, floor=None, rest=(16 * 16 + 8, 0.5)):
     return model.integrated_jitter(samples, 2 * model.F_REF)
 
 
-def cold_start_grid(params, noise=False, seed=1):
+def cold_start_grid(params, noise=False, seed=1, phases=None):
     coarse = _coarse(params)
     results = []
-    for phase in PHASES:
+    for phase in PHASES if phases is None else phases:
         for residual in RESIDUALS:
             results.append(model.cold_start(params, float(phase), float(residual), coarse=coarse,
                                             code=16 * 16 + 8, noise=noise, seed=seed, limit=START_LIMIT))
     return results
 
 
-def model_figures(measured, noise=None, jitter=True):
+class _Serial:
+    """Runs a job at once, where model_figures is given no pool."""
+
+    class _Done:
+        def __init__(self, value):
+            self.value = value
+
+        def result(self):
+            return self.value
+
+    def submit(self, function, *args, **keywords):
+        return self._Done(function(*args, **keywords))
+
+
+def model_figures(measured, noise=None, jitter=True, pool=None):
     """Limit cycle, spurs, cold start and, with noise figures, the noisy starts and
     (with jitter) random jitter."""
+    pool = pool or _Serial()
     figures = {}
     worst_cycle, worst_spur, starts, losses = None, None, [], 0
+    cycle_jobs, start_jobs = [], []
     for result in measured["seeds"]:
         params = params_for(measured, result)
-        for run in carry_runs(params):
-            run["seed"] = result["seed"]
+        cycle_jobs += [(result["seed"], pool.submit(carry_runs, params, code)) for code in model.CARRY_CODES]
+        start_jobs.append((result["seed"], pool.submit(cold_start_grid, params)))
+    for seed, job in cycle_jobs:
+        for run in job.result():
+            run["seed"] = seed
             losses += run["losses"]
             if worst_cycle is None or run["pp_s"] > worst_cycle["pp_s"]:
                 worst_cycle = run
             if worst_spur is None or run["spur_dbc"] > worst_spur["spur_dbc"]:
                 worst_spur = run
-        for start in cold_start_grid(params):
-            start["seed"] = result["seed"]
+    for seed, job in start_jobs:
+        for start in job.result():
+            start["seed"] = seed
             starts.append(start)
 
+    # the loop rule K_I (D + 2) <= prop half-step, at the reset gains, worst seed
+    every = [params_for(measured, result) for result in measured["seeds"]]
+    figures["stability_acq_ratio"] = max(model.stability_ratio(params) for params in every)
+    figures["stability_trk_ratio"] = max(model.stability_ratio(params, tracking=True) for params in every)
     figures["tracking_losses"] = losses
+    figures["limit_cycle_runs"] = len(cycle_jobs) * len(FRACTIONS) * len(START_PHASES)
     figures["dj_pp_ps"] = worst_cycle["pp_s"] * 1e12
     figures["dj_worst_seed"] = worst_cycle["seed"]
     figures["dj_worst_carry_code"] = worst_cycle["code"]
     figures["dj_worst_fraction"] = worst_cycle["fraction"]
+    figures["dj_worst_phase_ps"] = worst_cycle["phase_s"] * 1e12
     figures["spur_dbc"] = worst_spur["spur_dbc"]
     figures["spur_mhz"] = worst_spur["spur_hz"] / 1e6
     figures["spur_worst_seed"] = worst_spur["seed"]
     figures["spur_worst_carry_code"] = worst_spur["code"]
+    figures["spur_worst_fraction"] = worst_spur["fraction"]
+    figures["spur_worst_phase_ps"] = worst_spur["phase_s"] * 1e12
 
     if noise is not None:
         detector_noise, pn = noise
         worst = next(r for r in measured["seeds"] if r["seed"] == worst_cycle["seed"])
         noisy = params_for(measured, worst, detector_noise, pn)
-        for start in cold_start_grid(noisy, noise=True, seed=7):
-            start["seed"] = worst["seed"]
-            start["noise"] = True
-            starts.append(start)
+        noisy_jobs = [pool.submit(cold_start_grid, noisy, True, 7, [phase]) for phase in PHASES]
     if noise is not None and jitter:
         # at the middle code and resting on the worst carry; the larger is the figure
         rests = {"middle": (16 * model.SUB_STEPS + 8, 0.5),
                  "carry": (worst_cycle["code"] * model.SUB_STEPS + 15, worst_cycle["fraction"])}
-        found = {name: random_jitter(noisy, 11 + index, rest=rest) for index, (name, rest) in enumerate(rests.items())}
+        jitter_jobs = {name: pool.submit(random_jitter, noisy, 11 + index, rest=rest)
+                       for index, (name, rest) in enumerate(rests.items())}
+        found = {name: job.result() for name, job in jitter_jobs.items()}
         worst_rest = max(found, key=found.get)
         figures["rj_middle_ps"] = found["middle"] * 1e12
         figures["rj_carry_ps"] = found["carry"] * 1e12
         figures["rj_ps"] = found[worst_rest] * 1e12
         figures["rj_with_reference_ps"] = random_jitter(noisy, 13, floor=REFERENCE_FLOOR, rest=rests[worst_rest]) * 1e12
+    if noise is not None:
+        for job in noisy_jobs:
+            for start in job.result():
+                start["seed"] = worst["seed"]
+                start["noise"] = True
+                starts.append(start)
 
     unlocked = [start for start in starts if not start["locked"]]
     figures["cold_start_runs"] = len(starts)
@@ -673,11 +708,13 @@ def mode_model(folder, header):
     for name, seconds in measured["seconds"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
 
-    modelled = clock.process_time()
-    figures = model_figures(measured, noise, jitter=corner == "typical")
+    # the pool's workers count in cpu_seconds once the pool has joined them
+    modelled = cpu_seconds()
+    with ProcessPoolExecutor(max_workers=spice.workers()) as pool:
+        figures = model_figures(measured, noise, jitter=corner == "typical", pool=pool)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_model_s = {clock.process_time() - modelled:.1f}")
+    print(f"cpu_model_s = {cpu_seconds() - modelled:.1f}")
     print(f"wall_s = {clock.time() - began:.1f}")
 
 

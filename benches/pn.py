@@ -25,10 +25,21 @@ from hacpll import measure as waves, phase_noise, spice  # noqa: E402
 # Circuit
 # ----------------------------------------------------------------------------
 MIDDLE       = dict(coarse=16, fine=16, sub=8, prop=0)
-LOADS        = (("div2", "54f"), ("clkbuf", "15f"), ("peakdet", "6.5f"))   # next stages' inputs, a side
 COSIM        = ROOT / "rtl/pll_cosim.sv"
+AMP_TRIM     = ROOT / "rtl/amp_trim.sv"
 LEVEL_BASE   = 0.45            # V differential peak at amp_target 0
 LEVEL_STEP   = 0.10            # V a setting
+SETTINGS     = 8
+
+# Next stages' inputs a side, each as its capacitance to ground and its loss
+# to the tank's centre tap. Each is read from the in-phase and quadrature
+# input current of the block's schematic at 5 GHz and typical: div2_cml and
+# clkbuf at 0.95 V differential (setting 5, the knee there), the detector on
+# its own bench at 1.045 V. The loss is the bias resistor behind each
+# coupling capacitor with the gates it drives.
+LOADS        = (("div2",    53.8e-15, 4.75e3),
+                ("clkbuf",  13.3e-15, 12.4e3),
+                ("peakdet",  5.7e-15, 11.2e3))
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -57,18 +68,41 @@ PUSH_CURRENT = 1e-6            # A into ibias_dco for the pushing check
 PUSH_WINDOW  = 6e-9
 OFFSET       = 1e6
 PLOT_OFFSETS = np.geomspace(1e5, 1e7, 21)
-GROUPS       = ("pair", "tail", "bias", "coil", "bank")
+GROUPS       = ("pair", "tail", "bias", "coil", "bank", "loads")
 
 OUTPUTS      = ("sp", "sn", "ss")   # currents into outp, outn and both
 MOSFET       = re.compile(r"sg13_(lv|hv)_[np]mos")
 
 
-def amp_target_reset():
-    """amp_target's reset value in the co-simulation wrapper."""
-    found = re.search(r"AMP_TARGET\s*=\s*3'd(\d)", COSIM.read_text())
+def reset_value(name):
+    """A register's reset value in the co-simulation wrapper."""
+    found = re.search(rf"\b{name}\s*=\s*\d+'([bd])(\d+)", COSIM.read_text())
     if not found:
-        raise waves.MeasureError(f"{COSIM}: no AMP_TARGET reset value")
+        raise waves.MeasureError(f"{COSIM}: no {name} reset value")
+    return int(found.group(2), 2 if found.group(1) == "b" else 10)
+
+
+def short_bits():
+    """Trials of each setting above the lowest in the knee selection."""
+    found = re.search(r"localparam\s+int\s+SHORT_BITS\s*=\s*(\d+)\s*;", AMP_TRIM.read_text())
+    if not found:
+        raise waves.MeasureError(f"{AMP_TRIM}: no SHORT_BITS")
     return int(found.group(1))
+
+
+def coupled_nodes(devices):
+    """Nodes of dco_core that reach a tank port only through a capacitor: the
+    limiter gates and the bank and coarse plates."""
+    found = set()
+    for words in devices:
+        plain = [word for word in words[1:] if "=" not in word]
+        if len(plain) == 3 and plain[-1] == "cap_cmim":
+            ends = set(plain[:2])
+            if ends & {"outp", "outn"} and not ends & {"vss", "0", "vdd"} and len(ends - {"outp", "outn"}) == 1:
+                found |= ends - {"outp", "outn"}
+    if not found:
+        raise waves.MeasureError("dco_core has no node coupled to the tank through a capacitor")
+    return sorted(found)
 
 
 # ============================================================================
@@ -190,8 +224,10 @@ def oscillator(tail, ports, suffix="", start=0.0):
     lines += ["", "* tank and its next stages",
               f"xcoil{s} outp{s} outn{s} vdd_dco coil",
               f"xdco{s}  {' '.join(connect[port] for port in ports)} dco_core"]
-    for stage, load in LOADS:
-        lines += [f"c{stage}_p{s} outp{s} 0 {load}", f"c{stage}_n{s} outn{s} 0 {load}"]
+    # noiseless here, because their noise enters by Nyquist like the coil's
+    for stage, capacitance, loss in LOADS:
+        lines += [f"c{stage}_p{s} outp{s} 0 {capacitance:.4g}", f"c{stage}_n{s} outn{s} 0 {capacitance:.4g}",
+                  f"r{stage}_p{s} outp{s} vdd_dco {loss:.4g} noisy=0", f"r{stage}_n{s} outn{s} vdd_dco {loss:.4g} noisy=0"]
     if start:
         lines += ["* one pulse of charge starts the tank near its amplitude",
                   f"istart{s} outn{s} outp{s} pulse(0 {start / START_WIDTH:.5g} {START_TIME:.4g} 5p 5p 10p 1)"]
@@ -213,6 +249,7 @@ def simulate(name, body, title):
 
 def transient(name, body, step, stop, vectors, title):
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"save {' '.join(vectors)}",
                f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
                f"wrdata {name}.dat {' '.join(vectors)}", ".endc"]
     simulate(name, body + "\n" + "\n".join(control), title)
@@ -260,35 +297,34 @@ def coil(frequencies):
 
 
 # ============================================================================
-# Tail trim
+# Knee selection
 # ============================================================================
 
-def trim(ports, target):
-    """Successive approximation of the tail code to the target swing, on DCO-only runs.
-
-    As in the logic, a bit stays set while the swing is below the target."""
-    charge = START_TANK * target
+def select(ports):
+    """The setting and tail code that the start-up's knee selection ends on at
+    this corner, by the rule of amp_trim on DCO-only runs, each trial read by
+    an ideal comparator at its setting's level. The detector's own trip error
+    is the peakdet bench's."""
+    levels = [LEVEL_BASE + LEVEL_STEP * setting for setting in range(SETTINGS)]
     vectors = ["v(outp)", "v(outn)"]
     stop = TRIM_SETTLE + TRIM_WINDOW
     runs = {}
 
-    def swing_at(code):
-        body = supplies() + "\n" + oscillator(code, ports, start=charge)
-        trace = transient(f"trim_{code}", body, TRIM_STEP, stop, vectors, f"pn tail trim, code {code}")
-        runs[code] = trace
+    def swing_at(code, target):
+        if code not in runs:
+            # started near the level under trial, so the swing settles inside TRIM_SETTLE
+            body = supplies() + "\n" + oscillator(code, ports, start=START_TANK * target)
+            runs[code] = transient(f"trim_{code}", body, TRIM_STEP, stop, vectors, f"pn knee selection, code {code}")
+        trace = runs[code]
         return waves.swing(trace["time"], trace["v(outp)"], trace["v(outn)"], TRIM_SETTLE, stop)
 
-    code = 0
-    for bit in reversed(range(6)):
-        if swing_at(code | 1 << bit) < target:
-            code |= 1 << bit
-    if code not in runs:
-        swing_at(code)
+    setting, code = phase_noise.knee_selection(swing_at, levels, reset_value("AMP_TARGET"),
+                                               bool(reset_value("KNEE_ENABLE")), short_bits())
+    swing = swing_at(code, levels[setting])
     trace = runs[code]
-    swing = waves.swing(trace["time"], trace["v(outp)"], trace["v(outn)"], TRIM_SETTLE, stop)
     rises = waves.crossings(trace["time"], differential(trace), 0.0, "rise")
     frequency = waves.frequency(trace["time"], differential(trace), 0.0, TRIM_SETTLE, stop)
-    return code, swing, frequency, rises
+    return setting, code, swing, frequency, rises, len(runs)
 
 
 # ============================================================================
@@ -326,15 +362,16 @@ def kick_source(times, charges):
     return f"ikick 0 outp pwl({' '.join(points)})"
 
 
-def isf_run(ports, code, swing, trim_frequency, trim_rises):
-    """One transient with a kicked copy of the oscillator and an unkicked one, on one time grid."""
+def isf_run(ports, code, swing, trim_frequency, trim_rises, nodes):
+    """One transient with a kicked copy of the oscillator and an unkicked one, on one time grid.
+    The reference copy's coupled nodes are kept for the frozen points."""
     times, charges = kick_schedule(trim_frequency, trim_rises)
     start = START_TANK * swing
     body = "\n\n".join([supplies(),
                         "* kicked copy", oscillator(code, ports, "", start), kick_source(times, charges),
                         "* reference copy", oscillator(code, ports, "_ref", start)])
     stop = times[-1] + ISF_TAIL
-    vectors = ["v(outp)", "v(outn)", "v(outp_ref)", "v(outn_ref)"]
+    vectors = ["v(outp)", "v(outn)", "v(outp_ref)", "v(outn_ref)"] + [f"v(xdco_ref.{node})" for node in nodes]
     trace = transient("isf", body, ISF_STEP, stop, vectors, "pn impulse sensitivity, kicked and reference copies")
     return trace, times, charges
 
@@ -381,20 +418,37 @@ def sweep():
     return np.geomspace(*SWEEP, decades * SWEEP_POINTS + 1)
 
 
-def frozen_points(trace, rises):
-    """Tank node voltages at FROZEN phases of the reference copy's last whole cycle."""
+def frozen_points(trace, rises, nodes):
+    """Tank and coupled node voltages at FROZEN phases of the reference copy's last whole cycle."""
     first, last = rises[-2], rises[-1]
     phases = 2 * math.pi * np.arange(FROZEN) / FROZEN
     at = first + (last - first) * phases / (2 * math.pi)
     plus = np.interp(at, trace["time"], trace["v(outp_ref)"])
     minus = np.interp(at, trace["time"], trace["v(outn_ref)"])
-    return plus, minus
+    held = {node: np.interp(at, trace["time"], trace[f"v(xdco_ref.{node})"]) for node in nodes}
+    return plus, minus, held
 
 
-def frozen_noise(ports, code, plus, minus, frequency):
+HOLD_TOLERANCE = 1e-3         # V, largest miss of a coupled node's cycle value
+
+
+def frozen_noise(ports, code, plus, minus, held, frequency):
     """Per-generator densities of the current into outp (P), outn (Q) and both (R), at the
-    carrier and over the offset sweep."""
+    carrier and over the offset sweep.
+
+    Nodes coupled to the tank through a capacitor sit at their bias in a DC
+    solution, not where the cycle takes them, so each is held at its value in
+    the cycle by a noiseless current. At every point a source first forces the
+    node through a small noiseless resistor, the current it delivers is copied
+    to the current source, and the resistor is then opened."""
+    nodes = sorted(held)
+    fixtures = []
+    for index, node in enumerate(nodes):
+        fixtures += [f"vfix_{index} fix_{index} 0 dc 0",
+                     f"rfix_{index} fix_{index} xdco.{node} 1e15 noisy=0",
+                     f"ifix_{index} 0 xdco.{node} dc 0"]
     body = [supplies(), oscillator(code, ports),
+            "* coupled nodes held at their cycle values", *fixtures,
             "* tank held at a point of the cycle, its currents read through noiseless sources",
             "vhold_p outp 0 dc {vdd}",
             "vhold_n outn 0 dc {vdd}",
@@ -410,7 +464,18 @@ def frozen_noise(ports, code, plus, minus, frequency):
             ".control", "set num_threads=1", "set filetype=binary"]
     count = sweep().size
     for point, (high, low) in enumerate(zip(plus, minus)):
-        body += [f"alter vhold_p dc = {high:.6f}", f"alter vhold_n dc = {low:.6f}",
+        body += [f"alter vhold_p dc = {high:.6f}", f"alter vhold_n dc = {low:.6f}"]
+        for index, node in enumerate(nodes):
+            body += [f"alter ifix_{index} dc = 0", f"alter vfix_{index} dc = {held[node][point]:.6f}",
+                     f"alter rfix_{index} = 1e-3"]
+        body.append("op")
+        for index in range(len(nodes)):
+            body += [f"let drive_{index} = -i(vfix_{index})", f"alter ifix_{index} dc = $&drive_{index}",
+                     f"alter rfix_{index} = 1e15"]
+        body += ["destroy all", "op"]
+        for index, node in enumerate(nodes):
+            body += [f"let miss_{point}_{index} = v(xdco.{node}) - {held[node][point]:.6f}", f"print miss_{point}_{index}"]
+        body += ["destroy all",
                  f"ac lin 1 {OFFSET:g} {OFFSET:g}",
                  f"let push_p_{point} = real(i(vhold_p))", f"let push_n_{point} = real(i(vhold_n))",
                  f"print push_p_{point} push_n_{point}", "destroy all"]
@@ -426,8 +491,13 @@ def frozen_noise(ports, code, plus, minus, frequency):
     printed = spice.values(log)
     try:
         push = np.array([[printed[f"push_{node}_{point}"] for node in "pn"] for point in range(FROZEN)])
+        misses = np.array([[printed[f"miss_{point}_{index}"] for index in range(len(nodes))] for point in range(FROZEN)])
     except KeyError as error:
         raise waves.MeasureError(f"noise run printed no {error}") from None
+    if misses.size and np.max(np.abs(misses)) > HOLD_TOLERANCE:
+        point, index = np.unravel_index(np.argmax(np.abs(misses)), misses.shape)
+        raise waves.MeasureError(f"coupled node {nodes[index]} missed its cycle value by "
+                                 f"{misses[point, index] * 1e3:.2f} mV at frozen point {point}")
 
     folder = spice.environment()["SIGNOFF_DIR"]
     names, carrier, offset, frequencies = None, {}, {}, None
@@ -543,6 +613,17 @@ def phase_noise_by_group(isf, names, carrier, offset, frequencies, coil_table, i
     means = np.array([coil_part(index + 1)[1] ** 2 for index in range(frequencies.size)])
     totals["coil"]["white"] += rest + means
     totals["coil"]["mean"] += means
+
+    # the next stages' loss, one conductance from each tank node to the centre
+    # tap, so two generators that do not correlate
+    conductance = sum(1 / loss for _, _, loss in LOADS)
+    density = phase_noise.nyquist(conductance, 0.0, 0.0, temperature)[0]
+    for side in ((density, 0.0, 0.0), (0.0, density, 0.0)):
+        held = [np.full(FROZEN, value) for value in side]
+        power = phase_noise.cycle_power(gamma_p, gamma_n, *held)
+        mean = phase_noise.cycle_mean(gamma_p, gamma_n, *held)
+        totals["loads"]["white"] += phase_noise.harmonics(power, mean) + mean ** 2
+        totals["loads"]["mean"] += np.full(frequencies.size, mean ** 2)
     return totals
 
 
@@ -596,20 +677,19 @@ def measure(folder):
 
 
 def _measure(folder):
-    setting = amp_target_reset()
-    target = LEVEL_BASE + LEVEL_STEP * setting
     temperature = float(os.environ.get("SIGNOFF_TEMP", "25"))
     ports, devices = subckt("dco_core")
     inside = device_groups(ports, devices)
+    nodes = coupled_nodes(devices)
 
-    code, trim_swing, trim_frequency, trim_rises = trim(ports, target)
-    trace, times, charges = isf_run(ports, code, trim_swing, trim_frequency, trim_rises)
+    setting, code, trim_swing, trim_frequency, trim_rises, trials = select(ports)
+    trace, times, charges = isf_run(ports, code, trim_swing, trim_frequency, trim_rises, nodes)
     frequency = waves.frequency(trace["time"], differential(trace, "_ref"), 0.0, ISF_SETTLE, trace["time"][-1])
     coil_table, inductance = coil([frequency, *sweep()])
     isf = isf_from_run(trace, times, charges, inductance)
 
-    plus, minus = frozen_points(trace, isf["rises"])
-    names, at_carrier, at_offsets, frequencies, push = frozen_noise(ports, code, plus, minus, isf["frequency"])
+    plus, minus, held = frozen_points(trace, isf["rises"], nodes)
+    names, at_carrier, at_offsets, frequencies, push = frozen_noise(ports, code, plus, minus, held, isf["frequency"])
     if not np.allclose(frequencies, sweep(), rtol=1e-6):
         raise waves.MeasureError(f"the noise sweep ran at {frequencies}, not {sweep()}")
     predicted = pushing_from_isf(isf, push)
@@ -622,8 +702,13 @@ def _measure(folder):
     white_total = sum(float(part["white"][0]) for part in at_offset.values())
     flicker_total = sum(float(part["flicker"][0]) for part in at_offset.values())
 
+    # the pushing check scales the tail and bias means by the measured pushing
+    pushed = total + sum(((measured / predicted) ** 2 - 1) * float(at_offset[group]["mean"][0])
+                         for group in ("tail", "bias"))
     figures = dict(
-        pn_1mhz_dbc=float(phase_noise.dbc(total)),
+        pn_1mhz_dbc=float(max(phase_noise.dbc(total), phase_noise.dbc(pushed))),
+        pn_kick_1mhz_dbc=float(phase_noise.dbc(total)),
+        pn_pushed_1mhz_dbc=float(phase_noise.dbc(pushed)),
         corner_hz=phase_noise.corner(frequencies, sum(part["white"] for part in on_sweep.values()),
                                      sum(part["flicker"] for part in on_sweep.values())),
         white_1mhz_dbc=float(phase_noise.dbc(white_total)),
@@ -647,8 +732,8 @@ def _measure(folder):
         kicks=len(times),
         push_isf_khz_ua=predicted * 1e-9,
         push_tran_khz_ua=measured * 1e-9,
-        pn_pushed_1mhz_dbc=float(phase_noise.dbc(total + sum(
-            ((measured / predicted) ** 2 - 1) * float(at_offset[group]["mean"][0]) for group in ("tail", "bias")))),
+        knee_trials=trials,
+        coupled_nodes=len(nodes),
     )
     plot(spectrum(totals, isf["q_max"], frequencies, PLOT_OFFSETS), folder / "phase_noise.png", spice.corner())
     return figures

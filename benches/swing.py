@@ -39,7 +39,6 @@ RESET_TIME  = 0.2e-9           # rst_n release
 KICK_TIME   = 0.5e-9           # preset tail on from power-up, so the kick follows at once
 SETTLE      = 2e-9             # trim_done to swing window
 WINDOW      = 4e-9             # swing and clk_out window
-MINUTES     = 28               # ngspice limit a run
 
 # The tank's own noise restarts the oscillation after a trial below its
 # threshold. Eight tones of 0.3 uA from 4.65 to 5.35 GHz across the tank
@@ -135,13 +134,19 @@ def supplies():
 
 
 def control_clock():
+    """Reference buffer, control-clock flop and their loads as in pll_core.
+
+    The detector is clocked by the flop's Q_N, so it decides on the falling
+    control edge and amp_hi has settled half a period before the logic
+    samples it."""
     high = REF_PERIOD / 2 - EDGE
     return "\n".join([
-        f"vref    ref_src 0 pulse(0 {{vdd}} {REF_DELAY:.4g} {EDGE:.4g} {EDGE:.4g} {high:.6g} {REF_PERIOD:.4g})",
-        f"rref    ref_src ref_in {REF_RSOURCE}",
-        "xrefbuf ref ref_in vdd 0 sg13g2_buf_2",
-        "xctrlff clk_ctrl clk_ctrl_n ref clk_ctrl_n en vdd 0 sg13g2_dfrbp_1",
-        "cw_ref      ref      0 10f",
+        f"vref     ref_src 0 pulse(0 {{vdd}} {REF_DELAY:.4g} {EDGE:.4g} {EDGE:.4g} {high:.6g} {REF_PERIOD:.4g})",
+        f"rref     ref_src ref_in {REF_RSOURCE}",
+        "xgluebuf ref_glue ref_in vdd 0 sg13g2_buf_2",
+        "xrefinv  refb ref_glue vdd 0 sg13g2_inv_1",
+        "xctrlff  clk_ctrl clk_ctrl_n ref_glue clk_ctrl_n en vdd 0 sg13g2_dfrbp_1",
+        "cw_ref_glue ref_glue 0 10f",
         "cw_clk_ctrl clk_ctrl 0 6f",
         "cw_amp_hi   amp_hi   0 6f",
     ])
@@ -185,7 +190,7 @@ def code_buffers(moving):
     return "\n".join(lines), nets
 
 
-def tank(nets, clock_net="clk_ctrl"):
+def tank(nets, clock_net="clk_ctrl_n"):
     codes = ([nets[f"tail{bit}"] for bit in range(6)] + [nets[f"coarse{bit}"] for bit in range(5)]
              + [nets[f"fine{cell}"] for cell in range(32)] + [nets[f"sub{bit}"] for bit in range(4)] + ["dco_prop"] * 4)
     targets = " ".join(nets[f"target{bit}"] for bit in range(3))
@@ -257,7 +262,7 @@ def calibrate(folder, knee, setting, step):
                       start(), "", late, "",
                       control(TRIM_PROBES, stop, "trim", early=f"stop when v(late) > {0.9 * spice.vdd():.3f}")])
     title = f"swing bench, {'knee selection to' if knee else 'trim at'} amp_target {setting}, trim step {step}"
-    spice.run("trim", deck, title=title, minutes=MINUTES)
+    spice.run("trim", deck, title=title)
     trace = measure.read_wrdata(folder / "trim.txt", TRIM_PROBES)
     figures = calibration_figures(trace, title)
     figures.update(seconds=clock.process_time() - began + child_seconds(), knee=knee, step=step)
@@ -342,8 +347,9 @@ def settling(trace, edges):
     """Worst settling over the calibration's trials, from the code change:
     the tail current and the swing to the last time each leaves its band
     about the trial's final value, and the detector's pk - rep, read just
-    before each comparator clock edge, to the first edge from which it stays
-    within its band of the reading at the trial's last edge."""
+    before each comparator decision (the falling control edge before each
+    rising edge), to the first decision from which it stays within its band
+    of the reading before the trial's last decision."""
     time = trace["time"]
     half = spice.vdd() / 2
     tails = measure.bus_values(trace, "v(tail{})", 6, edges + CTRL_PERIOD / 4, half)
@@ -354,7 +360,8 @@ def settling(trace, edges):
     current = measure.cycle_mean(time, -trace["i(vdco)"], CURRENT_MEAN)
     times, swings = measure.cycle_swings(time, trace["v(outp)"], trace["v(outn)"])
     detector = trace["v(xpeak.pk)"] - trace["v(xpeak.rep)"]
-    readings = np.interp(edges - DETECTOR_READ, time, detector)
+    decided = edges - CTRL_PERIOD / 2
+    readings = np.interp(decided - DETECTOR_READ, time, detector)
 
     worst = dict(settle_current_ns=0.0, settle_swing_ns=0.0, settle_detector_ns=0.0)
     for first, last in zip(changes[:-1], changes[1:]):
@@ -367,7 +374,7 @@ def settling(trace, edges):
         found = {
             "settle_current_ns": measure.settle_time(time, current, begin, stop, BAND_CURRENT * lsb_current),
             "settle_swing_ns": swing_settle(times, swings, begin, stop),
-            "settle_detector_ns": edges[first + 1 + outside[-1] + 1] - begin if outside.size else CTRL_PERIOD,
+            "settle_detector_ns": (decided[first + 1 + outside[-1] + 1] if outside.size else decided[first + 1]) - begin,
         }
         for key, value in found.items():
             worst[key] = max(worst[key], value * 1e9)
@@ -411,8 +418,6 @@ def sweep(folder):
         wave = " ".join(f"{when:.6e} {'{vdd}' if value else 0}" for when, value in points)
         sources.append(f"vtail{bit} tail{bit} 0 pwl({wave})")
     sources += [f"vtarget{bit} target{bit} 0 {'{vdd}' if (SAMPLE_SETTING >> bit) & 1 else 0}" for bit in range(3)]
-    clock_source = (f"vclk clk_src 0 pulse(0 {{vdd}} {REF_DELAY + REF_PERIOD:.4g} {EDGE:.4g} {EDGE:.4g} "
-                    f"{CTRL_PERIOD / 2 - EDGE:.6g} {CTRL_PERIOD:.4g})\nxclk clk_ctrl clk_src vdd 0 sg13g2_buf_2")
     buffers, nets = code_buffers(bits("tail", 6) + bits("target", 3))
 
     # the preset lines that the logic drives in the calibration, one source a shared buffer
@@ -420,9 +425,9 @@ def sweep(folder):
         words = line.split()
         if words[0].startswith("xbuf_") and words[1].endswith(("_high", "_low")):
             sources.append(f"v{words[2]} {words[2]} 0 {'{vdd}' if words[1].endswith('_high') else 0}")
-    deck = "\n".join([supplies(), "", *sources, "", clock_source, "", buffers, "", tank(nets), "",
+    deck = "\n".join([supplies(), "", *sources, "", control_clock(), "", buffers, "", tank(nets), "",
                       start(), "", control(SWEEP_PROBES, stop, "sweep")])
-    spice.run("sweep", deck, title="swing bench, swing against tail code", minutes=MINUTES)
+    spice.run("sweep", deck, title="swing bench, swing against tail code")
     trace = measure.read_wrdata(folder / "sweep.txt", SWEEP_PROBES)
     seconds = clock.process_time() - began + child_seconds()
 
@@ -488,9 +493,10 @@ def report(calibration, curve):
     print(f"clk_out_duty_pct = {calibration['clk_out_duty_pct']:.2f}")
     for key in ("settle_current_ns", "settle_swing_ns", "settle_detector_ns"):
         print(f"{key} = {calibration[key]:.2f}")
-    # the comparator decides step - 1 clocks after the code change
+    # the comparator decides on the falling edge, step - 1/2 clocks after the
+    # code change, and the logic waits two clocks at the least
     slowest = max(calibration[key] for key in ("settle_current_ns", "settle_swing_ns", "settle_detector_ns"))
-    needed = 1 + math.ceil(round(slowest * 1e-9 / CTRL_PERIOD, 3))
+    needed = max(2, math.ceil(round(slowest * 1e-9 / CTRL_PERIOD + 0.5, 3)))
     print(f"trim_step_needed = {needed}")
     print(f"trim_step_margin = {calibration['step'] - needed}")
     print(f"calibration_cpu_s = {calibration['seconds']:.0f}")

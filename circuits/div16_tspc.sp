@@ -192,9 +192,11 @@ XM715   state7 qb7     vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  a
 * release, half a reference period at 2.5 GHz.
 * Both drivers start at qb7, with no q7 inverter in the way. The pass gate
 * on the fb side stands in for the fbb side's first inverter, and the
-* weak cross-coupled pair pulls the two crossings together.
-XMB1    fbbi   qb7     vdd    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-XMB2    fbbi   qb7     vss    vss sg13_lv_nmos w=0.75u l=0.13u ng=1  ad=0.255p as=0.255p pd=2.18u  ps=2.18u
+* weak cross-coupled pair pulls the two crossings together. XMB1 and XMB2
+* are 1.35 times the pass gate, because at equal widths fbb crossed fb 3.5
+* to 5.9 ps late and put the detector's zero there.
+XMB1    fbbi   qb7     vdd    vdd sg13_lv_pmos w=2.02u l=0.13u ng=1  ad=0.687p as=0.687p pd=4.72u  ps=4.72u
+XMB2    fbbi   qb7     vss    vss sg13_lv_nmos w=1.01u l=0.13u ng=1  ad=0.343p as=0.343p pd=2.7u   ps=2.7u
 XMB3    qb7    vdd     fbi    vss sg13_lv_nmos w=0.75u l=0.13u ng=1  ad=0.255p as=0.255p pd=2.18u  ps=2.18u
 XMB4    qb7    vss     fbi    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
 XMB5    fbi    fbbi    vdd    vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  ad=0.102p as=0.102p pd=1.28u  ps=1.28u

@@ -5,35 +5,91 @@
 .subckt peakdet inp inn target0 target1 target2 clk ibias amp_hi vdd vss
 
 * ----------------------------------------------------------------------------
-* Current mirror, 20 uA in, 4 uA to each hold node
+* Current mirror, 20 uA in
 * ----------------------------------------------------------------------------
+* The replica runs at 2.3 times the followers' current density. Its extra
+* V_GS, n V_T ln 2.3 on the same devices, tracks the followers' rectification
+* drop, which grows with temperature, and cancels it in pk - rep.
 XMb0    ibias   ibias   vss     vss  sg13_lv_nmos w=4u      l=1u     ng=1  ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
 XMb1    pk      ibias   vss     vss  sg13_lv_nmos w=0.8u    l=1u     ng=1  ad=0.232p as=0.232p pd=2.18u  ps=2.18u
-XMb2    rep     ibias   vss     vss  sg13_lv_nmos w=0.8u    l=1u     ng=1  ad=0.232p as=0.232p pd=2.18u  ps=2.18u
+XMb2    rep     ibias   vss     vss  sg13_lv_nmos w=1.84u   l=1u     ng=1  ad=0.534p as=0.534p pd=4.26u  ps=4.26u
+XMb3    tail_a  ibias   vss     vss  sg13_lv_nmos w=0.8u    l=1u     ng=1  ad=0.232p as=0.232p pd=2.18u  ps=2.18u
 
 * ----------------------------------------------------------------------------
-* Reference ladder, 80 uA
+* Reference current, V_BE/R1 plus delta-V_BE/R2
 * ----------------------------------------------------------------------------
-* The replica gate (vr) is fixed and the detector bias (tap0..tap7) steps
-* down with the code, so the comparator sees one common mode at every code.
-* vr - tap is not half the level: it takes off the rectifier's drop (about
-* 80 mV at the gate) and divides by the coupling ratio of 0.92, both fitted
-* at typical. The drop grows with temperature while the ladder follows vdd,
-* and at the slow and fast corners the two roughly cancel. At low supply and
-* cold they add (about -11 % at ss, 1.14 V, -40 C).
-* 4 um wide strips keep a tap's source resistance near 3 kohm, so the level
-* and the coupling capacitors settle within two control clocks of a code
-* change at slow. Equal widths keep the ratios of the 1 um fit.
-XRl_top vdd  vr   vss rppd w=4u l=18.3u   b=0
-XRl_ref vr   tap0 vss rppd w=4u l=24.57u  b=0
-XRl_1   tap0 tap1 vss rppd w=4u l=7.45u   b=0
-XRl_2   tap1 tap2 vss rppd w=4u l=7.66u   b=0
-XRl_3   tap2 tap3 vss rppd w=4u l=7.78u   b=0
-XRl_4   tap3 tap4 vss rppd w=4u l=7.87u   b=0
-XRl_5   tap4 tap5 vss rppd w=4u l=7.95u   b=0
-XRl_6   tap5 tap6 vss rppd w=4u l=8.03u   b=0
-XRl_7   tap6 tap7 vss rppd w=4u l=8.07u   b=0
-XRl_bot tap7 vss  vss rppd w=4u l=131.8u  b=0
+* A current-mode sum, because a 1.2 V bandgap does not fit in 1.14 V. The
+* amplifier holds a and b equal, so Q1 and Q2 carry equal currents and R2
+* sees delta-V_BE. R1/R2 is 8.0, a little below the ratio for a flat
+* current: the level then falls about 0.025 %/K, the followers' own gain
+* drift.
+* Every resistor is rppd like the ladder, so the level is a ratio of rppd
+* and its temperature coefficient cancels. About 5 uA in each pnp and 9 uA
+* in each R1 at 25 C.
+* Q1 is one 4x4 um unit and Q2 eight, so a sits near 0.83 V at -40 C and
+* the sources keep 0.3 V at 1.14 V.
+XQ1     vss     vss     a       pnpMPA a=16p p=16u
+XQ2a    vss     vss     c       pnpMPA a=16p p=16u
+XQ2b    vss     vss     c       pnpMPA a=16p p=16u
+XQ2c    vss     vss     c       pnpMPA a=16p p=16u
+XQ2d    vss     vss     c       pnpMPA a=16p p=16u
+XQ2e    vss     vss     c       pnpMPA a=16p p=16u
+XQ2f    vss     vss     c       pnpMPA a=16p p=16u
+XQ2g    vss     vss     c       pnpMPA a=16p p=16u
+XQ2h    vss     vss     c       pnpMPA a=16p p=16u
+XR2     b       c       vss     rppd w=1u l=41u    b=0
+XR1a    a       vss     vss     rppd w=1u l=329u   b=0
+XR1b    b       vss     vss     rppd w=1u l=329u   b=0
+
+* Wide long sources keep about 0.1 V of saturation voltage at 1.14 V and
+* -40 C. The ladder gets four times P1 through two copies of P1 and two of
+* the NMOS diode. Unit copies, because the kit's finger edge effects moved
+* a 2:4 finger ratio to 1.73. The NMOS mirror is 8 um long so that the
+* ladder's drain, which follows vdd, moves its current 1 % across the
+* supply range.
+XMp1    a       vg      vdd     vdd  sg13_lv_pmos w=20u     l=2u     ng=4  ad=2.9p   as=4.35p  pd=21.16u ps=31.74u
+XMp2    b       vg      vdd     vdd  sg13_lv_pmos w=20u     l=2u     ng=4  ad=2.9p   as=4.35p  pd=21.16u ps=31.74u
+XMp3a   nd      vg      vdd     vdd  sg13_lv_pmos w=20u     l=2u     ng=4  ad=2.9p   as=4.35p  pd=21.16u ps=31.74u
+XMp3b   nd      vg      vdd     vdd  sg13_lv_pmos w=20u     l=2u     ng=4  ad=2.9p   as=4.35p  pd=21.16u ps=31.74u
+XMnd    nd      nd      vss     vss  sg13_lv_nmos w=10u     l=8u     ng=2  ad=1.45p  as=2.9p   pd=10.58u ps=21.16u
+XMnsa   bot     nd      vss     vss  sg13_lv_nmos w=10u     l=8u     ng=2  ad=1.45p  as=2.9p   pd=10.58u ps=21.16u
+XMnsb   bot     nd      vss     vss  sg13_lv_nmos w=10u     l=8u     ng=2  ad=1.45p  as=2.9p   pd=10.58u ps=21.16u
+
+* Amplifier, 4 uA tail. b drives the diode side, so a rise in b lifts vg
+* and turns the sources down. The loads run at P1's current density, so
+* the balanced output is near P1's own gate voltage, and the systematic
+* offset stays within 1.4 mV (about 2 % of delta-V_BE) at every corner.
+* 8x2 um inputs keep the random offset near 1 mV.
+XMa_b   xd      b       tail_a  vss  sg13_lv_nmos w=8u      l=2u     ng=2  ad=1.16p  as=2.32p  pd=8.58u  ps=17.16u
+XMa_a   vg      a       tail_a  vss  sg13_lv_nmos w=8u      l=2u     ng=2  ad=1.16p  as=2.32p  pd=8.58u  ps=17.16u
+XMl_d   xd      xd      vdd     vdd  sg13_lv_pmos w=3u      l=2u     ng=1  ad=0.87p  as=0.87p  pd=6.58u  ps=6.58u
+XMl_g   vg      xd      vdd     vdd  sg13_lv_pmos w=3u      l=2u     ng=1  ad=0.87p  as=0.87p  pd=6.58u  ps=6.58u
+
+* Start-up. With no current the amplifier's inputs sit at 0 V and vg
+* floats high. The long PMOS holds kick high until a reaches a threshold,
+* and XMs3 pulls vg down until then.
+XMs1    kick    vss     vdd     vdd  sg13_lv_pmos w=0.3u    l=20u    ng=1  ad=0.087p as=0.087p pd=1.18u  ps=1.18u
+XMs2    kick    a       vss     vss  sg13_lv_nmos w=1u      l=0.5u   ng=1  ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u
+XMs3    vg      kick    vss     vss  sg13_lv_nmos w=1u      l=1u     ng=1  ad=0.29p  as=0.29p  pd=2.58u  ps=2.58u
+
+* ----------------------------------------------------------------------------
+* Reference ladder, 55 uA
+* ----------------------------------------------------------------------------
+* The replica gate (vr) sits 90 mV below vdd and the detector bias
+* (tap0..tap7) steps down with the code, so the comparator sees one common
+* mode at every code. vr - tap is the reference current times rppd, with
+* the rectification drop taken off and divided by the coupling ratio, both
+* fitted at typical. 4 um wide strips match the ratios.
+XRl_top vdd  vr   vss rppd w=4u l=25u     b=0
+XRl_ref vr   tap0 vss rppd w=4u l=47.58u   b=0
+XRl_1   tap0 tap1 vss rppd w=4u l=11.23u   b=0
+XRl_2   tap1 tap2 vss rppd w=4u l=11.43u   b=0
+XRl_3   tap2 tap3 vss rppd w=4u l=11.62u   b=0
+XRl_4   tap3 tap4 vss rppd w=4u l=11.72u   b=0
+XRl_5   tap4 tap5 vss rppd w=4u l=11.82u   b=0
+XRl_6   tap5 tap6 vss rppd w=4u l=12.02u   b=0
+XRl_7   tap6 tap7 vss rppd w=4u l=12.12u   b=0
+XRl_bot tap7 bot  vss rppd w=4u l=2u      b=0
 XCvr    vr   vss  cap_cmim w=8u l=8u
 
 * ----------------------------------------------------------------------------
@@ -161,6 +217,9 @@ cw_gn   gn   vss 2f
 cw_pk   pk   vss 3f
 cw_rep  rep  vss 3f
 cw_vb   vb   vss 5f
+cw_vg   vg   vss 5f
+cw_a    a    vss 3f
+cw_b    b    vss 3f
 cw_outp outp vss 1f
 cw_outn outn vss 1f
 

@@ -79,9 +79,10 @@ The first table holds the findings of the first review of the plan.
        and can trip loss of lock.
      - medium
      - The integral is preloaded with the parked units' mean offset at the
-       shift.
-     - RTL unit test of the shift; the lock bench passes through the shift.
-     - closed
+       shift, on top of the last window's mean code (RV-36).
+     - RTL unit tests of the shift; model shift cases; make lock through the
+       shift, recorded in the README. Open until a make lock run shifts.
+     - open
    * - DR-7
      - At the fast corner the tank peaks near 1.84 V, over the 1.65 V device
        limit.
@@ -153,7 +154,8 @@ signoff/pending.
      - high
      - The acquisition gear has its own span limit (span_acq, reset 3 sub
        LSB). The noisy runs showed the tracking tests to be the tighter ones,
-       so run_limit resets to 16 and span_trk to 2.
+       so run_limit reset to 16 and span_trk to 2. With the decision flops
+       run_limit resets to 40 (RV-21).
      - RTL unit test of the span limits; logic bench lock cases with detector
        and DCO noise; model cold-start grid with noise at every corner.
      - closed
@@ -252,9 +254,9 @@ fix column.
      - The bench's minutes reach ngspice, and the run lasts about 150
        reference cycles.
      - make lock, result in the README. The bench's minutes reach ngspice
-       and the logic is in the run folder. The last run settled in phase and
-       code but reached its 300-cycle bound without shifting to tracking, so
-       there is no lock figure.
+       and the logic is in the run folder. The run of the first loop settled
+       in phase and code but never shifted (RV-24); the run with the repairs
+       of RV-24 and RV-36 is recorded in the README.
      - open
    * - RV-7
      - The loop benches' lock windows were too short for any lock-detector
@@ -311,8 +313,8 @@ fix column.
        runs in parallel, no bench over 30 minutes a corner. signoff runs half
        as many benches as cores and each bench's pool is its share, one
        ngspice thread a run (attempts in doc/attempts/ci_cpu.rst).
-     - CI and bench times in the README; the CPU budget is still missed
-       (ci-cpu in the pending list).
+     - CI and bench times in the README; the CPU budget is open as ci-cpu
+       in the pending list (RV-31).
      - open
    * - RV-14
      - A low-overdrive tail alone puts the knee above the top setting, so the
@@ -355,3 +357,176 @@ fix column.
        -40 to 125 C and back.
      - dco bench held-code swing and worst voltage.
      - closed
+
+A review of the corners, with short runs of its own, found the faults below.
+Rows whose repair comes with the layout or the logic's flow name that part
+and stay open. Each figure is given once, in the README or in the record that
+the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 24 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - RV-19
+     - The peak detector's VDD ladder and replica cancel the followers'
+       rectification drop only at low supply with hot, so the trip read
+       10.77 % low with 8 wrong decisions at ss, 1.14 V, -40 C.
+     - high
+     - The ladder runs on a current-mode V_BE plus delta-V_BE sum on the
+       kit's pnp through rppd, and a replica at a higher current density
+       cancels the rectification drop.
+     - peakdet rows peakdet_error, peakdet_error_cold and
+       peakdet_error_hot_low, judged through the comparator's decisions;
+       swing_mismatch over 8 samples.
+     - closed
+   * - RV-20
+     - The wire estimates of dco_core are light, so the first extracted run is
+       likely to miss the top band at slow.
+     - high
+     - Realistic estimates and a recentred fixed capacitance before drawing.
+     - The DCO core layout part: dco band rows on the schematic with the new
+       estimates, then extracted (dco-layout in the pending list).
+     - open
+   * - RV-21
+     - dec and dec_d reach the adder 3.2 ns before the control edge through
+       about 6 ns of logic at slow.
+     - high
+     - Both enter pll_ctrl through flops on the control clock. The model
+       copies the latency, and ki_acq resets to 4 so that K_I (D + 2) stays
+       within the acquisition prop half-step.
+     - tb_pll_ctrl and tb_control_trace against the model clock for clock;
+       model and loop rows rerun. The SDC comes with the logic's flow (flow
+       in the pending list).
+     - open
+   * - RV-22
+     - The comparator evaluated on the control edge that samples amp_hi.
+     - high
+     - The comparator is clocked on clk_ctrl_n in pll_core.
+     - swing bench swing_trim_step; peakdet bench clocked as pll_core. The
+       timing of amp_hi comes with the logic's flow.
+     - open
+   * - RV-23
+     - Calibration can fail with no report (targets beyond the bank's ends, a
+       stopped DCO or divider).
+     - high
+     - No band on a clamped fine code with the residual outward or a stopped
+       divider; an acquisition limit in windows.
+     - The logic's calibration repairs, with the flow.
+     - open
+   * - RV-24
+     - A bench sum limit of 2 never passes two windows of the transistor
+       loop's period-10 acquisition pattern, so make lock never shifted.
+     - high
+     - The loop benches run sum_limit 4, sized with the model at the bench's
+       registers.
+     - tb_lock_detect and the model case with the period-10 pattern; make
+       lock, recorded in the README.
+     - closed
+   * - RV-25
+     - A quarter-step scan of lock points missed worst limit cycles by 1.6 to
+       14.7 %.
+     - high
+     - The model bench scans 1/16 sub LSB and 17 start phases over plus or
+       minus 1 ps at every seed. The finer scan shows both rows missed at
+       seed 10, carry code 31.
+     - model bench limit_cycle_jitter and spurs; attempts in
+       doc/attempts/limit_cycle.rst, open in the pending list.
+     - open
+   * - RV-26
+     - The ten-cycle runs start before the dividers' bias networks settle,
+       so both steps share 1.0 to 1.8 ps of drift.
+     - medium
+     - The runs start their AC-coupled nodes from a settled run.
+     - loop bench loop_pair_drift and model_agreement; attempts in
+       doc/attempts/pair_drift.rst, open in the pending list at slow.
+     - open
+   * - RV-27
+     - The pn bench trimmed to amp_target 7 and held the AC-coupled nodes at
+       DC during .noise.
+     - medium
+     - The pn bench runs the knee selection's rule for its setting, holds the
+       coupled nodes at their values in the cycle, loads the tank with lossy
+       inputs and reports the worse of the kick and pushing estimates.
+     - pn row phase_noise at every corner.
+     - closed
+   * - RV-28
+     - bbpd_offset was judged with identical ref and fb drives, while in
+       pll_core the loop rested 10.7 to 22.6 ps late.
+     - medium
+     - The detector's ref pin has its own buffer, the glue hangs on a second
+       one, and div16_tspc's first fbb inverter is sized so that fbb crosses
+       fb at the detector's zero.
+     - bbpd bench in pll_core's own drives (bbpd_offset, bbpd_sign);
+       loop bench loop_zero at every corner.
+     - closed
+   * - RV-29
+     - The logic bench's amplitude stand-in and hold limit were loose enough
+       to pass a doubled tracking gain.
+     - medium
+     - Levels from one definition and comparison with the model's control
+       copy.
+     - The logic's calibration repairs, with the flow.
+     - open
+   * - RV-30
+     - DR-6 was marked closed without a shift on transistors, and figures
+       differed between documents.
+     - medium
+     - DR-6 reopened until make lock shifts; each figure once, with its run.
+     - read at every review.
+     - closed
+   * - RV-31
+     - CI took 265.6 CPU-minutes on a quiet machine, most of the fault stage
+       on 2 of 8 cores, with ngspice time-outs written in the benches.
+     - medium
+     - One pool of nproc ngspice slots shared by every bench of a run,
+       time-outs from the bench's minutes, save lines, and the prop unit
+       fault judged on the cold-start row.
+     - tests/test_spice.py; CI CPU and wall time in the README; ci-cpu in
+       the pending list while over about 200 CPU-minutes.
+     - open
+   * - RV-32
+     - A ladder on a copy of the constant-gm current moves its level about
+       1.5 times from 25 to 125 C.
+     - high
+     - The level is a resistor ratio on the V_BE plus delta-V_BE reference
+       (RV-19).
+     - peakdet rows at every corner and at both crossings.
+     - closed
+   * - RV-33
+     - A stillness rule for a stopped divider halts healthy searches.
+     - high
+     - A counter clocked by fb, or two trials two bands apart.
+     - The logic's calibration repairs, with the flow.
+     - open
+   * - RV-34
+     - The worst top and bottom bands need a wider coarse span for both
+       margins.
+     - high
+     - Top margin 4 % and bottom 3 % at the corners and passive crossings,
+       the coarse span widened.
+     - The DCO core layout part (dco-layout in the pending list).
+     - open
+   * - RV-35
+     - An acquisition limit sized from the plan's shift cycle restarts a
+       healthy loop.
+     - high
+     - Reset value at least 10 windows; the cold-start row fails whenever
+       it fires.
+     - The logic's calibration repairs, with the flow.
+     - open
+   * - RV-36
+     - A shift can leave the code 1.5 sub LSB off centre, so the first
+       tracking window sums past lol_limit 8.
+     - high
+     - At the shift the integral takes the last window's mean code plus the
+       preload; the loop benches run lol_limit 20, above the model's worst
+       first tracking window (14 over 384 starts).
+     - tb_integral, tb_lock_detect and tb_pll_ctrl shift cases; model shift
+       cases; make lock through the shift, recorded in the README.
+     - open

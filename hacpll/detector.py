@@ -6,8 +6,9 @@
 The deck copies what pll_core puts around the detector: the detector's own
 reference buffer (sg13g2_buf_2) on a ref net with its 4 fF wire, the second
 buffer with its 10 fF wire that clocks the control-clock flop and the
-inverter of the dec_d and restart flops, and a copy of the output
-stage of div16_tspc on fb and fbb with their 4 fF wires. The ref edge is its
+inverter of the dec_d and restart flops, and a copy of div16_tspc's last
+stage with its loads on qb7 and of its fb and fbb drivers, with their 4 fF
+wires. The ref edge is its
 vdd/2 crossing and the fb edge is where fb crosses fbb, as the loop benches
 take them, so the offset returned is the zero that a loop run sees.
 
@@ -28,6 +29,10 @@ midpoint returned. At typical, with mismatch seeds 1, 2, 3 and 10, these
 trials gave the offset of two-edge trials (a first edge with fb 200 ps
 early, then the trial edge 1.6 ns later) within 0.04 ps, and within 0.31 ps
 at seed 3, whose flip carries 0.13 ps of that noise, at half the CPU time.
+In the drive with div16_tspc's last stage, nominal, this search read 4.37,
+5.97 and 2.45 ps at typical, slow and fast, against 4.36, 5.41 and 2.49 ps
+from the bbpd bench's steady 6.4 ns cycles, so at slow the two differ by
+0.56 ps.
 
 noise_ps estimates the detector's random timing noise from .noise at the
 switching points. The pins are tied to one noiseless DC source, set so that
@@ -47,7 +52,6 @@ simulation of noise in the time domain.
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -61,7 +65,6 @@ READ       = 0.6e-9
 LEAD       = 0.1e-9
 TIE_PS     = 0.25
 STEP       = 10e-12
-MINUTES    = 10
 
 STAGES     = ("1", "2", "3", "i")
 SAMPLER    = (("xm1", "n"), ("xm2", "n"), ("xm3", "n"), ("xm4", "n"), ("xm5", "p"), ("xm6", "p"),
@@ -171,10 +174,22 @@ cw_ref  ref      0  4f
 cw_glue ref_glue 0  10f
 cw_dec  dec      0  6f
 
-* fb and fbb from a copy of the output stage of div16_tspc, driven at qb7
-{fb_source}Xqb7    qb7      fb_src   vdd  0  sg13g2_inv_1
-XMB1    fbbi   qb7     vdd    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-XMB2    fbbi   qb7     0      0   sg13_lv_nmos w=0.75u l=0.13u ng=1  ad=0.255p as=0.255p pd=2.18u  ps=2.18u
+* fb and fbb from a copy of div16_tspc's last stage and fb drivers. The source
+* stands for the divider's clock at XM710; b7 is high through an fb rise, so
+* XM711 is held on and XM709 takes the source for the fall. qb7 carries its
+* loads in stage 0 and the state7 buffer. An inverter in place of this stage
+* put the zero 1.9 ps early at typical.
+{fb_source}XM709   qb7    fb_src  vdd    vdd sg13_lv_pmos w=4u    l=0.13u ng=2  ad=0.6p   as=1.2p   pd=4.6u   ps=9.2u
+XM710   qb7    fb_src  g7     0   sg13_lv_nmos w=2.4u  l=0.13u ng=2  ad=0.36p  as=0.72p  pd=3u     ps=6u
+XM711   g7     vdd     0      0   sg13_lv_nmos w=2.4u  l=0.13u ng=2  ad=0.36p  as=0.72p  pd=3u     ps=6u
+XM001   p0     qb7     vdd    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+XM003   a0     qb7     0      0   sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XM714   state7 qb7     vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XM715   state7 qb7     0      0   sg13_lv_nmos w=0.5u  l=0.13u ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+Xpin7   state7_pin state7 vdd 0 sg13g2_buf_1
+cw_st7  state7   0  6f
+XMB1    fbbi   qb7     vdd    vdd sg13_lv_pmos w=2.02u l=0.13u ng=1  ad=0.687p as=0.687p pd=4.72u  ps=4.72u
+XMB2    fbbi   qb7     0      0   sg13_lv_nmos w=1.01u l=0.13u ng=1  ad=0.343p as=0.343p pd=2.7u   ps=2.7u
 XMB3    qb7    vdd     fbi    0   sg13_lv_nmos w=0.75u l=0.13u ng=1  ad=0.255p as=0.255p pd=2.18u  ps=2.18u
 XMB4    qb7    0       fbi    vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
 XMB5    fbi    fbbi    vdd    vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
@@ -280,10 +295,9 @@ def run_deck(folder, name, text):
     deck.write_text(text)
     log = folder / f"{name}.log"
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=MINUTES * 60, env=os.environ.copy())
-    except subprocess.TimeoutExpired as error:
-        raise DetectorError(f"{deck}: ngspice ran past {MINUTES} minutes") from error
+        done = spice.ngspice(deck)
+    except spice.SimulationError as error:
+        raise DetectorError(str(error)) from error
     text = done.stdout + done.stderr
     log.write_text(text)
     bad = [line for line in text.splitlines() if spice.ERROR.search(line)]

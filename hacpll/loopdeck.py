@@ -270,8 +270,16 @@ def control(name, probes, stop, step, phase_steps, cycles=None, until=None, surv
     edges, and moves the reference's later corners, all in one ngspice
     session, so the run continues from its own start."""
     half = spice.vdd() / 2
+    read = ["v(xcore.div_rst)", "v(fb)", "v(xcore.fbb)", "v(ref)"]
+    if survey is not None:
+        read += ["v(outp)", "v(outn)", "v(dec)"]
+    if until is not None:
+        read.append(f"v({until[0]})")
+    saved = list(dict.fromkeys(list(probes) + read))
     lines = [
         "set num_threads=1",
+        # only what the script and the figures read
+        f"save {' '.join(saved)}",
         # spice.XTRTOL: the behavioural settling run takes about a fifth
         # fewer points with it (200 ns: 70 to 57 CPU-s, typical)
         f"set xtrtol={spice.XTRTOL}",
@@ -411,8 +419,11 @@ def survey_lines(survey, half, last_edge):
 
 
 def run_loop(name, vvp, registers, stop, step, probes, phase_steps, cycles=None, until=None,
-             dco_model=None, divider_model=None, minutes=30, survey=None):
-    """One closed-loop transient in the bench folder; returns the probed traces and the log."""
+             dco_model=None, divider_model=None, minutes=None, survey=None, start=None):
+    """One closed-loop transient in the bench folder; returns the probed traces and the log.
+
+    start holds operating-point values of pll_core's inner nodes (names below
+    xcore), for nodes that would otherwise start away from their running values."""
     folder = spice.environment()["SIGNOFF_DIR"]
     if not (folder / vvp).is_file():
         raise spice.SimulationError(f"{name}: the logic {vvp} is not in the run folder {folder}, "
@@ -420,6 +431,8 @@ def run_loop(name, vvp, registers, stop, step, probes, phase_steps, cycles=None,
     behavioural = dco_model is not None
     loads = [f"pre_osdi {spice.ROOT / 'build/behavioural/dco_beh.osdi'}"] if behavioural else []
     levels = "" if behavioural else preset_levels(registers)
+    if start:
+        levels += "\n" + "\n".join(f".ic v(xcore.{node})={value:.5f}" for node, value in start.items())
     body = "\n".join([
         core(behavioural), supplies(), reference(stop), logic(vvp, behavioural), levels,
         ".control", *loads,

@@ -715,3 +715,41 @@ def settle_time(time, value, start, stop, band):
     if not outside.size:
         return 0.0
     return float(time[outside[-1]] - start)
+
+
+# ============================================================================
+# Start values of AC-coupled nodes
+# ============================================================================
+
+def coupled_levels(trace, nodes, span, end=None, least=20):
+    """Each node's mean value at the instants when its tank node passes that node's first
+    (operating-point) value, over the last span before end, and the largest change of it
+    from the span before. nodes maps a node to its tank node, or to None for a node between
+    both sides (outp and outn). trace holds time and v(NAME) of every one."""
+    time = np.asarray(trace.get("time", []), dtype=float)
+    if time.size < 2:
+        raise MeasureError("coupled levels: no time axis")
+    end = time[-1] if end is None else end
+    if not (span > 0 and end - 2 * span >= time[0]):
+        raise MeasureError(f"coupled levels: two spans of {span:.3e} s do not fit before {end:.3e} s")
+    values, drift = {}, 0.0
+    for node, side in nodes.items():
+        tanks = [side] if side else ["outp", "outn"]
+        means = []
+        for start in (end - span, end - 2 * span):
+            samples = []
+            for tank in tanks:
+                for name in (f"v({tank})", f"v({node})"):
+                    if name not in trace:
+                        raise MeasureError(f"coupled levels: no {name}")
+                wave = np.asarray(trace[f"v({tank})"], dtype=float)
+                at = np.concatenate([crossings(time, wave, wave[0], edge) for edge in ("rise", "fall")])
+                at = at[(at >= start) & (at < start + span)]
+                if at.size < least:
+                    raise MeasureError(f"coupled levels: {tank} passes its rest level {at.size} times in "
+                                       f"{span * 1e9:.3g} ns at {node}, need {least}")
+                samples.append(np.interp(at, time, np.asarray(trace[f"v({node})"], dtype=float)))
+            means.append(float(np.mean(np.concatenate(samples))))
+        values[node] = means[0]
+        drift = max(drift, abs(means[0] - means[1]))
+    return values, drift

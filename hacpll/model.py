@@ -202,11 +202,11 @@ REGISTERS = {
     "amp_target":    (7, 3),
     "trim_step":     (3, 8),
     "win_len":       (128, 9),
-    "ki_acq":        (8, 8),
+    "ki_acq":        (4, 8),
     "ki_trk":        (1, 8),
     "shift_preload": (38, 8),
     "sum_limit":     (16, 10),
-    "run_limit":     (16, 6),
+    "run_limit":     (40, 6),
     "span_acq":      (3, 8),
     "span_trk":      (2, 8),
     "lol_limit":     (64, 10),
@@ -708,6 +708,22 @@ def place(params, coarse, code, units, error_hz=0.0, fraction=0.0):
     return placed
 
 
+# Reference cycles from a detector sample to the code it moves, at most: the
+# retiming flop, the decision flop at pll_ctrl's input and the integral
+# register, with dec_d waiting one cycle longer for its control edge.
+INTEGRAL_LATENCY = 4
+
+
+def stability_ratio(params, regs=None, tracking=False):
+    """K_I (D + 2) over the gear's prop half-step, at the fine code where the steps were
+    measured; the loop rule holds at 1 or less."""
+    regs = registers(regs)
+    gain = regs["ki_trk"] if tracking else regs["ki_acq"]
+    units = bin(TRACKING if tracking else ACQUISITION).count("1")
+    integral = gain / FRACTION * params.sub_step_hz
+    return integral * (INTEGRAL_LATENCY + 2) / (units * params.prop_step_hz / 2)
+
+
 def mean_units(regs, tracking):
     return 0.5 * bin(TRACKING if tracking else ACQUISITION).count("1")
 
@@ -751,6 +767,188 @@ def limit_cycle(params, rest_code, fraction, cycles=4096, settle=4096, regs=None
     loop = Loop(placed, regs, coarse=coarse, code=rest_code, phase_s=phase_s, tracking=True)
     trace = loop.run(settle + cycles)
     return np.asarray(trace.excess[-2 * cycles:]), loop
+
+
+def limit_cycles(params, rest_code, fractions, phases, cycles=4096, settle=4096, regs=None, coarse=16,
+                 span=64):
+    """limit_cycle at every pair of lock-point fraction and start phase, run side by side.
+
+    Each run is the same as limit_cycle's clock for clock, plant, decision
+    flops, integral and lock detector alike, in arrays. Returns the DCO
+    timing error over the last `cycles` cycles as samples[fraction, phase,
+    2 cycles] and the losses of lock of each run. Codes are looked up in a
+    table `span` sub codes either side of rest_code; a run that leaves it
+    fails."""
+    regs = dict(regs or {})
+    regs["start_gear"] = 1
+    regs = registers(regs)
+    fractions = np.atleast_1d(np.asarray(fractions, dtype=float))
+    phases = np.atleast_1d(np.asarray(phases, dtype=float))
+    if fractions.ndim != 1 or phases.ndim != 1 or not fractions.size or not phases.size:
+        raise ModelError("limit_cycles needs fractions and phases as flat lists")
+    if not (np.all(np.isfinite(fractions)) and np.all(np.isfinite(phases))):
+        raise ModelError("limit_cycles needs finite fractions and phases")
+    cycles, settle = int(cycles), int(settle)
+    if cycles < 1 or settle < 0:
+        raise ModelError("limit_cycles needs at least one cycle")
+    shape = (fractions.size, phases.size)
+    lanes = fractions.size * phases.size
+
+    # frequency of every code near the rest, for each fraction's placement
+    rest_code = int(rest_code)
+    low = max(rest_code - span, 0)
+    high = min(rest_code + span, TOP // FRACTION)
+    frequencies = np.empty((fractions.size, high - low + 1))
+    unit_steps = np.empty_like(frequencies)
+    for row, fraction in enumerate(fractions):
+        placed = place(params, coarse, rest_code, mean_units(regs, True), fraction=float(fraction))
+        cells = fine_cells(placed)
+        for column, code in enumerate(range(low, high + 1)):
+            fine, sub = divmod(code, SUB_STEPS)
+            here = dco_frequency(placed, coarse, fine, sub, 0, cells)
+            frequencies[row, column] = here
+            unit_steps[row, column] = dco_frequency(placed, coarse, fine, sub, 1, cells) - here
+    lane_frequencies = np.repeat(frequencies, phases.size, axis=0)
+    lane_unit_steps = np.repeat(unit_steps, phases.size, axis=0)
+    lane = np.arange(lanes)
+    release = -np.tile(phases, fractions.size) * F_TARGET
+
+    # plant, held and then released on the first step
+    fine0, sub0 = divmod(rest_code, SUB_STEPS)
+    accumulator = np.full(lanes, (min(fine0, FINE_CELLS) * SUB_STEPS + sub0) * FRACTION, dtype=np.int64)
+    units = np.full(lanes, bin(TRACKING).count("1"), dtype=np.int64)
+    f_codes = lane_frequencies[lane, (accumulator >> 4) - low]
+    f_prop = lane_unit_steps[lane, (accumulator >> 4) - low] * units
+    excess = np.zeros(lanes)
+    sample = np.ones(lanes, dtype=np.int64)
+    dec = np.ones(lanes, dtype=np.int64)
+    dec_d = np.ones(lanes, dtype=np.int64)
+    half = T_REF / 2
+    state_offset = (0.2e-9 + 0.0) * F_TARGET
+
+    # control
+    tracking = np.ones(lanes, dtype=bool)
+    searching = np.zeros(lanes, dtype=bool)
+    run_clocks = np.zeros(lanes, dtype=np.int64)
+    flop_dec = np.zeros(lanes, dtype=np.int64)
+    flop_dec_d = np.zeros(lanes, dtype=np.int64)
+    sync = [np.zeros(lanes, dtype=np.int64), np.zeros(lanes, dtype=np.int64)]
+    losses = np.zeros(lanes, dtype=np.int64)
+    research = bool(not regs["manual"] and regs["lol_search"])
+    detector = _LockDetectorArrays(lanes)
+
+    samples = np.empty((lanes, 2 * cycles))
+    for cycle in range(1, settle + cycles + 1):
+        excess = excess + (f_codes + dec * f_prop - F_TARGET) * half
+        dec_d, dec = dec, sample
+        midpoint = excess
+        excess = excess + (f_codes + dec * f_prop - F_TARGET) * half
+        if cycle == 1:
+            excess = release.copy()
+        wrapped = (excess + DIVIDE / 2) % DIVIDE - DIVIDE / 2
+        theta = -wrapped / F_TARGET - 0.0
+        sample = (theta + 0.0 > params.offset_s).astype(np.int64)
+        state = (STATES // 2 + np.floor((excess + state_offset) / DCO_A_STATE).astype(np.int64)) % STATES
+
+        if cycle % 2 == 0:
+            active = ~searching
+            now_dec, now_dec_d = flop_dec, flop_dec_d
+            flop_dec = np.where(active, dec, flop_dec)
+            flop_dec_d = np.where(active, dec_d, flop_dec_d)
+            integrate = active & (run_clocks >= Control.INTEGRATE_AFTER)
+            detect = active & (run_clocks >= Control.DETECT_AFTER)
+            shift = detect & ~tracking & detector.lock_event
+            loss = detect & tracking & (detector.slip | detector.sum_loss)
+            gain = np.where(tracking, regs["ki_trk"], regs["ki_acq"])
+            span_limit = np.where(tracking, regs["span_trk"], regs["span_acq"])
+            window_mean = detector.window_mean.copy()
+            detector.clock(active, detect, shift | loss, now_dec, now_dec_d, accumulator >> 4, sync[1], regs,
+                           span_limit, accumulator)
+            step = np.where((now_dec == 1) & (now_dec_d == 1), 2 * gain,
+                            np.where((now_dec == 0) & (now_dec_d == 0), -2 * gain, 0))
+            remove = loss & (not research)
+            offset = np.where(shift, regs["shift_preload"], np.where(remove, -regs["shift_preload"], 0))
+            base = np.where(shift, window_mean, accumulator + step)
+            accumulator = np.where(integrate, np.clip(base + offset, 0, TOP), accumulator)
+            sync = [np.where(active, state, sync[0]), np.where(active, sync[0], sync[1])]
+            run_clocks = np.where(active & (run_clocks != 7), run_clocks + 1, run_clocks)
+
+            tracking = np.where(shift, True, np.where(loss, False, tracking))
+            losses += loss
+            lost = loss & research
+            searching |= lost
+            run_clocks = np.where(lost, 0, run_clocks)
+            units = np.where(shift, bin(TRACKING).count("1"),
+                             np.where(lost, 0, np.where(loss, bin(ACQUISITION).count("1"), units)))
+
+            index = (accumulator >> 4) - low
+            if index.min() < 0 or index.max() > high - low:
+                raise ModelError(f"limit_cycles: a run left the code table (codes {low} to {high})")
+            f_codes = lane_frequencies[lane, index]
+            f_prop = lane_unit_steps[lane, index] * units
+
+        if cycle > settle:
+            column = 2 * (cycle - settle - 1)
+            samples[:, column] = midpoint / F_TARGET
+            samples[:, column + 1] = excess / F_TARGET
+    return samples.reshape(shape + (2 * cycles,)), losses.reshape(shape)
+
+
+class _LockDetectorArrays:
+    """LockDetector over many runs at once, for limit_cycles."""
+
+    def __init__(self, lanes):
+        zeros = lambda: np.zeros(lanes, dtype=np.int64)  # noqa: E731
+        false = lambda: np.zeros(lanes, dtype=bool)      # noqa: E731
+        self.count, self.sum, self.code_min, self.code_max = zeros(), zeros(), zeros(), zeros()
+        self.reference, self.run_length, self.run_value = zeros(), zeros(), zeros()
+        self.level_sum, self.window_mean = zeros(), zeros()
+        self.window_ok, self.previous_pass = false(), false()
+        self.window_end, self.window_pass, self.lock_event = false(), false(), false()
+        self.sum_loss, self.slip = false(), false()
+
+    def clock(self, active, enable, restart, dec, dec_d, code, index, regs, span_limit, level):
+        first = self.count == 0
+        last = self.count + 1 >= regs["win_len"]
+        sum_now = np.where(first, 0, self.sum) + np.where(dec_d == 1, 1, -1) + np.where(dec == 1, 1, -1)
+        min_now = np.where(first | (code < self.code_min), code, self.code_min)
+        max_now = np.where(first | (code > self.code_max), code, self.code_max)
+
+        run_old = np.where((self.run_length != 0) & (dec_d == self.run_value),
+                           np.minimum(self.run_length + 1, 63), 1)
+        run_new = np.where(dec == dec_d, np.minimum(run_old + 1, 63), 1)
+        run_fail = (run_old > regs["run_limit"]) | (run_new > regs["run_limit"])
+
+        deviation = (index - self.reference) % STATES
+        slip_now = ~first & (deviation != 0) & (deviation != 1) & (deviation != STATES - 1)
+
+        mean_shift = max(regs["win_len"].bit_length() - 1, 0)
+        mean_in = self.count + (1 << mean_shift) >= regs["win_len"]
+        level_now = np.where(first, 0, self.level_sum) + np.where(mean_in, level, 0)
+
+        ok_now = (first | self.window_ok) & ~run_fail & ~slip_now
+        pass_now = last & ok_now & (np.abs(sum_now) <= regs["sum_limit"]) & (max_now - min_now <= span_limit)
+
+        clear = active & (~enable | restart)
+        run = active & enable & ~restart
+        keep = lambda new, old: np.where(run, new, old)  # noqa: E731
+        self.reference = keep(np.where(first | slip_now, index, self.reference), self.reference)
+        self.lock_event = np.where(clear, False, keep(pass_now & self.previous_pass, self.lock_event))
+        self.previous_pass = np.where(clear, False, keep(np.where(last, pass_now, self.previous_pass),
+                                                         self.previous_pass))
+        self.window_mean = keep(np.where(last, level_now >> mean_shift, self.window_mean), self.window_mean)
+        self.count = np.where(clear, 0, keep(np.where(last, 0, self.count + 1), self.count))
+        self.sum = keep(sum_now, self.sum)
+        self.code_min, self.code_max = keep(min_now, self.code_min), keep(max_now, self.code_max)
+        self.window_ok = np.where(clear, False, keep(ok_now, self.window_ok))
+        self.run_length = np.where(clear, 0, keep(run_new, self.run_length))
+        self.run_value = keep(dec, self.run_value)
+        self.level_sum = keep(level_now, self.level_sum)
+        self.window_end = np.where(clear, False, keep(last, self.window_end))
+        self.window_pass = np.where(clear, False, keep(pass_now, self.window_pass))
+        self.sum_loss = np.where(clear, False, keep(last & (np.abs(sum_now) > regs["lol_limit"]),
+                                                    self.sum_loss))
+        self.slip = np.where(clear, False, keep(slip_now, self.slip))
 
 
 def peak_to_peak(samples):
@@ -823,7 +1021,8 @@ def quarter_samples(half_samples):
 
 SAR_STEPS    = 6
 SHORT_STEPS  = 3               # short search of each higher setting (rtl/amp_trim.sv SHORT_BITS)
-BAND_WINDOWS = 12              # coarse SAR 5, neighbour check 2, fine steps 5 (rtl/band_search.sv)
+COARSE_WINDOWS = 5             # coarse SAR trials, a quarter of count_len each (rtl/band_search.sv)
+BAND_WINDOWS = 5               # neighbour check 2 and fine steps 3, count_len each
 START_CLOCKS = 3               # reset synchroniser and the load clock
 SEARCH_LEAD  = 3               # released dividers before the band search (rtl/sequencer.sv)
 RESTART_HOLD = 2               # dividers held before acquisition
@@ -836,12 +1035,14 @@ def fixed_phases(regs=None):
     setting up to amp_target searched from the one below."""
     regs = registers(regs)
     step = max(regs["trim_step"], 2)
+    gap = max(regs["count_gap"], 2)
     searches = regs["amp_target"] if regs["knee_enable"] else 0
     return {
         "start": START_CLOCKS + regs["start_wait"],
         "trim": SAR_STEPS * step,
         "knee": searches * SHORT_STEPS * step,
-        "band_search": SEARCH_LEAD + BAND_WINDOWS * (regs["count_len"] + max(regs["count_gap"], 2)),
+        "band_search": SEARCH_LEAD + COARSE_WINDOWS * (max(regs["count_len"] >> 2, 1) + gap)
+                       + BAND_WINDOWS * (regs["count_len"] + gap),
         "restart": RESTART_HOLD,
     }
 

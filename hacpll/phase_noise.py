@@ -28,6 +28,53 @@ BOLTZMANN = 1.380649e-23
 
 
 # ============================================================================
+# Operating point
+# ============================================================================
+
+def knee_selection(swing_of, levels, cap, knee=True, short_bits=3, bits=6):
+    """(setting, tail code) that amp_trim's start-up ends on, with the swing
+    swing_of(code, level) read by an ideal comparator at each setting's level.
+
+    Setting 0 (the cap alone without knee selection) takes a full SAR from the
+    top bit. Each higher setting takes a short SAR over the 2^short_bits codes
+    above the code below it. A setting is kept while its step is below twice
+    the step at setting 1 plus one code (at setting 2) or the sum of the first two steps
+    (above it), and setting 1 only needs to be reached. A result on the
+    window's top or on the top code is a setting that the tail cannot reach.
+    The first setting that fails ends the selection on the one below."""
+    top = (1 << bits) - 1
+    window = 1 << short_bits
+
+    def high(code, setting):
+        return code > top or swing_of(code, levels[setting]) >= levels[setting]
+
+    setting = 0 if knee else cap
+    kept = 0
+    for bit in reversed(range(bits)):
+        if not high(kept | 1 << bit, setting):
+            kept |= 1 << bit
+    if not knee or kept == top or cap == 0:
+        return setting, kept
+
+    previous, first_step, limit = kept, 0, 0
+    for setting in range(1, cap + 1):
+        kept = 0
+        for bit in reversed(range(short_bits)):
+            if not high(previous + (kept | 1 << bit), setting):
+                kept |= 1 << bit
+        result = previous + kept
+        reached = result != top and kept != window - 1
+        if not ((reached and kept < limit) or (setting == 1 and reached)):
+            return setting - 1, previous
+        if setting == 1:
+            first_step, limit = kept, 2 * kept + 1
+        elif setting == 2:
+            limit = first_step + kept
+        previous = result
+    return cap, previous
+
+
+# ============================================================================
 # ngspice raw files
 # ============================================================================
 

@@ -92,9 +92,11 @@ module amp_trim (
     // Setting 0 (or amp_target without knee selection) takes a full 6-step
     // SAR. Each higher setting takes a short SAR from the code below. A
     // setting is kept while its code step is below twice the step in the
-    // current-limited region: twice the first step at setting 2, and the sum
-    // of the first two above it. Steps are whole codes, two or three at the
-    // lowest settings, so the sum halves the quantisation of one step. A step
+    // current-limited region: twice the first step plus one code at setting
+    // 2, and the sum of the first two above it. Steps are whole codes, two or
+    // three at the lowest settings, so a single first step carries a whole
+    // code of quantisation; at setting 2 that code is allowed for, and above
+    // it the sum halves the quantisation of one step. A step
     // equal to the limit has the knee inside it and is not kept, because the
     // limiter bends the curve gradually and at the fast corner every step up
     // to the top setting stayed within an inclusive limit. The first setting
@@ -162,7 +164,7 @@ module amp_trim (
                 // next setting, searched from this code
                 if (setting == 3'd1) begin
                     first_step <= step;
-                    limit      <= {step, 1'b0};
+                    limit      <= {step, 1'b1};
                 end else if (setting == 3'd2) begin
                     limit      <= {1'b0, first_step} + {1'b0, step};
                 end

@@ -33,6 +33,11 @@ module band_search (
     localparam logic [5:0] FINE_MID   = 6'd16;
     localparam logic [3:0] SUB_MID    = 4'd8;
 
+    // The neighbour check's count makes the first fine correction and a
+    // count is about one cell, so three fine windows are enough from half a
+    // band away, for fine steps of 1.6 to 2.6 MHz against a 2.44 MHz count.
+    localparam logic [2:0] FINE_LAST  = 3'd2;
+
     typedef enum logic [1:0] {
         IDLE      = 2'd0,
         COARSE    = 2'd1,
@@ -66,11 +71,18 @@ module band_search (
     // clocks are the state synchroniser's, so a gap below two would count
     // states taken before the change.
     //
+    // The coarse trials use only the sign of the error, and a band is about
+    // 30 MHz, so they count a quarter of count_len (9.8 MHz a count at 64).
+    // A trial within a count of the target can take either side, which still
+    // ends on the band nearest the target or the one below it, as the
+    // neighbour check expects.
+    //
     // At lock the state advances 32 steps a control clock, which is 0 modulo
     // 16, so the signed 4-bit difference of two samples is the advance's
     // error in 2.5 GHz cycles, unwrapped while the DCO is within 25 % of its
     // target. The sum saturates at 127 counts, far beyond any band's reach.
     logic        [7:0] gap;
+    logic        [7:0] coarse_len;
     logic              window_end;
     logic        [3:0] sample;
     logic        [3:0] advance;
@@ -78,6 +90,7 @@ module band_search (
     logic signed [7:0] error_now;
 
     assign gap        = (count_gap < 8'd2) ? 8'd2 : count_gap;
+    assign coarse_len = (count_len < 8'd4) ? 8'd1 : count_len >> 2;
     assign window_end = busy && !stop && counting && (remaining <= 8'd1);
     assign sample     = valid ? index : last_index;
     assign advance    = sample - last_index;
@@ -166,7 +179,7 @@ module band_search (
 
                 FINE: begin
                     fine_next = fine_moved;
-                    if (step == 3'd4)
+                    if (step == FINE_LAST)
                         failed = unconverged;
                 end
 
@@ -219,7 +232,7 @@ module band_search (
                 sum <= error_now;
                 if (!counting && remaining <= 8'd1) begin
                     counting  <= 1'b1;
-                    remaining <= count_len;
+                    remaining <= (stage == COARSE) ? coarse_len : count_len;
                 end else begin
                     remaining <= remaining - 8'd1;
                 end
@@ -256,7 +269,7 @@ module band_search (
                     end
 
                     FINE: begin
-                        if (step == 3'd4) begin
+                        if (step == FINE_LAST) begin
                             stage   <= IDLE;
                             busy    <= 1'b0;
                             done    <= 1'b1;

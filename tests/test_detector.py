@@ -3,6 +3,7 @@
 # ============================================================================
 
 import random
+from pathlib import Path
 
 import pytest
 
@@ -232,3 +233,56 @@ def test_read_spectra_garbled_fails(tmp_path, text, message):
 def test_read_spectra_missing_file_fails(tmp_path):
     with pytest.raises(DetectorError, match="cannot read"):
         detector.read_spectra(tmp_path / "none.txt", ["onoise_a"])
+
+
+# ============================================================================
+# Drive copied from pll_core
+# ============================================================================
+
+ROOT = Path(__file__).resolve().parent.parent
+DRIVE_DEVICES = ["XM709", "XM710", "XM711", "XM001", "XM003", "XM714", "XM715"] + [f"XMB{n}" for n in range(1, 13)]
+
+
+def geometry(text, name):
+    """Type and sizes of one device line, by its instance name, in a netlist text."""
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+    if len(found) != 1:
+        raise AssertionError(f"{len(found)} lines of {name}")
+    return [word for word in found[0] if "=" in word or word.startswith("sg13_")]
+
+
+def drive_copies():
+    sources = detector.SOURCES.format(period=detector.PERIOD, fb_source=detector.FB_EDGE)
+    return {"hacpll.detector": sources, "benches/bbpd.sp": (ROOT / "benches/bbpd.sp").read_text()}
+
+
+@pytest.mark.parametrize("name", DRIVE_DEVICES)
+def test_fb_drive_copies_div16(name):
+    divider = (ROOT / "circuits/div16_tspc.sp").read_text()
+    for where, text in drive_copies().items():
+        assert geometry(text, name) == geometry(divider, name), where
+
+
+def test_ref_drive_copies_pll_core():
+    core = (ROOT / "circuits/pll_core.sp").read_text()
+    cells = {line.split()[0].lower(): line.split()[-1] for line in core.splitlines()
+             if line.split()[:1] and line.split()[0].lower() in ("xrefbuf", "xgluebuf", "xrefinv")}
+    wires = {line.split()[1]: line.split()[3] for line in core.splitlines()
+             if line.startswith("cw_") and line.split()[1] in ("ref", "ref_glue", "fb", "fbb")}
+    assert cells == {"xrefbuf": "sg13g2_buf_2", "xgluebuf": "sg13g2_buf_2", "xrefinv": "sg13g2_inv_1"}
+    assert wires == {"ref": "4f", "ref_glue": "10f", "fb": "4f", "fbb": "4f"}
+    for where, text in drive_copies().items():
+        lines = [line.split() for line in text.splitlines()]
+        assert any(words[:1] == ["Xrefbuf"] and words[-1] == cells["xrefbuf"] for words in lines), where
+        assert any(words[:1] == ["Xgluebuf"] and words[-1] == cells["xgluebuf"] for words in lines), where
+        loads = sorted(words[-1] for words in lines if words[:1] and words[0].startswith("cw_")
+                       and words[0] in ("cw_ref", "cw_glue", "cw_fb", "cw_fbb"))
+        assert loads == sorted(wires.values()), where
+
+
+def test_geometry_of_a_changed_device_differs():
+    divider = (ROOT / "circuits/div16_tspc.sp").read_text()
+    changed = divider.replace("XMB10   fb     fbi     vss    vss sg13_lv_nmos w=1.5u",
+                              "XMB10   fb     fbi     vss    vss sg13_lv_nmos w=3u")
+    assert changed != divider
+    assert geometry(changed, "XMB10") != geometry(divider, "XMB10")

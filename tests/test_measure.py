@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from hacpll.measure import (MeasureError, code_from_bits, code_travel, correction, count_errors,
+from hacpll.measure import (MeasureError, code_from_bits, coupled_levels, code_travel, correction, count_errors,
                             crossings, crossings_smooth, dco_cycles_between, frequency, hold_pp,
                             pair_drift, pair_error_pct, pair_parts, phase_errors, read_wrdata,
                             step_error_pct, swing, worst)
@@ -910,3 +910,58 @@ def test_settle_time_bad_input_raises():
         settle_time(time, time, 9e-9, 1e-9, 0.1)
     with pytest.raises(MeasureError, match="too few"):
         settle_time(time, time, 2.1e-9, 2.2e-9, 0.1)
+
+
+# ============================================================================
+# Start values of AC-coupled nodes
+# ============================================================================
+
+def coupled_trace(offset=0.05, ramp=0.0, swing_p=0.5, cycles=400):
+    """A 5 GHz tank about 1.2 V and two nodes behind capacitors, each swinging with its
+    side about 0.6 V + offset (+ ramp V/s), and a common node with a second harmonic."""
+    time = np.linspace(0, cycles * 0.2e-9, cycles * 64 + 1)
+    phase = 2 * np.pi * 5e9 * time
+    return {"time": time, "v(outp)": 1.2 + swing_p * np.sin(phase), "v(outn)": 1.2 - swing_p * np.sin(phase),
+            "v(a)": 0.6 + offset + ramp * time + 0.1 * np.sin(phase),
+            "v(b)": 0.4 - offset - 0.1 * np.sin(phase),
+            "v(c)": 0.3 + 0.02 * np.cos(2 * phase)}
+
+
+def test_coupled_levels_known_answer():
+    values, drift = coupled_levels(coupled_trace(), {"a": "outp", "b": "outn", "c": None}, 20e-9)
+    assert values["a"] == pytest.approx(0.65, abs=1e-4)
+    assert values["b"] == pytest.approx(0.35, abs=1e-4)
+    # at the tank's rest level the second harmonic is at its peak
+    assert values["c"] == pytest.approx(0.32, abs=1e-4)
+    assert drift == pytest.approx(0.0, abs=1e-6)
+
+
+def test_coupled_levels_worst_drift_in_both_orders():
+    trace = coupled_trace(ramp=1e5)
+    trace["v(b)"] = trace["v(b)"] - 3e5 * trace["time"]
+    for nodes in ({"a": "outp", "b": "outn"}, {"b": "outn", "a": "outp"}):
+        _, drift = coupled_levels(trace, nodes, 20e-9)
+        assert drift == pytest.approx(3e5 * 20e-9, rel=0.02)
+
+
+def test_coupled_levels_drift():
+    values, drift = coupled_levels(coupled_trace(ramp=1e5), {"a": "outp"}, 20e-9)
+    assert drift == pytest.approx(1e5 * 20e-9, rel=0.02)
+    assert values["a"] == pytest.approx(0.65 + 1e5 * 70e-9, abs=2e-4)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda trace: trace.pop("v(a)"), "no v\\(a\\)"),
+    (lambda trace: trace.update({"v(outp)": np.full_like(trace["time"], 1.2)}), "passes its rest level 0 times"),
+    (lambda trace: trace.update({"time": trace["time"][:1]}), "no time axis"),
+])
+def test_coupled_levels_bad_input_fails(change, message):
+    trace = coupled_trace()
+    change(trace)
+    with pytest.raises(MeasureError, match=message):
+        coupled_levels(trace, {"a": "outp"}, 20e-9)
+
+
+def test_coupled_levels_too_short_fails():
+    with pytest.raises(MeasureError, match="do not fit"):
+        coupled_levels(coupled_trace(cycles=100), {"a": "outp"}, 20e-9)

@@ -377,6 +377,65 @@ def test_two_states_are_a_slip():
     assert flags[1]
 
 
+# the loop, settling and lock runs' own registers
+LOOP_REGISTERS = dict(win_len=16, sum_limit=4, lol_limit=20, run_limit=10, span_acq=3, span_trk=1,
+                      ki_acq=4, ki_trk=1, shift_preload=38)
+
+# The transistor loop's acquisition limit cycle: both decisions agree on every
+# clock, so the code moves one sub LSB a clock in a 10-clock pattern.
+ACQUISITION_PATTERN = (0, 0, 1, 0, 1, 1, 0, 1, 0, 1)
+
+
+def acquisition_windows(sum_limit, windows=10):
+    regs = model.registers(dict(LOOP_REGISTERS, sum_limit=sum_limit))
+    detector = model.LockDetector()
+    detector.clock(True, True, 0, 0, 200, model.johnson_state(5), regs, regs["span_acq"])
+    code, passes, locks, sums = 200, 0, 0, []
+    for clock in range(windows * regs["win_len"]):
+        up = ACQUISITION_PATTERN[clock % 10]
+        code += 1 if up else -1
+        detector.clock(True, False, up, up, code, model.johnson_state(5 + (clock % 3 == 1)), regs,
+                       regs["span_acq"], code * model.FRACTION)
+        passes += detector.window_pass
+        locks += detector.lock_event
+        if detector.window_end:
+            sums.append(detector.sum)
+    return passes, locks, sums
+
+
+def reset_window_with_run(length):
+    """One reset-register window with one run of `length` ones, balanced by runs of two zeros."""
+    regs = model.registers()
+    decisions = [1, 0] * 20 + [1] * length + [0, 0, 1] * length
+    decisions += [index % 2 for index in range(2 * regs["win_len"] - len(decisions))]
+    assert abs(sum(2 * bit - 1 for bit in decisions)) <= 2
+    detector = model.LockDetector()
+    detector.clock(True, True, 0, 0, 264, model.johnson_state(8), regs, regs["span_acq"])
+    for clock in range(regs["win_len"]):
+        detector.clock(True, False, decisions[2 * clock + 1], decisions[2 * clock], 264, model.johnson_state(8),
+                       regs, regs["span_acq"])
+    assert detector.window_end
+    return detector.window_pass
+
+
+def test_reset_run_limit_can_fail():
+    limit = model.registers()["run_limit"]
+    assert reset_window_with_run(limit)
+    assert not reset_window_with_run(limit + 1)
+    assert not reset_window_with_run(limit + 2)
+
+
+def test_acquisition_pattern_passes_the_loop_bench_registers():
+    passes, locks, sums = acquisition_windows(LOOP_REGISTERS["sum_limit"])
+    assert sums[:5] == [0, -4, 4, -4, 4]
+    assert (passes, locks) == (10, 9)
+
+
+def test_acquisition_pattern_never_passes_twice_with_sum_limit_two():
+    passes, locks, _ = acquisition_windows(2)
+    assert (passes, locks) == (2, 0)
+
+
 def test_lock_on_a_state_boundary_with_noise():
     # the state sample on fb's own edge dithers between 7 and 8 in lock
     params = Params.nominal()
@@ -434,6 +493,63 @@ def test_carry_error_widens_the_limit_cycle():
     assert worse > 1.5 * exact
 
 
+def test_integral_latency_is_the_booked_one():
+    # fb 1 ns early reads 0 on every edge; from edge n on the detector is forced to 1, and
+    # the first control clock whose step is not -2 ki_acq marks the latency
+    for forced, latency in ((9, 3), (10, 4)):
+        loop = model.Loop(model.place(Params.nominal(), 16, 264, 2), dict(manual=1), code=264, phase_s=-1e-9)
+        codes = {}
+        for _ in range(forced + 8):
+            if loop.cycles == forced - 1:
+                loop.plant._detector = lambda: 1e-9
+            loop.run(1)
+            codes[loop.cycles] = loop.control.integral.accumulator
+        steps = {edge: codes[edge] - codes[edge - 2] for edge in codes if edge - 2 in codes and edge % 2 == 0}
+        assert steps[forced - forced % 2] == -2 * model.registers()["ki_acq"]
+        gain = model.registers()["ki_acq"]
+        first = min(edge for edge, step in steps.items() if edge > forced and step != -2 * gain)
+        assert first - forced == latency
+    assert model.INTEGRAL_LATENCY == 4
+
+
+def test_stability_ratio_known_answer():
+    params = nominal(sub_step_hz=0.15e6, fine_step_hz=2.4e6, prop_step_hz=0.21e6)
+    # 4/16 of 0.15 MHz times 6 over 2 x 0.21 MHz, and 1/16 times 6 over 0.105 MHz
+    assert model.stability_ratio(params) == pytest.approx(0.0375 * 6 / 0.42)
+    assert model.stability_ratio(params, tracking=True) == pytest.approx(0.15e6 / 16 * 6 / 0.105e6)
+    assert model.stability_ratio(params, dict(ki_acq=8)) > 1 > model.stability_ratio(params)
+
+
+def test_limit_cycles_match_limit_cycle_run_for_run():
+    # unequal carries, an offset and a loss of lock, so a swapped lane or a missed loss shows
+    params = nominal(carry_error_hz=(0.0, 0.04e6, 0.3e6), fine_step_hz=2.04e6, offset_s=0.3e-12)
+    fractions, phases = [0.0, 0.5], [-0.7e-12, 30e-12]
+    for regs in (None, dict(manual=1, lol_limit=6, win_len=16, sum_limit=6, span_acq=8, run_limit=12)):
+        samples, losses = model.limit_cycles(params, 31 * 16 + 15, fractions, phases, cycles=600, settle=100,
+                                             regs=regs)
+        assert samples.shape == (2, 2, 1200)
+        for row, fraction in enumerate(fractions):
+            for column, phase in enumerate(phases):
+                alone, loop = model.limit_cycle(params, 31 * 16 + 15, fraction, cycles=600, settle=100,
+                                                regs=regs, phase_s=phase)
+                assert np.array_equal(samples[row, column], alone)
+                assert losses[row, column] == loop.control.losses
+        if regs:
+            assert losses.sum() > 0
+
+
+@pytest.mark.parametrize("fractions, phases", [([], [0.0]), ([0.5], []), ([float("nan")], [0.0]),
+                                               ([[0.5]], [0.0])])
+def test_limit_cycles_refuse_a_garbled_grid(fractions, phases):
+    with pytest.raises(ModelError):
+        model.limit_cycles(Params.nominal(), 264, fractions, phases, cycles=16, settle=16)
+
+
+def test_limit_cycles_fail_outside_their_code_table():
+    with pytest.raises(ModelError):
+        model.limit_cycles(Params.nominal(), 264, [0.5], [0.0], cycles=512, settle=512, span=0)
+
+
 def test_step_response_known_answer():
     params = Params.nominal()
     late = model.step_response(params, 30e-12, 10)
@@ -486,9 +602,11 @@ def test_fixed_phases_at_reset():
     step = max(regs["trim_step"], 2)
     knee = regs["amp_target"] * 3 * step if regs["knee_enable"] else 0
     phases = model.fixed_phases()
+    search = 3 + 5 * (regs["count_len"] // 4 + 2) + 5 * (regs["count_len"] + 2)
     assert phases == {"start": 3 + regs["start_wait"], "trim": 6 * step, "knee": knee,
-                      "band_search": 3 + 12 * (regs["count_len"] + 2), "restart": 2}
-    assert model.fixed_phases(dict(count_len=32, count_gap=2))["band_search"] == 3 + 12 * 34
+                      "band_search": search, "restart": 2}
+    assert model.fixed_phases(dict(count_len=32, count_gap=2))["band_search"] == 3 + 5 * 10 + 5 * 34
+    assert model.fixed_phases(dict(count_len=2, count_gap=6))["band_search"] == 3 + 5 * 7 + 5 * 8
     assert model.fixed_phases(dict(trim_step=20))["trim"] == 120
     assert model.fixed_phases(dict(trim_step=1))["trim"] == 12
     assert model.fixed_phases(dict(knee_enable=1, amp_target=5, trim_step=20))["knee"] == 5 * 3 * 20
@@ -502,6 +620,10 @@ def test_fixed_phases_follow_the_logic():
     hold = int(re.search(r"RESTART_HOLD\s*=\s*3'd(\d+)", sequencer)[1])
     assert model.SHORT_STEPS == short
     assert (model.SEARCH_LEAD, model.RESTART_HOLD) == (lead, hold)
+    search = (ROOT / "rtl/band_search.sv").read_text()
+    fine_last = int(re.search(r"FINE_LAST\s*=\s*3'd(\d+)", search)[1])
+    assert model.BAND_WINDOWS == 2 + fine_last + 1
+    assert re.search(r"coarse_len\s*=.*count_len\s*>>\s*2", search)
 
 
 def test_cold_start_matches_the_plans_count():
@@ -745,3 +867,104 @@ def test_a_start_that_never_locks_gives_a_failing_bound(monkeypatch):
 def test_register_resets_follow_the_rtl():
     for name, (reset, _) in model.REGISTERS.items():
         assert reset == cosim.reset_value(name), name
+
+
+# ============================================================================
+# Model against the logic, clock for clock
+# ============================================================================
+
+def control_stimulus(seed=5):
+    """Seeded dec, dec_d and Johnson words, one a control clock, with stretches that
+    shift, slip, lose lock on the window sum, fail the run test and read a bad word."""
+    rng = np.random.default_rng(seed)
+    decisions, indices = [], []
+
+    def locked(clocks, flip=0.15):
+        # alternating decisions with random flips, the state on one index with boundary dither
+        for _ in range(clocks):
+            last = decisions[-1] if decisions else 0
+            for _ in range(2):
+                last = last if rng.random() < flip else 1 - last
+                decisions.append(last)
+            indices.append(8 + (1 if rng.random() < 0.1 else 0))
+
+    def held(clocks, value):
+        for _ in range(clocks):
+            decisions.extend([value, value])
+            indices.append(8)
+
+    def noisy(clocks):
+        for _ in range(clocks):
+            decisions.extend(int(bit) for bit in rng.integers(0, 2, 2))
+            indices.append(8 + int(rng.integers(-1, 2)))
+
+    locked(120)                     # acquisition windows pass, shift, lock
+    indices[-1] = 11                # a slip in tracking
+    locked(120)                     # back in acquisition, shift and lock again
+    held(24, 1)                     # a window sum beyond lol_limit in tracking
+    noisy(60)                       # acquisition with runs and spans that fail
+    locked(100)
+    indices[-1] = None              # a word outside the Johnson sequence
+    locked(80)
+    held(14, 0)                     # a run beyond run_limit in acquisition
+    locked(100)
+
+    words = []
+    for clock, index in enumerate(indices):
+        dec, dec_d = decisions[2 * clock + 1], decisions[2 * clock]
+        state = 0b0101_0101 if index is None else model.johnson_state(index)
+        words.append((dec, dec_d, state))
+    return words
+
+
+def rtl_trace(words, registers, folder, fine=16, sub=8):
+    import shutil
+    import subprocess
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    stimulus, trace, binary = folder / "stimulus.hex", folder / "trace.txt", folder / "trace.vvp"
+    stimulus.write_text("".join(f"{(dec << 9) | (dec_d << 8) | state:03x}\n" for dec, dec_d, state in words))
+    parameters = dict(registers, preset_fine=fine, preset_sub=sub)
+    flags = [f"-Ptb_control_trace.{name.upper()}={value}" for name, value in parameters.items()]
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests/rtl"), "-s", "tb_control_trace", *flags,
+                    "-o", str(binary), str(ROOT / "tests/rtl/tb_control_trace.sv"), *sources], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+trace={trace}"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and f"TRACE {len(words)} clocks" in done.stdout, done.stdout + done.stderr
+    rows = [tuple(int(value) for value in line.split()) for line in trace.read_text().splitlines()]
+    assert [row[0] for row in rows] == list(range(len(words)))
+    return [row[1:] for row in rows]
+
+
+def model_trace(words, registers, fine=16, sub=8):
+    control = model.Control(dict(registers, manual=1, start_gear=0), coarse=16, fine=fine, sub=sub)
+    rows = []
+    for dec, dec_d, state in words:
+        control.clock(dec, dec_d, state)
+        rows.append((control.integral.accumulator, int(control.tracking), int(control.locked), int(control.lol),
+                     control.prop_en))
+    return rows, control
+
+
+def test_control_matches_the_logic_clock_for_clock(tmp_path):
+    words = control_stimulus()
+    logic = rtl_trace(words, LOOP_REGISTERS, tmp_path)
+    copy, control = model_trace(words, LOOP_REGISTERS)
+    assert len(logic) == len(copy) == len(words)
+    for clock, (rtl_row, model_row) in enumerate(zip(logic, copy)):
+        assert rtl_row == model_row, f"clock {clock}: logic {rtl_row}, model {model_row}"
+
+    # the stream reaches every path it is meant to
+    assert control.shifts >= 3, control.shifts
+    assert control.losses >= 3, control.losses
+    assert any(row[2] for row in copy), "never locked"
+    assert len({row[0] for row in copy}) > 20, "the integral hardly moved"
+
+
+def test_control_trace_catches_a_changed_latency(tmp_path):
+    # the comparison must see one more clock of decision latency in the model
+    words = control_stimulus()
+    logic = rtl_trace(words, LOOP_REGISTERS, tmp_path)
+    copy, _ = model_trace([(0, 0, 0)] + words[:-1], LOOP_REGISTERS)
+    assert any(rtl_row != model_row for rtl_row, model_row in zip(logic, copy))

@@ -10,7 +10,7 @@ import pytest
 
 from hacpll.measure import MeasureError
 from hacpll.phase_noise import (BOLTZMANN, corner, cross, cycle_mean, cycle_power, dbc, delays, density,
-                                evaluate, fourier, harmonics, isf, isf_rms, kick_phases, nyquist,
+                                evaluate, fourier, harmonics, isf, isf_rms, kick_phases, knee_selection, nyquist,
                                 phase_shifts, read_raw)
 
 F0     = 5e9
@@ -286,3 +286,77 @@ def test_kick_without_a_settled_tail_fails():
 def test_bad_input_fails(call):
     with pytest.raises(MeasureError):
         call()
+
+
+# ============================================================================
+# Knee selection
+# ============================================================================
+
+LEVELS = [0.45 + 0.10 * setting for setting in range(8)]
+
+
+def plateau(knee_code, slope=0.02, floor=0.2, bend=0.2):
+    """Swing against tail code: linear up to the knee, then a fifth of the slope."""
+    def swing_of(code, level=None):
+        rising = floor + slope * min(code, knee_code)
+        return rising + bend * slope * max(code - knee_code, 0)
+    return swing_of
+
+
+def test_knee_selection_stops_below_the_plateau():
+    # 5 codes a setting up to code 40 (swing 1.0 V), then 25 codes a setting
+    setting, code = knee_selection(plateau(40), LEVELS, cap=7)
+    assert setting == 5
+    assert plateau(40)(code) < LEVELS[5] <= plateau(40)(code + 1)
+
+
+def test_knee_selection_moves_with_the_knee_in_both_directions():
+    low, _ = knee_selection(plateau(30), LEVELS, cap=7)
+    high, _ = knee_selection(plateau(50), LEVELS, cap=7)
+    assert low == 3
+    assert high == 7
+
+
+def test_knee_selection_keeps_the_cap():
+    setting, code = knee_selection(plateau(63), LEVELS, cap=4)
+    assert setting == 4
+    assert code == 32
+
+
+def test_knee_selection_without_knee_trims_the_cap():
+    setting, code = knee_selection(plateau(40), LEVELS, cap=3, knee=False)
+    assert setting == 3
+    assert plateau(40)(code) < LEVELS[3] <= plateau(40)(code + 1)
+
+
+def test_knee_selection_reads_only_the_trial_codes():
+    seen = []
+
+    def swing_of(code, level):
+        seen.append(code)
+        return plateau(40)(code)
+
+    knee_selection(swing_of, LEVELS, cap=7)
+    # six full trials, then three for each of the six settings tried above
+    assert len(seen) == 6 + 3 * 6
+    assert max(seen) <= 63
+
+
+def test_knee_selection_with_a_swing_that_never_reaches():
+    assert knee_selection(lambda code, level: 0.1, LEVELS, cap=7) == (0, 63)
+
+
+def stepped(codes):
+    """Swing against code through the given trimmed code at each setting, linear between them."""
+    def swing_of(code, level):
+        return float(np.interp(code, [0, *codes], [0.0, *LEVELS[:len(codes)]]))
+    return swing_of
+
+
+def test_knee_selection_allows_one_code_of_quantisation_at_setting_2():
+    # steps of 2 then 4 codes stay in the current-limited region, 2 then 5 do not
+    kept, _ = knee_selection(stepped([13, 15, 19, 22, 25, 28, 31, 34]), LEVELS, cap=7)
+    stopped, code = knee_selection(stepped([13, 15, 20, 23, 26, 29, 32, 35]), LEVELS, cap=7)
+    assert kept > 2
+    assert (stopped, code) == (1, 14)
+    assert kept == 7

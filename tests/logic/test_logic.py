@@ -158,9 +158,12 @@ async def gear_shift(dut):
     assert shift is not None and shift < locked, "no shift before lock"
     assert record.prop_en[shift - 1] == 0b1111 and record.prop_en[shift] == 0b0001, "prop units at the shift"
 
-    # The accumulator takes the preload plus that clock's decisions.
-    jump = record.code[shift] - record.code[shift - 1] - 38
-    assert jump in (-16, 0, 16), f"integral moved {jump + 38}/16 at the shift, not the preload"
+    # The accumulator takes the last window's mean plus the preload. The mean
+    # is over the window's last 128 clocks, whose levels are the accumulator
+    # before each of them, and the window ends on the clock before the shift.
+    mean = sum(record.code[shift - 129:shift - 1]) >> 7
+    assert record.code[shift] == mean + 38, \
+        f"integral took {record.code[shift]}/16 at the shift, not the window mean {mean}/16 plus the preload"
 
     # Without the preload the three parked units leave a 0.3 MHz step, which
     # the tracking integral takes out over some 40 cycles while fb swings 5
@@ -235,10 +238,10 @@ async def loss_before_lock(dut):
 # ============================================================================
 # Acquisition exit with detector noise
 # ============================================================================
-# Settled, the acquisition gear's integral (half a sub LSB a decision) spans
-# 2 sub LSB a window at the planned 0.2 ps of detector noise, and 2 to 4 at
-# 0.5 ps, so span_acq is 3. A preset start on the lock code at 0.5 ps must
-# pass every window's span test and shift after the first two windows.
+# Settled, the acquisition gear's integral (a quarter sub LSB a decision)
+# spans 1 to 2 sub LSB a window at 0.5 ps of detector noise, against span_acq
+# 3. A preset start on the lock code at 0.5 ps must pass every window's span
+# test and shift after the first two windows.
 
 @cocotb.test()
 @cocotb.parametrize(seed=[1, 2])

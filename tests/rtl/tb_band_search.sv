@@ -78,6 +78,11 @@ module tb_band_search;
     // ------------------------------------------------------------------------
     int clocks;
 
+    // five coarse trials of a quarter count_len, then five windows of count_len
+    function automatic int schedule(input int length, input int gap);
+        schedule = 5 * (((length >> 2) == 0 ? 1 : (length >> 2)) + gap) + 5 * (length + gap) + 1;
+    endfunction
+
     task automatic search(output int elapsed);
         @(negedge clk);
         start = 1'b1;
@@ -104,6 +109,7 @@ module tb_band_search;
     real error_hz;
     real scales[] = '{0.945, 0.96, 0.98, 1.0, 1.02, 1.04, 1.066};
     real steps[]  = '{1.6e6, 2.0e6, 2.42e6, 2.6e6};
+    real near[]   = '{8.0e6, -8.0e6, 9.5e6, -9.5e6};
     bit  sweep_ok;
     int  worst_scale;
     real worst_error;
@@ -122,8 +128,8 @@ module tb_band_search;
                  error_hz / 1e6, clocks);
         check(done && !no_band && !busy, "nominal search finds a band");
         check($abs(error_hz) < 3.0e6, $sformatf("nominal hand-over within 3 MHz (%.3f MHz)", error_hz / 1e6));
-        check(clocks == 12 * (64 + 2) + 1, $sformatf("twelve windows of count_len + count_gap clocks, done on the next (%0d)", clocks));
-        check(sets == 13, $sformatf("codes set at the start and after each window (%0d)", sets));
+        check(clocks == schedule(64, 2), $sformatf("five quarter and five whole windows with their gaps, done on the next (%0d)", clocks));
+        check(sets == 11, $sformatf("codes set at the start and after each window (%0d)", sets));
         check(sub == 8 && band == coarse, "sub at mid-code, band reports the coarse code");
         check(coarse == 16, $sformatf("nominal tank lands on band 16 (%0d)", coarse));
 
@@ -187,6 +193,17 @@ module tb_band_search;
               $sformatf("target halfway between 48 MHz bands: band %0d fine %0d, %.3f MHz", coarse, fine, error_hz / 1e6));
         band_hz = 30.0e6;
         base_hz = 4.487e9;
+        // Band 16 sits 8 MHz above and then below the target, inside one
+        // coarse count (9.8 MHz) but beyond a fine count.
+        foreach (near[k]) begin
+            base_hz = 4.487e9 + near[k];
+            search(clocks);
+            error_hz = frequency(coarse, fine, sub) - TARGET;
+            check(!no_band && $abs(error_hz) < 3.0e6 && (coarse == 16 || coarse == 15),
+                  $sformatf("band 16 %.1f MHz off the target: band %0d fine %0d, %.3f MHz",
+                            near[k] / 1e6, coarse, fine, error_hz / 1e6));
+        end
+        base_hz = 4.487e9;
 
         // --------------------------------------------------------------------
         // Starting fine code
@@ -214,7 +231,7 @@ module tb_band_search;
         search(clocks);
         check(done && no_band && coarse == 16 && fine == 16 && sub == 8,
               $sformatf("every band too slow: no band, codes at mid-scale (coarse %0d fine %0d sub %0d)", coarse, fine, sub));
-        check(clocks == 12 * 66 + 1, "no-band search keeps the schedule");
+        check(clocks == schedule(64, 2), "no-band search keeps the schedule");
         scale = 1.16;
         search(clocks);
         check(done && no_band && coarse == 16 && fine == 16 && sub == 8,
@@ -229,16 +246,16 @@ module tb_band_search;
         count_len = 8'd128;
         search(clocks);
         error_hz = frequency(coarse, fine, sub) - TARGET;
-        check(!no_band && $abs(error_hz) < 3.0e6 && clocks == 12 * 130 + 1,
+        check(!no_band && $abs(error_hz) < 3.0e6 && clocks == schedule(128, 2),
               $sformatf("count_len 128: %.3f MHz in %0d clocks", error_hz / 1e6, clocks));
         count_len = 8'd64;
         count_gap = 8'd0;
         search(clocks);
-        check(clocks == 12 * 66 + 1, $sformatf("count_gap below 2 runs as 2 (%0d clocks)", clocks));
+        check(clocks == schedule(64, 2), $sformatf("count_gap below 2 runs as 2 (%0d clocks)", clocks));
         count_gap = 8'd6;
         search(clocks);
         error_hz = frequency(coarse, fine, sub) - TARGET;
-        check(!no_band && $abs(error_hz) < 3.0e6 && clocks == 12 * 70 + 1, "count_gap 6 adds four clocks a window");
+        check(!no_band && $abs(error_hz) < 3.0e6 && clocks == schedule(64, 6), "count_gap 6 adds four clocks a window");
         count_gap = 8'd2;
 
         // --------------------------------------------------------------------

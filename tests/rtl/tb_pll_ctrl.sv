@@ -460,7 +460,8 @@ module tb_pll_ctrl;
             if (div_rst || prop_en != 4'b0000 || dut.integrate || dut.detect)
                 run_clock = -1;
         end
-        check(fine_count == 12 * (16 + 2) + 1, $sformatf("twelve windows of count_len + count_gap (%0d falling edges)", fine_count));
+        check(fine_count == 5 * (4 + 2) + 5 * (16 + 2) + 1,
+              $sformatf("five coarse windows of count_len / 4 and five of count_len, each with count_gap (%0d falling edges)", fine_count));
         check(run_clock != -1, "loop frozen and dividers running through the search");
         check(sub == 4'd8 && !dut.no_band, "search ends with sub at mid-code and a band");
         @(negedge clk);

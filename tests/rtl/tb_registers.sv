@@ -53,7 +53,7 @@ module tb_registers;
     logic [7:0]  addresses[8] = '{REG_CTRL, REG_PRESET, REG_TRIM, REG_SEARCH,
                                   REG_GAIN, REG_WINDOW, REG_LIMIT, REG_SPAN};
     logic [31:0] resets[8]    = '{32'h0000_001c, 32'h2000_1010, 32'h0007_0350, 32'h0000_0240,
-                                  32'h0026_0108, 32'h0010_0080, 32'h0040_0010, 32'h0000_0203};
+                                  32'h0026_0104, 32'h0028_0080, 32'h0040_0010, 32'h0000_0203};
     logic [31:0] masks[8]     = '{32'h0000_001f, 32'h3f0f_3f1f, 32'h0007_ffff, 32'h003f_ffff,
                                   32'h00ff_ffff, 32'h003f_01ff, 32'h03ff_03ff, 32'h0000_ffff};
     string       names[8]     = '{"CTRL", "PRESET", "TRIM", "SEARCH", "GAIN", "WINDOW", "LIMIT", "SPAN"};

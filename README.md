@@ -27,9 +27,9 @@ Each block is one hand-written subcircuit in `circuits/`; `circuits/pll_core.sp`
 | dco_core | `circuits/dco_core.sp` | cross-coupled NMOS pair, amplitude limiter that sets the plateau knee near 0.95 V of differential peak, 6-bit tail DAC switched below the tank outside its filtered low-overdrive mirror gate, 5-bit MIM coarse bank, 32 fine cells, 4-bit sub bank and 4 prop units on the fine node of their side |
 | div2_cml | `circuits/div2_cml.sp` | two CML latches, AC-coupled clock pair, reset |
 | div16_tspc | `circuits/div16_tspc.sp` | CML-to-CMOS input stage, 8-stage TSPC Johnson counter, reset, fb/fbb and buffered state |
-| bbpd | `circuits/bbpd.sp` | ref and fb racing into one StrongARM through identical buffers, NOR latch, retiming flops |
+| bbpd | `circuits/bbpd.sp` | ref and fb racing into one StrongARM through identical buffers, NOR latch, retiming flops; in pll_core its ref pin has a buffer of its own, loaded like fb |
 | bias | `circuits/bias.sp` | constant-gm reference with start-up and enable, 50, 50 and 20 uA outputs |
-| peakdet | `circuits/peakdet.sp` | AC-coupled peak detector with replica, 8-level rppd ladder, clocked comparator |
+| peakdet | `circuits/peakdet.sp` | AC-coupled peak detector with replica, 8-level rppd ladder on a V_BE plus delta-V_BE reference of the kit's pnp, comparator clocked on the falling control edge |
 | clkbuf | `circuits/clkbuf.sp` | AC-coupled gain pair, differential-to-single-ended stage and CMOS driver with duty loop, into 50 fF |
 | pll_ctrl | `rtl/*.sv` | start-up sequencer, amplitude trim with knee selection, band search, integral path, gears, lock detector, APB3 registers |
 
@@ -100,9 +100,9 @@ The table below gives every row of the specification and the project's own block
 | rtl_unit_tests | rtl.failures | 0 checks (at most 0) at typical | met |
 <!-- end of results table -->
 
-The loop benches run their own lock-detector registers, stated here because they differ from the reset values: win_len 16, sum_limit 2, lol_limit 8, run_limit 10, span_acq 3, span_trk 1, ki_acq 8, ki_trk 1, shift_preload 38, with a manual start from preset codes in the acquisition gear and the trim replaced by the fitted tail code. The windows are short enough for a transistor run and long enough that every lock-detector test can fail. The model, the logic bench, the swing bench and the dco bench run the reset values of section 4.2.
+The loop benches run their own lock-detector registers, stated here because they differ from the reset values: win_len 16, sum_limit 4, lol_limit 20, run_limit 10, span_acq 3, span_trk 1, ki_acq 4, ki_trk 1, shift_preload 38, with a manual start from preset codes in the acquisition gear and the trim replaced by the fitted tail code. They are sized with the model at these same registers. The windows are short enough for a transistor run and long enough that every lock-detector test can fail. The transistor loop's acquisition limit cycle moves the code one sub LSB on every control clock in a 10-clock pattern, so a 16-clock window sums up to 4 with a span of 2 sub LSB; a sum limit of 4 passes it (tb_lock_detect has the pattern) and still fails a window that moves 3. The loss threshold of 20 sits above the model's worst first tracking window after the shift (14 over 384 starts). The model, the logic bench, the swing bench and the dco bench run the reset values of section 4.2.
 
-The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure. The model agreement figure compares the pair's odd part, half the difference of the two runs, with the model's on the same steps. The even part, half their sum, is what both runs share whatever the step's sign, and the bench prints it as loop.pair_drift_ps beside the model's own (loop.model_pair_drift_ps), with each sign's gap (loop.model_error_plus_pct and loop.model_error_minus_pct). It is 1.0 to 1.8 ps in ten cycles against at most 0.02 ps in the model. On the DCO before its limiter and bank divider changed, the traces showed it as the DCO still settling from its start; on the present DCO its cause has not been traced.
+The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure. The model agreement figure compares the pair's odd part, half the difference of the two runs, with the model's on the same steps. The even part, half their sum, is what both runs share whatever the step's sign, and the bench prints it as loop.pair_drift_ps beside the model's own (loop.model_pair_drift_ps), with each sign's gap (loop.model_error_plus_pct and loop.model_error_minus_pct). The bench prints it as a row, loop_pair_drift. Both runs start their AC-coupled nodes (coarse plates and their bias, the limiter, div2's clock bias, the clkbuf and peakdet inputs) from a 200 ns run of the tank on its preset codes with the dividers held, which they share, because those nodes settle with a time constant near 60 ns after the kick. The bench also prints the detector's zero in pll_core's own drive as loop.zero_ps, the fb lateness at which the loop rests.
 
 ![settling run at typical](doc/settle_transient.png)
 
@@ -202,13 +202,13 @@ pll_ctrl holds its registers in an APB3 slave (`rtl/apb_regs.sv`, 32-bit words, 
 | 0x08 | TRIM | 7:0 | start_wait | 80 | control clocks for bias and DCO start (1.02 us) |
 | | | 15:8 | trim_step | 3 | control clocks a trim SAR trial (38.4 ns) |
 | | | 18:16 | amp_target | 7 | swing level, 0.45 V + 0.10 V x code differential peak |
-| 0x0C | SEARCH | 7:0 | count_len | 64 | control clocks a band-search count |
+| 0x0C | SEARCH | 7:0 | count_len | 64 | control clocks a band-search count; the coarse trials count a quarter of it |
 | | | 15:8 | count_gap | 2 | control clocks from a code change to its count |
 | | | 21:16 | fine_offset | 0 | signed fine start offset from mid-scale after the search |
-| 0x10 | GAIN | 7:0, 15:8 | ki_acq, ki_trk | 8, 1 | integral step a decision, 1/16 sub LSB |
+| 0x10 | GAIN | 7:0, 15:8 | ki_acq, ki_trk | 4, 1 | integral step a decision, 1/16 sub LSB |
 | | | 23:16 | shift_preload | 38 | integral preload at the shift, 1/16 sub LSB |
 | 0x14 | WINDOW | 8:0 | win_len | 128 | control clocks a lock window |
-| | | 21:16 | run_limit | 16 | longest run of equal decisions in a window |
+| | | 21:16 | run_limit | 40 | longest run of equal decisions in a window |
 | 0x18 | LIMIT | 9:0 | sum_limit | 16 | window decision sum for lock |
 | | | 25:16 | lol_limit | 64 | window decision sum that is loss of lock |
 | 0x1C | SPAN | 7:0, 15:8 | span_acq, span_trk | 3, 2 | integral span a window, sub LSB, per gear |
