@@ -61,7 +61,8 @@ synth-logic:
 
 # Every ngspice run of a command bench takes one of a pool of slots, one a
 # core, which the benches of all configurations and faults share
-# (hacpll/spice.py), so signoff may start a bench on every core.
+# (hacpll/spice.py). signoff keeps half as many benches going as there are
+# cores, so that a bench's minutes are not spent waiting for slots.
 SLOTS := $(abspath $(BUILD)/ngspice-slots)
 
 signoff: build

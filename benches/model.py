@@ -533,6 +533,13 @@ def print_measured(measured):
 # Model figures
 # ============================================================================
 
+def in_slot(function, *args, **keywords):
+    """A model job run in one of the shared slots, so that the Python work of a
+    sign-off run stays within the cores beside the ngspice runs."""
+    with spice.slot(until=spice.deadline() - spice.MARGIN):
+        return function(*args, **keywords)
+
+
 def carry_runs(params, code):
     """Noiseless tracking runs resting on one measured carry, over lock points and start phases.
 
@@ -595,14 +602,19 @@ class _Serial:
 def model_figures(measured, noise=None, jitter=True, pool=None):
     """Limit cycle, spurs, cold start and, with noise figures, the noisy starts and
     (with jitter) random jitter."""
-    pool = pool or _Serial()
+    if pool is None:
+        pool = _Serial()
+        submit = pool.submit
+    else:
+        def submit(function, *args, **keywords):
+            return pool.submit(in_slot, function, *args, **keywords)
     figures = {}
     worst_cycle, worst_spur, starts, losses = None, None, [], 0
     cycle_jobs, start_jobs = [], []
     for result in measured["seeds"]:
         params = params_for(measured, result)
-        cycle_jobs += [(result["seed"], pool.submit(carry_runs, params, code)) for code in model.CARRY_CODES]
-        start_jobs.append((result["seed"], pool.submit(cold_start_grid, params)))
+        cycle_jobs += [(result["seed"], submit(carry_runs, params, code)) for code in model.CARRY_CODES]
+        start_jobs.append((result["seed"], submit(cold_start_grid, params)))
     for seed, job in cycle_jobs:
         for run in job.result():
             run["seed"] = seed
@@ -638,12 +650,12 @@ def model_figures(measured, noise=None, jitter=True, pool=None):
         detector_noise, pn = noise
         worst = next(r for r in measured["seeds"] if r["seed"] == worst_cycle["seed"])
         noisy = params_for(measured, worst, detector_noise, pn)
-        noisy_jobs = [pool.submit(cold_start_grid, noisy, True, 7, [phase]) for phase in PHASES]
+        noisy_jobs = [submit(cold_start_grid, noisy, True, 7, [phase]) for phase in PHASES]
     if noise is not None and jitter:
         # at the middle code and resting on the worst carry; the larger is the figure
         rests = {"middle": (16 * model.SUB_STEPS + 8, 0.5),
                  "carry": (worst_cycle["code"] * model.SUB_STEPS + 15, worst_cycle["fraction"])}
-        jitter_jobs = {name: pool.submit(random_jitter, noisy, 11 + index, rest=rest)
+        jitter_jobs = {name: submit(random_jitter, noisy, 11 + index, rest=rest)
                        for index, (name, rest) in enumerate(rests.items())}
         found = {name: job.result() for name, job in jitter_jobs.items()}
         worst_rest = max(found, key=found.get)
@@ -719,6 +731,10 @@ def mode_model(folder, header):
 
 
 def mode_loop(folder, header):
+    # The fit, the settled start and the ten-cycle runs follow one another,
+    # about 15 minutes of runs on a loaded machine, so the bench's runs are
+    # served ahead of benches that are further from their limit.
+    spice.set_lead(15 * 60)
     try:
         import loop
     except ImportError as error:

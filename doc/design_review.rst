@@ -81,8 +81,9 @@ The first table holds the findings of the first review of the plan.
      - The integral is preloaded with the parked units' mean offset at the
        shift, on top of the last window's mean code (RV-36).
      - RTL unit tests of the shift; model shift cases; make lock through the
-       shift, recorded in the README. Open until a make lock run shifts.
-     - open
+       shift, recorded in the README: the typical run shifted at reference
+       cycle 166 with no loss of lock.
+     - closed
    * - DR-7
      - At the fast corner the tank peaks near 1.84 V, over the 1.65 V device
        limit.
@@ -256,8 +257,10 @@ fix column.
      - make lock, result in the README. The bench's minutes reach ngspice
        and the logic is in the run folder. The run of the first loop settled
        in phase and code but never shifted (RV-24); the run with the repairs
-       of RV-24 and RV-36 is recorded in the README.
-     - open
+       of RV-24 and RV-36 shifted at cycle 166, locked at 232 and held to
+       cycle 256 within its bound (README section 2). The lock rows stay in
+       the pending list because the run is outside CI.
+     - closed
    * - RV-7
      - The loop benches' lock windows were too short for any lock-detector
        test to fail.

@@ -92,9 +92,19 @@ corner and crossing (bbpd bench, schematic).
 fb with equal edges. In pll_core the reference buffer drives a loaded net with a
 slow upper half against the divider's output stage, so the loop settles with fb
 16.5 ps late at typical, 22.6 ps at slow and 10.7 ps at fast. The error is static
-and common to both decisions, so the loop holds it as a fixed skew. The loop
-and model benches take their zero from hacpll.detector at the pll_core drive.
-Not removed yet.
+and common to both decisions, so the loop holds it as a fixed skew. The
+detector's ref pin now has its own buffer, loaded like fb, and the glue hangs
+on a second one. That left fb's edge, taken where fb crosses fbb, 3.5 to
+5.9 ps late, because fbb comes through one inverter more than fb: the bbpd
+bench in pll_core's drive read 4.36, 5.41 and 2.49 ps at typical, slow and
+fast. div16_tspc's first fbb inverter is now 1.35 times its pass gate, and the
+offset reads 0.18, -0.22 and -0.38 ps (bbpd bench, schematic).
+
+**Detector copy off the divider (bbpd).** The detector search drove fb from an
+inverter standing in for the last Johnson stage, which put the zero 1.9 ps
+early at typical against the bench. The search and the bench now carry the
+stage and its loads on qb7, and a test holds both copies to div16_tspc device
+by device.
 
 **Decision memory of 4 ps (bbpd).** A NAND latch on the sampler outputs loaded
 them differently with its state, so the flip point moved 4 ps with the previous
@@ -119,6 +129,28 @@ differential peak at every corner and crossing, at 3.82 mW at typical
 **Comparator hysteresis (peakdet).** A NAND latch straight on the StrongARM
 outputs gave about 15 mV of hysteresis, and code 0 tripped at 0.483 V against
 0.45 V. Equal inverters isolate the outputs, followed by a NOR latch.
+
+**Trip levels on a VDD ladder (peakdet).** The ladder ran from vdd and the
+replica cancelled the followers' DC drop but not their rectification drop,
+which grows with temperature, so the two errors cancelled only at low supply
+with hot: at ss, 1.14 V, -40 C the trip read 10.77 % low with 8 wrong
+decisions. The ladder now runs on a current-mode V_BE plus delta-V_BE sum of
+the kit's pnp through rppd, and the replica runs at 2.3 times the followers'
+current density, so its extra gate voltage tracks the rectification drop.
+The trip reads 0.5 % at typical and 2.5 % at both crossings (peakdet bench,
+schematic).
+
+**Mirror ratio from fingers (peakdet).** A mirror of 2 against 4 fingers read
+1.73 instead of 2 on the kit's finger edge effects. The mirrors are unit
+copies, and a long weak-inversion mirror cut the ladder's supply sensitivity
+from 1.9 % to 1.0 %.
+
+**Knee selection ended at setting 1 (amp_trim).** With the new detector the
+steps at settings 1 and 2 were 2 and 4 codes, and a limit of twice a single
+whole-code step stopped the selection at setting 1, 15 codes below the knee.
+The limit at setting 2 allows one code of quantisation. The selection now
+ends 4.87 codes above the knee at typical, which is still open
+(doc/attempts/knee_selection.rst).
 
 **No headroom for a DC-coupled replica (peakdet).** With the tank at vdd, the
 replica gate would have needed vdd plus half the level. The inputs are
@@ -353,6 +385,37 @@ integrates the time above vdd/2.
 **ngspice control syntax.** A `>` inside a `let` is taken as a redirection.
 The control code uses gt and lt.
 
+**Decision flops made acquisition ring (pll_ctrl).** Registering dec and
+dec_d at pll_ctrl's inputs adds a control clock to the integral path, and at
+ki_acq 8 K_I (D + 2) rose to 1.09 and 1.11 of the acquisition prop half-step
+at typical and fast. The acquisition gear rang, its windows failed the span
+and run tests for thousands of cycles, and the model's cold start rose to
+33.7 us at typical. ki_acq resets to 4, run_limit to 40 (at -100 dBc/Hz 66 %
+of noisy tracking windows held a run above 16), and the coarse band-search
+trials count a quarter of count_len with three fine steps in place of five.
+The cold start reads 23.99, 23.99 and 22.35 us at typical, slow and fast
+(model bench).
+
+**The lock bench never shifted.** The transistor loop's acquisition limit
+cycle moves the code one sub LSB on every control clock in a 10-clock pattern,
+so 16-clock windows sum 0 and plus or minus 4, and a sum limit of 2 never
+passed two in a row. The loop benches run sum_limit 4 and lol_limit 20, and
+at the shift the integral takes the last window's mean code plus the preload,
+because the acquisition code dithers by up to 1.5 sub LSB. make lock then
+shifted at cycle 166 and locked at 232.
+
+**Ten-cycle drift from creeping plates (loop bench).** A hold of 53 ns before
+the dividers' release removed a tenth of the drift both runs share, for 27 %
+more CPU, because the open coarse-bit plates settle with a time constant near
+60 ns. The runs now start 22 coupled nodes from a settled 200 ns run
+(doc/attempts/pair_drift.rst).
+
+**Divider count window on an edge (div16 bench).** At slow, 5.49 GHz and the
+lowest swing the clock-to-fb delay (364.8 ps) equalled one input period
+(364.3 ps), so the counting window's ends fell on either side of input edges
+and read a ratio of 15 with no sequence error. The window opens and closes half
+an input cycle earlier.
+
 8. Sign-off runs
 ----------------
 
@@ -374,3 +437,18 @@ cut the loop bench's CPU time by a third, but at slow the model agreement read
 the figures are not settled even between 4 and 6 ps. The runs stay at 4 ps.
 No run at a smaller step has finished, so how far the 4 ps figures are from
 settled is not known.
+
+**Pools on their own cores.** Each bench sized its pool from its share of the
+cores, so a bench that ran alone, as in the fault stage, used two of eight:
+the prop unit fault's model bench took 30 of CI's 69 minutes. Every ngspice
+run of a command bench now takes one of nproc slots shared by the whole
+sign-off run, held by flock, and its time-out follows the bench's minutes.
+
+**A bench on every core ran the loop past its limit (sign-off run).** With
+the shared slots, signoff ran at -j 8 on 8 cores, so every bench started at
+once and each bench's minutes ran while its runs waited for slots. The loop
+bench's fit, settled start and ten-cycle runs follow one another, and at slow
+and fast its ten-cycle runs were stopped two minutes before the bench's
+30-minute limit (clean-clone .ci/run, load about 13). signoff now keeps half as
+many benches going as there are cores, and the loop bench's runs are served as
+if its limit were 15 minutes nearer.

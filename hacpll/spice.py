@@ -30,6 +30,7 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-
 # ----------------------------------------------------------------------------
 SLOTS_VARIABLE  = "HACPLL_NGSPICE_SLOTS"   # folder of the sign-off run's shared slots
 BENCH_VARIABLE  = "HACPLL_BENCH"           # bench folder and deadline, for the bench's own processes
+LEAD_VARIABLE   = "HACPLL_SLOT_LEAD"       # seconds a bench's runs are served ahead of its deadline
 MARGIN          = 120                      # s left to a bench after its runs are stopped
 POLL            = 0.2                      # s between looks at the slot queue
 DEFAULT_MINUTES = 30                       # signoff's limit of a bench without minutes
@@ -109,14 +110,16 @@ def cores():
 
 
 def side_by_side():
-    """Runs that signoff keeps going at once: the Makefile passes it as -j.
+    """Benches that signoff keeps going at once: the Makefile passes it as -j.
 
-    signoff counts a command bench as one core while it keeps several ngspice
-    runs going, so the slots, not -j, hold ngspice to the cores. The block
-    decks that signoff runs itself take no slot. They are the last runs of the
-    spec check and each takes under two minutes, so for that short while the
-    machine carries up to -j runs more than it has cores."""
-    return cores()
+    The slots hold ngspice to the cores, and a bench's minutes count from its
+    own start. With a bench on every core every bench started at once, and
+    the loop bench's chain, served after the benches that started before it,
+    ran past its 30 minutes at slow and fast. Half the cores start the later
+    benches when the machine has room for them. The block decks that signoff
+    runs itself take no slot, so the machine carries up to -j runs more than
+    it has cores while they run."""
+    return max(1, cores() // 2)
 
 
 def workers():
@@ -236,6 +239,20 @@ def deadline():
         raise SimulationError(given[1]) from None
 
 
+def set_lead(seconds):
+    """Serve this bench's runs as if its limit were `seconds` nearer, for a bench
+    whose runs form a chain that must start early to end in time."""
+    os.environ[LEAD_VARIABLE] = repr(float(seconds))
+
+
+def lead():
+    given = os.environ.get(LEAD_VARIABLE, "0")
+    try:
+        return float(given)
+    except ValueError:
+        raise SimulationError(f"{LEAD_VARIABLE}={given!r} is not a number of seconds") from None
+
+
 def time_left():
     """Seconds an ngspice run may still take, so that the bench ends in its own words."""
     return deadline() - MARGIN - time.time()
@@ -338,7 +355,7 @@ def slot(until=None, priority=None):
     """Hold one slot of the pool. Waiting past until (seconds since the epoch) raises."""
     folder = pool()
     files = _slot_files(folder)
-    priority = deadline() if priority is None else priority
+    priority = deadline() - lead() if priority is None else priority
     name = f"{priority:017.3f}-{time.time():017.6f}-{os.getpid()}-{threading.get_ident()}"
     queue = folder / "queue"
 

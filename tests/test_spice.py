@@ -468,3 +468,20 @@ def test_loads_on_both_sides():
 def test_prop_code_is_a_mask():
     levels = dco.code_levels(tail=0, coarse=0, fine=0, sub=0, prop=0b0100)
     assert [levels[f"prop{unit}"] for unit in range(4)] == [0, 0, 1, 0]
+
+
+def test_lead_moves_a_bench_ahead(monkeypatch):
+    monkeypatch.delenv(spice.LEAD_VARIABLE, raising=False)
+    assert spice.lead() == 0
+    spice.set_lead(900)
+    assert spice.lead() == 900
+    monkeypatch.setenv(spice.LEAD_VARIABLE, "soon")
+    with pytest.raises(spice.SimulationError):
+        spice.lead()
+    monkeypatch.delenv(spice.LEAD_VARIABLE)
+
+
+def test_half_the_cores_side_by_side(monkeypatch):
+    for count, expected in ((8, 4), (2, 1), (1, 1)):
+        monkeypatch.setattr(spice, "cores", lambda count=count: count)
+        assert spice.side_by_side() == expected

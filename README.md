@@ -106,7 +106,7 @@ The loop bench has two runs at each corner. The settling run has the Verilog-A D
 
 ![settling run at typical](doc/settle_transient.png)
 
-The whole transistor lock (`make lock`) runs longer than the 30-minute limit of a sign-off bench, so it runs outside CI and the three lock rows stay open. Its last run (a clean clone of this release's circuits, typical, schematic) took 2 hours 59 minutes on one core of a busy machine, 10277 CPU-seconds in ngspice, and ran its whole bound of 300 reference cycles. The logic was in the run, div_rst fell and the loop started 25.9 ps late of the detector's zero. From about cycle 80 the phase stays within about 1 to 3 ps of that zero and the code between 249 and 252, ending 7 sub steps above the preset of 244 against a predicted 252.0, with no loss of lock (18.1 mW). But the lock detector never shifted to the tracking gear, so there is no lock and no hold figure. With the same registers the behavioural settling run shifts at cycle 166. The run saved no decisions, Johnson states or slip flag, so which window test failed is not known, and the bench now saves them. The settling and ten-cycle runs of the loop bench stand as the evidence of lock.
+The whole transistor lock (`make lock`) runs longer than the 30-minute limit of a sign-off bench, so it runs outside CI and the three lock rows stay open in `signoff/pending` with the figures below. Its last run (typical, schematic, the circuits and logic of this release before div16_tspc's first fbb inverter and the peak detector's reference changed, with the loop benches' registers above) took 6400 CPU-seconds in ngspice and 114 minutes of wall time for the whole bench. It started from code 246, 6 sub steps below the predicted 251.95, with fb 25.48 ps late of the detector's zero as the bench's detector copy then read it (2.56 ps). The acquisition gear shifted to tracking at reference cycle 166 and lock was declared at cycle 232, with no loss of lock, and the run ended 24 cycles later at cycle 256. The code travelled 4.905 sub steps toward the predicted code (lock_code_travel, at least 4) and ended at 253, and the phase error over the last 16 cycles spans 0.229 ps peak to peak (lock_hold, at most 2 ps) at 18.09 mW. This is the first run of the tracking gear on transistors. Its hold is well inside the model's limit cycle at typical (1.668 ps at the worst mismatch seed and carry, 0.3 to 0.6 ps for an exact carry), because the run rests at code 253, away from a carry, on the nominal devices. The loop rests about 2 ps later than the zero that the detector copy read then, which is the part of the fb and fbb crossing that the copy left out (failure notes, section 4).
 
 ![whole transistor lock run at typical](doc/lock_transient.png)
 
@@ -126,13 +126,13 @@ Phase noise is an estimate: the impulse sensitivity function from small charge k
 | clkbuf | duty (%) / swing (% of vdd), lowest swing | 45 to 55 / 90 | 50.16 / 109.8 | 50.73 / 107.2 | 50.25 / 108.8 | 49.89 / 108.8 |
 | clkbuf | duty (%) / swing (% of vdd), highest swing | 45 to 55 / 90 | 49.96 / 109.8 | 50.75 / 107.3 | 50.25 / 108.8 | 50.22 / 108.9 |
 | bias | settling (ns) / mirror error (%) | 1000 / - | 246.9 / 1.15 | 204.2 / 0.88 | 201.9 / 0.85 | 236.7 / 1.50 |
-| peakdet | trip error (%) / decision errors | 5 / - | **10.77 / 8** | 4.40 / **1** | 1.27 / 0 | 1.45 / 0 |
+| peakdet | trip error (%) / decision errors | 5 / - | 2.5 / 0 | 2.5 / 0 | not run | not run |
 | dco_core | lowest / highest frequency (GHz) | 4.88 / 5.12 | 4.437 / 5.282 | 4.699 / 5.493 | 4.761 / 5.562 | 4.395 / 5.246 |
 | dco_core | band overlap (%) / worst carry (MHz) | 25 / 0.05 | 49.6 / 0.011 | 60.0 / 0.010 | 57.4 / 0.007 | 59.6 / 0.002 |
 | dco_core | knee (V) / worst device voltage (V) | 0.8 to 1.15 / 1.65 | 1.031 / 1.358 | 0.851 / 1.393 | 1.024 / 1.499 | 0.911 / 1.390 |
 | dco_core | drift share (%) / held swing error (%) | 80 / 15 | 71.7 / 2.13 | 48.0 / 2.53 | 61.1 / 1.36 | 45.3 / 4.08 |
 
-The peak detector misses at slow and cold, where its levels read about 10 % low, and makes one wrong decision at fast and hot with low supply. Both are open in `signoff/pending`. The dco rows are from the dco bench on the present dco_core with its coil, and every one is met at the four pairings. The pn bench has no crossing run. The bias rows were run on the dco_core before its limiter and bank divider changed; the other blocks do not include it.
+The peak detector's two crossings are now rows of the project's configuration (peakdet_error_cold and peakdet_error_hot_low): the peakdet bench reruns the slow corner's process at 1.14 V and -40 C and the fast corner's at 1.14 V and 125 C, and the figures above are from those runs of its V_BE and delta-V_BE reference, before a last correction of junction areas in its reference (the sign-off run's figures are in the results table). On the VDD ladder it replaced, the trip read 10.77 % low with 8 wrong decisions at slow and cold. The passive crossings were not run on the new detector. The dco rows are from the dco bench on the present dco_core with its coil, and every one is met at the four pairings. The pn bench has no crossing run. The bias rows were run on the dco_core before its limiter and bank divider changed; the other blocks do not include it.
 
 ## 3. Running it
 
@@ -180,10 +180,10 @@ The level above takes the reference and the logic's lines and gives the clock an
 | amp_target[2:0] | in | peak detector level, 0.45 V + 0.10 V x code differential peak |
 | div_rst_req | in | divider restart request, released on the falling reference edge |
 | clk_ctrl | out | 78.125 MHz control clock |
-| dec, dec_d | out | decision (1 = fb late) and the previous decision |
+| dec, dec_d | out | decision (1 = fb late) and the previous decision, both changing on the falling reference edge; pll_ctrl registers them on the control clock before its adder |
 | amp_hi | out | swing above the target level |
 | state[7:0] | out | Johnson state of the divide-by-16 |
-| ref, fb, outp, outn | out | buffered reference, feedback clock, tank nodes |
+| ref, fb, outp, outn | out | the detector's buffered reference, feedback clock, tank nodes |
 | clk_out | out | 5.0 GHz CMOS clock |
 
 ### 4.2 Registers
