@@ -63,9 +63,11 @@ The first table holds the findings of the first review of the plan.
      - The fine cell is the sub cell's varactor and MIM scaled by 16.
      - dco bench carry rows at fine 0, 16 and 31 at every corner; model bench
        limit-cycle and spur rows locked on a carry at the worst of 10 seeds.
-       The limit cycle is 1.097, 1.064 and 1.184 ps at typical, slow and fast
-       against 1.2 ps (model bench, clean-clone sign-off run).
-     - closed
+       The quarter-step scan read 1.097, 1.064 and 1.184 ps at typical, slow
+       and fast against 1.2 ps; the finer scan of RV-25 reads 1.668, 1.574
+       and 1.783 ps on one seed's carry (model bench, clean-clone sign-off
+       run), open with RV-25.
+     - open
    * - DR-5
      - One prop unit is plus or minus 0.1 MHz about the mean, so ten tracking
        cycles remove at most 1.28 ps.
@@ -447,7 +449,8 @@ the last column names.
      - medium
      - The runs start their AC-coupled nodes from a settled run.
      - loop bench loop_pair_drift and model_agreement; attempts in
-       doc/attempts/pair_drift.rst, open in the pending list at slow.
+       doc/attempts/pair_drift.rst, open in the pending list at slow and
+       fast.
      - open
    * - RV-27
      - The pn bench trimmed to amp_target 7 and held the AC-coupled nodes at

@@ -393,8 +393,8 @@ and run tests for thousands of cycles, and the model's cold start rose to
 33.7 us at typical. ki_acq resets to 4, run_limit to 40 (at -100 dBc/Hz 66 %
 of noisy tracking windows held a run above 16), and the coarse band-search
 trials count a quarter of count_len with three fine steps in place of five.
-The cold start reads 23.99, 23.99 and 22.35 us at typical, slow and fast
-(model bench).
+The cold start reads 22.35, 23.99 and 22.35 us at typical, slow and fast
+(model bench, clean-clone sign-off run).
 
 **The lock bench never shifted.** The transistor loop's acquisition limit
 cycle moves the code one sub LSB on every control clock in a 10-clock pattern,

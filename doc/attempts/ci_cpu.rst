@@ -77,7 +77,22 @@ one or two corners at a time. A second clean-clone run of the same commit
 took 331 CPU-minutes in 86.0 minutes, with the swing bench at fast in 16.2
 minutes, and every figure the same.
 
-5. What remains
+5. Attempt 4: one pool of slots for the whole run
+--------------------------------------------------
+
+Every ngspice run of a command bench takes one of nproc slots shared by all
+benches and faults, so a bench that runs alone, as in the fault stage, uses
+every core. At -j 8 every bench started at once and the loop bench ran past
+its limit at slow and fast (3100 s wall, about 370 CPU-minutes); at half the
+cores side by side, with the loop bench's runs served first, a clean-clone
+run took 394.6 CPU-minutes (23674 s) in 76.2 minutes, the spec check 3472 s
+and the faults 1042 s against 2241 s before. The wall time fell by ten
+minutes; the CPU time rose. The same run also carried new work (the peak
+detector's two crossings, the divider benches at two more frequencies, the
+finer limit-cycle scan and the prop units 1 to 3), whose share was not
+measured apart.
+
+6. What remains
 ---------------
 
 Most of the CPU time is the whole DCO on transistors: the swing bench's

@@ -37,6 +37,8 @@ output stage the drift read +1.048 ps at typical.
 
 A 200 ns run of the tank on its preset codes, with every load and the
 dividers held in reset, gives the levels of 22 AC-coupled nodes, and both
-ten-cycle runs start from them. The drift reads -0.091 ps at typical but
--0.888 ps at slow, where a node that is not in the list, or a plate that has
-not settled in 200 ns, is still moving. The row stays open in signoff/pending.
+ten-cycle runs start from them. The drift read -0.091 ps at typical but
+-0.888 ps at slow in the loop bench at each corner, and -0.103, -0.899 and
++0.239 ps at typical, slow and fast in the clean-clone sign-off run, where a
+node that is not in the list, or a plate that has not settled in 200 ns, is
+still moving. The row stays open in signoff/pending.

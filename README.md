@@ -40,23 +40,23 @@ The table below gives every row of the specification and the project's own block
 <!-- results table, made by doc/results_table.py from the sign-off report -->
 | row | figure | worst value, limit and corner; range over the corners | status |
 |---|---|---|---|
-| band_low | dco.f_min_ghz | 4.69513 GHz (at most 4.88) at fast; 3 values from 4.427 to 4.6951 | met |
-| band_high | dco.f_max_ghz | 5.27832 GHz (at least 5.12) at slow; 3 values from 5.2783 to 5.4918 | met |
-| band_overlap | dco.overlap_min_pct | 47.7719 % (at least 25) at slow; 3 values from 47.772 to 64.087 | met |
-| swing_after_trim | swing.error_pct | 7.25 % (at most 15) at fast; 3 values from 2.71 to 7.25 | met |
-| swing_mismatch | swing.error_pct | 4.32 % (at most 15) at typical sample 8; 8 values from 0.16 to 4.32 | met |
-| phase_noise | pn.pn_1mhz_dbc | -107.429 dBc/Hz (at most -100) at typical; 3 values from -108.29 to -107.43 | met |
-| random_jitter | model.rj_ps | 0.385048 ps rms (at most 1.5) at typical | met |
-| limit_cycle_jitter | model.dj_pp_ps | 1.1838 ps pp (at most 1.2) at fast; 3 values from 1.064 to 1.1838 | met |
-| spurs | model.spur_dbc | -42.2889 dBc (at most -40) at fast; 3 values from -43.314 to -42.289 | met |
-| cold_start | model.lock_us | 27.1104 us (at most 30) at typical; 3 values from 27.11 to 27.11 | met |
-| power | loop.power_mw | 18.0727 mW (at most 36) at typical | met |
+| band_low | dco.f_min_ghz | 4.71969 GHz (at most 4.88) at fast; 3 values from 4.4315 to 4.7197 | met |
+| band_high | dco.f_max_ghz | 5.28882 GHz (at least 5.12) at slow; 3 values from 5.2888 to 5.522 | met |
+| band_overlap | dco.overlap_min_pct | 47.4531 % (at least 25) at slow; 3 values from 47.453 to 67.63 | met |
+| swing_after_trim | swing.error_pct | 8.12 % (at most 15) at slow; 3 values from 4.25 to 8.12 | met |
+| swing_mismatch | swing.error_pct | 9.16 % (at most 15) at typical sample 5; 8 values from 0.81 to 9.16 | met |
+| phase_noise | pn.pn_1mhz_dbc | -106.013 dBc/Hz (at most -100) at typical; 3 values from -107.05 to -106.01 | met |
+| random_jitter | model.rj_ps | 0.40366 ps rms (at most 1.5) at typical | met |
+| limit_cycle_jitter | model.dj_pp_ps | 1.78277 ps pp (at most 1.2) at fast; 3 values from 1.5741 to 1.7828, 3 outside | open |
+| spurs | model.spur_dbc | -38.8779 dBc (at most -40) at fast; 3 values from -40.103 to -38.878, 2 outside | open |
+| cold_start | model.lock_us | 23.9872 us (at most 30) at slow; 3 values from 22.349 to 23.987 | met |
+| power | loop.power_mw | 18.1261 mW (at most 36) at typical | met |
 | divider_count | loop.count_errors | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
-| correction_sign | loop.correction_ps | 6.59075 ps (at least 2) at slow; 3 values from 6.5907 to 8.0839 | met |
-| model_agreement | loop.model_error_pct | 8.7312 % (at most 20) at slow; 3 values from 1.0512 to 8.7312 | met |
-| settle_start_error | loop.settle_start_error_ps | 24.8307 ps (at least 20) at fast; 3 values from 24.831 to 27.326 | met |
-| settle_code_travel | loop.settle_code_travel | 7.52679 sub-bank steps (at least 4) at typical; 3 values from 7.5268 to 8.2335 | met |
-| settle_hold | loop.settle_hold_pp_ps | 1.26659 ps pp (at most 2) at fast; 3 values from 0.47346 to 1.2666 | met |
+| correction_sign | loop.correction_ps | 4.89354 ps (at least 2) at slow; 3 values from 4.8935 to 6.5465 | met |
+| model_agreement | loop.model_error_pct | 5.18767 % (at most 20) at slow; 3 values from 1.6633 to 5.1877 | met |
+| settle_start_error | loop.settle_start_error_ps | 25.832 ps (at least 20) at slow; 3 values from 25.832 to 26.117 | met |
+| settle_code_travel | loop.settle_code_travel | 7.6112 sub-bank steps (at least 4) at fast; 3 values from 7.6112 to 8.1875 | met |
+| settle_hold | loop.settle_hold_pp_ps | 0.592084 ps pp (at most 2) at slow; 3 values from 0.22631 to 0.59208 | met |
 | lock_start_error | lock.start_error_ps | not run in CI (make lock, section 2) | open |
 | lock_code_travel | lock.code_travel | not run in CI (make lock, section 2) | open |
 | lock_hold | lock.hold_pp_ps | not run in CI (make lock, section 2) | open |
@@ -67,12 +67,24 @@ The table below gives every row of the specification and the project's own block
 | logic_routing | flow.route_violations | not run in CI (no bench flow yet) | open |
 | div2_ratio_low | div2.ratio_low | 1.99995 (at least 1.999, at most 2.001) at slow; 3 values from 1.9999 to 2 | met |
 | div2_ratio_high | div2.ratio_high | 1.99979 (at least 1.999, at most 2.001) at fast; 3 values from 1.9998 to 1.9999 | met |
-| div2_swing_low | div2.out_swing_low_mv | 729.243 mV pp (at least 400) at slow; 3 values from 729.24 to 838.72 | met |
+| div2_ratio_low_4g43 | div2.ratio_low_4g43 | 1.99995 (at least 1.999, at most 2.001) at typical; 3 values from 1.9999 to 2 | met |
+| div2_ratio_high_4g43 | div2.ratio_high_4g43 | 1.99977 (at least 1.999, at most 2.001) at fast; 3 values from 1.9998 to 1.9999 | met |
+| div2_ratio_low_5g49 | div2.ratio_low_5g49 | 1.99995 (at least 1.999, at most 2.001) at slow; 3 values from 1.9999 to 2 | met |
+| div2_ratio_high_5g49 | div2.ratio_high_5g49 | 1.99981 (at least 1.999, at most 2.001) at fast; 3 values from 1.9998 to 1.9999 | met |
+| div2_swing_low | div2.out_swing_low_mv | 729.223 mV pp (at least 400) at slow; 3 values from 729.22 to 838.72 | met |
 | div2_swing_high | div2.out_swing_high_mv | 1509.9 mV pp (at least 400) at slow; 3 values from 1509.9 to 1772.7 | met |
 | div16_ratio_low | div16.ratio_low | 16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16 | met |
 | div16_ratio_high | div16.ratio_high | 16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16 | met |
 | div16_sequence_low | div16.sequence_errors_low | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
 | div16_sequence_high | div16.sequence_errors_high | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
+| div16_ratio_low_4g43 | div16.ratio_low_4g43 | 16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16 | met |
+| div16_ratio_high_4g43 | div16.ratio_high_4g43 | 16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16 | met |
+| div16_ratio_low_5g49 | div16.ratio_low_5g49 | 16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16 | met |
+| div16_ratio_high_5g49 | div16.ratio_high_5g49 | 16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16 | met |
+| div16_sequence_low_4g43 | div16.sequence_errors_low_4g43 | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
+| div16_sequence_high_4g43 | div16.sequence_errors_high_4g43 | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
+| div16_sequence_low_5g49 | div16.sequence_errors_low_5g49 | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
+| div16_sequence_high_5g49 | div16.sequence_errors_high_5g49 | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
 | div16_reset_low | div16.reset_errors_low | 0 faults (at most 0) at typical; 3 values from 0 to 0 | met |
 | div16_reset_high | div16.reset_errors_high | 0 faults (at most 0) at typical; 3 values from 0 to 0 | met |
 | clkbuf_duty_low | clkbuf.duty_low_pct | 50.4984 % (at least 45, at most 55) at slow; 3 values from 49.872 to 50.498 | met |
@@ -82,27 +94,32 @@ The table below gives every row of the specification and the project's own block
 | clkbuf_cin | clkbuf.cin_p_low_ff | 14.3988 fF (at most 15) at fast; 3 values from 13.269 to 14.399 | met |
 | clkbuf_power | clkbuf.power_high_mw | 3.82319 mW (at most 4.8) at typical | met |
 | bbpd_sign | bbpd.sign_errors | 0 cases (at most 0) at typical; 3 values from 0 to 0 | met |
-| bbpd_offset | bbpd.offset_ps | -0.032 ps (at least -0.5, at most 0.5) at typical; 3 values from -0.032 to -0.0295 | met |
+| bbpd_offset | bbpd.offset_ps | -0.3805 ps (at least -0.5, at most 0.5) at fast; 3 values from -0.3805 to 0.1835 | met |
+| loop_zero | loop.zero_ps | 0.447 ps (at least -0.5, at most 0.5) at slow; 3 values from -0.3848 to 0.447 | met |
+| loop_pair_drift | loop.pair_drift_ps | -0.8992 ps (at least -0.2, at most 0.2) at slow; 3 values from -0.8992 to 0.23908, 2 outside | open |
 | bias_settle | bias.settle_ns | 247.16 ns (at most 1000) at slow; 3 values from 196.23 to 247.16 | met |
-| peakdet_error | peakdet.trip_error_pct | 2.90361 % (at most 5) at slow; 3 values from 1.1472 to 2.9036 | met |
-| dco_carry_0 | dco.carry_0_mhz | -0.00412054 MHz (at least -0.05, at most 0.05) at slow; 3 values from -0.0041205 to 0.001659 | met |
-| dco_carry_16 | dco.carry_16_mhz | -0.0123252 MHz (at least -0.05, at most 0.05) at fast; 3 values from -0.012325 to -6.2571e-05 | met |
-| dco_carry_31 | dco.carry_31_mhz | -0.00149381 MHz (at least -0.05, at most 0.05) at slow; 3 values from -0.0014938 to 0.0012968 | met |
-| dco_device_voltage | dco.vmax_v | 1.50379 V (at most 1.65) at fast; 3 values from 1.3396 to 1.5038 | met |
-| dco_drift | dco.drift_share_pct | 73.9084 % (at most 80) at slow; 3 values from 36.375 to 73.908 | met |
-| dco_held_swing | dco.held_swing_error_pct | 4.40093 % (at most 15) at fast; 3 values from 2.5327 to 4.4009 | met |
-| dco_held_voltage | dco.held_vmax_v | 1.27466 V (at most 1.65) at fast; 3 values from 1.2296 to 1.2747 | met |
-| swing_knee_code | swing.knee_code_error | 2.87 codes (at least -4, at most 4) at fast; 3 values from -1.09 to 2.87 | met |
-| swing_trim_step | swing.trim_step_margin | 0 clocks (at least 0) at typical; 3 values from 0 to 0 | met |
-| swing_clk_out_swing | swing.clk_out_swing_pct | 103.7 % (at least 90) at slow; 3 values from 103.7 to 106.5 | met |
-| swing_clk_out_duty | swing.clk_out_duty_pct | 50.53 % (at least 45, at most 55) at fast; 3 values from 50.21 to 50.53 | met |
+| peakdet_error | peakdet.trip_error_pct | 4.5 % (at most 5) at fast; 3 values from 0.5 to 4.5 | met |
+| peakdet_error_cold | peakdet.cold_trip_error_pct | 2.5 % (at most 5) at slow | met |
+| peakdet_error_hot_low | peakdet.hot_low_trip_error_pct | 2.5 % (at most 5) at fast | met |
+| dco_carry_0 | dco.carry_0_mhz | -0.013808 MHz (at least -0.05, at most 0.05) at slow; 3 values from -0.013808 to 0.0078682 | met |
+| dco_carry_16 | dco.carry_16_mhz | -0.0167571 MHz (at least -0.05, at most 0.05) at slow; 3 values from -0.016757 to 0.00059494 | met |
+| dco_carry_31 | dco.carry_31_mhz | 0.0102908 MHz (at least -0.05, at most 0.05) at fast; 3 values from -0.0067845 to 0.010291 | met |
+| dco_prop_spread | dco.prop_spread_pct | 4.44851 % (at most 10) at slow; 3 values from 1.0149 to 4.4485 | met |
+| dco_device_voltage | dco.vmax_v | 1.51265 V (at most 1.65) at fast; 3 values from 1.3246 to 1.5127 | met |
+| dco_drift | dco.drift_share_pct | 75.9085 % (at most 80) at slow; 3 values from 39.025 to 75.909 | met |
+| dco_held_swing | dco.held_swing_error_pct | 4.38752 % (at most 15) at fast; 3 values from 0.97242 to 4.3875 | met |
+| dco_held_voltage | dco.held_vmax_v | 1.27025 V (at most 1.65) at fast; 3 values from 1.2126 to 1.2703 | met |
+| swing_knee_code | swing.knee_code_error | 4.87 codes (at least -4, at most 4) at typical; 3 values from 0.04 to 4.87, 1 outside | open |
+| swing_trim_step | swing.trim_step_margin | 0 clocks (at least 0) at typical; 3 values from 0 to 1 | met |
+| swing_clk_out_swing | swing.clk_out_swing_pct | 103.8 % (at least 90) at slow; 3 values from 103.8 to 107 | met |
+| swing_clk_out_duty | swing.clk_out_duty_pct | 50.61 % (at least 45, at most 55) at fast; 3 values from 50.21 to 50.61 | met |
 | model_false_lock | model.false_locks | 0 starts (at most 0) at typical; 3 values from 0 to 0 | met |
 | rtl_unit_tests | rtl.failures | 0 checks (at most 0) at typical | met |
 <!-- end of results table -->
 
 The loop benches run their own lock-detector registers, stated here because they differ from the reset values: win_len 16, sum_limit 4, lol_limit 20, run_limit 10, span_acq 3, span_trk 1, ki_acq 4, ki_trk 1, shift_preload 38, with a manual start from preset codes in the acquisition gear and the trim replaced by the fitted tail code. They are sized with the model at these same registers. The windows are short enough for a transistor run and long enough that every lock-detector test can fail. The transistor loop's acquisition limit cycle moves the code one sub LSB on every control clock in a 10-clock pattern, so a 16-clock window sums up to 4 with a span of 2 sub LSB; a sum limit of 4 passes it (tb_lock_detect has the pattern) and still fails a window that moves 3. The loss threshold of 20 sits above the model's worst first tracking window after the shift (14 over 384 starts). The model, the logic bench, the swing bench and the dco bench run the reset values of section 4.2.
 
-The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure. The model agreement figure compares the pair's odd part, half the difference of the two runs, with the model's on the same steps. The even part, half their sum, is what both runs share whatever the step's sign, and the bench prints it as loop.pair_drift_ps beside the model's own (loop.model_pair_drift_ps), with each sign's gap (loop.model_error_plus_pct and loop.model_error_minus_pct). The bench prints it as a row, loop_pair_drift. Both runs start their AC-coupled nodes (coarse plates and their bias, the limiter, div2's clock bias, the clkbuf and peakdet inputs) from a 200 ns run of the tank on its preset codes with the dividers held, which they share, because those nodes settle with a time constant near 60 ns after the kick. The bench also prints the detector's zero in pll_core's own drive as loop.zero_ps, the fb lateness at which the loop rests.
+The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure. The model agreement figure compares the pair's odd part, half the difference of the two runs, with the model's on the same steps. The even part, half their sum, is what both runs share whatever the step's sign, and the bench prints it as loop.pair_drift_ps beside the model's own (loop.model_pair_drift_ps), with each sign's gap (loop.model_error_plus_pct and loop.model_error_minus_pct). The bench prints it as a row, loop_pair_drift. Both runs start their AC-coupled nodes (coarse plates and their bias, the limiter, div2's clock bias, the clkbuf and peakdet inputs) from a 200 ns run of the tank on its preset codes with the dividers held, which they share, because those nodes settle with a time constant near 60 ns after the kick. The bench also prints the detector's zero in pll_core's own drive as loop.zero_ps, the fb lateness at which the loop rests. The plot is the settling run at typical from the last clean-clone sign-off run (Verilog-A DCO and XSPICE dividers, with the BBPD, glue and logic as in the loop).
 
 ![settling run at typical](doc/settle_transient.png)
 
@@ -110,7 +127,7 @@ The whole transistor lock (`make lock`) runs longer than the 30-minute limit of 
 
 ![whole transistor lock run at typical](doc/lock_transient.png)
 
-Phase noise is an estimate: the impulse sensitivity function from small charge kicks in one transient, and each device's noise from .noise with the tank held at points of the cycle. The plot below splits it by source at typical.
+Phase noise is an estimate: the impulse sensitivity function from small charge kicks in one transient, and each device's noise from .noise with the tank held at points of the cycle. The plot below splits it by source at typical (pn bench in the last clean-clone sign-off run, schematic).
 
 ![phase noise by source at typical](doc/phase_noise.png)
 
@@ -149,20 +166,25 @@ The project needs these tools of the machine: `signoff` (the project's sign-off;
 
 ### 3.1 Run times
 
-The last clean-clone `.ci/run` took 86.0 minutes of wall time on an 8-core machine (`make test` 5157 s) and 331 CPU-minutes in all (user and system time of every process it started, 19838 s). signoff runs half as many benches side by side as the machine has cores (`-j 4` here), because the long benches keep two or three ngspice runs going each (`hacpll/spice.py`). The spec check took 2865 s and the three faults 2241 s, most of it the model bench rerun at the three corners under the planted prop unit. A `make lock` run took one more core of the same machine for the first 48 minutes. This is over the 200 CPU-minutes and the 30 minutes that CI aims at. The benches' wall times below add up to about 178 minutes, so a 2-core machine running one bench at a time would not finish within 120 minutes. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
+The last clean-clone `.ci/run` took 76.2 minutes of wall time on an 8-core machine and 394.6 CPU-minutes in all (user and system time of every process it started, 23674 s, read by `/usr/bin/time`). Every ngspice run of a command bench takes one of a pool of slots, one a core, shared by every bench and fault of the run (`hacpll/spice.py`), and signoff keeps half as many benches going as the machine has cores (`-j 4` here), so that a bench's minutes are not spent waiting for slots; the loop bench's runs are served first because they follow one another. The spec check took 3472 s and the three faults 1042 s. This is over the 200 CPU-minutes and the 30 minutes that CI aims at, and a 2-core machine would need about 200 minutes for the same CPU time, over CI's 120. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
 
-The table gives each bench's wall time per corner in that run, read from its run folder, and the CPU seconds that the bench printed for its own ngspice runs. No bench came within 13 minutes of its 30-minute limit.
+The table gives each bench's wall time per corner in that run, from the first to the last file written in its run folder, and the CPU seconds that the bench printed for its own ngspice runs. The longest bench, the loop bench at fast, took 20.1 minutes of its 30.
 
 | bench | typical (min) | slow (min) | fast (min) | CPU printed by the bench, typical / slow / fast |
 |---|---|---|---|---|
-| dco | 3.1 | 2.6 | 2.9 | not printed |
-| swing | 12.2 | 10.5 | 16.2 | calibration 711 / 627 / 969 s, swing curve 137 / 96 / 145 s |
-| swing, 8 mismatch samples | 3.3 to 3.6 each | | | 194 to 212 s each |
-| pn | 2.3 | 2.5 | 2.5 | not printed |
-| model | 15.6 | 12.8 | 13.0 | DCO runs 1021 / 1010 / 1061 s, detector runs 117 / 140 / 127 s |
-| loop | 14.5 | 12.8 | 13.3 | ten-cycle runs 567 and 578 / 488 and 498 / 497 and 498 s, settling run 416 / 383 / 292 s |
-| block decks | 0.1 to 1.3 | 0.1 to 1.5 | 0.2 to 1.5 | not printed |
-| logic, rtl | 0.4, under 0.1 | | | not printed |
+| dco | 2.5 | 2.6 | 2.9 | not printed |
+| swing | 15.9 | 11.6 | 16.2 | calibration 917 / 686 / 971 s, swing curve 159 / 120 / 206 s |
+| swing, 8 mismatch samples | 3.6 to 4.2 each | | | 214 to 252 s each |
+| pn | 3.4 | 3.5 | 3.0 | not printed |
+| model | 9.3 | 9.1 | 11.4 | DCO runs 1025 / 1019 / 998 s, detector runs 124 / 135 / 121 s, model 126 / 109 / 100 s |
+| loop | 19.0 | 18.1 | 20.1 | ten-cycle runs 429 and 439 / 450 and 453 / 501 and 484 s, settled start 379 / 367 / 410 s, settling run 348 / 344 / 320 s |
+| peakdet | 3.8 | 7.9 | 7.6 | not printed; slow and fast include the crossing |
+| div16, div2 | 3.2, 1.9 | 3.1, 1.8 | 2.9, 1.8 | not printed |
+| bbpd, clkbuf, bias | 1.5, 0.2, 0.1 | 1.6, 0.2, 0.1 | 1.6, 0.3, 0.1 | not printed |
+| logic, rtl | 0.3, under 0.1 | | | not printed |
+| fault prop_unit_size (model) | 8.0 | 12.8 | 9.3 | not printed |
+| fault div16_stage_skip (div16) | 6.3 | 3.4 | 6.1 | not printed |
+| fault band_search_neighbour (logic) | 0.3 | | | not printed |
 
 
 ## 4. Interfaces
