@@ -149,7 +149,7 @@ Phase noise is an estimate: the impulse sensitivity function from small charge k
 | dco_core | knee (V) / worst device voltage (V) | 0.8 to 1.15 / 1.65 | 1.031 / 1.358 | 0.851 / 1.393 | 1.024 / 1.499 | 0.911 / 1.390 |
 | dco_core | drift share (%) / held swing error (%) | 80 / 15 | 71.7 / 2.13 | 48.0 / 2.53 | 61.1 / 1.36 | 45.3 / 4.08 |
 
-The peak detector's two crossings are now rows of the project's configuration (peakdet_error_cold and peakdet_error_hot_low): the peakdet bench reruns the slow corner's process at 1.14 V and -40 C and the fast corner's at 1.14 V and 125 C, and the figures above are from those runs of its V_BE and delta-V_BE reference, before a last correction of junction areas in its reference (the sign-off run's figures are in the results table). On the VDD ladder it replaced, the trip read 10.77 % low with 8 wrong decisions at slow and cold. The passive crossings were not run on the new detector. The dco rows are from the dco bench on the present dco_core with its coil, and every one is met at the four pairings. The pn bench has no crossing run. The bias rows were run on the dco_core before its limiter and bank divider changed; the other blocks do not include it.
+The peak detector's two crossings are now rows of the project's configuration (peakdet_error_cold and peakdet_error_hot_low): the peakdet bench reruns the slow corner's process at 1.14 V and -40 C and the fast corner's at 1.14 V and 125 C, and the figures above are from those runs of its V_BE and delta-V_BE reference, before a last correction of junction areas in its reference (the sign-off run's figures are in the results table). On the VDD ladder it replaced, the trip read 10.77 % low with 8 wrong decisions at slow and cold. The passive crossings were not run on the new detector. The bbpd and div16_tspc rows were run before the bbpd bench moved to pll_core's own ref and fb drives and div16_tspc's first fbb inverter was resized, and the div2_cml and div16_tspc rows before their benches gained 4.43 and 5.49 GHz, so they do not judge this release's detector drive or divider. The dco rows are from the dco bench on the present dco_core with its coil, before the bench's loads gained their loss and prop units 1 to 3 were measured, and every one is met at the four pairings. The pn bench has no crossing run. The bias rows were run on the dco_core before its limiter and bank divider changed; the other blocks do not include it.
 
 ## 3. Running it
 
