@@ -5,6 +5,7 @@
 
 import math
 import os
+import re
 import resource
 import sys
 import time as clock
@@ -65,6 +66,16 @@ ENDS_WINDOW  = 2e-9
 SWEEP_CODES  = list(range(63, 2, -3))
 DRIFT_CODES  = list(range(63, 2, -4))
 COLD, HOT    = -40.0, 125.0
+
+# The band's ends are also run at the corner's passive crossing: its own
+# transistors with the other passive corner, at 1.2 V and 25 C. Slow
+# transistors with fast passives give the lowest bottom band, and the reverse
+# the lowest top band.
+CROSSINGS    = {"slow": "bcs", "fast": "wcs"}
+CROSSING_VDD = 1.2
+CROSSING_TEMP = 25.0
+BAND_EDGES   = (4.88e9, 5.12e9)
+LEVEL_ABOVE  = ()          # schematics included after the cell netlist
 DEAD_SWING   = 0.05        # V, below this a sweep segment counts as not oscillating
 
 # ----------------------------------------------------------------------------
@@ -194,10 +205,11 @@ def code_lines(segments, starts):
 class Run:
     """One transient through a list of codes after start, each for its length."""
 
-    def __init__(self, name, segments, start, lengths, step=STEP, temp=None, stress=False):
+    def __init__(self, name, segments, start, lengths, step=STEP, temp=None, stress=False, header=None):
         if not isinstance(lengths, (list, tuple)):
             lengths = [lengths] * len(segments)
         self.name, self.segments, self.step, self.temp = name, segments, step, temp
+        self.header = header
         self.ends = list(start + np.cumsum(lengths))
         self.buffers, self.pins = code_lines(segments, [0.0] + self.ends[:-1])
         self.nets = {}
@@ -257,7 +269,7 @@ class Run:
     def simulate(self):
         data = f"{self.name}.dat"
         began = clock.time()
-        spice.run(self.name, self.deck(data), title=f"dco {self.name}")
+        spice.run(self.name, self.deck(data), title=f"dco {self.name}", extra=LEVEL_ABOVE, header=self.header)
         self.wall = clock.time() - began
         self.wave = measure.read_wrdata(spice.environment()["SIGNOFF_DIR"] / data, self.vectors)
         return self
@@ -429,10 +441,83 @@ def reference_runs(tail, fine=0, sub=0):
             for step in (STEP,) + FINE_STEPS]
 
 
+def crossing_header(passives):
+    """The corner's header with the other passive corner, at the crossing's supply and temperature."""
+    given = spice.environment()
+    lines = []
+    for line in Path(given["SIGNOFF_HEADER"]).read_text().splitlines():
+        if re.match(r"\.lib .*corner(RES|CAP|HBT)\.lib", line):
+            line = re.sub(r"(res|cap|hbt)_\w+$", rf"\1_{passives}", line)
+        elif line.startswith(".temp"):
+            line = f".temp {CROSSING_TEMP:g}"
+        elif line.startswith(".param vdd"):
+            line = f".param vdd={CROSSING_VDD:g}"
+        lines.append(line)
+    path = Path(given["SIGNOFF_DIR"]) / "crossing_header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def crossing_runs(tail, passives):
+    """The lowest and highest codes at the passive crossing, a run each, and its reference runs."""
+    header = crossing_header(passives)
+    ends = [Run(f"crossing_coarse{coarse}_fine{fine}", [dict(tail=tail, coarse=coarse, fine=fine, sub=0, prop=0)],
+                ENDS_START, ENDS_WINDOW, temp=CROSSING_TEMP, header=header)
+            for coarse, fine in ((0, 0), (31, 32))]
+    code = dict(tail=tail, coarse=16, fine=0, sub=0, prop=0)
+    references = [Run(f"crossing_reference_{step * 1e12:g}ps", [code], REF_START, REF_WINDOW, step=step,
+                      temp=CROSSING_TEMP, header=header)
+                  for step in (STEP,) + FINE_STEPS]
+    return ends, references
+
+
 def trap_free(references):
     """Frequency at the sweep step and at zero step from the reference runs."""
     at_step, coarse, fine = (run.frequency(0, REF_WINDOW) for run in references)
     return at_step, measure.trap_limit(coarse, FINE_STEPS[0], fine, FINE_STEPS[1])
+
+
+def band_figures(bands, at_step, correction):
+    """Band ends, overlaps and the cover margin from the band runs."""
+    figures, ends = {}, {}
+    for run in bands:
+        for index, segment in enumerate(run.segments):
+            measured = run.frequency(index, BAND_WINDOW)
+            ends[segment["coarse"], segment["fine"]] = measure.trap_corrected(measured, at_step, correction)
+    low = [ends[coarse, 0] for coarse in range(32)]
+    high = [ends[coarse, 32] for coarse in range(32)]
+    overlaps = measure.band_overlaps(low, high)
+    print("bands, fine 0 and 32, and overlap with the next:")
+    for coarse in range(32):
+        overlap = f"{overlaps[coarse]:6.1f} %" if coarse < 31 else ""
+        print(f"    coarse {coarse:2d}   {low[coarse] / 1e9:.4f} GHz  {high[coarse] / 1e9:.4f} GHz  {overlap}")
+    figures["f_min_ghz"] = measure.worst(low, key=lambda value: -value) / 1e9
+    figures["f_max_ghz"] = measure.worst(high, key=lambda value: value) / 1e9
+    figures["overlap_min_pct"] = measure.worst(overlaps, key=lambda value: -value)
+    figures["band_step_mhz"] = (low[16] - low[15]) / 1e6
+    figures["fine_range_mhz"] = (high[16] - low[16]) / 1e6
+    bottom_edge, top_edge = BAND_EDGES
+    figures["cover_margin_mhz"] = min(bottom_edge - min(low), max(high) - top_edge) / 1e6
+    return figures
+
+
+def cover():
+    """Trim, then every band's ends: the drawn core's own configuration, which
+    lists the core alone, so the coil and bias come from their schematics."""
+    global LEVEL_ABOVE
+    LEVEL_ABOVE = ("circuits/coil.sp", "circuits/bias.sp")
+    corner_temp = float(os.environ.get("SIGNOFF_TEMP", "25"))
+    run = sweep("corner", corner_temp, SWEEP_CODES)
+    run_all([run])
+    here = Tail(run)
+    here.print(f"{corner_temp:g} C")
+    bands, references = band_runs(here.code), reference_runs(here.code)
+    run_all(bands + references)
+    at_step, exact = trap_free(references)
+    figures = {"trim_setting": here.setting, "trim_code": here.code}
+    figures.update(band_figures(bands, at_step, exact - at_step))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def short():
@@ -487,7 +572,10 @@ def main():
     carries = carry_runs(tail)
     references = reference_runs(tail)
     held_up, held_down = end_runs("hot", tails["cold"].code, HOT), end_runs("cold", tails["hot"].code, COLD)
-    run_all(bands + carries + references + held_up + held_down)
+    crossing, crossing_references = [], []
+    if spice.corner() in CROSSINGS:
+        crossing, crossing_references = crossing_runs(tail, CROSSINGS[spice.corner()])
+    run_all(bands + carries + references + held_up + held_down + crossing + crossing_references)
 
     # tail and trim
     figures["ibias_ua"] = sweeps["corner"].mean("i(vmeter)", 0, SWEEP_WINDOW) * 1e6
@@ -508,23 +596,20 @@ def main():
     figures["f_trim_ghz"] = measure.trap_corrected(trimmed_frequency, at_step, correction) / 1e9
 
     # bands, in code order
-    ends = {}
-    for run in bands:
-        for index, segment in enumerate(run.segments):
-            measured = run.frequency(index, BAND_WINDOW)
-            ends[segment["coarse"], segment["fine"]] = measure.trap_corrected(measured, at_step, correction)
-    low = [ends[coarse, 0] for coarse in range(32)]
-    high = [ends[coarse, 32] for coarse in range(32)]
-    overlaps = measure.band_overlaps(low, high)
-    print("bands, fine 0 and 32, and overlap with the next:")
-    for coarse in range(32):
-        overlap = f"{overlaps[coarse]:6.1f} %" if coarse < 31 else ""
-        print(f"    coarse {coarse:2d}   {low[coarse] / 1e9:.4f} GHz  {high[coarse] / 1e9:.4f} GHz  {overlap}")
-    figures["f_min_ghz"] = measure.worst(low, key=lambda value: -value) / 1e9
-    figures["f_max_ghz"] = measure.worst(high, key=lambda value: value) / 1e9
-    figures["overlap_min_pct"] = measure.worst(overlaps, key=lambda value: -value)
-    figures["band_step_mhz"] = (low[16] - low[15]) / 1e6
-    figures["fine_range_mhz"] = (high[16] - low[16]) / 1e6
+    figures.update(band_figures(bands, at_step, correction))
+
+    # margins of the band's ends, here and at the passive crossing
+    bottom_edge, top_edge = BAND_EDGES
+    bottoms, tops = [figures["f_min_ghz"] * 1e9], [figures["f_max_ghz"] * 1e9]
+    if crossing:
+        crossing_step, crossing_exact = trap_free(crossing_references)
+        bottom, top = (measure.trap_corrected(run.frequency(0, ENDS_WINDOW), crossing_step, crossing_exact - crossing_step)
+                       for run in crossing)
+        figures["crossing_f_min_ghz"], figures["crossing_f_max_ghz"] = bottom / 1e9, top / 1e9
+        bottoms.append(bottom)
+        tops.append(top)
+    figures["bottom_margin_pct"] = 100 * (1 - max(bottoms) / bottom_edge)
+    figures["top_margin_pct"] = 100 * (min(tops) / top_edge - 1)
 
     # carries and steps; a fine cell is its carry plus 15 LSB, as every
     # finger on the node moves the same capacitance
@@ -608,7 +693,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for run in list(sweeps.values()) + bands + carries + references + held_up + held_down:
+    for run in list(sweeps.values()) + bands + carries + references + held_up + held_down + crossing + crossing_references:
         print(f"{run.name}: {run.stop * 1e9:.0f} ns at {run.step * 1e12:g} ps in {run.wall:.1f} s", file=sys.stderr)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)
@@ -616,7 +701,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        short() if sys.argv[1:] == ["short"] else main()
+        {"short": short, "cover": cover}.get(sys.argv[1] if sys.argv[1:] else "", main)()
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -413,13 +413,14 @@ def stdcells():
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def prefix(extra=()):
+def prefix(extra=(), header=None):
     """Model, cell and level-above includes, in the order ngspice needs them.
 
     The kit's standard cells come after the cell netlist, because ngspice keeps
-    a subcircuit's first definition."""
+    a subcircuit's first definition. A bench may give its own header in place
+    of the corner's."""
     given = environment()
-    lines = [f'.include "{given["SIGNOFF_HEADER"]}"', f'.include "{given["SIGNOFF_NETLIST"]}"']
+    lines = [f'.include "{header or given["SIGNOFF_HEADER"]}"', f'.include "{given["SIGNOFF_NETLIST"]}"']
     lines += [f'.include "{ROOT / path}"' for path in extra]
     lines += [f'.include "{stdcells()}"']
     return "\n".join(lines)
@@ -446,11 +447,11 @@ def ngspice(deck, minutes=None):
                                   f"{MARGIN / 60:g} minutes before the bench's limit") from error
 
 
-def run(name, body, title=None, extra=(), minutes=None):
+def run(name, body, title=None, extra=(), minutes=None, header=None):
     """Run one deck in the bench's folder and return its log. Any error raises."""
     folder = environment()["SIGNOFF_DIR"]
     deck = folder / f"{name}.sp"
-    deck.write_text(f"{title or name}\n{prefix(extra)}\n{body}\n.end\n")
+    deck.write_text(f"{title or name}\n{prefix(extra, header)}\n{body}\n.end\n")
     log = folder / f"{name}.log"
     done = ngspice(deck, minutes)
     text = done.stdout + done.stderr
