@@ -16,11 +16,31 @@ all: build
 # Build
 # ----------------------------------------------------------------------------
 
-build: $(BUILD)/behavioural/dco_beh.osdi $(BUILD)/rtl/pll_cosim.vvp
+build: $(BUILD)/behavioural/dco_beh.osdi $(BUILD)/rtl/pll_cosim.vvp $(BUILD)/extracted/dco_core.fingers.spice
 
 $(BUILD)/behavioural/dco_beh.osdi: behavioural/dco_beh.va
 	mkdir -p $(@D)
 	openvaf --target_cpu generic $< -o $@
+
+# the DCO core's layout, from the kit's PCells
+KLAYOUT_PATH ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
+
+$(BUILD)/gds/dco_core.gds: layout/dco_core.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=$@ -r $<
+
+# Magic's extraction, with each device's fingers joined again, is the netlist
+# that every bench simulates (layout/merge_fingers.py says why)
+$(BUILD)/extracted/dco_core.spice: $(BUILD)/gds/dco_core.gds circuits/dco_core.sp
+	signoff extract layout/extract.toml dco_core
+
+$(BUILD)/extracted/dco_core.fingers.spice: $(BUILD)/extracted/dco_core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+# a picture of the DCO core's layout for the datasheet
+.PHONY: layout-plot
+layout-plot: $(BUILD)/gds/dco_core.gds layout/plot.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$< -rd output=doc/dco_layout.png -r layout/plot.py
 
 $(BUILD)/rtl/pll_cosim.vvp: $(wildcard rtl/*.sv)
 	mkdir -p $(@D)

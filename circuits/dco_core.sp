@@ -33,8 +33,6 @@ xm_lim_p vdd limg_p outp vss sg13_lv_nmos w=160u l=0.13u ng=80 ad=30.4p as=31p p
 xc_limg_n outp limg_n cap_cmim w=22u l=22u
 xr_limg_n vlim limg_n vss rppd w=0.5u l=9.6u b=0
 xm_lim_n vdd limg_n outn vss sg13_lv_nmos w=160u l=0.13u ng=80 ad=30.4p as=31p pd=190.4u ps=195u
-cw_limg_p limg_p vss 5f
-cw_limg_n limg_n vss 5f
 
 * ----------------------------------------------------------------------------
 * Tail DAC
@@ -66,17 +64,12 @@ xm_leg4 leg4 tail_gate vss vss sg13_lv_nmos w=192u l=0.26u ng=96 ad=36.48p as=37
 xm_tsw4 tail tail4 leg4 vss sg13_lv_nmos w=48u l=0.13u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u
 xm_leg5 leg5 tail_gate vss vss sg13_lv_nmos w=384u l=0.26u ng=192 ad=72.96p as=73.56p pd=457u ps=461.6u  $ 25.6 x the reference, 4.80 mA
 xm_tsw5 tail tail5 leg5 vss sg13_lv_nmos w=96u l=0.13u ng=32 ad=18.24p as=19.14p pd=108.2u ps=114.8u
-cw_tail   tail      vss 15f                                                                             $ wire estimate
-cw_gate   tail_gate vss 20f                                                                             $ wire estimate
 
 * ----------------------------------------------------------------------------
 * Tank rails
 * ----------------------------------------------------------------------------
-cw_outp   outp vss 90f                                                                                  $ wire estimate, 150 to 250 um of rail to pair, limiters, banks, pads and load taps
-cw_outn   outn vss 90f
-cw_tank   outp outn 10f                                                                                 $ wire estimate, the rails side by side, counts twice in the differential mode
-xc_padp   outp vss cap_cmim w=14.9u l=14.9u                                                             $ sets the bands' ends for 4 % top and 3 % bottom margin
-xc_padn   outn vss cap_cmim w=14.9u l=14.9u
+xc_padp   outp vss cap_cmim w=16.0u l=16.0u                                                             $ sets the bands' ends for 4 % top and 3 % bottom margin
+xc_padn   outn vss cap_cmim w=16.0u l=16.0u
 
 * ----------------------------------------------------------------------------
 * Bank bias
@@ -92,7 +85,6 @@ xc_padn   outn vss cap_cmim w=14.9u l=14.9u
 xr_div_hi vdd vbank vss rppd w=2u l=3.84u b=0                                                           $ 500 ohm
 xr_div_lo vbank vss vss rppd w=2u l=5.76u b=0                                                           $ 750 ohm, vbank = 0.6 vdd
 xc_vbank  vbank vss cap_cmim w=10u l=10u
-cw_vbank  vbank vss 10f                                                                                 $ wire estimate
 
 * ----------------------------------------------------------------------------
 * Coarse bank
@@ -111,8 +103,8 @@ xm_cinv_p3 cgate3 coarse3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.
 xm_cinv_n4 cgate4 coarse4 vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u
 xm_cinv_p4 cgate4 coarse4 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 
-xc_cp0    outp cp0 cap_cmim w=4.255u l=4.255u                                                           $ 27 fF LSB, about 30 MHz a band
-xc_cn0    outn cn0 cap_cmim w=4.255u l=4.255u
+xc_cp0    outp cp0 cap_cmim w=4.34u l=4.34u                                                           $ 27 fF LSB, about 30 MHz a band
+xc_cn0    outn cn0 cap_cmim w=4.34u l=4.34u
 xm_csw0 cp0 cgate0 cn0 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 ad=2.565p as=3.24p pd=15.78u ps=20.88u     $ Q near 50 when closed
 xm_cpdp0 cp0 cgate0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u        $ holds the plates at 0 V when closed
 xm_cpdn0 cn0 cgate0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -120,12 +112,9 @@ xr_cdh0   coarse0 cbias0 vss rppd w=0.5u l=153.6u b=0                           
 xr_cdl0   cbias0 vss vss rppd w=0.5u l=153.6u b=0
 xr_cbp0   cp0 cbias0 vss rppd w=0.5u l=76.8u b=0                                                        $ 40 kohm
 xr_cbn0   cn0 cbias0 vss rppd w=0.5u l=76.8u b=0
-cw_cp0    cp0 vss 3f                                                                                    $ wire estimate, plate to switch, pulldown and bias
-cw_cn0    cn0 vss 3f
-cw_cgate0 cgate0 vss 3f                                                                                 $ wire estimate, inverter to switch and pulldowns
 
-xc_cp1    outp cp1 cap_cmim w=6.02u l=6.02u
-xc_cn1    outn cn1 cap_cmim w=6.02u l=6.02u
+xc_cp1    outp cp1 cap_cmim w=6.14u l=6.14u
+xc_cn1    outn cn1 cap_cmim w=6.14u l=6.14u
 xm_csw1 cp1 cgate1 cn1 vss sg13_lv_nmos w=27u l=0.13u ng=12 ad=5.13p as=5.805p pd=31.56u ps=36.66u
 xm_cpdp1 cp1 cgate1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 xm_cpdn1 cn1 cgate1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
@@ -133,12 +122,9 @@ xr_cdh1   coarse1 cbias1 vss rppd w=0.5u l=153.6u b=0
 xr_cdl1   cbias1 vss vss rppd w=0.5u l=153.6u b=0
 xr_cbp1   cp1 cbias1 vss rppd w=0.5u l=76.8u b=0
 xr_cbn1   cn1 cbias1 vss rppd w=0.5u l=76.8u b=0
-cw_cp1    cp1 vss 3f
-cw_cn1    cn1 vss 3f
-cw_cgate1 cgate1 vss 3f
 
-xc_cp2    outp cp2 cap_cmim w=8.515u l=8.515u
-xc_cn2    outn cn2 cap_cmim w=8.515u l=8.515u
+xc_cp2    outp cp2 cap_cmim w=8.685u l=8.685u
+xc_cn2    outn cn2 cap_cmim w=8.685u l=8.685u
 xm_csw2 cp2 cgate2 cn2 vss sg13_lv_nmos w=54u l=0.13u ng=24 ad=10.26p as=10.94p pd=63.12u ps=68.22u
 xm_cpdp2 cp2 cgate2 vss vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u
 xm_cpdn2 cn2 cgate2 vss vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u
@@ -146,12 +132,9 @@ xr_cdh2   coarse2 cbias2 vss rppd w=0.5u l=153.6u b=0
 xr_cdl2   cbias2 vss vss rppd w=0.5u l=153.6u b=0
 xr_cbp2   cp2 cbias2 vss rppd w=0.5u l=76.8u b=0
 xr_cbn2   cn2 cbias2 vss rppd w=0.5u l=76.8u b=0
-cw_cp2    cp2 vss 4f
-cw_cn2    cn2 vss 4f
-cw_cgate2 cgate2 vss 4f
 
-xc_cp3    outp cp3 cap_cmim w=11.795u l=11.795u
-xc_cn3    outn cn3 cap_cmim w=11.795u l=11.795u
+xc_cp3    outp cp3 cap_cmim w=12.03u l=12.03u
+xc_cn3    outn cn3 cap_cmim w=12.03u l=12.03u
 xm_csw3 cp3 cgate3 cn3 vss sg13_lv_nmos w=108u l=0.13u ng=48 ad=20.52p as=21.2p pd=126.2u ps=131.3u
 xm_cpdp3 cp3 cgate3 vss vss sg13_lv_nmos w=12u l=0.13u ng=8 ad=2.28p as=2.73p pd=15.04u ps=18.64u
 xm_cpdn3 cn3 cgate3 vss vss sg13_lv_nmos w=12u l=0.13u ng=8 ad=2.28p as=2.73p pd=15.04u ps=18.64u
@@ -159,12 +142,9 @@ xr_cdh3   coarse3 cbias3 vss rppd w=0.5u l=153.6u b=0
 xr_cdl3   cbias3 vss vss rppd w=0.5u l=153.6u b=0
 xr_cbp3   cp3 cbias3 vss rppd w=0.5u l=76.8u b=0
 xr_cbn3   cn3 cbias3 vss rppd w=0.5u l=76.8u b=0
-cw_cp3    cp3 vss 5f
-cw_cn3    cn3 vss 5f
-cw_cgate3 cgate3 vss 5f
 
-xc_cp4    outp cp4 cap_cmim w=16.69u l=16.69u
-xc_cn4    outn cn4 cap_cmim w=16.69u l=16.69u
+xc_cp4    outp cp4 cap_cmim w=17.02u l=17.02u
+xc_cn4    outn cn4 cap_cmim w=17.02u l=17.02u
 xm_csw4 cp4 cgate4 cn4 vss sg13_lv_nmos w=216u l=0.13u ng=96 ad=41.04p as=41.72p pd=252.5u ps=257.6u
 xm_cpdp4 cp4 cgate4 vss vss sg13_lv_nmos w=24u l=0.13u ng=16 ad=4.56p as=5.01p pd=30.08u ps=33.68u
 xm_cpdn4 cn4 cgate4 vss vss sg13_lv_nmos w=24u l=0.13u ng=16 ad=4.56p as=5.01p pd=30.08u ps=33.68u
@@ -172,9 +152,6 @@ xr_cdh4   coarse4 cbias4 vss rppd w=0.5u l=153.6u b=0
 xr_cdl4   cbias4 vss vss rppd w=0.5u l=153.6u b=0
 xr_cbp4   cp4 cbias4 vss rppd w=0.5u l=76.8u b=0
 xr_cbn4   cn4 cbias4 vss rppd w=0.5u l=76.8u b=0
-cw_cp4    cp4 vss 6f
-cw_cn4    cn4 vss 6f
-cw_cgate4 cgate4 vss 6f
 
 * ----------------------------------------------------------------------------
 * Fine, sub and prop banks
@@ -191,9 +168,8 @@ cw_cgate4 cgate4 vss 6f
 * and the NQS model of rfmode=1 triples the CPU time of every DCO transient.
 
 * outp
-xc_bank_p outp bank_p cap_cmim w=20.0u l=20.0u                                                          $ about 0.6 pF, half the tank swing on the node
+xc_bank_p outp bank_p cap_cmim w=44.0u l=44.0u                                                          $ about 0.6 pF, half the tank swing on the node
 xr_bank_p bank_p vbank vss rppd w=0.5u l=2.4u b=0                                                       $ 1.25 kohm, 5 % of the tank loss
-cw_bank_p bank_p vss 36f                                                                                $ wire estimate
 xm_fine0_p fine0 bank_p fine0 vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=0.912p as=1.002p pd=10.88u ps=12.08u  $ 16 fingers of 0.3 um, 16 sub LSB
 xm_fine1_p fine1 bank_p fine1 vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=0.912p as=1.002p pd=10.88u ps=12.08u
 xm_fine2_p fine2 bank_p fine2 vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=0.912p as=1.002p pd=10.88u ps=12.08u
@@ -236,9 +212,8 @@ xm_prop2_p prop2 bank_p prop2 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p a
 xm_prop3_p prop3 bank_p prop3 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 
 * outn
-xc_bank_n outn bank_n cap_cmim w=20.0u l=20.0u
+xc_bank_n outn bank_n cap_cmim w=44.0u l=44.0u
 xr_bank_n bank_n vbank vss rppd w=0.5u l=2.4u b=0
-cw_bank_n bank_n vss 36f
 xm_fine0_n fine0 bank_n fine0 vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=0.912p as=1.002p pd=10.88u ps=12.08u
 xm_fine1_n fine1 bank_n fine1 vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=0.912p as=1.002p pd=10.88u ps=12.08u
 xm_fine2_n fine2 bank_n fine2 vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=0.912p as=1.002p pd=10.88u ps=12.08u
