@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := div2 div16 bbpd bias peakdet clkbuf dco swing pn model loop logic rtl
 CROSSED := bias peakdet bbpd div2 div16 clkbuf dco
 
-.PHONY: all build test test-python test-behavioural test-rtl test-cosim test-logic synth-logic signoff lock crossings $(BENCHES:%=bench-%) clean
+.PHONY: all build layout-plot test test-python test-behavioural test-rtl test-cosim test-logic synth-logic signoff lock crossings $(BENCHES:%=bench-%) clean
 
 all: build
 
@@ -38,7 +38,6 @@ $(BUILD)/extracted/dco_core.fingers.spice: $(BUILD)/extracted/dco_core.spice lay
 	$(PYTHON) layout/merge_fingers.py $< $@
 
 # a picture of the DCO core's layout for the datasheet
-.PHONY: layout-plot
 layout-plot: $(BUILD)/gds/dco_core.gds layout/plot.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$< -rd output=doc/dco_layout.png -r layout/plot.py
 
@@ -54,7 +53,7 @@ test: build test-python test-behavioural test-rtl test-cosim signoff
 
 # measurement, detector, phase-noise and model code, no simulator
 test-python:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_detector.py tests/test_phase_noise.py tests/test_model.py tests/test_spice.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_detector.py tests/test_phase_noise.py tests/test_model.py tests/test_spice.py tests/test_merge_fingers.py
 
 test-behavioural: $(BUILD)/behavioural/dco_beh.osdi
 	$(PYTHON) -m pytest -q tests/test_behavioural.py

@@ -395,9 +395,11 @@ the last column names.
        likely to miss the top band at slow.
      - high
      - Realistic estimates and a recentred fixed capacitance before drawing.
-     - The DCO core layout part: dco band rows on the schematic with the new
-       estimates, then extracted (dco-layout in the pending list).
-     - open
+     - dco bench rows dco_top_margin and dco_bottom_margin, first on the
+       schematic with the new estimates (worst 5.39 and 3.25 %), then on the
+       extracted core, recentred there after its bank nodes came out 68 fF
+       heavier than estimated (worst 4.25 and 3.71 %, both at slow).
+     - closed
    * - RV-21
      - dec and dec_d reach the adder 3.2 ns before the control edge through
        about 6 ns of logic at slow.
@@ -516,8 +518,11 @@ the last column names.
      - high
      - Top margin 4 % and bottom 3 % at the corners and passive crossings,
        the coarse span widened.
-     - The DCO core layout part (dco-layout in the pending list).
-     - open
+     - dco bench, which runs the band ends at the passive crossing of slow
+       and fast: coarse capacitors scaled alike by 1.127 and then 1.04, rows
+       dco_top_margin and dco_bottom_margin met at every corner on the
+       extracted core.
+     - closed
    * - RV-35
      - An acquisition limit sized from the plan's shift cycle restarts a
        healthy loop.

@@ -236,6 +236,27 @@ within one LSB, and the detector is read just before each comparator edge. The
 detector is the slowest at 25.6 ns after an amp_target change, so the trim
 step resets to 3 control clocks.
 
+**Extracted bank node too heavy for the fine range.** The first extracted core
+carried 104 fF of wiring on each bank node against the schematic's 36 fF
+estimate, most of it the varactors' gate straps and finger ends. Behind the
+20 um node MIM the fine range fell to 46 MHz at slow, the worst band overlap
+to 8 % and the drift share to 100 % (dco bench, slow, extracted). The node MIM
+is now 44 um a side, which lifts the slow corner's fine range to 62 MHz, and
+the pad MIMs and coarse bank were set again on the extracted core.
+
+**One device a finger in the extraction.** Magic netlists every gate finger as
+a device of its own. The kit's MOSFET model divides its outer fringe
+capacitance by ng, so about 1,200 single-finger devices carried ng times the
+fringe of the drawn transistors, and the tank read about 6 % lower than the
+same netlist with its fingers joined (4.672 against 4.974 GHz in a 5 ns
+reference run at slow). That run also took 33 s against 3.9 s. layout/merge_fingers.py now joins
+fingers with the same terminals and length into one device of ng fingers,
+summing widths and junction areas, and every bench simulates that netlist.
+
+**Pad MIM tab on a strap row.** With the 44 um node MIM the pad MIM moved up,
+and its bottom plate tab ran 0.20 um from a Metal5 strap of the decoupling
+plate (M5.b). The tab now sits midway between two straps.
+
 6. Loop benches
 ---------------
 

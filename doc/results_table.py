@@ -19,28 +19,40 @@ OUTSIDE = {"lock": "make lock, section 2"}
 
 
 def figures():
-    """Row name to figure, from the configuration and the files it includes."""
-    found, files = {}, [ROOT / "signoff/hacpll.toml"]
+    """Row name to figure, and bench name to what it simulates, from the
+    configuration and the files it includes."""
+    found, sources, drawn, files = {}, {}, set(), [ROOT / "signoff/hacpll.toml"]
     while files:
         config = tomllib.loads(files.pop().read_text())
         if "include" in config:
             files.append(ROOT / config["include"])
         for row in config.get("spec", []):
             found[row["name"]] = row["figure"]
-    return found
+        drawn |= {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+        for bench in config.get("bench", []):
+            cells = bench.get("cell", [])
+            cells = [cells] if isinstance(cells, str) else cells
+            if drawn & set(cells):
+                sources[bench["name"]] = "extracted"
+            else:
+                sources[bench["name"]] = "schematic" if cells or "deck" in bench else "RTL"
+    sources["model"] = "model"
+    return found, sources
 
 
 def table(report):
-    names = figures()
-    lines = ["| row | figure | worst value, limit and corner; range over the corners | status |",
-             "|---|---|---|---|"]
+    names, sources = figures()
+    lines = ["| row | figure | netlist | worst value, limit and corner; range over the corners | status |",
+             "|---|---|---|---|---|"]
     for item in report["checks"]["spec"]["items"]:
         text = item["text"]
         missing = NOT_RUN.fullmatch(text)
         if missing:
             text = f"not run in CI ({OUTSIDE.get(missing[1], f'no bench {missing[1]} yet')})"
         status = {"pass": "met", "fail": "open"}.get(item["status"], item["status"])
-        lines.append(f"| {item['name']} | {names.get(item['name'], '')} | {text} | {status} |")
+        figure = names.get(item["name"], "")
+        source = sources.get(figure.split(".")[0], "")
+        lines.append(f"| {item['name']} | {figure} | {source} | {text} | {status} |")
     return lines
 
 

@@ -2,7 +2,7 @@
 
 hacpll is a 5.0 GHz bang-bang digital PLL for the forwarded clock of a die-to-die link on IHP SG13G2 at 1.2 V. It multiplies a 156.25 MHz reference by 32 with an NMOS-only LC DCO, a CML divide-by-2 and a synchronous TSPC Johnson divide-by-16. A StrongARM detector drives the proportional varactor units directly, and synthesised logic at 78.125 MHz holds the integral path, the gears, the lock detector and the amplitude trim. The DCO tail sits at the amplitude plateau: at every start a SAR in the logic trims the tail DAC against a peak detector and clocked comparator on the tank, then steps the swing setting up by short searches until the trimmed code shows the knee, so the tail ends at the knee at every corner.
 
-Every analog block is a transistor schematic on the kit's sg13_lv devices, MIM capacitors and rppd resistors, with junction areas and estimated wire loads. The logic is SystemVerilog, co-simulated in Icarus through ngspice's d_cosim, and the loop's behaviour over many cycles comes from a z-domain model fed by the block benches at each corner. Nothing is drawn yet, so every figure below is from schematics or from the model.
+Every analog block is a transistor circuit on the kit's sg13_lv devices, MIM capacitors and rppd resistors. The DCO core is drawn in KLayout from the kit's PCells, passes the kit's DRC and LVS, and every bench simulates its extracted netlist (section 2.2). The other blocks are schematics with junction areas and estimated wire loads, and the coil is a pi model. The logic is SystemVerilog, co-simulated in Icarus through ngspice's d_cosim, and the loop's behaviour over many cycles comes from a z-domain model fed by the block benches at each corner.
 
 ## 1. Block diagram
 
@@ -24,7 +24,7 @@ Each block is one hand-written subcircuit in `circuits/`; `circuits/pll_core.sp`
 | block | file | function |
 |---|---|---|
 | coil | `circuits/coil.sp` | centre-tapped coil, pi model, L_diff 1.2 nH, Q 12, 11, 10 at -40, 25, 125 C |
-| dco_core | `circuits/dco_core.sp` | cross-coupled NMOS pair, amplitude limiter that sets the plateau knee near 0.95 V of differential peak, 6-bit tail DAC switched below the tank outside its filtered low-overdrive mirror gate, 5-bit MIM coarse bank, 32 fine cells, 4-bit sub bank and 4 prop units on the fine node of their side |
+| dco_core | `circuits/dco_core.sp`, `layout/dco_core.py` | cross-coupled NMOS pair, amplitude limiter that sets the plateau knee near 0.95 V of differential peak, 6-bit tail DAC switched below the tank outside its filtered low-overdrive mirror gate, 5-bit MIM coarse bank, 32 fine cells, 4-bit sub bank and 4 prop units on the fine node of their side |
 | div2_cml | `circuits/div2_cml.sp` | two CML latches, AC-coupled clock pair, reset |
 | div16_tspc | `circuits/div16_tspc.sp` | CML-to-CMOS input stage, 8-stage TSPC Johnson counter, reset, fb/fbb and buffered state |
 | bbpd | `circuits/bbpd.sp` | ref and fb racing into one StrongARM through identical buffers, NOR latch, retiming flops; in pll_core its ref pin has a buffer of its own, loaded like fb |
@@ -35,7 +35,7 @@ Each block is one hand-written subcircuit in `circuits/`; `circuits/pll_core.sp`
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own block rows at the three sign-off corners (typical: tt, 1.2 V, 25 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C). Every figure is from the last clean-clone sign-off run (`.ci/run` on a clean clone of this release, 8 cores) on schematics, kind schematic, except the model rows, which are from the z-domain model fed by that run's own block measurements at the corner. A dash marks a corner that the specification does not bound. Every row that is not met is listed with its reason in `signoff/pending`.
+The table below gives every row of the specification and the project's own block rows at the three sign-off corners (typical: tt, 1.2 V, 25 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C). Every figure is from the last clean-clone sign-off run (`.ci/run` on a clean clone of this release, 8 cores). The netlist column says what the row's bench simulates: extracted is the drawn DCO core's extraction with the coil's pi model and the other blocks' schematics around it, schematic a block's schematic, RTL the logic in Icarus, and model the z-domain model fed by that run's own block measurements at the corner, the DCO's from its extracted core. A dash marks a corner that the specification does not bound. Every row that is not met is listed with its reason in `signoff/pending`.
 
 <!-- results table, made by doc/results_table.py from the sign-off report -->
 | row | figure | worst value, limit and corner; range over the corners | status |
@@ -123,11 +123,11 @@ The loop bench has two runs at each corner. The settling run has the Verilog-A D
 
 ![settling run at typical](doc/settle_transient.png)
 
-The whole transistor lock (`make lock`) runs longer than the 30-minute limit of a sign-off bench, so it runs outside CI and the three lock rows stay open in `signoff/pending` with the figures below. Its last run (typical, schematic, the circuits and logic of this release before div16_tspc's first fbb inverter and the peak detector's reference changed, with the loop benches' registers above) took 6400 CPU-seconds in ngspice and 114 minutes of wall time for the whole bench. It started from code 246, 6 sub steps below the predicted 251.95, with fb 25.48 ps late of the detector's zero as the bench's detector copy then read it (2.56 ps). The acquisition gear shifted to tracking at reference cycle 166 and lock was declared at cycle 232, with no loss of lock, and the run ended 24 cycles later at cycle 256. The code travelled 4.905 sub steps toward the predicted code (lock_code_travel, at least 4) and ended at 253, and the phase error over the last 16 cycles spans 0.229 ps peak to peak (lock_hold, at most 2 ps) at 18.09 mW. This is the first run of the tracking gear on transistors. Its hold is well inside the model's limit cycle at typical (1.668 ps at the worst mismatch seed and carry, 0.3 to 0.6 ps for an exact carry), because the run rests at code 253, away from a carry, on the nominal devices. The loop rests about 2 ps later than the zero that the detector copy read then, which is the part of the fb and fbb crossing that the copy left out (failure notes, section 4).
+The whole transistor lock (`make lock`) runs longer than the 30-minute limit of a sign-off bench, so it runs outside CI and the three lock rows stay open in `signoff/pending` with the figures below. Its last run (typical, schematic, before the DCO core was drawn, recentred and given its larger bank node MIM, and before div16_tspc's first fbb inverter and the peak detector's reference changed, with the loop benches' registers above) took 6400 CPU-seconds in ngspice and 114 minutes of wall time for the whole bench. It started from code 246, 6 sub steps below the predicted 251.95, with fb 25.48 ps late of the detector's zero as the bench's detector copy then read it (2.56 ps). The acquisition gear shifted to tracking at reference cycle 166 and lock was declared at cycle 232, with no loss of lock, and the run ended 24 cycles later at cycle 256. The code travelled 4.905 sub steps toward the predicted code (lock_code_travel, at least 4) and ended at 253, and the phase error over the last 16 cycles spans 0.229 ps peak to peak (lock_hold, at most 2 ps) at 18.09 mW. This is the first run of the tracking gear on transistors. Its hold is well inside the model's limit cycle at typical (1.668 ps at the worst mismatch seed and carry, 0.3 to 0.6 ps for an exact carry), because the run rests at code 253, away from a carry, on the nominal devices. The loop rests about 2 ps later than the zero that the detector copy read then, which is the part of the fb and fbb crossing that the copy left out (failure notes, section 4).
 
 ![whole transistor lock run at typical](doc/lock_transient.png)
 
-Phase noise is an estimate: the impulse sensitivity function from small charge kicks in one transient, and each device's noise from .noise with the tank held at points of the cycle. The plot below splits it by source at typical (pn bench in the last clean-clone sign-off run, schematic).
+Phase noise is an estimate: the impulse sensitivity function from small charge kicks in one transient, and each device's noise from .noise with the tank held at points of the cycle. The plot below splits it by source at typical (pn bench in the last clean-clone sign-off run, extracted DCO core).
 
 ![phase noise by source at typical](doc/phase_noise.png)
 
@@ -149,7 +149,29 @@ Phase noise is an estimate: the impulse sensitivity function from small charge k
 | dco_core | knee (V) / worst device voltage (V) | 0.8 to 1.15 / 1.65 | 1.031 / 1.358 | 0.851 / 1.393 | 1.024 / 1.499 | 0.911 / 1.390 |
 | dco_core | drift share (%) / held swing error (%) | 80 / 15 | 71.7 / 2.13 | 48.0 / 2.53 | 61.1 / 1.36 | 45.3 / 4.08 |
 
-The peak detector's two crossings are now rows of the project's configuration (peakdet_error_cold and peakdet_error_hot_low): the peakdet bench reruns the slow corner's process at 1.14 V and -40 C and the fast corner's at 1.14 V and 125 C, and the figures above are from those runs of its V_BE and delta-V_BE reference, before a last correction of junction areas in its reference (the sign-off run's figures are in the results table). On the VDD ladder it replaced, the trip read 10.77 % low with 8 wrong decisions at slow and cold. The passive crossings were not run on the new detector. The bbpd and div16_tspc rows were run before the bbpd bench moved to pll_core's own ref and fb drives and div16_tspc's first fbb inverter was resized, and the div2_cml and div16_tspc rows before their benches gained 4.43 and 5.49 GHz, so they do not judge this release's detector drive or divider. The dco rows are from the dco bench on the present dco_core with its coil, before the bench's loads gained their loss and prop units 1 to 3 were measured, and every one is met at the four pairings. The pn bench has no crossing run. The bias rows were run on the dco_core before its limiter and bank divider changed; the other blocks do not include it.
+The peak detector's two crossings are now rows of the project's configuration (peakdet_error_cold and peakdet_error_hot_low): the peakdet bench reruns the slow corner's process at 1.14 V and -40 C and the fast corner's at 1.14 V and 125 C, and the figures above are from those runs of its V_BE and delta-V_BE reference, before a last correction of junction areas in its reference (the sign-off run's figures are in the results table). On the VDD ladder it replaced, the trip read 10.77 % low with 8 wrong decisions at slow and cold. The passive crossings were not run on the new detector. The bbpd and div16_tspc rows were run before the bbpd bench moved to pll_core's own ref and fb drives and div16_tspc's first fbb inverter was resized, and the div2_cml and div16_tspc rows before their benches gained 4.43 and 5.49 GHz, so they do not judge this release's detector drive or divider. The dco rows are from the dco bench on dco_core's schematic before it was drawn and recentred (section 2.2), and before the bench's loads gained their loss and prop units 1 to 3 were measured; every one was met at the four pairings. The dco bench now runs the band ends at the passive crossings itself, on the extracted core. The pn bench has no crossing run. The bias rows were run on the dco_core before its limiter and bank divider changed; the other blocks do not include it.
+
+### 2.2 DCO core layout
+
+The DCO core is drawn by `layout/dco_core.py`, which places the kit's PCells and draws the wiring in a few loops; `make build` writes the GDS to `build/gds/` (it is not committed). Everything on the tank is mirrored about a vertical axis: the pair, the limiters, both sides of every bank, the bank nodes with their MIMs and rppd, and the coarse switches, which straddle the axis. The tail DAC legs are split into mirrored halves around the diode, the pair has a substrate ring, and the tank rails run on TopMetal1. The cell is 192.2 um by 259.1 um (49,805 um², signoff's LVS figure).
+
+![DCO core layout](doc/dco_layout.png)
+
+`signoff run signoff/hacpll-dco.toml` judges the layout: the kit's DRC deck, LVS against `circuits/dco_core.sp`, and the row dco.cover_margin_mhz of the extracted core at every corner, with the coil's pi model and the bias block's schematic around it. Magic extracts capacitance only. It netlists every gate finger as a device of its own, and the kit's MOSFET model divides its fringe capacitance by ng, so that netlist carries ng times the drawn transistors' fringe (the tank read about 6 % lower) and runs slower (a 5 ns reference run took 33 s against 3.9 s); `layout/merge_fingers.py` joins the fingers of each device again, with their widths and junction areas summed and every wiring capacitor kept, and both configurations simulate that netlist (`doc/failures.rst`, section 5). The layout fault (`tests/faults/dco_bank_finger_open.patch`) leaves one fine cell's varactors off their code line, and LVS catches it.
+
+The core was first recentred on its schematic with wire estimates for a drawn core (150 to 250 um tank rails, their coupling, coarse plates and gates), and its coarse bank widened by 12.7 % in capacitance for 4 % of top and 3 % of bottom margin at the corners and passive crossings. The extracted bank nodes then carried 104 fF of wiring against the 36 fF estimate, which cut the fine range at slow from 65 to 46 MHz, so the bank node MIM grew from 20 to 44 um a side and the pads and coarse bank were set again on the extracted core. The table compares the dco bench on the schematic before drawing (with the estimates, 20 um node MIM) with the extracted core of this release. Margins include the passive crossing at slow and fast (slow transistors with fast passives and the reverse, 1.2 V, 25 C).
+
+| dco bench figure | typical, schematic | typical, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted |
+|---|---|---|---|---|---|---|
+| lowest band (GHz), corner / crossing | 4.548 | 4.527 | 4.421 / 4.721 | 4.393 / 4.699 | 4.689 / 4.390 | 4.663 / 4.369 |
+| highest band (GHz), corner / crossing | 5.480 | 5.438 | 5.396 / 5.640 | 5.338 / 5.590 | 5.574 / 5.413 | 5.539 / 5.352 |
+| top margin over 5.12 GHz (%) | 7.02 | 6.21 | 5.39 | 4.25 | 5.72 | 4.53 |
+| bottom margin under 4.88 GHz (%) | 6.80 | 7.24 | 3.25 | 3.71 | 3.91 | 4.45 |
+| band step at code 16 (MHz) | 33.6 | 35.6 | 37.1 | 38.5 | 30.9 | 33.5 |
+| fine range at code 16 (MHz) | 75.7 | 75.4 | 65.4 | 62.1 | 87.8 | 93.2 |
+| worst band overlap (%) | 52.1 | 51.1 | 40.2 | 36.2 | 62.8 | 62.0 |
+| fine / sub / prop step (MHz) | 2.29 / 0.144 / 0.204 | 2.38 / 0.149 / 0.196 | 1.97 / 0.124 / 0.178 | 1.96 / 0.123 / 0.157 | 2.57 / 0.161 / 0.237 | 2.97 / 0.185 / 0.249 |
+| knee code / trim setting | 33.1 / 5 | 27.9 / 5 | 42.8 / 4 | 36.3 / 4 | 24.5 / 4 | 21.0 / 5 |
 
 ## 3. Running it
 
@@ -160,9 +182,9 @@ Two commands on a fresh machine, from a clone:
 make lock      # the whole transistor loop at typical, outside CI, 2 to 3 hours on one core
 ```
 
-`make test` builds the behavioural DCO (OpenVAF) and the co-simulated logic (Icarus), runs the measurement, model, behavioural, RTL and co-simulation tests, and then `signoff run` on each configuration in `signoff/`. While designing, `make bench-NAME CORNER=typical` runs one bench (NAME is div2, div16, bbpd, bias, peakdet, clkbuf, dco, swing, pn, model, loop, logic or rtl). `make crossings` runs each block's shortest bench at the corner crossings, and `make test-logic` and `make synth-logic` run the logic bench and a Yosys synthesis of pll_ctrl on their own.
+`make test` builds the behavioural DCO (OpenVAF), the co-simulated logic (Icarus) and the DCO core's layout and extraction (KLayout, then `signoff extract` and `layout/merge_fingers.py`), runs the measurement, model, behavioural, RTL and co-simulation tests, and then `signoff run` on each configuration in `signoff/`. While designing, `make bench-NAME CORNER=typical` runs one bench (NAME is div2, div16, bbpd, bias, peakdet, clkbuf, dco, swing, pn, model, loop, logic or rtl). `make crossings` runs each block's shortest bench at the corner crossings, and `make test-logic` and `make synth-logic` run the logic bench and a Yosys synthesis of pll_ctrl on their own.
 
-The project needs these tools of the machine: `signoff` (the project's sign-off; only its last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with d_cosim and OpenVAF's OSDI, Icarus Verilog 13, OpenVAF, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy 2.4.6, matplotlib 3.10.0, pytest 8.3.4 and cocotb 2.1.0 (installed by `.ci/run`).
+The project needs these tools of the machine: `signoff` (the project's sign-off; only its last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with d_cosim and OpenVAF's OSDI, Icarus Verilog 13, OpenVAF, KLayout 0.30 for the DCO core's layout, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy 2.4.6, matplotlib 3.10.0, pytest 8.3.4 and cocotb 2.1.0 (installed by `.ci/run`).
 
 ### 3.1 Run times
 
