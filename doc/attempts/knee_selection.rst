@@ -39,3 +39,12 @@ step from setting 5 to 6 is 5 codes where the swing against code would give
 about 6.6 for 100 mV, because the detector's levels at those settings lie
 about 76 mV apart in the loaded tank. The row stays open in signoff/pending
 until the detector's level spacing in the tank is mended.
+
+4. The drawn core
+-----------------
+
+On the extracted DCO core, with its larger bank node MIM and recentred
+bands, the same rule ends 0.12, 1.44 and 0.63 codes from the knee at
+typical, slow and fast (swing bench at each corner, extracted, without
+mismatch samples), and the row is met. The detector's level spacing in the
+loaded tank was not changed.
