@@ -5,10 +5,10 @@
 PYTHON  ?= python3
 BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := div2 div16 bbpd bias peakdet clkbuf dco swing pn model loop logic rtl
+BENCHES := div2 div16 bbpd bias peakdet clkbuf dco swing pn model loop logic rtl flow
 CROSSED := bias peakdet bbpd div2 div16 clkbuf dco
 
-.PHONY: all build layout-plot test test-python test-behavioural test-rtl test-cosim test-logic synth-logic signoff lock crossings $(BENCHES:%=bench-%) clean
+.PHONY: all build plots layout-plot test test-python test-behavioural test-rtl test-cosim test-logic synth-logic flow signoff lock crossings $(BENCHES:%=bench-%) clean
 
 all: build
 
@@ -37,6 +37,13 @@ $(BUILD)/extracted/dco_core.spice: $(BUILD)/gds/dco_core.gds circuits/dco_core.s
 $(BUILD)/extracted/dco_core.fingers.spice: $(BUILD)/extracted/dco_core.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
 
+# the datasheet's plots, from the data files that a sign-off run's benches
+# wrote at typical; a missing file stops the target
+RUN ?= $(BUILD)/signoff/hacpll
+
+plots:
+	$(PYTHON) doc/plots.py --run $(RUN)
+
 # a picture of the DCO core's layout for the datasheet
 layout-plot: $(BUILD)/gds/dco_core.gds layout/plot.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$< -rd output=doc/dco_layout.png -r layout/plot.py
@@ -53,7 +60,7 @@ test: build test-python test-behavioural test-rtl test-cosim signoff
 
 # measurement, detector, phase-noise and model code, no simulator
 test-python:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_detector.py tests/test_phase_noise.py tests/test_model.py tests/test_spice.py tests/test_merge_fingers.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_detector.py tests/test_phase_noise.py tests/test_model.py tests/test_spice.py tests/test_merge_fingers.py tests/test_edge_noise.py tests/test_peakdet.py
 
 test-behavioural: $(BUILD)/behavioural/dco_beh.osdi
 	$(PYTHON) -m pytest -q tests/test_behavioural.py
@@ -77,6 +84,10 @@ test-logic:
 synth-logic:
 	mkdir -p $(BUILD)/synth
 	yosys -q -l $(BUILD)/synth/pll_ctrl.log -p "read_slang --top pll_ctrl $(wildcard rtl/*.sv); synth; stat"
+
+# the logic's OpenROAD flow alone; signoff runs it as the bench flow
+flow:
+	$(PYTHON) flow/run.py $(BUILD)/flow
 
 # Every ngspice run of a command bench takes one of a pool of slots, one a
 # core, which the benches of all configurations and faults share

@@ -3,6 +3,7 @@
 # dco.py   DCO tail trim, bands, bank steps, stress and drift
 # ============================================================================
 
+import json
 import math
 import os
 import re
@@ -16,6 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hacpll import measure, spice  # noqa: E402
+from hacpll.trip import level  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run settings
@@ -123,11 +125,6 @@ def load_lines():
             lines.append(f"xc_{node} {tank} {node} cap_cmim w={side} l={side}")
             lines.append(f"xr_{node} {node} 0 0 rppd w={width} l={length} b=0")
     return lines
-
-
-def level(setting):
-    """Differential peak swing that an amp_target setting asks for."""
-    return 0.45 + 0.10 * setting
 
 
 # ============================================================================
@@ -477,6 +474,13 @@ def trap_free(references):
     return at_step, measure.trap_limit(coarse, FINE_STEPS[0], fine, FINE_STEPS[1])
 
 
+def write_bands(low, high):
+    """Band ends for the datasheet's tuning plot."""
+    data = dict(corner=spice.corner(), coarse=list(range(len(low))), fine0_hz=[float(value) for value in low],
+                fine32_hz=[float(value) for value in high], target_hz=list(BAND_EDGES))
+    (spice.environment()["SIGNOFF_DIR"] / "bands.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
 def band_figures(bands, at_step, correction):
     """Band ends, overlaps and the cover margin from the band runs."""
     figures, ends = {}, {}
@@ -491,6 +495,7 @@ def band_figures(bands, at_step, correction):
     for coarse in range(32):
         overlap = f"{overlaps[coarse]:6.1f} %" if coarse < 31 else ""
         print(f"    coarse {coarse:2d}   {low[coarse] / 1e9:.4f} GHz  {high[coarse] / 1e9:.4f} GHz  {overlap}")
+    write_bands(low, high)
     figures["f_min_ghz"] = measure.worst(low, key=lambda value: -value) / 1e9
     figures["f_max_ghz"] = measure.worst(high, key=lambda value: value) / 1e9
     figures["overlap_min_pct"] = measure.worst(overlaps, key=lambda value: -value)

@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -82,6 +83,10 @@ def main(cycles):
 
     loopdeck.plot(folder / "lock_transient.png", errors - fit.offset_s, codes, tracking, preset,
                   f"hacpll lock at {spice.corner()}, whole loop on transistors (schematic)")
+    transient = dict(corner=spice.corner(), preset=int(preset),
+                     errors_s=[float(value) for value in errors - fit.offset_s],
+                     codes=[float(value) for value in codes], tracking=[int(value) for value in tracking])
+    (folder / "lock_transient.json").write_text(json.dumps(transient) + "\n")
     if not (locked[-HOLD_CYCLES:].all() and tracking[-HOLD_CYCLES:].all()) or lol.any():
         raise spice.SimulationError(f"the loop is not locked in the tracking gear through the last {HOLD_CYCLES} "
                                     "cycles, so no hold figure")

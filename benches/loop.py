@@ -2,6 +2,7 @@
 # loop.py   ten-cycle transistor runs and the behavioural settling run
 # ============================================================================
 
+import json
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -11,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from hacpll import cosim, loopdeck, measure, spice  # noqa: E402
+from hacpll import cosim, loopdeck, measure, spice, trip  # noqa: E402
 from hacpll.loopdeck import DIVIDE, F_TARGET, REF_PERIOD, PhaseStep  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -45,8 +46,10 @@ SETTLE_CYCLES  = 400           # bound of the run
 # slip each fail a window, and a sum beyond 20 is loss of lock, above the
 # model's worst first tracking window after the shift (14). ki_acq 4 keeps
 # K_I (D + 2) within the acquisition prop half-step with the decision flops.
+# The acquisition limit is the reset 12 windows scaled by 128 over the
+# shortened window, so that it fires after the same number of cycles.
 REGISTERS = dict(win_len=16, sum_limit=4, lol_limit=20, run_limit=10, span_acq=3, span_trk=1,
-                 ki_acq=4, ki_trk=1, shift_preload=38)
+                 ki_acq=4, ki_trk=1, shift_preload=38, acq_limit=96)
 
 ACQUISITION_UNITS = 2.0        # mean prop units on with four toggling
 TRACKING_UNITS    = 0.5        # one toggling, three parked off
@@ -80,8 +83,8 @@ class Fit:
         self.prop_step_hz = float(value("prop_step_hz"))
         self.offset_s = float(value("offset_s"))
         self.tail = int(value("tail"))
-        self.swing_v = float(given.get("swing_v", 0.45 + 0.10 * AMP_TARGET) if isinstance(given, dict)
-                             else getattr(given, "swing_v", 0.45 + 0.10 * AMP_TARGET))
+        self.swing_v = float(given.get("swing_v", trip.level(AMP_TARGET)) if isinstance(given, dict)
+                             else getattr(given, "swing_v", trip.level(AMP_TARGET)))
         if self.band_hz.shape != (32,) or not np.all(np.isfinite(self.band_hz)):
             raise spice.SimulationError("loop: band_hz must hold 32 band frequencies")
         for name in ("fine_step_hz", "sub_step_hz", "prop_step_hz"):
@@ -436,7 +439,11 @@ def settle(fit, folder):
     flags = loopdeck.levels(trace, ["v(tracking)", "v(locked)", "v(lol)"], ref + REF_PERIOD / 4)
     tracking, locked, lol = flags[:, 0], flags[:, 1], flags[:, 2]
     loopdeck.plot(folder / "settle_transient.png", errors - fit.offset_s, codes, tracking, preset,
-                  f"hacpll settling at {spice.corner()}, behavioural DCO and dividers (model fitted to schematic)")
+                  f"hacpll settling at {spice.corner()}, behavioural DCO and dividers (model fitted to the {spice.netlist_kind()} core)")
+    transient = dict(corner=spice.corner(), preset=int(preset),
+                     errors_s=[float(value) for value in errors - fit.offset_s],
+                     codes=[float(value) for value in codes], tracking=[int(value) for value in tracking])
+    (folder / "settle_transient.json").write_text(json.dumps(transient) + "\n")
 
     figures = dict(settle_start_error_ps=(errors[0] - fit.offset_s) * 1e12,
                    settle_preset_code=preset, settle_predicted_code=predicted, settle_coarse_code=coarse,

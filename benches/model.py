@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import json
 import math
 import os
 import re
@@ -18,7 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from hacpll import measure, model, spice  # noqa: E402
+from hacpll import measure, model, spice, trip  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -439,11 +440,33 @@ def dco_noise(folder):
         raise BenchError(f"DCO noise: benches/pn.py is not there ({error})") from error
     folder.mkdir(parents=True, exist_ok=True)
     figures = pn.measure(folder)
-    level, corner = figures.get("pn_1mhz_dbc"), figures.get("corner_hz")
-    for name, value in (("pn_1mhz_dbc", level), ("corner_hz", corner)):
+    level, corner, swing = figures.get("pn_1mhz_dbc"), figures.get("corner_hz"), figures.get("swing_v")
+    for name, value in (("pn_1mhz_dbc", level), ("corner_hz", corner), ("swing_v", swing)):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BenchError(f"DCO noise: pn.measure gave {name} = {value!r}")
-    return float(level), float(corner)
+    return (float(level), float(corner)), float(swing)
+
+
+def edge_module():
+    try:
+        from hacpll import edge_noise
+    except ImportError as error:
+        raise BenchError(f"edge noise: hacpll.edge_noise is not there ({error})") from error
+    return edge_noise
+
+
+def edge_noise_s(folder, header, swing):
+    """Estimated rms timing noise of the fb edge (div2_cml and div16_tspc) and of
+    the clk_out edge (clkbuf), driven at the DCO swing of the pn run."""
+    edge_noise = edge_module()
+    netlist = spice.environment()["SIGNOFF_NETLIST"]
+    found = []
+    for block in (edge_noise.DIVIDERS, edge_noise.CLKBUF):
+        value = edge_noise.edge_noise(folder / block.name, header, netlist, block, swing)[0]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise BenchError(f"{block.name} edge noise: {value!r}")
+        found.append(float(value))
+    return tuple(found)
 
 
 # ============================================================================
@@ -475,7 +498,7 @@ def band_run(folder, header, codes, tail, tag, step):
 
 def measure_corner(folder, header, seeds, pool, step=STEP):
     """Tail, bands, and the steps and offset of each seed (None: no mismatch)."""
-    target = 0.45 + 0.10 * model.registers()["amp_target"]
+    target = trip.level(model.registers()["amp_target"])
     tail, swings, tail_seconds = tail_trim(folder, header, target, step)
     print(f"tail_target_v = {target:.3f}")
     for code, value in zip(TAIL_CODES, swings):
@@ -504,7 +527,7 @@ def measure_corner(folder, header, seeds, pool, step=STEP):
                 seconds=spent)
 
 
-def params_for(measured, result, detector_noise=0.0, pn=(-110.0, 0.0)):
+def params_for(measured, result, detector_noise=0.0, pn=(-110.0, 0.0), divider_noise=0.0):
     steps = result["steps"]
     bands = measured["bands"]
     return model.Params(
@@ -512,7 +535,7 @@ def params_for(measured, result, detector_noise=0.0, pn=(-110.0, 0.0)):
         fine_step_hz=steps["fine_step_16_hz"], sub_step_hz=steps["sub_step_16_hz"],
         prop_step_hz=steps["prop_step_hz"],
         carry_error_hz=tuple(steps[f"carry_error_{code}_hz"] for code in model.CARRY_CODES),
-        offset_s=result["offset_s"], detector_noise_s=detector_noise,
+        offset_s=result["offset_s"], detector_noise_s=detector_noise, divider_noise_s=divider_noise,
         pn_1mhz_dbc=pn[0], pn_corner_hz=pn[1], step_at_hz=bands[measured["coarse"]],
         sub_steps_hz=tuple(steps[f"sub_step_{code}_hz"] for code in model.CARRY_CODES))
 
@@ -565,6 +588,19 @@ def _coarse(params):
 
 def random_jitter(params, seed, floor=None, rest=(16 * 16 + 8, 0.5)):
     """Integrated jitter of a noisy tracking run, 10 kHz to 40 MHz."""
+    samples, rms = loop_jitter(params, seed, floor, rest)
+    write_jitter(samples, seed, floor, rest, rms)
+    return rms
+
+
+def paired_jitter(params, seed, rest):
+    """Integrated jitter of random_jitter's run with the reference silent and no
+    spectrum written, the pair of a run that differs in one source. Each source
+    draws from its own stream, so the others draw the same values in both."""
+    return loop_jitter(params, seed, None, rest)[1]
+
+
+def loop_jitter(params, seed, floor, rest):
     regs = dict(start_gear=1)
     coarse = _coarse(params)
     placed = model.place(params, coarse, rest[0], 0.5, fraction=rest[1])
@@ -572,7 +608,20 @@ def random_jitter(params, seed, floor=None, rest=(16 * 16 + 8, 0.5)):
                       seed=seed, noise=True, reference_floor_dbc=floor)
     trace = loop.run(4096 + JITTER_CYCLES)
     samples = np.asarray(trace.excess[-2 * JITTER_CYCLES:])
-    return model.integrated_jitter(samples, 2 * model.F_REF)
+    return samples, model.integrated_jitter(samples, 2 * model.F_REF)
+
+
+def write_jitter(samples, seed, floor, rest, rms, bins=160):
+    """The run's phase error spectrum in log bins, for the datasheet's jitter plot."""
+    frequency, density = model._welch(samples, 2 * model.F_REF, 2 ** 17)
+    edges = np.geomspace(frequency[1], frequency[-1] * (1 + 1e-9), bins + 1)
+    which = np.digitize(frequency[1:], edges) - 1
+    kept = [index for index in range(bins) if np.any(which == index)]
+    data = dict(corner=spice.corner(), seed=seed, reference_floor_dbc=floor, rest_code=int(rest[0]),
+                rest_fraction=float(rest[1]), rj_s=rms, band_hz=[10e3, 40e6], carrier_hz=model.F_TARGET,
+                frequency_hz=[float(np.mean(frequency[1:][which == index])) for index in kept],
+                density_s2_hz=[float(np.mean(density[1:][which == index])) for index in kept])
+    (spice.environment()["SIGNOFF_DIR"] / f"jitter_seed{seed}.json").write_text(json.dumps(data) + "\n")
 
 
 def cold_start_grid(params, noise=False, seed=1, phases=None):
@@ -647,9 +696,10 @@ def model_figures(measured, noise=None, jitter=True, pool=None):
     figures["spur_worst_phase_ps"] = worst_spur["phase_s"] * 1e12
 
     if noise is not None:
-        detector_noise, pn = noise
+        detector_noise, pn, *edges = noise
+        divider_noise, clkbuf_noise = edges if edges else (0.0, None)
         worst = next(r for r in measured["seeds"] if r["seed"] == worst_cycle["seed"])
-        noisy = params_for(measured, worst, detector_noise, pn)
+        noisy = params_for(measured, worst, detector_noise, pn, divider_noise)
         noisy_jobs = [submit(cold_start_grid, noisy, True, 7, [phase]) for phase in PHASES]
     if noise is not None and jitter:
         # at the middle code and resting on the worst carry; the larger is the figure
@@ -659,10 +709,28 @@ def model_figures(measured, noise=None, jitter=True, pool=None):
                        for index, (name, rest) in enumerate(rests.items())}
         found = {name: job.result() for name, job in jitter_jobs.items()}
         worst_rest = max(found, key=found.get)
-        figures["rj_middle_ps"] = found["middle"] * 1e12
-        figures["rj_carry_ps"] = found["carry"] * 1e12
-        figures["rj_ps"] = found[worst_rest] * 1e12
-        figures["rj_with_reference_ps"] = random_jitter(noisy, 13, floor=REFERENCE_FLOOR, rest=rests[worst_rest]) * 1e12
+        worst_seed = 11 + list(rests).index(worst_rest)
+        pair = (submit(random_jitter, noisy, 13, floor=REFERENCE_FLOOR, rest=rests[worst_rest]),
+                submit(paired_jitter, noisy, 13, rests[worst_rest]),
+                submit(paired_jitter, noisy.replace(divider_noise_s=0.0), worst_seed, rests[worst_rest]))
+        with_floor, without_floor, without_dividers = (job.result() for job in pair)
+
+        # clkbuf's noise lies outside the loop: its in-band share adds in power
+        # to the loop's integrated jitter, rj^2 = rj_loop^2 + sigma_band^2
+        if clkbuf_noise is None:
+            raise BenchError("random jitter needs the clock buffer's edge noise")
+        buffer = edge_module().in_band(clkbuf_noise)
+        figures["rj_middle_ps"] = math.hypot(found["middle"], buffer) * 1e12
+        figures["rj_carry_ps"] = math.hypot(found["carry"], buffer) * 1e12
+        figures["rj_without_clkbuf_ps"] = found[worst_rest] * 1e12
+        figures["rj_without_edges_ps"] = without_dividers * 1e12
+        figures["rj_clkbuf_in_band_ps"] = buffer * 1e12
+        figures["rj_ps"] = math.hypot(found[worst_rest], buffer) * 1e12
+        figures["rj_with_reference_ps"] = math.hypot(with_floor, buffer) * 1e12
+
+        # the reference's part alone, from one seed with the floor and without it
+        figures["rj_reference_pair_ps"] = without_floor * 1e12
+        figures["rj_reference_share_ps"] = math.sqrt(max(with_floor ** 2 - without_floor ** 2, 0.0)) * 1e12
     if noise is not None:
         for job in noisy_jobs:
             for start in job.result():
@@ -673,6 +741,7 @@ def model_figures(measured, noise=None, jitter=True, pool=None):
     unlocked = [start for start in starts if not start["locked"]]
     figures["cold_start_runs"] = len(starts)
     figures["cold_start_unlocked"] = len(unlocked)
+    figures["cold_start_acq_timeouts"] = sum(bool(start["acq_timeout"]) for start in starts)
     figures["false_locks"] = sum(bool(start["false_lock"]) for start in starts)
     booked = model.fixed_phases()
     for name, clocks in booked.items():
@@ -682,11 +751,13 @@ def model_figures(measured, noise=None, jitter=True, pool=None):
         figures[f"unlocked_{index}_residual_mhz"] = start["residual_hz"] / 1e6
         figures[f"unlocked_{index}_noise"] = int(bool(start.get("noise")))
         figures[f"unlocked_{index}_seed"] = start["seed"]
+        figures[f"unlocked_{index}_acq_timeout"] = int(bool(start["acq_timeout"]))
     booked_s = sum(booked.values()) * model.T_CTRL
     if unlocked:
-        # A start that never locks has no lock time. The figure is the end of
-        # its run, a lower bound that fails the row, and the unlocked starts
-        # are listed above.
+        # A start that never locks, or on which the acquisition limit fires
+        # and calibration restarts, has no lock time. The figure is the end of
+        # the longest run allowed, a lower bound that fails the row (START_LIMIT
+        # alone is 52.4 us), and the unlocked starts are listed above.
         figures["lock_us"] = (booked_s + START_LIMIT * model.T_REF) * 1e6
         figures["lock_is_bound"] = 1
     else:
@@ -711,12 +782,24 @@ def mode_model(folder, header):
         measured = measure_corner(folder, header, SEEDS, pool)
         detector = pool.submit(detector_noise_s, folder / "bbpd_noise", header)
         dco = pool.submit(dco_noise, folder / "pn") if corner == "typical" else None
-        noise = (detector.result(), dco.result() if dco else DCO_NOISE_LIMIT)
+
+        # Random jitter is judged at typical alone, so the dividers' and
+        # clkbuf's noise is estimated there, at the swing the pn run trimmed to.
+        pn, edges, swing = DCO_NOISE_LIMIT, (0.0, None), None
+        if dco is not None:
+            pn, swing = dco.result()
+            edges = pool.submit(edge_noise_s, folder / "edges", header, swing).result()
+        noise = (detector.result(), pn, *edges)
     print_measured(measured)
     print(f"detector_noise_ps = {noise[0] * 1e12:.4f}")
     print(f"dco_pn_1mhz_dbc = {noise[1][0]:.2f}")
     print(f"dco_pn_corner_hz = {noise[1][1]:.4g}")
     print(f"dco_pn_measured = {int(dco is not None)}")
+    if edges[1] is not None:
+        print(f"edge_drive_swing_v = {swing:.4f}")
+        print(f"divider_noise_ps = {edges[0] * 1e12:.4f}")
+        print(f"clkbuf_noise_ps = {edges[1] * 1e12:.4f}")
+    print(f"edge_noise_measured = {int(edges[1] is not None)}")
     for name, seconds in measured["seconds"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
 

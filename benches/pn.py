@@ -7,6 +7,7 @@
 # function from small charge kicks, and each device's noise current into the
 # tank from .noise with the tank held at points of the cycle.
 
+import json
 import math
 import os
 import re
@@ -638,6 +639,16 @@ def spectrum(totals, q_max, frequencies, offsets):
     return result
 
 
+def write_spectrum(by_offset, path):
+    """L(offset) by source for the datasheet's phase noise plot."""
+    total = sum(part["total"] for part in by_offset.values())
+    data = dict(corner=spice.corner(), netlist=spice.netlist_kind(), offsets_hz=[float(value) for value in PLOT_OFFSETS],
+                total_dbc=[float(value) for value in phase_noise.dbc(total)],
+                sources_dbc={group: [float(value) for value in phase_noise.dbc(part["total"])]
+                             for group, part in by_offset.items()})
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
 def plot(by_offset, path, corner_name):
     import matplotlib
     matplotlib.use("Agg")
@@ -646,11 +657,11 @@ def plot(by_offset, path, corner_name):
     figure, axes = pyplot.subplots(figsize=(5.2, 3.6), dpi=90)
     total = sum(part["total"] for part in by_offset.values())
     axes.semilogx(PLOT_OFFSETS, phase_noise.dbc(total), color="black", linewidth=2, label="total")
-    for (group, part), style in zip(by_offset.items(), ("-", "--", "-.", ":", "-")):
+    for (group, part), style in zip(by_offset.items(), ("-", "--", "-.", ":", (0, (5, 1, 1, 1)), (0, (1, 3)))):
         axes.semilogx(PLOT_OFFSETS, phase_noise.dbc(part["total"]), linestyle=style, label=group)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title(f"DCO phase noise, {corner_name}, schematic estimate", fontsize=9)
+    axes.set_title(f"DCO phase noise, {corner_name}, {spice.netlist_kind()} estimate", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -735,7 +746,9 @@ def _measure(folder):
         knee_trials=trials,
         coupled_nodes=len(nodes),
     )
-    plot(spectrum(totals, isf["q_max"], frequencies, PLOT_OFFSETS), folder / "phase_noise.png", spice.corner())
+    by_offset = spectrum(totals, isf["q_max"], frequencies, PLOT_OFFSETS)
+    write_spectrum(by_offset, folder / "phase_noise.json")
+    plot(by_offset, folder / "phase_noise.png", spice.corner())
     return figures
 
 

@@ -4,8 +4,10 @@
 # ============================================================================
 
 import argparse
+import json
 import math
 import os
+import re
 import sys
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
@@ -15,6 +17,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hacpll import cosim, measure, spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Clocks and loads
@@ -77,6 +81,17 @@ SWEEP_DWELL = 6e-9
 SWEEP_READ  = 2.5e-9                   # read over the last part of each dwell
 
 # ----------------------------------------------------------------------------
+# Tank loss
+# ----------------------------------------------------------------------------
+# At typical the curve is also run with the coil's winding loss scaled so
+# that the tank's parallel resistance is these times its own, for the
+# datasheet's plot of swing against tail current. Each is a DCO-only run with
+# the dco bench's RC models of the next stages on its shorter sweep segments,
+# under a tenth of the calibration's CPU time, and no row reads it.
+TANK_SCALES = (0.8, 1.25)
+COIL        = Path(__file__).resolve().parent.parent / "circuits/coil.sp"
+
+# ----------------------------------------------------------------------------
 # Settling bands
 # ----------------------------------------------------------------------------
 BAND_CURRENT  = 1.0            # of the trial's final tail current over its code, one LSB
@@ -87,9 +102,8 @@ BAND_DETECTOR = 2e-3           # V of pk - rep, about 5 mV of swing
 DETECTOR_READ = 0.3e-9         # before the comparator clock edge, clear of its kickback
 
 
-def level(setting):
-    """Differential peak swing that an amp_target setting asks for."""
-    return 0.45 + 0.10 * setting
+# differential peak swing of each amp_target setting, defined once for every bench
+from hacpll.trip import level  # noqa: E402
 
 
 def bits(name, count):
@@ -448,6 +462,96 @@ def sweep(folder):
 
 
 # ============================================================================
+# Swing against tail code at other tank resistances
+# ============================================================================
+
+def scaled_coil(name, scale):
+    """The coil as subcircuit name, its winding loss divided by scale, which
+    multiplies the tank's parallel resistance by scale."""
+    text = COIL.read_text()
+    text, renamed = re.subn(r"^(\.(?:subckt|ends)\s+)coil\b", rf"\g<1>{name}", text, flags=re.M)
+    text, scaled = re.subn(r"^(\.param\s+rhalf\s*=\s*)'([^']+)'", rf"\g<1>'(\2)/{scale:g}'", text, flags=re.M)
+    if renamed != 2 or scaled != 1:
+        raise spice.SimulationError(f"{COIL}: no coil subcircuit with one rhalf parameter to scale")
+    return text
+
+
+class LossRun(dco.Run):
+    """A dco bench run on a coil of its own."""
+
+    def __init__(self, coil, text, *arguments, **keywords):
+        super().__init__(*arguments, **keywords)
+        self.coil, self.coil_text = coil, text
+
+    def deck(self, data):
+        lines = super().deck(data).splitlines()
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == ["xcoil"]]
+        if len(found) != 1:
+            raise spice.SimulationError("dco bench deck: no single coil instance to replace")
+        lines[found[0]] = " ".join(lines[found[0]].split()[:-1] + [self.coil])
+        return self.coil_text + "\n" + "\n".join(lines)
+
+
+def loss_sweep(folder, scale):
+    """Swing and supply current against tail code with the tank's parallel
+    resistance scaled, read as the bench's own curve is."""
+    folder.mkdir(parents=True, exist_ok=True)
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    began = clock.process_time() + child_seconds()
+
+    name = f"coil_rp{round(100 * scale)}"
+    banks = dict(coarse=PRESET["preset_coarse"], fine=PRESET["preset_fine"], sub=PRESET["preset_sub"], prop=0)
+    run = LossRun(name, scaled_coil(name, scale), "sweep", [dict(banks, tail=code) for code in SWEEP_CODES],
+                  dco.SWEEP_START, dco.SWEEP_SEG, step=STEP_MAX).simulate()
+    time = run.wave["time"]
+    swings, currents = [], []
+    for index in range(len(SWEEP_CODES)):
+        begin, end = run.window(index, dco.SWEEP_WINDOW)
+        try:
+            swings.append(measure.window_swing(time, run.wave["v(outp)"], run.wave["v(outn)"], begin, end))
+        except measure.MeasureError:
+            swings.append(0.0)
+        currents.append(-run.mean("i(vdco)", index, dco.SWEEP_WINDOW))
+    order = np.argsort(SWEEP_CODES)
+    codes, swings, currents = np.array(SWEEP_CODES)[order], np.array(swings)[order], np.array(currents)[order]
+    try:
+        knee = measure.knee(codes, swings)[0]
+    except measure.MeasureError:
+        knee = None
+    return dict(scale=scale, codes=codes, swings=swings, currents=currents, knee_code=knee,
+                seconds=clock.process_time() + child_seconds() - began)
+
+
+def write_curves(folder, calibration, curve, losses):
+    """The swing curves and the calibration's choice for the datasheet's plot.
+    The tank loss file is left out when one of its runs failed, so the plot
+    cannot be drawn without it."""
+    def listed(found):
+        return dict(codes=[int(code) for code in found["codes"]], swings_v=[float(swing) for swing in found["swings"]],
+                    currents_a=[float(current) for current in found["currents"]])
+
+    own = dict(corner=spice.corner(), knee_code=measure.knee(curve["codes"], curve["swings"])[0],
+               selected_code=calibration["code"], selected_setting=calibration["setting"],
+               visits=calibration["visits"], **listed(curve))
+    (folder / "swing_curve.json").write_text(json.dumps(own, indent=1) + "\n")
+    if not losses:
+        return
+    found, spent = [], 0.0
+    for scale, job in losses:
+        try:
+            result = job.result()
+        except (spice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
+            print(f"tank resistance x{scale:g}: {error}; tank_loss.json not written", file=sys.stderr)
+            return
+        found.append(dict(scale=scale, knee_code=result["knee_code"], **listed(result)))
+        spent += result["seconds"]
+        if result["knee_code"] is not None:
+            print(f"tank_rp{round(100 * scale)}_knee_code = {result['knee_code']:.2f}")
+    (folder / "tank_loss.json").write_text(json.dumps(dict(corner=spice.corner(), curves=found), indent=1) + "\n")
+    print(f"tank_sweep_cpu_s = {spent:.0f}")
+
+
+# ============================================================================
 # Figures
 # ============================================================================
 
@@ -455,8 +559,13 @@ def plain(folder):
     with ProcessPoolExecutor(max_workers=min(2, spice.workers())) as pool:
         calibration = pool.submit(calibrate, folder / "calibration", KNEE_ENABLE, AMP_CAP, TRIM_STEP)
         curve = pool.submit(sweep, folder / "sweep")
+        losses = []
+        if spice.corner() == "typical":
+            losses = [(scale, pool.submit(loss_sweep, folder / f"tank_rp{round(100 * scale)}", scale))
+                      for scale in TANK_SCALES]
         calibration, curve = calibration.result(), curve.result()
-    report(calibration, curve)
+        report(calibration, curve)
+        write_curves(folder, calibration, curve, losses)
 
 
 def report(calibration, curve):

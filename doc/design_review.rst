@@ -408,24 +408,30 @@ the last column names.
        copies the latency, and ki_acq resets to 4 so that K_I (D + 2) stays
        within the acquisition prop half-step.
      - tb_pll_ctrl and tb_control_trace against the model clock for clock;
-       model and loop rows rerun. The SDC comes with the logic's flow (flow
-       in the pending list).
-     - open
+       model and loop rows rerun. flow/pll_ctrl.sdc times dec and dec_d from
+       the falling reference edge into their flops, and the flow bench's
+       logic_setup_slack row holds them at slow and fast with a 5 % derate.
+     - closed
    * - RV-22
      - The comparator evaluated on the control edge that samples amp_hi.
      - high
      - The comparator is clocked on clk_ctrl_n in pll_core.
-     - swing bench swing_trim_step; peakdet bench clocked as pll_core. The
-       timing of amp_hi comes with the logic's flow.
-     - open
+     - swing bench swing_trim_step; peakdet bench clocked as pll_core.
+       flow/pll_ctrl.sdc times amp_hi from the falling control edge, held by
+       the flow bench's slack rows.
+     - closed
    * - RV-23
      - Calibration can fail with no report (targets beyond the bank's ends, a
        stopped DCO or divider).
      - high
-     - No band on a clamped fine code with the residual outward or a stopped
-       divider; an acquisition limit in windows.
-     - The logic's calibration repairs, with the flow.
-     - open
+     - No band when the last fine step runs past code 0 or 32, and no band
+       with the stopped bit when every trial from the third coarse trial on
+       reads zero; acq_limit (12 windows) sets acq_timeout and restarts
+       calibration.
+     - logic bench cases beyond_bank (2.5 MHz beyond each end of the bank),
+       stopped_divider and stopped_after_handover, and held_offset, which
+       checks that the limit fires; tb_band_search and tb_pll_ctrl.
+     - closed
    * - RV-24
      - A bench sum limit of 2 never passes two windows of the transistor
        loop's period-10 acquisition pattern, so make lock never shifted.
@@ -477,10 +483,13 @@ the last column names.
      - The logic bench's amplitude stand-in and hold limit were loose enough
        to pass a doubled tracking gain.
      - medium
-     - Levels from one definition and comparison with the model's control
-       copy.
-     - The logic's calibration repairs, with the flow.
-     - open
+     - The stand-in takes hacpll.trip's levels and the swing bench's slope
+       and knee at typical; integral code, gear, lock state and prop units
+       are compared each control clock with the model's control copy, and
+       the hold limit is 1.05 times the model's own run of the case.
+     - fault logic_double_gain (ki_trk reset 2) in signoff/hacpll.toml,
+       caught by the logic bench.
+     - closed
    * - RV-30
      - DR-6 was marked closed without a shift on transistors, and figures
        differed between documents.
@@ -509,9 +518,14 @@ the last column names.
    * - RV-33
      - A stillness rule for a stopped divider halts healthy searches.
      - high
-     - A counter clocked by fb, or two trials two bands apart.
-     - The logic's calibration repairs, with the flow.
-     - open
+     - Two trials two bands apart: the coarse trials from the third on and
+       both neighbour trials must all read zero before the stopped bit is
+       set, which a live DCO cannot give (bands at least 21.6 MHz apart
+       against a count of 9.8 MHz on a coarse trial and 2.4 MHz on a
+       neighbour trial).
+     - logic bench band_search cases over the capacitance spread and the
+       stopped cases; tb_band_search at count_len 16 and 32.
+     - closed
    * - RV-34
      - The worst top and bottom bands need a wider coarse span for both
        margins.
@@ -527,10 +541,12 @@ the last column names.
      - An acquisition limit sized from the plan's shift cycle restarts a
        healthy loop.
      - high
-     - Reset value at least 10 windows; the cold-start row fails whenever
-       it fires.
-     - The logic's calibration repairs, with the flow.
-     - open
+     - acq_limit resets to 12 windows and is 96 in the loop benches' 16-clock
+       windows; the model copies it, and a start on which it fires counts as
+       unlocked, so the cold-start row fails.
+     - model bench cold_start (cold_start_acq_timeouts printed);
+       tests/test_model.py acquisition limit cases.
+     - closed
    * - RV-36
      - A shift can leave the code 1.5 sub LSB off centre, so the first
        tracking window sums past lol_limit 8.

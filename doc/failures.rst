@@ -58,6 +58,21 @@ tracking and locked, so a Johnson state advancing one step every four clocks
 after the shift gave 250 slips with no loss of lock. Loss of lock now follows
 any slip in tracking (tb_pll_ctrl, slip between the shift and lock).
 
+**A healthy search read as a stopped divider.** The first stopped-divider rule
+in tb_pll_ctrl's stand-in fired on a healthy search, because the stand-in's
+Johnson state advanced exactly 32 steps a control clock whatever the coarse
+code, which reads as zero error on every trial. The stand-in now drifts with
+the coarse code as a DCO does, and the rule needs every trial from the third
+coarse trial on to read zero (bands lie at least 21.6 MHz apart against a
+count of 9.8 MHz), which a live DCO cannot give.
+
+**Logic over its budget (flow run).** The routed pll_ctrl has 5204 cells and
+report_power gives 4.38 mW at typical, against the architecture's estimate of
+about 2,000 cells and 2 mW. The clock tree and the flops' internal power are
+3.4 mW of the total. The cells have not yet been counted by module, so where
+the estimate went wrong is not known, and the logic has not been reduced. The
+loop's total of 22.5 mW stays within the power row's 36 mW.
+
 3. Behavioural models
 ---------------------
 

@@ -466,6 +466,14 @@ def timing_noise(g, slope, vdd):
     return math.sqrt(g * (vdd / slope) / 2) / slope
 
 
+def header_vdd(header_text):
+    """The supply that a corner's header sets with '.param vdd'."""
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", header_text, re.M | re.I)
+    if not match:
+        raise DetectorError("header sets no vdd")
+    return float(match[1])
+
+
 def noise_ps(folder, header_text, netlist_path):
     """Estimated rms random timing noise of the detector in ps, referred to its pins."""
     folder = Path(folder)
@@ -475,10 +483,7 @@ def noise_ps(folder, header_text, netlist_path):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header_noise.spice"
     header.write_text(header_text)
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", header_text, re.M | re.I)
-    if not match:
-        raise DetectorError("header sets no vdd")
-    vdd = float(match[1])
+    vdd = header_vdd(header_text)
 
     log = run_deck(folder, "slopes", slope_deck(header.resolve(), netlist.resolve()))
     measured = spice.values(log)

@@ -78,6 +78,10 @@ class Params:
     gain is 1. Fine cell k is g(k) (fine_step_hz - carry(16)) + carry(k), and
     the sub LSB and the prop unit at fine code k are g(k) times their values
     at fine 16.
+
+    divider_noise_s is the dividers' rms timing noise on fb, drawn afresh at
+    every reference edge beside the detector's own, from a stream of its own
+    so that the other sources draw the same values with it or without it.
     """
     f_base_hz:         float
     band_hz:           tuple
@@ -92,6 +96,7 @@ class Params:
     capacitance_scale: float = 1.0
     step_at_hz:        float = 0.0
     sub_steps_hz:      tuple = ()
+    divider_noise_s:   float = 0.0
 
     def __post_init__(self):
         set_ = lambda name, value: object.__setattr__(self, name, value)  # noqa: E731
@@ -110,6 +115,7 @@ class Params:
                 raise ModelError("sub_steps_hz[1] is the sub LSB at fine 16 and must equal sub_step_hz")
         set_("offset_s", _number("offset_s", self.offset_s))
         set_("detector_noise_s", _number("detector_noise_s", self.detector_noise_s, minimum=0))
+        set_("divider_noise_s", _number("divider_noise_s", self.divider_noise_s, minimum=0))
         set_("pn_1mhz_dbc", _number("pn_1mhz_dbc", self.pn_1mhz_dbc))
         set_("pn_corner_hz", _number("pn_corner_hz", self.pn_corner_hz, minimum=0))
         set_("step_at_hz", _number("step_at_hz", self.step_at_hz or self.f_base_hz + self.band_hz[BANDS // 2],
@@ -123,6 +129,8 @@ class Params:
             raise ModelError(f"offset_s {self.offset_s:.3g} s: a detector offset in seconds, not ps")
         if self.detector_noise_s > 20e-12:
             raise ModelError(f"detector_noise_s {self.detector_noise_s:.3g} s: rms in seconds, not ps")
+        if self.divider_noise_s > 20e-12:
+            raise ModelError(f"divider_noise_s {self.divider_noise_s:.3g} s: rms in seconds, not ps")
         if not -200 < self.pn_1mhz_dbc < -40:
             raise ModelError(f"pn_1mhz_dbc {self.pn_1mhz_dbc:g}: not a phase noise in dBc/Hz")
 
@@ -214,6 +222,7 @@ REGISTERS = {
     "count_gap":     (2, 8),
     "lol_search":    (1, 1),
     "fine_offset":   (0, 6),
+    "acq_limit":     (12, 8),
 }
 
 
@@ -343,7 +352,11 @@ class Plant:
         dt = T_REF / 2
         self._dco = DcoNoise(self.rng, params.pn_1mhz_dbc, params.pn_corner_hz, dt) if noise else None
         self._detector = Gaussian(self.rng, params.detector_noise_s if noise else 0.0)
-        self._reference = Gaussian(self.rng, 0.0 if reference_floor_dbc is None
+
+        # streams of their own, so that a run with the reference or the dividers
+        # silent draws the same DCO and detector noise
+        self._divider = Gaussian(np.random.default_rng([seed, 1]), params.divider_noise_s if noise else 0.0)
+        self._reference = Gaussian(np.random.default_rng([seed, 2]), 0.0 if reference_floor_dbc is None
                                    else reference_jitter_rms(reference_floor_dbc))
         self._cells = fine_cells(params)
 
@@ -426,7 +439,7 @@ class Plant:
         if self.held:
             self._sample, state = 1, 0
         else:
-            self._sample = int(self._theta + self._detector() > self.params.offset_s)
+            self._sample = int(self._theta + self._detector() + self._divider() > self.params.offset_s)
             sample = self._excess + (self.sample_offset_s + jitter) * F_TARGET
             state = johnson_state(STATES // 2 + math.floor(sample / DCO_A_STATE))
         return self._dec, self._dec_d, state
@@ -578,6 +591,8 @@ class Control:
         self.shifts = 0
         self.losses = 0
         self.searching = False
+        self.acq_windows = 0
+        self.acq_timeout = False
 
     def clock(self, dec, dec_d, state):
         regs = self.regs
@@ -596,6 +611,14 @@ class Control:
         loss = detect and self.tracking and (detector.slip or detector.sum_loss)
         research = not regs["manual"] and regs["lol_search"]
         restart = shift or loss
+
+        # acquisition limit: windows ended without a shift since entering the gear
+        expire = (detect and not self.tracking and detector.window_end and not detector.lock_event
+                  and self.acq_windows + 1 >= regs["acq_limit"])
+        if self.tracking:
+            self.acq_windows = 0
+        elif detect and detector.window_end:
+            self.acq_windows += 1
 
         gain = regs["ki_trk"] if self.tracking else regs["ki_acq"]
         span = regs["span_trk"] if self.tracking else regs["span_acq"]
@@ -627,6 +650,12 @@ class Control:
                 self.run_clocks = 0
             else:
                 self.prop_en = ACQUISITION
+        elif expire:
+            # calibration restarts from LOAD, which the model does not run
+            self.acq_timeout = True
+            self.searching = True
+            self.prop_en = 0
+            self.run_clocks = 0
         elif confirm:
             self.locked = True
 
@@ -681,7 +710,7 @@ class Loop:
             trace.tracking.append(control.tracking)
             trace.locked.append(control.locked)
             trace.slip.append(control.detector.slip)
-            if until_locked and control.locked:
+            if until_locked and (control.locked or control.acq_timeout):
                 break
         return self.trace
 
@@ -835,6 +864,7 @@ def limit_cycles(params, rest_code, fractions, phases, cycles=4096, settle=4096,
     sync = [np.zeros(lanes, dtype=np.int64), np.zeros(lanes, dtype=np.int64)]
     losses = np.zeros(lanes, dtype=np.int64)
     research = bool(not regs["manual"] and regs["lol_search"])
+    acq_windows = np.zeros(lanes, dtype=np.int64)
     detector = _LockDetectorArrays(lanes)
 
     samples = np.empty((lanes, 2 * cycles))
@@ -859,6 +889,14 @@ def limit_cycles(params, rest_code, fractions, phases, cycles=4096, settle=4096,
             detect = active & (run_clocks >= Control.DETECT_AFTER)
             shift = detect & ~tracking & detector.lock_event
             loss = detect & tracking & (detector.slip | detector.sum_loss)
+
+            # Lanes start in tracking and, with lol_search, never return to
+            # acquisition, so the acquisition limit needs counting only without it.
+            expire = np.zeros(lanes, dtype=bool)
+            if not research:
+                ended = detect & ~tracking & detector.window_end
+                expire = ended & ~detector.lock_event & (acq_windows + 1 >= regs["acq_limit"])
+                acq_windows = np.where(active & tracking, 0, acq_windows + ended)
             gain = np.where(tracking, regs["ki_trk"], regs["ki_acq"])
             span_limit = np.where(tracking, regs["span_trk"], regs["span_acq"])
             window_mean = detector.window_mean.copy()
@@ -875,7 +913,7 @@ def limit_cycles(params, rest_code, fractions, phases, cycles=4096, settle=4096,
 
             tracking = np.where(shift, True, np.where(loss, False, tracking))
             losses += loss
-            lost = loss & research
+            lost = (loss & research) | expire
             searching |= lost
             run_clocks = np.where(lost, 0, run_clocks)
             units = np.where(shift, bin(TRACKING).count("1"),
@@ -1054,7 +1092,9 @@ def cold_start(params, phase_s, residual_hz, regs=None, coarse=16, code=264, see
     Returns the lock time from power-up (the fixed phases booked from the
     registers plus the simulated cycles), the cycles of the shift and lock,
     and whether the lock was false: a loss of lock or more than false_pp of
-    phase error in the `after` cycles that follow it."""
+    phase error in the `after` cycles that follow it. A start that does not
+    lock within `limit` cycles, or on which the acquisition limit fires and
+    calibration would restart, has no lock and an infinite lock time."""
     regs = registers(dict(dict(manual=0), **(regs or {})))
     placed = place(params, coarse, code, mean_units(regs, False), residual_hz)
     loop = Loop(placed, regs, coarse=coarse, code=code, phase_s=phase_s, tracking=False,
@@ -1062,7 +1102,8 @@ def cold_start(params, phase_s, residual_hz, regs=None, coarse=16, code=264, see
     trace = loop.run(limit, until_locked=True)
     booked = sum(fixed_phases(regs).values()) * T_CTRL
     result = dict(phase_s=phase_s, residual_hz=residual_hz, locked=loop.control.locked,
-                  lock_cycle=None, shift_cycle=None, lock_s=None, false_lock=False)
+                  acq_timeout=loop.control.acq_timeout, lock_cycle=None, shift_cycle=None,
+                  lock_s=math.inf, false_lock=False)
     tracking = np.asarray(trace.tracking)
     if tracking.any():
         result["shift_cycle"] = int(np.argmax(tracking)) + 1

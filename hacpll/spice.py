@@ -50,6 +50,12 @@ def environment():
     return {name: Path(os.environ[name]) for name in names}
 
 
+def netlist_kind():
+    """What signoff netlisted dco_core from for this bench: extracted or schematic."""
+    text = environment()["SIGNOFF_NETLIST"].read_text()
+    return "extracted" if re.search(r"^\*\s*dco_core, extracted", text, re.M) else "schematic"
+
+
 # ============================================================================
 # Cores
 # ============================================================================

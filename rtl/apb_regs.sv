@@ -28,7 +28,8 @@ module apb_regs #(
     parameter logic [9:0] SUM_LIMIT     = 10'd16,
     parameter logic [9:0] LOL_LIMIT     = 10'd64,
     parameter logic [7:0] SPAN_ACQ      = 8'd3,
-    parameter logic [7:0] SPAN_TRK      = 8'd2
+    parameter logic [7:0] SPAN_TRK      = 8'd2,
+    parameter logic [7:0] ACQ_LIMIT     = 8'd12
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -51,6 +52,7 @@ module apb_regs #(
     output logic        lol_search,
     output logic        restart,
     output logic        lol_clear,
+    output logic        timeout_clear,
     output logic [4:0]  preset_coarse,
     output logic [5:0]  preset_fine,
     output logic [3:0]  preset_sub,
@@ -70,12 +72,15 @@ module apb_regs #(
     output logic [9:0]  lol_limit,
     output logic [7:0]  span_acq,
     output logic [7:0]  span_trk,
+    output logic [7:0]  acq_limit,
 
     // status
     input  logic        locked,
     input  logic        tracking,
     input  logic        lol,
     input  logic        no_band,
+    input  logic        stopped,
+    input  logic        acq_timeout,
     input  logic        trim_done,
     input  logic        knee_found,
     input  logic        search_busy,
@@ -148,11 +153,14 @@ module apb_regs #(
             lol_limit     <= LOL_LIMIT;
             span_acq      <= SPAN_ACQ;
             span_trk      <= SPAN_TRK;
+            acq_limit     <= ACQ_LIMIT;
             restart       <= 1'b0;
             lol_clear     <= 1'b0;
+            timeout_clear <= 1'b0;
         end else begin
-            restart   <= write && word == CTRL && pwdata[8];
-            lol_clear <= write && word == STATUS && pwdata[2];
+            restart       <= write && word == CTRL && pwdata[8];
+            lol_clear     <= write && word == STATUS && pwdata[2];
+            timeout_clear <= write && word == STATUS && pwdata[11];
 
             if (write) begin
                 case (word)
@@ -187,6 +195,7 @@ module apb_regs #(
                     WINDOW: begin
                         win_len   <= pwdata[8:0];
                         run_limit <= pwdata[21:16];
+                        acq_limit <= pwdata[31:24];
                     end
                     LIMIT: begin
                         sum_limit <= pwdata[9:0];
@@ -215,10 +224,10 @@ module apb_regs #(
             TRIM:   prdata = {13'd0, amp_target, trim_step, start_wait};
             SEARCH: prdata = {10'd0, fine_offset, count_gap, count_len};
             GAIN:   prdata = {8'd0, shift_preload, ki_trk, ki_acq};
-            WINDOW: prdata = {10'd0, run_limit, 7'd0, win_len};
+            WINDOW: prdata = {acq_limit, 2'd0, run_limit, 7'd0, win_len};
             LIMIT:  prdata = {6'd0, lol_limit, 6'd0, sum_limit};
             SPAN:   prdata = {16'd0, span_trk, span_acq};
-            STATUS: prdata = {16'd0, div_rst, phase, 1'b0, target, 1'b0, search_busy, knee_found,
+            STATUS: prdata = {16'd0, div_rst, phase, acq_timeout, target, stopped, search_busy, knee_found,
                               trim_done, no_band, lol, tracking, locked};
             CODES:  prdata = {2'd0, tail, prop_en, sub_code, 2'd0, fine_count, 3'd0, coarse};
             BAND:   prdata = {16'd0, residual, 3'd0, band};

@@ -25,6 +25,7 @@ module band_search (
     output logic       busy,
     output logic       done,
     output logic       no_band,
+    output logic       stopped,
     output logic [4:0] band,
     output logic [7:0] residual
 );
@@ -54,6 +55,7 @@ module band_search (
     logic        [4:0]  coarse;
     logic        [5:0]  fine;
     logic signed [7:0]  first_error;
+    logic               still;
 
     // ------------------------------------------------------------------------
     // Starting fine code
@@ -138,6 +140,27 @@ module band_search (
     assign unconverged = (scaled >= 7'd2);
 
     // ------------------------------------------------------------------------
+    // Failed searches
+    // ------------------------------------------------------------------------
+    // A last fine step that runs past either end of the bank leaves a
+    // residual that the integral cannot take out, so the band is refused.
+    //
+    // A stopped DCO or divider freezes the state, and a frozen state reads
+    // exactly like a DCO on frequency, so every trial reads zero. A live DCO
+    // cannot read zero on the coarse trials of steps 2 and 3, which always
+    // lie two bands apart, and on both neighbour trials, which lie one band
+    // apart. A zero count is within one count of the target (9.8 MHz on a
+    // coarse trial and 2.4 MHz on a neighbour trial at count_len 64), while
+    // bands step by at least 21.6 MHz (bottom of the bank at the largest
+    // capacitance). Each pair alone rules out a live DCO down to count_len
+    // 32 (coarse) and 16 (neighbour).
+    logic clamped;
+    logic still_next;
+
+    assign clamped    = (moved < 9'sd0) || (moved > 9'sd32);
+    assign still_next = still && (error_now == 8'sd0);
+
+    // ------------------------------------------------------------------------
     // Search steps
     // ------------------------------------------------------------------------
     // The next codes go out combinationally on the edge that ends a window,
@@ -180,7 +203,7 @@ module band_search (
                 FINE: begin
                     fine_next = fine_moved;
                     if (step == FINE_LAST)
-                        failed = unconverged;
+                        failed = unconverged || clamped || still;
                 end
 
                 default: ;
@@ -212,9 +235,11 @@ module band_search (
             coarse      <= COARSE_MID;
             fine        <= FINE_MID;
             first_error <= '0;
+            still       <= 1'b0;
             busy        <= 1'b0;
             done        <= 1'b0;
             no_band     <= 1'b0;
+            stopped     <= 1'b0;
             band        <= COARSE_MID;
             residual    <= '0;
         end else begin
@@ -243,8 +268,12 @@ module band_search (
                 step    <= '0;
                 busy    <= 1'b1;
                 no_band <= 1'b0;
+                stopped <= 1'b0;
+                still   <= 1'b1;
             end else if (window_end) begin
                 residual <= error_now;
+                if ((stage == COARSE && step >= 3'd2) || stage == NEIGHBOUR)
+                    still <= still_next;
 
                 case (stage)
                     COARSE: begin
@@ -274,6 +303,7 @@ module band_search (
                             busy    <= 1'b0;
                             done    <= 1'b1;
                             no_band <= failed;
+                            stopped <= still;
                             band    <= coarse_next;
                         end else begin
                             step <= step + 3'd1;

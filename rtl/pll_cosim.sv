@@ -32,7 +32,8 @@ module pll_cosim #(
     parameter logic [9:0] SUM_LIMIT     = 10'd16,
     parameter logic [9:0] LOL_LIMIT     = 10'd64,
     parameter logic [7:0] SPAN_ACQ      = 8'd3,
-    parameter logic [7:0] SPAN_TRK      = 8'd2
+    parameter logic [7:0] SPAN_TRK      = 8'd2,
+    parameter logic [7:0] ACQ_LIMIT     = 8'd12
 ) (
     input  wire [12:0]  digital_in,
     output wire [59:32] digital_out_high,
@@ -95,7 +96,8 @@ module pll_cosim #(
         .SUM_LIMIT     (SUM_LIMIT),
         .LOL_LIMIT     (LOL_LIMIT),
         .SPAN_ACQ      (SPAN_ACQ),
-        .SPAN_TRK      (SPAN_TRK)
+        .SPAN_TRK      (SPAN_TRK),
+        .ACQ_LIMIT     (ACQ_LIMIT)
     ) pll_ctrl (
         .clk      (clk),
         .rst_n    (rst_n),

@@ -29,7 +29,8 @@ module pll_ctrl #(
     parameter logic [9:0] SUM_LIMIT     = 10'd16,
     parameter logic [9:0] LOL_LIMIT     = 10'd64,
     parameter logic [7:0] SPAN_ACQ      = 8'd3,
-    parameter logic [7:0] SPAN_TRK      = 8'd2
+    parameter logic [7:0] SPAN_TRK      = 8'd2,
+    parameter logic [7:0] ACQ_LIMIT     = 8'd12
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -88,6 +89,7 @@ module pll_ctrl #(
     logic        lol_search;
     logic        restart;
     logic        lol_clear;
+    logic        timeout_clear;
     logic [4:0]  preset_coarse;
     logic [5:0]  preset_fine;
     logic [3:0]  preset_sub;
@@ -107,6 +109,7 @@ module pll_ctrl #(
     logic [9:0]  lol_limit;
     logic [7:0]  span_acq;
     logic [7:0]  span_trk;
+    logic [7:0]  acq_limit;
 
     // sequencing
     logic        load;
@@ -122,7 +125,10 @@ module pll_ctrl #(
     logic        search_busy;
     logic        search_done;
     logic        search_no_band;
+    logic        search_stopped;
     logic        no_band;
+    logic        stopped;
+    logic        acq_timeout;
     logic [4:0]  band;
     logic [7:0]  residual;
     logic [2:0]  phase;
@@ -225,7 +231,8 @@ module pll_ctrl #(
         .SUM_LIMIT     (SUM_LIMIT),
         .LOL_LIMIT     (LOL_LIMIT),
         .SPAN_ACQ      (SPAN_ACQ),
-        .SPAN_TRK      (SPAN_TRK)
+        .SPAN_TRK      (SPAN_TRK),
+        .ACQ_LIMIT     (ACQ_LIMIT)
     ) registers (
         .clk           (clk),
         .rst_n         (rst_sync_n),
@@ -244,6 +251,7 @@ module pll_ctrl #(
         .lol_search    (lol_search),
         .restart       (restart),
         .lol_clear     (lol_clear),
+        .timeout_clear (timeout_clear),
         .preset_coarse (preset_coarse),
         .preset_fine   (preset_fine),
         .preset_sub    (preset_sub),
@@ -263,10 +271,13 @@ module pll_ctrl #(
         .lol_limit     (lol_limit),
         .span_acq      (span_acq),
         .span_trk      (span_trk),
+        .acq_limit     (acq_limit),
         .locked        (locked),
         .tracking      (tracking),
         .lol           (lol),
         .no_band       (no_band),
+        .stopped       (stopped),
+        .acq_timeout   (acq_timeout),
         .trim_done     (trim_done),
         .knee_found    (knee_found),
         .search_busy   (search_busy),
@@ -294,10 +305,14 @@ module pll_ctrl #(
         .lol_search     (lol_search),
         .restart        (restart),
         .lol_clear      (lol_clear),
+        .timeout_clear  (timeout_clear),
+        .acq_limit      (acq_limit),
         .trim_done_in   (trim_done_in),
         .knee_found_in  (knee_found_in),
         .search_done    (search_done),
         .search_no_band (search_no_band),
+        .search_stopped (search_stopped),
+        .window_end     (window_end),
         .lock_event     (lock_event),
         .sum_loss       (sum_loss),
         .slip           (slip),
@@ -317,6 +332,8 @@ module pll_ctrl #(
         .trim_done      (trim_done),
         .knee_found     (knee_found),
         .no_band        (no_band),
+        .stopped        (stopped),
+        .acq_timeout    (acq_timeout),
         .phase_code     (phase)
     );
 
@@ -340,6 +357,7 @@ module pll_ctrl #(
         .busy        (search_busy),
         .done        (search_done),
         .no_band     (search_no_band),
+        .stopped     (search_stopped),
         .band        (band),
         .residual    (residual)
     );

@@ -15,12 +15,16 @@ module sequencer (
     input  logic       lol_search,
     input  logic       restart,
     input  logic       lol_clear,
+    input  logic       timeout_clear,
+    input  logic [7:0] acq_limit,
 
     input  logic       trim_done_in,
     input  logic       knee_found_in,
     input  logic       search_done,
     input  logic       search_no_band,
+    input  logic       search_stopped,
 
+    input  logic       window_end,
     input  logic       lock_event,
     input  logic       sum_loss,
     input  logic       slip,
@@ -42,6 +46,8 @@ module sequencer (
     output logic       trim_done,
     output logic       knee_found,
     output logic       no_band,
+    output logic       stopped,
+    output logic       acq_timeout,
     output logic [2:0] phase_code
 );
 
@@ -87,6 +93,8 @@ module sequencer (
     logic       shift;
     logic       loss;
     logic       research;
+    logic [7:0] acq_windows;
+    logic       expire;
 
     // The codes take their presets in LOAD and hold them through WAIT, so
     // bias and DCO start on the preset tail before trim, search or restart.
@@ -118,6 +126,16 @@ module sequencer (
     assign preload_remove = loss && !research;
     assign detect_restart = shift || loss;
 
+    // ------------------------------------------------------------------------
+    // Acquisition limit
+    // ------------------------------------------------------------------------
+    // Windows are counted from entry to the acquisition gear. A window that
+    // ends without a shift on the acq_limit-th sets acq_timeout and restarts
+    // from LOAD, as a restart written to CTRL does, so trim, knee selection
+    // and band search run again (or the preset start repeats).
+    assign expire = detect && !tracking && window_end && !lock_event &&
+                    ({1'b0, acq_windows} + 9'd1 >= {1'b0, acq_limit});
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase       <= LOAD;
@@ -128,6 +146,9 @@ module sequencer (
             trim_seen   <= 1'b0;
             knee_seen   <= 1'b0;
             no_band     <= 1'b0;
+            stopped     <= 1'b0;
+            acq_timeout <= 1'b0;
+            acq_windows <= '0;
             prop_en     <= PROP_PARKED;
             div_rst     <= 1'b1;
             tracking    <= 1'b0;
@@ -142,15 +163,25 @@ module sequencer (
             trim_seen   <= 1'b0;
             knee_seen   <= 1'b0;
             no_band     <= 1'b0;
+            stopped     <= 1'b0;
+            acq_windows <= '0;
             prop_en     <= PROP_PARKED;
             div_rst     <= 1'b1;
             tracking    <= 1'b0;
             locked      <= 1'b0;
             if (lol_clear)
                 lol <= 1'b0;
+            if (timeout_clear)
+                acq_timeout <= 1'b0;
         end else begin
             if (lol_clear)
                 lol <= 1'b0;
+            if (timeout_clear)
+                acq_timeout <= 1'b0;
+            if (phase != RUN || tracking)
+                acq_windows <= '0;
+            else if (detect && window_end)
+                acq_windows <= acq_windows + 8'd1;
             if (knee_found_in && phase != LOAD)
                 knee_seen <= 1'b1;
 
@@ -200,6 +231,7 @@ module sequencer (
                         if (search_no_band) begin
                             phase   <= HALT;
                             no_band <= 1'b1;
+                            stopped <= search_stopped;
                         end else begin
                             phase       <= RESTART;
                             div_rst     <= 1'b1;
@@ -236,6 +268,14 @@ module sequencer (
                         end else begin
                             prop_en <= PROP_ACQUISITION;
                         end
+                    end else if (expire) begin
+                        phase       <= LOAD;
+                        acq_timeout <= 1'b1;
+                        wait_clocks <= '0;
+                        run_clocks  <= '0;
+                        lead_clocks <= '0;
+                        prop_en     <= PROP_PARKED;
+                        div_rst     <= 1'b1;
                     end else if (detect && tracking && lock_event) begin
                         locked <= 1'b1;
                     end

@@ -244,6 +244,50 @@ def test_detector_noise_is_gaussian_and_seeded():
     assert [one.step() for _ in range(50)] == [two.step() for _ in range(50)]
 
 
+@pytest.mark.parametrize("value", [-0.1e-12, 0.2, float("nan"), "x"])
+def test_garbled_divider_noise_fails(value):
+    with pytest.raises(ModelError):
+        nominal(divider_noise_s=value)
+
+
+def test_divider_noise_moves_the_decision_like_the_detector_noise():
+    params = nominal(detector_noise_s=0.0, divider_noise_s=0.5e-12)
+    placed = model.place(params, 16, 256, 0)
+    plant = model.Plant(placed, seed=3, noise=True)
+    plant._dco = None
+    plant.set_codes(16, 16, 0, 0)
+    decisions = []
+    for _ in range(4000):
+        plant._excess = 0.5e-12 * F_TARGET
+        plant.step()
+        decisions.append(plant._sample)
+    # fb early by one sigma: P(dec = 1) = 0.159
+    assert np.mean(decisions) == pytest.approx(0.159, abs=0.03)
+
+
+def test_divider_noise_leaves_the_other_draws_alone():
+    quiet = model.Plant(model.place(nominal(), 16, 256, 0), seed=6, noise=True)
+    noisy = model.Plant(model.place(nominal(divider_noise_s=0.4e-12), 16, 256, 0), seed=6, noise=True)
+    assert [quiet._dco.advance() for _ in range(64)] == [noisy._dco.advance() for _ in range(64)]
+    assert [quiet._detector() for _ in range(64)] == [noisy._detector() for _ in range(64)]
+    assert [quiet._divider() for _ in range(8)] == [0.0] * 8
+    assert np.std([noisy._divider() for _ in range(4000)]) == pytest.approx(0.4e-12, rel=0.05)
+
+
+def tracking_jitter(params, seed=3, cycles=2 ** 16):
+    placed = model.place(params, 16, 16 * 16 + 8, 0.5, fraction=0.5)
+    loop = model.Loop(placed, dict(start_gear=1), coarse=16, code=16 * 16 + 8, tracking=True, seed=seed, noise=True)
+    trace = loop.run(2048 + cycles)
+    return model.integrated_jitter(np.asarray(trace.excess[-2 * cycles:]), 2 * model.F_REF)
+
+
+def test_divider_noise_adds_jitter_at_the_same_seed():
+    # 0.25 ps without it and 0.34 ps with 0.3 ps of it, detector 0.2 ps, DCO -110 dBc/Hz
+    without = tracking_jitter(nominal())
+    with_dividers = tracking_jitter(nominal(divider_noise_s=0.3e-12))
+    assert with_dividers > 1.2 * without
+    assert tracking_jitter(nominal(divider_noise_s=0.0)) == without
+
 def dco_phase_noise(pn, corner, offsets, cycles=2 ** 17, seed=2):
     params = nominal(pn_1mhz_dbc=pn, pn_corner_hz=corner, detector_noise_s=0.0)
     placed = model.place(params, 16, 256, 0)
@@ -377,9 +421,10 @@ def test_two_states_are_a_slip():
     assert flags[1]
 
 
-# the loop, settling and lock runs' own registers
+# the loop, settling and lock runs' own registers; the acquisition limit is
+# the reset 12 windows scaled by 128 over their win_len
 LOOP_REGISTERS = dict(win_len=16, sum_limit=4, lol_limit=20, run_limit=10, span_acq=3, span_trk=1,
-                      ki_acq=4, ki_trk=1, shift_preload=38)
+                      ki_acq=4, ki_trk=1, shift_preload=38, acq_limit=96)
 
 # The transistor loop's acquisition limit cycle: both decisions agree on every
 # clock, so the code moves one sub LSB a clock in a 10-clock pattern.
@@ -632,6 +677,79 @@ def test_cold_start_matches_the_plans_count():
     assert 760 <= result["shift_cycle"] <= 790
     assert 1270 <= result["lock_cycle"] <= 1300
     assert not result["false_lock"]
+    assert not result["acq_timeout"]
+
+
+# ============================================================================
+# Acquisition limit
+# ============================================================================
+
+def acquisition_run(regs, clocks, decisions=(1, 1), index=8):
+    """Control in acquisition fed constant decisions and one Johnson state; the clock of
+    the first acquisition timeout, or None."""
+    control = model.Control(dict(regs, manual=1, start_gear=0), coarse=16, fine=16, sub=8)
+    for clock in range(clocks):
+        control.clock(*decisions, model.johnson_state(index))
+        if control.acq_timeout:
+            return clock, control
+    return None, control
+
+
+def test_acquisition_limit_reset_value():
+    # the worst healthy model start shifts after window 8 with noise
+    assert model.registers()["acq_limit"] >= 10
+    assert model.REGISTERS["acq_limit"] == (12, 8)
+
+
+@pytest.mark.parametrize("limit", [1, 3, 12])
+def test_acquisition_limit_fires_on_its_window(limit):
+    # one run of equal decisions fails every window, so none passes
+    regs = dict(win_len=16, acq_limit=limit)
+    fired, control = acquisition_run(regs, 16 * limit + 40)
+    # three clocks to the detector, the window, and the registered window flag
+    assert fired == model.Control.DETECT_AFTER + 16 * limit
+    assert control.searching and control.prop_en == 0 and not control.tracking and not control.locked
+
+
+def test_acquisition_limit_counts_from_each_entry_to_the_gear():
+    regs = dict(win_len=16, acq_limit=3, manual=1, lol_search=0, lol_limit=8)
+    control = model.Control(dict(regs, start_gear=0), coarse=16, fine=16, sub=8)
+    words = [(clock % 2, clock % 2, model.johnson_state(8)) for clock in range(80)]
+    for dec, dec_d, state in words:
+        control.clock(dec, dec_d, state)
+    assert control.tracking and not control.acq_timeout
+    # a held sum in tracking is loss of lock, back to acquisition, and three failing windows later the limit
+    clocks = 0
+    while not control.acq_timeout and clocks < 200:
+        control.clock(1, 1, model.johnson_state(8))
+        clocks += 1
+    assert control.losses == 1 and control.acq_timeout
+    assert 3 * 16 < clocks < 5 * 16
+
+
+def test_a_shift_on_the_last_window_is_no_timeout():
+    regs = dict(win_len=16, acq_limit=2)
+    control = model.Control(dict(regs, manual=1, start_gear=0), coarse=16, fine=16, sub=8)
+    for clock in range(60):
+        control.clock(clock % 2, clock % 2, model.johnson_state(8))
+    assert control.shifts == 1 and not control.acq_timeout
+
+
+def test_cold_start_with_the_limit_firing_is_not_locked():
+    # the healthy near start shifts near cycle 772, in window 3
+    result = model.cold_start(Params.nominal(), 0.0, 1e6, regs=dict(acq_limit=2))
+    assert result["acq_timeout"] and not result["locked"]
+    assert result["lock_s"] == math.inf and result["lock_cycle"] is None
+    assert result["shift_cycle"] is None
+    result = model.cold_start(Params.nominal(), 0.0, 1e6, regs=dict(acq_limit=3))
+    assert result["locked"] and not result["acq_timeout"]
+
+
+def test_noisy_starts_stay_within_the_reset_limit():
+    params = Params.nominal().replace(detector_noise_s=0.3e-12)
+    for phase in (-0.3e-9, 0.0, 0.3e-9):
+        result = model.cold_start(params, phase, -3e6, noise=True, seed=7)
+        assert result["locked"] and not result["acq_timeout"], phase
 
 
 # ============================================================================
@@ -864,6 +982,19 @@ def test_a_start_that_never_locks_gives_a_failing_bound(monkeypatch):
     assert figures["unlocked_0_phase_ns"] == pytest.approx(0.3)
 
 
+def test_a_start_on_which_the_limit_fires_fails_the_row(monkeypatch):
+    monkeypatch.setattr(bench, "PHASES", np.array([0.0]))
+    monkeypatch.setattr(bench, "RESIDUALS", np.array([1e6]))
+    monkeypatch.setattr(bench, "FRACTIONS", (0.5,))
+    monkeypatch.setattr(bench, "START_PHASES", (0.0,))
+    monkeypatch.setattr(bench, "SPUR_CYCLES", 2 ** 12)
+    monkeypatch.setitem(model.REGISTERS, "acq_limit", (2, 8))
+    figures = bench.model_figures(measured_seeds([((0.0, 0.0, 0.0), 0.2e6)]))
+    assert figures["cold_start_acq_timeouts"] == 1 and figures["cold_start_unlocked"] == 1
+    assert figures["lock_is_bound"] == 1 and figures["unlocked_0_acq_timeout"] == 1
+    assert figures["lock_us"] > 30
+
+
 def test_register_resets_follow_the_rtl():
     for name, (reset, _) in model.REGISTERS.items():
         assert reset == cosim.reset_value(name), name
@@ -943,7 +1074,7 @@ def model_trace(words, registers, fine=16, sub=8):
     for dec, dec_d, state in words:
         control.clock(dec, dec_d, state)
         rows.append((control.integral.accumulator, int(control.tracking), int(control.locked), int(control.lol),
-                     control.prop_en))
+                     control.prop_en, int(control.acq_timeout)))
     return rows, control
 
 
@@ -960,6 +1091,18 @@ def test_control_matches_the_logic_clock_for_clock(tmp_path):
     assert control.losses >= 3, control.losses
     assert any(row[2] for row in copy), "never locked"
     assert len({row[0] for row in copy}) > 20, "the integral hardly moved"
+
+
+def test_acquisition_limit_matches_the_logic(tmp_path):
+    # the logic restarts from LOAD, which the model does not run, so the rows agree up to the timeout
+    words = control_stimulus()
+    regs = dict(LOOP_REGISTERS, acq_limit=3)
+    logic = rtl_trace(words, regs, tmp_path)
+    copy, control = model_trace(words, regs)
+    assert control.acq_timeout
+    fired = next(clock for clock, row in enumerate(copy) if row[5])
+    assert logic[:fired + 1] == copy[:fired + 1]
+    assert logic[fired][4] == 0 and logic[fired + 1][5] == 1
 
 
 def test_control_trace_catches_a_changed_latency(tmp_path):

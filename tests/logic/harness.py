@@ -2,14 +2,16 @@
 # tests/logic/harness.py   pll_ctrl closed around the loop model in cocotb
 # ============================================================================
 
+import copy
 import math
+import sys
 from dataclasses import dataclass, field
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
-from hacpll import model
+from hacpll import model, trip
 
 CONTROL_PERIOD_NS = 12.8
 
@@ -20,26 +22,50 @@ CTRL, PRESET, TRIM, SEARCH, GAIN, WINDOW, LIMIT, SPAN, STATUS, CODES, BAND = ran
 
 RESTART_BIT = 1 << 8
 MANUAL_BIT  = 1 << 0
+GEAR_BIT    = 1 << 1
 TRIM_BIT    = 1 << 2
 KNEE_BIT    = 1 << 3
 SEARCH_BIT  = 1 << 4
+
+# STATUS bits
+LOCKED_BIT  = 1 << 0
+TRACKING_BIT = 1 << 1
+LOL_BIT     = 1 << 2
+NO_BAND_BIT = 1 << 3
+STOPPED_BIT = 1 << 7
+TIMEOUT_BIT = 1 << 11
+
+# register fields the cases write, as (word, shift, width)
+FIELDS = {"count_len": (SEARCH, 0, 8), "count_gap": (SEARCH, 8, 8), "fine_offset": (SEARCH, 16, 6),
+          "start_wait": (TRIM, 0, 8), "shift_preload": (GAIN, 16, 8), "ki_trk": (GAIN, 8, 8),
+          "win_len": (WINDOW, 0, 9), "acq_limit": (WINDOW, 24, 8)}
 
 PHASE = dict(load=0, wait=1, trim=2, search=3, restart=4, run=5, halt=6)
 
 # ----------------------------------------------------------------------------
 # Amplitude stand-in
 # ----------------------------------------------------------------------------
-# Swing rises 30 mV a tail code to the plateau knee and 5 mV a code above
-# it. The detector's levels run from 0.80 to 1.15 V in eight settings.
-KNEE_CODE = 40
+# Swing against tail code as the swing bench measures it at typical. The
+# knee lies at code 27.9 on the extracted core and near 0.95 V of
+# differential peak (the README, sections 1 and 2.2), and below it the
+# swing rises 33 mV a code (the swing bench's trimmed codes 15 and 21 for
+# 0.45 and 0.65 V, in the knee selection attempts, section 1). Above the knee
+# the stand-in rises a third of that, below the half that defines the knee,
+# so the start-up ends on setting 5 as the swing bench does at typical. The
+# levels are the product's, from hacpll.trip.
+KNEE_CODE    = 27.9
+KNEE_SWING   = 0.95
+SLOPE_BELOW  = 0.033
+SLOPE_ABOVE  = 0.011
 
 
 def swing_v(tail, knee=KNEE_CODE):
-    return 0.03 * min(tail, knee) + 0.005 * max(tail - knee, 0)
+    if tail <= knee:
+        return max(KNEE_SWING + SLOPE_BELOW * (tail - knee), 0.0)
+    return KNEE_SWING + SLOPE_ABOVE * (tail - knee)
 
 
-def level_v(target):
-    return 0.80 + 0.05 * target
+level_v = trip.level
 
 
 # ============================================================================
@@ -62,6 +88,8 @@ class Record:
     handover_codes: list = field(default_factory=list)
     restarts: int = 0
     fine_errors: int = 0
+    compared: int = 0                                # control clocks compared with the model's copy
+    mismatches: list = field(default_factory=list)   # first difference of each run phase
 
     def first(self, name, value=1, start=0):
         """Control clock at which a flag first takes value, or None."""
@@ -70,6 +98,39 @@ class Record:
             if values[clock] == value:
                 return clock
         return None
+
+
+# ============================================================================
+# The model's own run
+# ============================================================================
+
+class ModelRun:
+    """The model's closed loop from one entry to the run phase: a copy of the
+    plant at that clock, so that it draws the same noise, and the model's
+    control at the case's registers. `start` is the record index of its
+    first control clock."""
+
+    def __init__(self, plant, regs, codes, tracking, start, held_codes=None):
+        self.plant = copy.deepcopy(plant)
+        self.control = model.Control(regs, *codes, tracking=tracking)
+        self.held_codes = held_codes
+        self.start = start
+        self.theta = []
+        self.ended = False
+
+    @property
+    def live(self):
+        return not (self.ended or self.control.searching)
+
+    def step(self):
+        coarse, fine, sub, prop_en = self.control.codes()
+        if self.held_codes is not None:
+            coarse, fine, sub = self.held_codes
+        self.plant.set_codes(coarse, fine, sub, prop_en)
+        for _ in range(2):
+            dec, dec_d, state = self.plant.step()
+            self.theta.append(self.plant.phase_error_s)
+        self.control.clock(dec, dec_d, state)
 
 
 # ============================================================================
@@ -84,7 +145,13 @@ class LoopBench:
     are stepped with the codes registered on the first of them, and the
     second cycle's decisions and Johnson state are what the logic samples on
     the next rising edge. The comparator decides on the rising edge from the
-    swing before it, so its answer reaches the logic one clock later."""
+    swing before it, so its answer reaches the logic one clock later.
+
+    From each entry to the run phase, the model's control copy is fed the
+    same decisions and Johnson states as the logic, and its accumulator,
+    gear, lock state and prop units are compared with the logic's on every
+    control clock until it leaves the run phase. Beside it the model runs
+    its own closed loop from a copy of the plant, for the hold limits."""
 
     def __init__(self, dut, params, seed=1, noise=True, start_phase_s=0.1e-9, knee_code=KNEE_CODE):
         self.dut = dut
@@ -95,10 +162,16 @@ class LoopBench:
         self.start_phase_s = start_phase_s
         self.record = Record()
         self.held_codes = None
+        self.stuck_state = None
+        self.registers = model.registers()
+        self.copy = None
+        self.model_runs = []
         self.clocks = 0
         self._div_rst = 1
         self._amp_next = 0
         self._phase = PHASE["load"]
+        self._phase_before = PHASE["load"]
+        self._copy_fed = False
         self._running = False
 
     # ------------------------------------------------------------------------
@@ -175,6 +248,7 @@ class LoopBench:
                 control = (control & ~bit) | (bit if fields.pop(name) else 0)
         await self._write_fields(fields)
         await self.write(CTRL, control)
+        self._control_fields(control)
         await self.write(CTRL, control | RESTART_BIT)
         return self.clocks
 
@@ -183,25 +257,31 @@ class LoopBench:
         control = await self.read(CTRL)
         control |= MANUAL_BIT
         if "start_gear" in fields:
-            control = (control & ~2) | (2 if fields.pop("start_gear") else 0)
+            control = (control & ~GEAR_BIT) | (GEAR_BIT if fields.pop("start_gear") else 0)
         if "trim_enable" in fields:
             control = (control & ~TRIM_BIT) | (TRIM_BIT if fields.pop("trim_enable") else 0)
         preset = await self.read(PRESET)
         preset = (preset & 0x3f000000) | (sub << 16) | (fine << 8) | coarse
         await self.write(PRESET, preset)
+        self.registers.update(preset_coarse=coarse, preset_fine=fine, preset_sub=sub)
         await self._write_fields(fields)
         await self.write(CTRL, control)
+        self._control_fields(control)
         await self.write(CTRL, control | RESTART_BIT)
         return self.clocks
 
     async def _write_fields(self, fields):
-        layout = {"count_len": (SEARCH, 0, 8), "count_gap": (SEARCH, 8, 8), "fine_offset": (SEARCH, 16, 6),
-                  "start_wait": (TRIM, 0, 8), "shift_preload": (GAIN, 16, 8)}
         for name, value in fields.items():
-            address, shift, width = layout[name]
+            address, shift, width = FIELDS[name]
             word = await self.read(address)
             mask = ((1 << width) - 1) << shift
             await self.write(address, (word & ~mask) | ((value << shift) & mask))
+            self.registers[name] = value & ((1 << width) - 1)
+
+    def _control_fields(self, control):
+        for name, bit in (("manual", MANUAL_BIT), ("start_gear", GEAR_BIT), ("trim_enable", TRIM_BIT),
+                          ("knee_enable", KNEE_BIT), ("lol_search", SEARCH_BIT)):
+            self.registers[name] = int(bool(control & bit))
 
     # ------------------------------------------------------------------------
     # One control clock
@@ -222,6 +302,12 @@ class LoopBench:
             tail = int(dut.tail.value)
             target = int(dut.target.value)
             phase = int(dut.sequencer.phase.value)
+            in_reset = not dut.rst_n.value.is_resolvable or int(dut.rst_n.value) == 0
+            restarting = dut.restart.value.is_resolvable and int(dut.restart.value) == 1
+
+            # the model's copy against the logic, after the clock it was fed
+            if self.copy is not None:
+                self._compare(record, in_reset)
 
             # dividers
             if div_rst and not self._div_rst:
@@ -241,6 +327,20 @@ class LoopBench:
             fine = bin(fine_lines).count("1")
             if fine_lines != (1 << fine) - 1:
                 record.fine_errors += 1
+
+            # the model's copy and its own run start with each entry to the run phase
+            entered = phase == PHASE["run"] and self._phase_before != PHASE["run"]
+            if entered and not in_reset:
+                regs = dict(self.registers)
+                tracking = bool(dut.tracking.value)
+                self.copy = model.Control(regs, coarse, fine, sub, tracking=tracking)
+                self._copy_fed = False
+                for run in self.model_runs:
+                    run.ended = True
+                self.model_runs.append(ModelRun(plant, regs, (coarse, fine, sub), tracking, len(record.phase),
+                                                self.held_codes))
+            self._phase_before = phase
+
             if self.held_codes is not None:
                 coarse, fine, sub = self.held_codes
             plant.set_codes(coarse, fine, sub, prop_en)
@@ -250,6 +350,12 @@ class LoopBench:
                 dec, dec_d, state = plant.step()
                 record.theta.append(plant.phase_error_s)
                 record.frequency.append(plant.frequency_hz)
+            if self.stuck_state is not None:
+                # a stopped divider: fb held low reads late, the state frozen
+                dec, dec_d, state = 1, 1, self.stuck_state
+            for run in self.model_runs:
+                if run.live and run.start + len(run.theta) // 2 == len(record.phase):
+                    run.step()
 
             amp_hi = self._amp_next
             self._amp_next = int(swing_v(tail, self.knee_code) > level_v(target))
@@ -268,6 +374,35 @@ class LoopBench:
             record.code.append(int(dut.integral.accumulator.value))
             record.prop_en.append(prop_en)
 
+            # A register restart or a reset on the next edge takes the logic
+            # out of the run phase where the copy cannot follow.
+            if self.copy is not None:
+                if in_reset or restarting:
+                    self.copy = None
+                else:
+                    self.copy.clock(dec, dec_d, state)
+                    self._copy_fed = True
+
+    def _compare(self, record, in_reset):
+        if not self._copy_fed:
+            return
+        self._copy_fed = False
+        dut, copy_ = self.dut, self.copy
+        if in_reset:
+            self.copy = None
+            return
+        logic = (int(dut.integral.accumulator.value), int(dut.tracking.value), int(dut.locked.value),
+                 int(dut.prop_en.value))
+        copied = (copy_.integral.accumulator, int(copy_.tracking), int(copy_.locked), copy_.prop_en)
+        record.compared += 1
+        if logic != copied:
+            record.mismatches.append(f"clock {len(record.phase)}: logic accumulator, tracking, locked, prop_en "
+                                     f"{logic}, model {copied}")
+            self.copy = None
+        elif copy_.searching:
+            # loss of lock with a new search, or the acquisition limit: the model stops here
+            self.copy = None
+
     async def run(self, clocks, until=None):
         """Run up to `clocks` control clocks, or until until(record) holds. Returns the clocks run."""
         start = self.clocks
@@ -279,7 +414,19 @@ class LoopBench:
         return self.clocks - start
 
     def stop(self):
+        """Stop driving. Any difference from the model's control copy fails the case here."""
         self._running = False
+        record = self.record
+        print(f"{record.compared} control clocks compared with the model's copy", file=sys.stderr)
+        assert not record.mismatches, f"the logic left the model's control copy: {record.mismatches[0]}"
+        assert record.compared or PHASE["run"] not in record.phase, "run phase never compared with the model"
+
+    def model_peak_to_peak_ps(self, start, end):
+        """fb less ref peak to peak in the model's own run over record clocks start to end."""
+        for run in self.model_runs:
+            if run.start <= start and run.start + len(run.theta) // 2 >= end:
+                return peak_to_peak_ps(run.theta[2 * (start - run.start):2 * (end - run.start)])
+        raise AssertionError(f"the model's own run does not cover clocks {start} to {end}")
 
 
 def peak_to_peak_ps(values):

@@ -2,11 +2,13 @@
 # tests/logic/test_logic.py   logic bench cases around the loop model
 # ============================================================================
 
+import math
 import sys
 
 import cocotb
 
-from harness import CODES, CONTROL_PERIOD_NS, PHASE, STATUS, LoopBench, peak_to_peak_ps
+from harness import (CODES, CONTROL_PERIOD_NS, KNEE_CODE, KNEE_SWING, NO_BAND_BIT, PHASE, STATUS, STOPPED_BIT,
+                     TIMEOUT_BIT, LoopBench, level_v, peak_to_peak_ps)
 from hacpll import model
 
 # ----------------------------------------------------------------------------
@@ -16,8 +18,17 @@ HANDOVER_HZ  = 3.0e6           # band search hand-over
 FINE_MIDDLE  = (4, 28)         # middle 80 % of the fine bank, cells
 START_CLOCKS = 6000            # restart to lock, about 77 us
 HOLD_CLOCKS  = 512             # held in lock after it is declared
-LOCKED_PP_S  = 20e-12          # fb less ref, peak to peak, while held
 HELD_CLOCKS  = 4096            # a held offset runs 32 windows of the reset win_len
+BEYOND_HZ    = 2.5e6           # targets beyond the ends of the bank
+KNEE_CODES   = 4               # knee selection against the knee, as the swing bench's row
+
+# fb less ref while held may exceed the model's own run of the same case by
+# this factor. That run starts from a copy of the plant at the divider
+# release, so it draws the same noise, and a logic that follows the model
+# holds exactly its peak to peak. With the tracking gain doubled, the
+# model's own tracking runs over 24 seeds exceeded it by more than the
+# factor in 13 of the 4096-clock holds and 9 of the 512-clock holds.
+HOLD_FACTOR  = 1.05
 
 
 def note(text):
@@ -48,15 +59,62 @@ def lock_clock(bench, start):
 
 
 def check_hold(bench, start_clock):
-    """Locked, without loss or slip, and fb within LOCKED_PP_S of ref, from start_clock on."""
+    """Locked, without loss or slip, and fb less ref within HOLD_FACTOR of the model's own
+    run's peak to peak, from start_clock on."""
     record = bench.record
     assert all(record.locked[start_clock:]), "locked dropped while held"
     assert not any(record.lol[start_clock:]), "loss of lock while held"
     assert not any(record.slip[start_clock:]), "slip while held"
     theta = record.theta[2 * start_clock:]
     spread = peak_to_peak_ps(theta)
-    assert spread * 1e-12 <= LOCKED_PP_S, f"fb less ref spans {spread:.1f} ps while held"
+    modelled = bench.model_peak_to_peak_ps(start_clock, len(record.phase))
+    note(f"held {len(record.phase) - start_clock} clocks: {spread:.3f} ps peak to peak, "
+         f"the model's own run {modelled:.3f} ps")
+    assert spread <= HOLD_FACTOR * modelled, \
+        f"fb less ref spans {spread:.3f} ps while held, the model's own run {modelled:.3f} ps"
     return spread
+
+
+def bank_end(params, side):
+    """Params moved, by a common shift of every band, so that the highest frequency the loop
+    can reach (band 31, fine 32, sub 15, four prop units) lies BEYOND_HZ below the target,
+    or the lowest (band 0, fine 0, sub 0, no prop unit) BEYOND_HZ above it."""
+    codes, wanted = ((31, 32, 15, 4), model.F_TARGET - BEYOND_HZ) if side == "top" else \
+                    ((0, 0, 0, 0), model.F_TARGET + BEYOND_HZ)
+    placed = params
+    for _ in range(8):
+        miss = wanted - model.dco_frequency(placed, *codes)
+        if abs(miss) < 1.0:
+            break
+        placed = placed.replace(f_base_hz=placed.f_base_hz + miss * math.sqrt(placed.capacitance_scale))
+    return placed
+
+
+def codes_of(word):
+    return word & 31, (word >> 8) & 63, (word >> 16) & 15, (word >> 20) & 15
+
+
+async def check_halted(bench, start, status_bits, restarts):
+    """The sequencer halted with exactly status_bits of no_band, stopped and acq_timeout set,
+    the codes at mid-scale, the prop units parked, restarts divider releases from start, and
+    no gear shift or lock."""
+    record = bench.record
+    halted = record.first("phase", PHASE["halt"], start)
+    assert halted is not None, "sequencer did not halt"
+    await bench.run(2000)
+    status = await bench.read(STATUS)
+    coarse, fine, sub, prop_en = codes_of(await bench.read(CODES))
+    flags = status & (NO_BAND_BIT | STOPPED_BIT | TIMEOUT_BIT)
+    note(f"halted {(halted - start) * CONTROL_PERIOD_NS / 1e3:.2f} us after the restart, status {status:#06x}, "
+         f"codes {coarse} {fine} {sub}, {record.restarts} divider releases")
+    assert flags == status_bits, f"status {status:#06x}: no_band, stopped, acq_timeout read {flags:#06x}, " \
+                                 f"not {status_bits:#06x}"
+    assert (coarse, fine, sub) == (16, 16, 8), f"codes {coarse} {fine} {sub}, not mid-scale"
+    assert prop_en == 0 and int(bench.dut.prop_en.value) == 0, "prop units not parked"
+    assert all(phase == PHASE["halt"] for phase in record.phase[halted:]), "left the halt"
+    assert record.restarts == restarts, f"{record.restarts} divider releases, not {restarts}"
+    assert not any(record.tracking[start:]) and not any(record.locked[start:]), "shifted or locked"
+    return halted
 
 
 # ============================================================================
@@ -141,6 +199,22 @@ async def held_offset(dut, offset_mhz):
          f"locked {any(record.locked[start:])}")
     assert not any(record.tracking[start:]), "shifted to tracking on a held offset"
     assert not any(record.locked[start:]), "locked on a held offset"
+
+    # The acquisition limit restarts the preset start every acq_limit windows:
+    # the lock detector starts DETECT_AFTER clocks into the run phase and
+    # the restart follows the registered flag of the last window.
+    regs = model.registers()
+    runs = [clock for clock in range(start + 1, len(record.phase))
+            if record.phase[clock] == PHASE["run"] and record.phase[clock - 1] != PHASE["run"]]
+    loads = [clock for clock in range(start + 1, len(record.phase))
+             if record.phase[clock] == PHASE["load"] and record.phase[clock - 1] == PHASE["run"]]
+    spans = [load - run for run, load in zip(runs, loads)]
+    status = await bench.read(STATUS)
+    note(f"held offset {offset_mhz:+.1f} MHz: acquisition limit after {spans} clocks, status {status:#06x}")
+    expected = model.Control.DETECT_AFTER + regs["acq_limit"] * regs["win_len"] + 1
+    assert len(loads) >= 2 and all(span == expected for span in spans), \
+        f"acquisition limit restarts after {spans} clocks, not {expected}"
+    assert status & TIMEOUT_BIT and not status & NO_BAND_BIT, "STATUS does not show acq_timeout alone"
     bench.stop()
 
 
@@ -267,11 +341,12 @@ async def acquisition_exit(dut, seed):
 # ============================================================================
 # Knee selection in the start-up sequence
 # ============================================================================
-# The stand-in's knee at code 32 (0.96 V) lies between settings 3 and 4.
+# The stand-in's knee at 0.95 V lies on setting 5 of the product's levels,
+# and the selection must end within KNEE_CODES of its code.
 
 @cocotb.test()
 async def knee_selection(dut):
-    bench = LoopBench(dut, nominal(), knee_code=32)
+    bench = LoopBench(dut, nominal())
     await bench.power_up()
     start = await bench.automatic_start(knee_enable=1)
     await bench.run(START_CLOCKS, until=locked_now)
@@ -283,8 +358,11 @@ async def knee_selection(dut):
     codes = await bench.read(CODES)
     note(f"knee selection: {(searched - trimmed) * CONTROL_PERIOD_NS / 1e3:.2f} us of trim and selection, "
          f"setting {(status >> 8) & 7}, tail {(codes >> 24) & 63}, knee found {bool(status & 32)}")
+    setting = max(code for code in range(8) if level_v(code) <= KNEE_SWING)
+    tail = (codes >> 24) & 63
     assert status & 16 and status & 32, "trim done and knee found not both set"
-    assert (status >> 8) & 7 == 3, f"setting {(status >> 8) & 7} selected, the knee lies above setting 3"
+    assert (status >> 8) & 7 == setting, f"setting {(status >> 8) & 7} selected, the knee lies on setting {setting}"
+    assert abs(tail - KNEE_CODE) <= KNEE_CODES, f"tail code {tail}, {tail - KNEE_CODE:+.1f} codes from the knee"
     locked = lock_clock(bench, start)
     note(f"knee selection: locked {(locked - start) * CONTROL_PERIOD_NS / 1e3:.2f} us after the restart")
     bench.stop()
@@ -327,4 +405,68 @@ async def noise_lock(dut, seed):
     spread = check_hold(bench, locked + 1)
     note(f"noise seed {seed}: locked {(locked - start) * CONTROL_PERIOD_NS / 1e3:.2f} us after the restart, "
          f"held 4096 clocks, {spread:.2f} ps peak to peak")
+    bench.stop()
+
+
+# ============================================================================
+# Targets beyond the ends of the bank
+# ============================================================================
+# The search refuses a band whose last fine step runs past the bank, so the
+# sequencer halts with no band and the codes at mid-scale, after the one
+# divider release of the search and without a restart into acquisition.
+
+@cocotb.test()
+@cocotb.parametrize(side=["top", "bottom"])
+async def beyond_bank(dut, side):
+    params = bank_end(nominal(), side)
+    reach = model.dco_frequency(params, *((31, 32, 15, 4) if side == "top" else (0, 0, 0, 0)))
+    bench = LoopBench(dut, params)
+    await bench.power_up()
+    start = await bench.automatic_start()
+    await bench.run(START_CLOCKS, until=lambda record: record.phase[-1] == PHASE["halt"])
+    note(f"{side} of the bank at {reach / 1e9:.6f} GHz, {(reach - model.F_TARGET) / 1e6:+.2f} MHz from the target")
+    await check_halted(bench, start, NO_BAND_BIT, 1)
+    bench.stop()
+
+
+# ============================================================================
+# Stopped divider
+# ============================================================================
+# fb held low and the Johnson state frozen. Every trial of the search then
+# reads zero, as on frequency, and the search reports no band and stopped.
+
+@cocotb.test()
+async def stopped_divider(dut):
+    bench = LoopBench(dut, nominal())
+    bench.stuck_state = model.johnson_state(5)
+    await bench.power_up()
+    start = await bench.automatic_start()
+    await bench.run(START_CLOCKS, until=lambda record: record.phase[-1] == PHASE["halt"])
+    await check_halted(bench, start, NO_BAND_BIT | STOPPED_BIT, 1)
+    bench.stop()
+
+
+# The divider stops once the search has handed over. Acquisition cannot
+# shift, so the acquisition limit restarts calibration from LOAD, and the
+# second search reports no band and stopped: three divider releases.
+
+@cocotb.test()
+async def stopped_after_handover(dut):
+    bench = LoopBench(dut, nominal())
+    await bench.power_up()
+    start = await bench.automatic_start()
+    await bench.run(START_CLOCKS, until=lambda record: record.phase[-1] == PHASE["run"])
+    record = bench.record
+    running = record.first("phase", PHASE["run"], start)
+    assert running is not None, "no run phase after the search"
+    bench.stuck_state = model.johnson_state(5)
+    await bench.run(START_CLOCKS, until=lambda record: record.phase[-1] == PHASE["halt"])
+    reloaded = record.first("phase", PHASE["load"], running)
+    regs = model.registers()
+    expected = model.Control.DETECT_AFTER + regs["acq_limit"] * regs["win_len"] + 1
+    assert reloaded is not None and reloaded - running == expected, \
+        f"acquisition limit restarted {None if reloaded is None else reloaded - running} clocks into the run phase, " \
+        f"not {expected}"
+    assert record.first("phase", PHASE["trim"], reloaded) is not None, "no trim after the restart"
+    await check_halted(bench, start, NO_BAND_BIT | STOPPED_BIT | TIMEOUT_BIT, 3)
     bench.stop()

@@ -86,7 +86,7 @@ async def reset(dut):
     for _ in range(3):
         await FallingEdge(dut.clk)
         look("in the second reset")
-    bench.stop()
 
     count_file.write_text(f"{len(seen)} of {len(OUTPUTS)} outputs, {checks} checks\n")
+    bench.stop()
     assert not seen, f"unknown outputs: {', '.join(sorted(seen))}"

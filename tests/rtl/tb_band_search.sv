@@ -29,6 +29,7 @@ module tb_band_search;
     logic       busy;
     logic       done;
     logic       no_band;
+    logic       stopped;
     logic [4:0] band;
     logic [7:0] residual;
 
@@ -55,13 +56,15 @@ module tb_band_search;
     int  sub         = 8;
     int  sets        = 0;
     bit  corrupt     = 1'b0;
+    bit  frozen      = 1'b0;
 
     function automatic real frequency(input int c, input int f, input int s);
         frequency = scale * (base_hz + c * band_hz + f * fine_hz + s * sub_hz);
     endfunction
 
     always @(posedge clk) begin
-        state <= corrupt ? 8'b0101_0101 : johnson($rtoi($floor(phase)) % 16);
+        if (!frozen)
+            state <= corrupt ? 8'b0101_0101 : johnson($rtoi($floor(phase)) % 16);
         if (set) begin
             coarse = set_coarse;
             fine   = set_fine;
@@ -126,7 +129,7 @@ module tb_band_search;
         error_hz = frequency(coarse, fine, sub) - TARGET;
         $display("INFO nominal: coarse %0d fine %0d, %.3f MHz off in %0d clocks", coarse, fine,
                  error_hz / 1e6, clocks);
-        check(done && !no_band && !busy, "nominal search finds a band");
+        check(done && !no_band && !stopped && !busy, "nominal search finds a band");
         check($abs(error_hz) < 3.0e6, $sformatf("nominal hand-over within 3 MHz (%.3f MHz)", error_hz / 1e6));
         check(clocks == schedule(64, 2), $sformatf("five quarter and five whole windows with their gaps, done on the next (%0d)", clocks));
         check(sets == 11, $sformatf("codes set at the start and after each window (%0d)", sets));
@@ -144,7 +147,7 @@ module tb_band_search;
                 scale = scales[s];
                 search(clocks);
                 error_hz = frequency(coarse, fine, sub) - TARGET;
-                if (no_band || $abs(error_hz) >= 3.0e6)
+                if (no_band || stopped || $abs(error_hz) >= 3.0e6)
                     sweep_ok = 1'b0;
                 if ($abs(error_hz) > $abs(worst_error)) begin
                     worst_error = error_hz;
@@ -239,6 +242,74 @@ module tb_band_search;
         scale = 1.0;
         search(clocks);
         check(done && !no_band, "next search clears the no-band status");
+
+        // --------------------------------------------------------------------
+        // Ends of the bank
+        // --------------------------------------------------------------------
+        // The reachable ends are band 31 at fine 32 with sub 15 and band 0
+        // at fine 0 with sub 0. A target 2.5 MHz beyond either is about one
+        // count off with the fine code against its end, so the last fine
+        // step runs past the bank.
+        base_hz = TARGET - 2.5e6 - 31 * band_hz - 32 * fine_hz - 15 * sub_hz;
+        search(clocks);
+        check(done && no_band && !stopped && coarse == 16 && fine == 16 && sub == 8 && clocks == schedule(64, 2),
+              $sformatf("target 2.5 MHz above the top: no band, codes at mid-scale (band %0d, residual %0d)",
+                        band, $signed(residual)));
+        base_hz = TARGET + 2.5e6;
+        search(clocks);
+        check(done && no_band && !stopped && coarse == 16 && fine == 16 && sub == 8,
+              $sformatf("target 2.5 MHz below the bottom: no band, codes at mid-scale (band %0d, residual %0d)",
+                        band, $signed(residual)));
+        base_hz = TARGET - 31 * band_hz - 29 * fine_hz - 8 * sub_hz;
+        search(clocks);
+        error_hz = frequency(coarse, fine, sub) - TARGET;
+        check(done && !no_band && coarse == 31 && $abs(error_hz) < 3.0e6,
+              $sformatf("target at band 31 fine 29: found (fine %0d, %.3f MHz)", fine, error_hz / 1e6));
+        base_hz = TARGET - 3 * fine_hz - 8 * sub_hz;
+        search(clocks);
+        error_hz = frequency(coarse, fine, sub) - TARGET;
+        check(done && !no_band && coarse == 0 && $abs(error_hz) < 3.0e6,
+              $sformatf("target at band 0 fine 3: found (fine %0d, %.3f MHz)", fine, error_hz / 1e6));
+        base_hz = 4.487e9;
+
+        // --------------------------------------------------------------------
+        // Stopped divider
+        // --------------------------------------------------------------------
+        // A frozen state reads zero on every trial, as a DCO on frequency
+        // would, so the search ends on band 31 unless the stillness of two
+        // trials two bands apart is caught.
+        frozen = 1'b1;
+        search(clocks);
+        check(done && no_band && stopped && coarse == 16 && fine == 16 && sub == 8 && clocks == schedule(64, 2),
+              $sformatf("frozen state: no band and stopped, codes at mid-scale (band %0d)", band));
+        frozen = 1'b0;
+        corrupt = 1'b1;
+        search(clocks);
+        check(done && no_band && stopped, "state words outside the sequence: no band and stopped");
+        corrupt = 1'b0;
+        search(clocks);
+        check(done && !no_band && !stopped, "next search clears stopped");
+
+        // Healthy searches at shorter counts never read as stopped: the
+        // neighbour trials alone rule it out down to count_len 16.
+        foreach (steps[k]) begin
+            fine_hz = steps[k];
+            sweep_ok = 1'b1;
+            foreach (scales[s]) begin
+                scale = scales[s];
+                for (int length = 16; length <= 32; length += 16) begin
+                    count_len = 8'(length);
+                    search(clocks);
+                    if (stopped)
+                        sweep_ok = 1'b0;
+                end
+            end
+            check(sweep_ok, $sformatf("fine step %.2f MHz, count_len 16 and 32, capacitance spread: never stopped",
+                                      steps[k] / 1e6));
+        end
+        fine_hz = 2.0e6;
+        scale = 1.0;
+        count_len = 8'd64;
 
         // --------------------------------------------------------------------
         // Window registers

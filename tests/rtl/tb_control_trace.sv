@@ -18,7 +18,8 @@ module tb_control_trace #(
     parameter logic [9:0] SUM_LIMIT     = 10'd4,
     parameter logic [9:0] LOL_LIMIT     = 10'd20,
     parameter logic [7:0] SPAN_ACQ      = 8'd3,
-    parameter logic [7:0] SPAN_TRK      = 8'd1
+    parameter logic [7:0] SPAN_TRK      = 8'd1,
+    parameter logic [7:0] ACQ_LIMIT     = 8'd96
 );
 
     logic        clk = 1'b0;
@@ -60,7 +61,8 @@ module tb_control_trace #(
         .SUM_LIMIT     (SUM_LIMIT),
         .LOL_LIMIT     (LOL_LIMIT),
         .SPAN_ACQ      (SPAN_ACQ),
-        .SPAN_TRK      (SPAN_TRK)
+        .SPAN_TRK      (SPAN_TRK),
+        .ACQ_LIMIT     (ACQ_LIMIT)
     ) dut (
         .clk     (clk),
         .rst_n   (rst_n),
@@ -113,8 +115,8 @@ module tb_control_trace #(
             {dec, dec_d, state} = word;
             @(posedge clk);
             #1;
-            $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d", clock_index, dut.integral.accumulator,
-                      tracking, locked, lol, prop_en);
+            $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d", clock_index, dut.integral.accumulator,
+                      tracking, locked, lol, prop_en, dut.acq_timeout);
             clock_index++;
             @(negedge clk);
         end

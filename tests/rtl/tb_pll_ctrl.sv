@@ -55,6 +55,8 @@ module tb_pll_ctrl;
     logic [7:0]  span_acq = 8'd3;
     logic [7:0]  span_trk = 8'd1;
     logic [9:0]  lol_limit = 10'd8;
+    // the reset limit of 12 windows scaled by 128 over this win_len
+    logic [7:0]  acq_limit = 8'd96;
 
     logic [4:0]  coarse;
     logic [31:0] fine;
@@ -80,7 +82,8 @@ module tb_pll_ctrl;
         .TRIM_STEP     (8'd2),
         .WIN_LEN       (9'd16),
         .SUM_LIMIT     (10'd4),
-        .LOL_LIMIT     (10'd8)
+        .LOL_LIMIT     (10'd8),
+        .ACQ_LIMIT     (8'd96)
     ) dut (.*);
 
     `include "apb.svh"
@@ -91,6 +94,8 @@ module tb_pll_ctrl;
     // Stimulus
     // ------------------------------------------------------------------------
     // HEALTHY is a ++-- limit cycle with the state sample dithering n, n+1, n.
+    // During a band search its state gains half a step a clock for each
+    // band above 16, so the search finds band 16 and a live DCO is seen.
     // OFFSET keeps the same decisions while the state advances one step every
     // four clocks, as a loop beating against a held frequency offset does.
     typedef enum {HEALTHY, OFFSET, RISING, FALLING} pattern_t;
@@ -99,6 +104,7 @@ module tb_pll_ctrl;
     int       tick = 0;
     int       jump = 0;
     int       threshold = 37;
+    real      drift = 0.0;
 
     always @(negedge clk) begin
         tick++;
@@ -106,22 +112,24 @@ module tb_pll_ctrl;
             HEALTHY: begin
                 dec_d = tick % 2;
                 dec   = tick % 2;
-                state = johnson(5 + (tick % 3 == 1) + jump);
+                if (dut.search_busy)
+                    drift += 0.5 * (int'(coarse) - 16);
+                state = johnson(5 + (tick % 3 == 1) + jump + $rtoi($floor(drift)));
             end
             OFFSET: begin
                 dec_d = tick % 2;
                 dec   = tick % 2;
-                state = johnson(5 + tick / 4);
+                state = johnson(5 + tick / 4 + $rtoi($floor(drift)));
             end
             RISING: begin
                 dec_d = 1'b1;
                 dec   = 1'b1;
-                state = johnson(5 + (tick % 3 == 1));
+                state = johnson(5 + (tick % 3 == 1) + $rtoi($floor(drift)));
             end
             FALLING: begin
                 dec_d = 1'b0;
                 dec   = 1'b0;
-                state = johnson(5 + (tick % 3 == 1));
+                state = johnson(5 + (tick % 3 == 1) + $rtoi($floor(drift)));
             end
         endcase
     end
@@ -203,11 +211,12 @@ module tb_pll_ctrl;
         apb_write(REG_TRIM,   {13'd0, amp_target, trim_step, start_wait});
         apb_write(REG_SEARCH, {16'd0, count_gap, count_len});
         apb_write(REG_GAIN,   {8'd0, shift_preload, ki_trk, ki_acq});
-        apb_write(REG_WINDOW, {10'd0, run_limit, 7'd0, win_len});
+        apb_write(REG_WINDOW, {acq_limit, 2'd0, run_limit, 7'd0, win_len});
         apb_write(REG_LIMIT,  {6'd0, lol_limit, 6'd0, sum_limit});
         apb_write(REG_SPAN,   {16'd0, span_trk, span_acq});
         apb_write(REG_CTRL,   {27'd0, lol_search, 1'b0, trim_enable, start_gear, manual});
         apb_write(REG_STATUS, 32'h0000_0004);
+        drift = 0.0;
         apb_write(REG_CTRL,   {23'd0, 1'b1, 3'd0, lol_search, 1'b0, trim_enable, start_gear, manual});
         mismatches = 0;
         adds       = 0;
@@ -232,7 +241,8 @@ module tb_pll_ctrl;
                 (what == "lol"       && lol) ||
                 (what == "search"    && dut.search_busy) ||
                 (what == "searched"  && dut.sequencer.phase != 3'd3 && !dut.search_busy) ||
-                (what == "halt"      && dut.sequencer.phase == 3'd6)) begin
+                (what == "halt"      && dut.sequencer.phase == 3'd6) ||
+                (what == "reload"    && dut.sequencer.phase == 3'd0)) begin
                 clocks = clock_count - release_clock;
                 break;
             end
@@ -253,6 +263,10 @@ module tb_pll_ctrl;
     always @(posedge clk)
         if (locked)
             ever_locked = 1'b1;
+
+    function automatic bit status_timeout();
+        status_timeout = dut.acq_timeout;
+    endfunction
 
     function automatic int count_ones(input logic [31:0] value);
         count_ones = $countones(value);
@@ -366,6 +380,7 @@ module tb_pll_ctrl;
         restart_device();
         wait_for("tracking", 40 * 16, clocks);
         check(clocks < 0 && !locked, "held frequency offset never locks");
+        check(!status_timeout(), "40 windows stay within the scaled acquisition limit of 96");
         check(slips >= 30, $sformatf("held frequency offset slips (%0d)", slips));
         pattern = HEALTHY;
 
@@ -521,6 +536,64 @@ module tb_pll_ctrl;
         check(clocks > 0 && !status[3], "restart clears no band and locks");
         manual     = 1'b1;
         start_wait = 8'd0;
+
+        // --------------------------------------------------------------------
+        // Acquisition limit
+        // --------------------------------------------------------------------
+        // Windows that end without a shift are counted in the acquisition
+        // gear; the acq_limit-th sets acq_timeout and restarts from LOAD.
+        pattern   = OFFSET;
+        acq_limit = 8'd4;
+        restart_device();
+        wait_for("detect", 20, run_clock);
+        wait_for("reload", 200, clocks);
+        $display("INFO acquisition limit 4: restart %0d clocks after the lock detector starts", clocks - run_clock);
+        // one clock more for the registered window flag
+        check(clocks - run_clock == 4 * 16 + 1, "acquisition limit 4 restarts at the end of the fourth window");
+        @(negedge clk);
+        check(div_rst && prop_en == 4'b0000 && !tracking && !locked && dut.acq_timeout,
+              "the restart holds the dividers, parks the prop units and sets acq_timeout");
+        wait_for("run", 20, clocks);
+        check(clocks > 0 && prop_en == 4'b1111, "the preset start repeats in acquisition");
+        wait_for("reload", 200, clocks);
+        apb_read(REG_STATUS, status);
+        check(clocks > 0 && status[11], $sformatf("limit fires again, STATUS shows acq_timeout (%08h)", status));
+        apb_write(REG_STATUS, 32'h0000_0004);
+        apb_read(REG_STATUS, status);
+        check(status[11], "writing 0 to the acq_timeout bit leaves it set");
+        apb_write(REG_STATUS, 32'h0000_0800);
+        apb_read(REG_STATUS, status);
+        check(!status[11], "writing 1 to the acq_timeout bit clears it");
+
+        // a shift on the limit's own window is no timeout
+        pattern   = HEALTHY;
+        acq_limit = 8'd2;
+        restart_device();
+        wait_for("tracking", 200, clocks);
+        wait_for("locked", 200, clocks);
+        check(clocks > 0 && !dut.acq_timeout, "a shift at the second window beats acquisition limit 2");
+
+        // automatic start: the restart reruns trim and band search, and a
+        // band search that then finds no band halts with both bits set
+        manual      = 1'b0;
+        trim_enable = 1'b1;
+        acq_limit   = 8'd3;
+        restart_device();
+        wait_for("detect", 400, clocks);
+        pattern = OFFSET;
+        wait_for("reload", 200, clocks);
+        check(clocks > 0 && dut.acq_timeout && !lol, "automatic start: acquisition limit restarts from LOAD");
+        wait_for("trim_done", 200, clocks);
+        check(clocks > 0, "the restart trims again");
+        wait_for("halt", 600, clocks);
+        apb_read(REG_STATUS, status);
+        check(clocks > 0 && status[3] && status[11] && !status[7],
+              $sformatf("second search finds no band, STATUS shows no_band and acq_timeout (%08h)", status));
+        pattern     = HEALTHY;
+        manual      = 1'b1;
+        trim_enable = 1'b0;
+        acq_limit   = 8'd96;
+        apb_write(REG_STATUS, 32'h0000_0800);
 
         finish_checks();
     end

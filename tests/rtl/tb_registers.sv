@@ -53,9 +53,9 @@ module tb_registers;
     logic [7:0]  addresses[8] = '{REG_CTRL, REG_PRESET, REG_TRIM, REG_SEARCH,
                                   REG_GAIN, REG_WINDOW, REG_LIMIT, REG_SPAN};
     logic [31:0] resets[8]    = '{32'h0000_001c, 32'h2000_1010, 32'h0007_0350, 32'h0000_0240,
-                                  32'h0026_0104, 32'h0028_0080, 32'h0040_0010, 32'h0000_0203};
+                                  32'h0026_0104, 32'h0c28_0080, 32'h0040_0010, 32'h0000_0203};
     logic [31:0] masks[8]     = '{32'h0000_001f, 32'h3f0f_3f1f, 32'h0007_ffff, 32'h003f_ffff,
-                                  32'h00ff_ffff, 32'h003f_01ff, 32'h03ff_03ff, 32'h0000_ffff};
+                                  32'h00ff_ffff, 32'hff3f_01ff, 32'h03ff_03ff, 32'h0000_ffff};
     string       names[8]     = '{"CTRL", "PRESET", "TRIM", "SEARCH", "GAIN", "WINDOW", "LIMIT", "SPAN"};
 
     logic [31:0] value;
@@ -109,6 +109,9 @@ module tb_registers;
               "SEARCH fields drive count_len, count_gap and a negative fine_offset");
         apb_write(REG_LIMIT, 32'h0123_0321);
         check(dut.sum_limit == 10'h321 && dut.lol_limit == 10'h123, "LIMIT fields drive sum_limit and lol_limit");
+        apb_write(REG_WINDOW, 32'h6028_0080);
+        check(dut.acq_limit == 8'd96 && dut.win_len == 9'd128 && dut.run_limit == 6'd40,
+              "WINDOW fields drive win_len, run_limit and acq_limit");
         for (int k = 0; k < 8; k++)
             apb_write(addresses[k], resets[k]);
 
@@ -143,6 +146,7 @@ module tb_registers;
         apb_read(REG_STATUS, status);
         check(status[4] && !status[3] && status[10:8] == 3'd7 && status[14:12] == 3'd5 && !status[15],
               $sformatf("STATUS shows trim done, amp_target 7, the run phase and the released dividers (%08h)", status));
+        check(!status[7] && !status[11], $sformatf("STATUS shows neither stopped nor acq_timeout (%08h)", status));
         apb_read(REG_CODES, codes);
         check(codes[4:0] == coarse && codes[29:24] == tail && codes[23:20] == prop_en &&
               codes[29:24] == 6'd29 && codes[23:20] == 4'b1111,

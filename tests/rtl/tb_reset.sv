@@ -57,7 +57,8 @@ module tb_reset;
         .TRIM_STEP     (8'd3),
         .WIN_LEN       (9'd16),
         .SUM_LIMIT     (10'd4),
-        .LOL_LIMIT     (10'd8)
+        .LOL_LIMIT     (10'd8),
+        .ACQ_LIMIT     (8'd96)     // 12 windows scaled by 128 / 16
     ) dut (.*);
 
     always #6.4 clk = ~clk;

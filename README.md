@@ -35,7 +35,7 @@ Each block is one hand-written subcircuit in `circuits/`; `circuits/pll_core.sp`
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own block rows at the three sign-off corners (typical: tt, 1.2 V, 25 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C). Every figure is from the last clean-clone sign-off run (`.ci/run` on a clean clone of this release, 8 cores). The netlist column says what the row's bench simulates: extracted is the drawn DCO core's extraction with the coil's pi model and the other blocks' schematics around it, schematic a block's schematic, RTL the logic in Icarus, and model the z-domain model fed by that run's own block measurements at the corner, the DCO's from its extracted core. A dash marks a corner that the specification does not bound. Every row that is not met is listed with its reason in `signoff/pending`.
+The table below gives every row of the specification and the project's own block rows at the three sign-off corners (typical: tt, 1.2 V, 25 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C). Every figure is from the last clean-clone sign-off run (`.ci/run` on a clean clone of this release, 8 cores). The netlist column says what the row's bench simulates: extracted is the drawn DCO core's extraction with the coil's pi model and the other blocks' schematics around it, schematic a block's schematic, RTL the logic in Icarus, routed the logic after the OpenROAD flow (section 2.3), and model the z-domain model fed by that run's own block measurements at the corner, the DCO's from its extracted core. A dash marks a corner that the specification does not bound. Every row that is not met is listed with its reason in `signoff/pending`.
 
 <!-- results table, made by doc/results_table.py from the sign-off report -->
 | row | figure | worst value, limit and corner; range over the corners | status |
@@ -131,6 +131,10 @@ Phase noise is an estimate: the impulse sensitivity function from small charge k
 
 ![phase noise by source at typical](doc/phase_noise.png)
 
+Random jitter (10 kHz to 40 MHz, tracking gear, typical) is a model estimate as well. The model's noisy tracking run counts the DCO's phase noise from the pn estimate above, the detector's timing noise (model.detector_noise_ps), the dividers' timing noise on fb (model.divider_noise_ps, div2_cml and div16_tspc, which has the fb drivers) and the clock buffer's edge noise on clk_out (model.clkbuf_noise_ps, of which only the in-band share at the 5 GHz edge rate counts, model.rj_clkbuf_in_band_ps). The detector, divider and buffer figures come from `.noise` with every net held at its value at the edge's crossing and the slopes of a transient at the product's drive (`hacpll/detector.py`, `hacpll/edge_noise.py`). The figure is the worse of a run resting at the middle code and one resting on the worst carry. With a reference of -150 dBc/Hz floor it is printed as model.rj_with_reference_ps, and the reference's own share, in quadrature, as model.rj_reference_share_ps. Left out are the supply and bias noise, the control-clock and dec_d flops, the reference buffer, flicker noise in the dividers and the buffer, and any correlation between nets. In the model bench run at typical made while this release was built (the clean-clone run's own figures are in the table above), the detector gave 0.131 ps, the dividers 0.165 ps and the buffer 0.092 ps a edge (0.012 ps in band); the jitter was 0.949 ps resting on the carry and 0.301 ps at the middle code, and 1.120 ps with the reference, whose share is 0.613 ps. The spectrum of the carry run is below; the datasheet (`doc/datasheet.rst`) holds every plot, made by `make plots` from a sign-off run's data files.
+
+![phase error spectrum of the model's tracking run at typical](doc/jitter_spectrum.png)
+
 ### 2.1 Corner crossings
 
 `make crossings` runs each block's shortest bench once at four pairings beside the sign-off corners: slow and cold (ss, 1.14 V, -40 C, slow passives), fast and hot at low supply (ff, 1.14 V, 125 C, fast passives), and slow transistors with fast passives and the reverse, at 1.2 V and 25 C. The table gives the figures of the project rows there (schematic).
@@ -173,6 +177,24 @@ The core was first recentred on its schematic with wire estimates for a drawn co
 | fine / sub / prop step (MHz) | 2.29 / 0.144 / 0.204 | 2.38 / 0.149 / 0.196 | 1.97 / 0.124 / 0.178 | 1.96 / 0.123 / 0.157 | 2.57 / 0.161 / 0.237 | 2.97 / 0.185 / 0.249 |
 | knee code / trim setting | 33.1 / 5 | 27.9 / 5 | 42.8 / 4 | 36.3 / 4 | 24.5 / 4 | 21.0 / 5 |
 
+### 2.3 Logic flow
+
+`flow/run.py` takes pll_ctrl from `rtl/` (read by Yosys through read_slang) through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2 to the routed and filled layout, on one core. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, and the script then times the final layout with the flow's extracted parasitics once for each corner with that corner's Liberty alone, under `flow/pll_ctrl.sdc` with its 5 % derate (early 0.95, late 1.05) on cells and nets. It prints the worse slack of the two corners and the detailed router's violation count, which are the rows logic_setup_slack, logic_hold_slack and logic_routing in the table above. `make flow` runs it alone, and signoff runs it as the bench flow.
+
+The constraints time every input from its launch in pll_core. dec and dec_d leave their flops on the falling reference edge, amp_hi leaves the peak detector's comparator on the falling control edge, and div_rst is a half-cycle path into the restart flop on the falling reference edge. The Johnson state has no clock relation to clk and enters through two-flop synchronisers, so only its skew is bounded, by a window of 0.02 to 0.35 ns from the pins to the first flops, well below one 400 ps state. The codes must settle at the kit buffers within 6 ns, and the APB port keeps 30 % of the period on the bus side. The glue delays behind these budgets come from OpenSTA runs of the pll_core cells on the kit's slow and fast Liberty.
+
+The flow's `make lvs` does not work as installed here (the platform names no LVS deck), so the routed logic has no LVS in this bench. Its only layout check is the detailed router's count.
+
+In the flow run made while this release was built (983 CPU-seconds, 16.4 minutes on one core), both slacks were 0.04 ns, set by the window on the Johnson state; apart from it the worst setup path at slow has 0.74 ns (div_rst) and the worst hold path at fast 0.05 ns. The routed logic has 5204 standard cells without fill, against the architecture's estimate of about 2,000, and report_power gives it 4.38 mW at typical with the activity of the locked loop (dec and dec_d change about once a control clock, each state bit twice a reference period, the APB port and the trim idle, the rest propagated by OpenSTA); the clock tree and the flops' internal power are 3.4 mW of it.
+
+The table gives the power at typical. The analog figure is the whole pll_core on transistors in the loop bench's ten-cycle runs (loop.power_mw, in the results table above) and the logic figure is the flow's estimate above; the budget is the architecture's.
+
+| part | budget (mW) | figure (mW) | source |
+|---|---|---|---|
+| analog, pll_core | 17.4 | 18.1 | loop bench, ten-cycle runs, extracted DCO core |
+| logic, pll_ctrl | 2 | 4.4 | flow, report_power after routing |
+| total | 19.4 | 22.5 | against the power row's 36 mW |
+
 ## 3. Running it
 
 Two commands on a fresh machine, from a clone:
@@ -182,9 +204,9 @@ Two commands on a fresh machine, from a clone:
 make lock      # the whole transistor loop at typical, outside CI, 2 to 3 hours on one core
 ```
 
-`make test` builds the behavioural DCO (OpenVAF), the co-simulated logic (Icarus) and the DCO core's layout and extraction (KLayout, then `signoff extract` and `layout/merge_fingers.py`), runs the measurement, model, behavioural, RTL and co-simulation tests, and then `signoff run` on each configuration in `signoff/`. While designing, `make bench-NAME CORNER=typical` runs one bench (NAME is div2, div16, bbpd, bias, peakdet, clkbuf, dco, swing, pn, model, loop, logic or rtl). `make crossings` runs each block's shortest bench at the corner crossings, and `make test-logic` and `make synth-logic` run the logic bench and a Yosys synthesis of pll_ctrl on their own.
+`make test` builds the behavioural DCO (OpenVAF), the co-simulated logic (Icarus) and the DCO core's layout and extraction (KLayout, then `signoff extract` and `layout/merge_fingers.py`), runs the measurement, model, behavioural, RTL and co-simulation tests, and then `signoff run` on each configuration in `signoff/`. While designing, `make bench-NAME CORNER=typical` runs one bench (NAME is div2, div16, bbpd, bias, peakdet, clkbuf, dco, swing, pn, model, loop, logic or rtl). `make crossings` runs each block's shortest bench at the corner crossings, `make test-logic` and `make synth-logic` run the logic bench and a Yosys synthesis of pll_ctrl on their own, `make flow` the logic's OpenROAD flow, and `make plots` remakes the datasheet's plots from a sign-off run's data files (`RUN=build/signoff/hacpll` by default).
 
-The project needs these tools of the machine: `signoff` (the project's sign-off; only its last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with d_cosim and OpenVAF's OSDI, Icarus Verilog 13, OpenVAF, KLayout 0.30 for the DCO core's layout, Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy 2.4.6, matplotlib 3.10.0, pytest 8.3.4 and cocotb 2.1.0 (installed by `.ci/run`).
+The project needs these tools of the machine: `signoff` (the project's sign-off; only its last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list), ngspice 45 with d_cosim and OpenVAF's OSDI, Icarus Verilog 13, OpenVAF, KLayout 0.30 for the DCO core's layout, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy 2.4.6, matplotlib 3.10.0, pytest 8.3.4 and cocotb 2.1.0 (installed by `.ci/run`).
 
 ### 3.1 Run times
 
@@ -253,15 +275,18 @@ pll_ctrl holds its registers in an APB3 slave (`rtl/apb_regs.sv`, 32-bit words, 
 | | | 23:16 | shift_preload | 38 | integral preload at the shift, 1/16 sub LSB |
 | 0x14 | WINDOW | 8:0 | win_len | 128 | control clocks a lock window |
 | | | 21:16 | run_limit | 40 | longest run of equal decisions in a window |
+| | | 31:24 | acq_limit | 12 | windows in the acquisition gear without a shift, after which acq_timeout is set and calibration restarts from LOAD |
 | 0x18 | LIMIT | 9:0 | sum_limit | 16 | window decision sum for lock |
 | | | 25:16 | lol_limit | 64 | window decision sum that is loss of lock |
 | 0x1C | SPAN | 7:0, 15:8 | span_acq, span_trk | 3, 2 | integral span a window, sub LSB, per gear |
 | 0x20 | STATUS | 0 to 6 | locked, tracking, lol, no_band, trim_done, knee_found, search_busy | 0 | status; write 1 to bit 2 clears lol |
+| | | 7 | stopped | 0 | with no_band, every search trial read zero, so the DCO or the divider has stopped |
+| | | 11 | acq_timeout | 0 | the acquisition limit restarted calibration; write 1 to clear |
 | | | 10:8, 14:12, 15 | target, phase, div_rst | | selected amp_target, sequencer phase, divider restart |
 | 0x24 | CODES | 4:0, 13:8, 19:16, 23:20, 29:24 | coarse, fine, sub, prop_en, tail | | codes on the lines to dco_core (read only) |
 | 0x28 | BAND | 4:0, 15:8 | band, residual | | band found and its last count residual (read only) |
 
-The sequencer's phases are LOAD (0), WAIT (1), TRIM (2), SEARCH (3), RESTART (4), RUN (5) and HALT (6). HALT is entered when the band search finds no band; no_band is then set, the codes sit at mid-scale and the prop units are parked.
+The sequencer's phases are LOAD (0), WAIT (1), TRIM (2), SEARCH (3), RESTART (4), RUN (5) and HALT (6). HALT is entered when the band search finds no band; no_band is then set, the codes sit at mid-scale and the prop units are parked. The search finds no band when its count error stays at two or more, when its last fine step would run past code 0 or 32 (a target beyond the bank's end), and when every trial from the third coarse trial on reads zero error, which only a stopped DCO or divider can give because those trials lie one and two bands apart (at least 21.6 MHz) against a count of 9.8 MHz on a coarse trial and 2.4 MHz on a neighbour trial; stopped is then set as well. A loop that stays acq_limit windows in the acquisition gear without a shift sets acq_timeout and starts again from LOAD, so a loop that cannot lock is never left in acquisition unreported. The reset of 12 windows is above the model's worst healthy start, which shifts after window 8 with noise; a bench that shortens the windows scales the limit by 128 over its window length (96 at win_len 16).
 
 ## 5. Documents
 
