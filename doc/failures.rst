@@ -71,7 +71,7 @@ report_power gives 4.38 mW at typical, against the architecture's estimate of
 about 2,000 cells and 2 mW. The clock tree and the flops' internal power are
 3.4 mW of the total. The cells have not yet been counted by module, so where
 the estimate went wrong is not known, and the logic has not been reduced. The
-loop's total of 22.5 mW stays within the power row's 36 mW.
+loop's total of 23.7 mW at typical stays within the power row's 36 mW.
 
 3. Behavioural models
 ---------------------

@@ -100,3 +100,11 @@ calibration (about 1.1 us at fast), the model bench's ten seeds of DCO steps at
 each corner and again under the prop unit fault, and the loop bench's two
 ten-cycle runs at a 4 ps step. None of them can be shortened without a figure
 moving, so the row stays open with its best figure.
+
+With the DCO core extracted (its fingers joined again, with every wiring
+capacitor kept) and the logic's flow added, a clean-clone run took 547.2
+CPU-minutes in 108.6 minutes: the spec check 4747 s and the four faults
+1542 s, of which the prop unit fault's model reruns took 25.7 minutes. The
+model bench's DCO runs rose from about 1000 to 1429 to 1533 CPU-seconds a
+corner, and the flow adds 16 minutes on one core. The 108.6 minutes fit
+CI's 120-minute limit on 8 cores, but not on 2.

@@ -51,3 +51,18 @@ against the sub fingers in dco_core that has to improve (larger fingers per
 cell, or a common-centroid arrangement of the cell against the sub bank when
 the core is drawn). Both rows stay open in signoff/pending with the figures
 above.
+
+5. The drawn core
+-----------------
+
+On the extracted core the carry errors of the mismatch seeds roughly double:
+seed 10's carry at fine code 16 is off by +0.219, +0.210 and +0.232 MHz at
+typical, slow and fast, against a prop step of about 0.2 MHz, and the worst
+limit cycle reads 3.201, 3.138 and 3.499 ps with spurs of -35.40, -35.15 and
+-33.82 dBc, all at seed 10 or 9 (model bench, clean-clone sign-off run of
+this release). The attempts above were made on the schematic core and do not
+reach 1.2 ps there either. No logic setting reaches a carry error this large,
+so the next attempt belongs to the DCO core: fine cells matched to the sub
+fingers (larger devices or a common-centroid placement of each cell against
+the sub bank), or a sub bank with a range of more than one fine cell, so that
+the tracking gear never toggles a fine cell.
