@@ -42,3 +42,20 @@ ten-cycle runs start from them. The drift read -0.091 ps at typical but
 +0.239 ps at typical, slow and fast in the clean-clone sign-off run, where a
 node that is not in the list, or a plate that has not settled in 200 ns, is
 still moving. The row stays open in signoff/pending.
+
+5. The drawn core
+-----------------
+
+On the extracted core the clean-clone sign-off run of this release reads
++0.374, -0.162 and +1.059 ps at typical, slow and fast. The loop bench also
+runs the model on the same two steps from the same start, and the model's own
+shared part is +0.392, +0.361 and +0.441 ps. The model has no bias network to
+creep, so that part is the bang-bang loop's own unequal answer to a late and
+an early step from its rest point, and at typical the transistor pair matches
+it within 0.02 ps. A loop with no drift at all would therefore read about
++0.4 ps on this bench and miss the row. Before a further attempt at the
+circuit, the bench's start needs a rest point whose model shared part is near
+zero (or the row's figure taken less the model's own, which only the
+specification's owner can decide); at slow and fast the transistor pair still
+departs from the model by 0.52 and 0.62 ps, which is drift that the settled
+start leaves.
