@@ -55,7 +55,7 @@ an early step from its rest point, and at typical the transistor pair matches
 it within 0.02 ps. A loop with no drift at all would therefore read about
 +0.4 ps on this bench and miss the row. Before a further attempt at the
 circuit, the bench's start needs a rest point whose model shared part is near
-zero (or the row's figure taken less the model's own, which only the
-specification's owner can decide); at slow and fast the transistor pair still
+zero (a figure taken less the model's own would be another row, which the
+locked limits do not hold); at slow and fast the transistor pair still
 departs from the model by 0.52 and 0.62 ps, which is drift that the settled
 start leaves.
