@@ -108,11 +108,11 @@ signoff: build
 CORNER ?= typical
 
 # The whole transistor lock runs longer than sign-off's run limit, so it has a
-# configuration of its own outside signoff/. The plot is kept when the run
-# fails, because it shows where lock was lost.
+# configuration of its own outside signoff/. The plot is made when the run
+# fails too, because it shows where lock was lost.
 lock: build
 	signoff sim benches/lock.toml lock --corner typical; status=$$?; \
-	cp build/signoff/hacpll-lock.sim.lock/spec/lock/typical/lock_transient.png doc/lock_transient.png; \
+	$(PYTHON) doc/plots.py lock; \
 	exit $$status
 
 # Each block's shortest bench once at the corner crossings, outside sign-off.

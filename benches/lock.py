@@ -81,8 +81,6 @@ def main(cycles):
     power = np.trapezoid(trace["i(vsense)"][window], time[window]) / (time[window][-1] - time[window][0])
     print(f"power_mw = {power * spice.vdd() * 1e3:.3f}")
 
-    loopdeck.plot(folder / "lock_transient.png", errors - fit.offset_s, codes, tracking, preset,
-                  f"hacpll lock at {spice.corner()}, whole loop on transistors (schematic)")
     transient = dict(corner=spice.corner(), preset=int(preset),
                      errors_s=[float(value) for value in errors - fit.offset_s],
                      codes=[float(value) for value in codes], tracking=[int(value) for value in tracking])

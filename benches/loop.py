@@ -438,8 +438,6 @@ def settle(fit, folder):
     codes = loopdeck.codes_at(trace, ref)
     flags = loopdeck.levels(trace, ["v(tracking)", "v(locked)", "v(lol)"], ref + REF_PERIOD / 4)
     tracking, locked, lol = flags[:, 0], flags[:, 1], flags[:, 2]
-    loopdeck.plot(folder / "settle_transient.png", errors - fit.offset_s, codes, tracking, preset,
-                  f"hacpll settling at {spice.corner()}, behavioural DCO and dividers (model fitted to the {spice.netlist_kind()} core)")
     transient = dict(corner=spice.corner(), preset=int(preset),
                      errors_s=[float(value) for value in errors - fit.offset_s],
                      codes=[float(value) for value in codes], tracking=[int(value) for value in tracking])

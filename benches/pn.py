@@ -649,26 +649,6 @@ def write_spectrum(by_offset, path):
     path.write_text(json.dumps(data, indent=1) + "\n")
 
 
-def plot(by_offset, path, corner_name):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(5.2, 3.6), dpi=90)
-    total = sum(part["total"] for part in by_offset.values())
-    axes.semilogx(PLOT_OFFSETS, phase_noise.dbc(total), color="black", linewidth=2, label="total")
-    for (group, part), style in zip(by_offset.items(), ("-", "--", "-.", ":", (0, (5, 1, 1, 1)), (0, (1, 3)))):
-        axes.semilogx(PLOT_OFFSETS, phase_noise.dbc(part["total"]), linestyle=style, label=group)
-    axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title(f"DCO phase noise, {corner_name}, {spice.netlist_kind()} estimate", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
-
-
 # ============================================================================
 # Measurement
 # ============================================================================
@@ -748,7 +728,6 @@ def _measure(folder):
     )
     by_offset = spectrum(totals, isf["q_max"], frequencies, PLOT_OFFSETS)
     write_spectrum(by_offset, folder / "phase_noise.json")
-    plot(by_offset, folder / "phase_noise.png", spice.corner())
     return figures
 
 

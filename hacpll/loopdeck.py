@@ -490,25 +490,3 @@ def check_step(error, target, tolerance, label):
     if abs(error - target) > tolerance:
         raise spice.SimulationError(f"{label}: the phase step reached {error * 1e12:.2f} ps, "
                                     f"not {target * 1e12:.2f} ps")
-
-
-def plot(path, errors, codes, tracking, preset, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    cycles = np.arange(len(errors))
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, dpi=100)
-    upper.plot(cycles, np.asarray(errors) * 1e12, ".-", markersize=3, linewidth=0.8)
-    upper.axhline(0, color="grey", linewidth=0.5)
-    upper.set_ylabel("phase error (ps)")
-    lower.step(cycles, np.asarray(codes) - preset, where="post", linewidth=0.9)
-    lower.set_ylabel("code - preset (sub LSB)")
-    lower.set_xlabel("reference cycle after the phase step")
-    if np.any(tracking):
-        for axis in (upper, lower):
-            axis.axvspan(int(np.argmax(tracking)), cycles[-1], color="tab:green", alpha=0.1, linewidth=0)
-    upper.set_title(title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
