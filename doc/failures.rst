@@ -272,6 +272,14 @@ summing widths and junction areas, and every bench simulates that netlist.
 and its bottom plate tab ran 0.20 um from a Metal5 strap of the decoupling
 plate (M5.b). The tab now sits midway between two straps.
 
+**Limiter end beyond reach of a tie.** The outp limiter is 20.7 um long, and
+its outer end reached 22.7 um from the nearest substrate tie (the pair's ring
+and the bottom tap row), beyond the 20 um that LU.b allows from every part of
+N+ active outside NWell. The kit's deck flags only an active area that lies
+wholly beyond the grown ties, so it passed. A ptap strip now runs under each
+limiter, 1.5 um below its active area, on the vss strap, and no part of the
+limiter is more than 5.5 um from it.
+
 6. Loop benches
 ---------------
 

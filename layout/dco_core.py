@@ -356,6 +356,11 @@ while y + 0.16 <= RING[3] - 0.76:
     rect(half, "Cont", RING[0] + 0.22, y, RING[0] + 0.38, y + 0.16)
     y += 0.38
 
+# substrate strip under the limiter, on the vss strap
+# The limiter's outer end reaches 22.7 um from the ring and the bottom row, over LU.b's 20 um.
+ptap(half, limiter.x - 0.3, RING[1], RING[0] - 1.4, RING[1] + 0.6)
+via(half, VSS_X, RING[1] + 0.3, "Metal1", "Metal5")
+
 # limiter gate: coupling MIM, resistor from vlim
 tank_mim(half, LIMG_MIM, LIMG_Y)
 tab(half, MIM_RIGHT, LIMG_Y, "Metal3")

@@ -159,7 +159,7 @@ The peak detector's two crossings are now rows of the project's configuration (p
 
 ### 2.2 DCO core layout
 
-The DCO core is drawn by `layout/dco_core.py`, which places the kit's PCells and draws the wiring in a few loops; `make build` writes the GDS to `build/gds/` (it is not committed). Everything on the tank is mirrored about a vertical axis: the pair, the limiters, both sides of every bank, the bank nodes with their MIMs and rppd, and the coarse switches, which straddle the axis. The tail DAC legs are split into mirrored halves around the diode, the pair has a substrate ring, and the tank rails run on TopMetal1. The cell is 192.2 um by 259.1 um (49,805 um², signoff's LVS figure).
+The DCO core is drawn by `layout/dco_core.py`, which places the kit's PCells and draws the wiring in a few loops; `make build` writes the GDS to `build/gds/` (it is not committed). Everything on the tank is mirrored about a vertical axis: the pair, the limiters, both sides of every bank, the bank nodes with their MIMs and rppd, and the coarse switches, which straddle the axis. The tail DAC legs are split into mirrored halves around the diode, the pair has a substrate ring, a substrate strip on the vss strap runs under each limiter, and the tank rails run on TopMetal1. The cell is 192.2 um by 259.1 um (49,805 um², signoff's LVS figure).
 
 ![DCO core layout](doc/dco_layout.png)
 
