@@ -35,28 +35,28 @@ Each block is one hand-written subcircuit in `circuits/`; `circuits/pll_core.sp`
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own block rows at the three sign-off corners (typical: tt, 1.2 V, 25 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C). Every figure is from the last clean-clone sign-off run (`.ci/run` on a clean clone of this release, 8 cores). The netlist column says what the row's bench simulates: extracted is the drawn DCO core's extraction with the coil's pi model and the other blocks' schematics around it, schematic a block's schematic, RTL the logic in Icarus, routed the logic after the OpenROAD flow (section 2.3), and model the z-domain model fed by that run's own block measurements at the corner, the DCO's from its extracted core. A dash marks a corner that the specification does not bound. Every row that is not met is listed with its reason in `signoff/pending`.
+The table below gives every row of the specification and the project's own block rows at the three sign-off corners (typical: tt, 1.2 V, 25 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C). Every figure is from the last clean-clone sign-off run (`.ci/run` on a clean clone of this release, 8 cores). In that run the loop bench's ten-cycle runs at every corner and the swing bench's calibration at fast ran out of their 30 minutes, so those rows have no value and show the error (section 3.1). The settling runs had finished: their hold figures are in `signoff/pending` (settle_hold). The netlist column says what the row's bench simulates: extracted is the drawn DCO core's extraction with the coil's pi model and the other blocks' schematics around it, schematic a block's schematic, RTL the logic in Icarus, routed the logic after the OpenROAD flow (section 2.3), and model the z-domain model fed by that run's own block measurements at the corner, the DCO's from its extracted core. A dash marks a corner that the specification does not bound. Every row that is not met is listed with its reason in `signoff/pending`.
 
 <!-- results table, made by doc/results_table.py from the sign-off report -->
 | row | figure | netlist | worst value, limit and corner; range over the corners | status |
 |---|---|---|---|---|
-| band_low | dco.f_min_ghz | extracted | 4.66292 GHz (at most 4.88) at fast; 3 values from 4.3931 to 4.6629 | met |
-| band_high | dco.f_max_ghz | extracted | 5.33784 GHz (at least 5.12) at slow; 3 values from 5.3378 to 5.5388 | met |
-| band_overlap | dco.overlap_min_pct | extracted | 36.1762 % (at least 25) at slow; 3 values from 36.176 to 61.97 | met |
-| swing_after_trim | swing.error_pct | extracted | 6.5 % (at most 15) at typical; 3 values from 2.33 to 6.5 | met |
-| swing_mismatch | swing.error_pct | extracted | 6.68 % (at most 15) at typical sample 3; 8 values from 0.82 to 6.68 | met |
-| phase_noise | pn.pn_1mhz_dbc | extracted | -106.704 dBc/Hz (at most -100) at fast; 3 values from -109.91 to -106.7 | met |
-| random_jitter | model.rj_ps | model | 0.949498 ps rms (at most 1.5) at typical | met |
-| limit_cycle_jitter | model.dj_pp_ps | model | 3.49908 ps pp (at most 1.2) at fast; 3 values from 3.1384 to 3.4991, 3 outside | open |
-| spurs | model.spur_dbc | model | -33.8198 dBc (at most -40) at fast; 3 values from -35.405 to -33.82, 3 outside | open |
+| band_low | dco.f_min_ghz | extracted | 4.66282 GHz (at most 4.88) at fast; 3 values from 4.393 to 4.6628 | met |
+| band_high | dco.f_max_ghz | extracted | 5.33773 GHz (at least 5.12) at slow; 3 values from 5.3377 to 5.5387 | met |
+| band_overlap | dco.overlap_min_pct | extracted | 36.1396 % (at least 25) at slow; 3 values from 36.14 to 61.962 | met |
+| swing_after_trim | swing.error_pct | extracted | 1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log | error |
+| swing_mismatch | swing.error_pct | extracted | 6.67 % (at most 15) at typical sample 3; 8 values from 0.83 to 6.67 | met |
+| phase_noise | pn.pn_1mhz_dbc | extracted | -106.708 dBc/Hz (at most -100) at fast; 3 values from -109.91 to -106.71 | met |
+| random_jitter | model.rj_ps | model | 1.0172 ps rms (at most 1.5) at typical | met |
+| limit_cycle_jitter | model.dj_pp_ps | model | 3.6046 ps pp (at most 1.2) at fast; 3 values from 3.2115 to 3.6046, 3 outside | open |
+| spurs | model.spur_dbc | model | -33.7929 dBc (at most -40) at fast; 3 values from -35.098 to -33.793, 3 outside | open |
 | cold_start | model.lock_us | model | 23.9872 us (at most 30) at typical; 3 values from 22.349 to 23.987 | met |
-| power | loop.power_mw | extracted | 19.3232 mW (at most 36) at typical | met |
-| divider_count | loop.count_errors | extracted | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
-| correction_sign | loop.correction_ps | extracted | 5.57317 ps (at least 2) at slow; 3 values from 5.5732 to 6.5237 | met |
-| model_agreement | loop.model_error_pct | extracted | 4.73679 % (at most 20) at slow; 3 values from 0.87268 to 4.7368 | met |
-| settle_start_error | loop.settle_start_error_ps | extracted | 25.6098 ps (at least 20) at fast; 3 values from 25.61 to 25.92 | met |
-| settle_code_travel | loop.settle_code_travel | extracted | 7.625 sub-bank steps (at least 4) at typical; 3 values from 7.625 to 8.0065 | met |
-| settle_hold | loop.settle_hold_pp_ps | extracted | 0.778235 ps pp (at most 2) at slow; 3 values from 0.50267 to 0.77824 | met |
+| power | loop.power_mw | extracted | 1 of 1 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
+| divider_count | loop.count_errors | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
+| correction_sign | loop.correction_ps | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
+| model_agreement | loop.model_error_pct | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
+| settle_start_error | loop.settle_start_error_ps | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
+| settle_code_travel | loop.settle_code_travel | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
+| settle_hold | loop.settle_hold_pp_ps | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
 | lock_start_error | lock.start_error_ps |  | not run in CI (make lock, section 2) | open |
 | lock_code_travel | lock.code_travel |  | not run in CI (make lock, section 2) | open |
 | lock_hold | lock.hold_pp_ps |  | not run in CI (make lock, section 2) | open |
@@ -95,29 +95,31 @@ The table below gives every row of the specification and the project's own block
 | clkbuf_power | clkbuf.power_high_mw | schematic | 3.82319 mW (at most 4.8) at typical | met |
 | bbpd_sign | bbpd.sign_errors | schematic | 0 cases (at most 0) at typical; 3 values from 0 to 0 | met |
 | bbpd_offset | bbpd.offset_ps | schematic | -0.3805 ps (at least -0.5, at most 0.5) at fast; 3 values from -0.3805 to 0.1835 | met |
-| loop_zero | loop.zero_ps | extracted | 0.447 ps (at least -0.5, at most 0.5) at slow; 3 values from -0.3848 to 0.447 | met |
-| loop_pair_drift | loop.pair_drift_ps | extracted | 1.059 ps (at least -0.2, at most 0.2) at fast; 3 values from -0.16176 to 1.059, 2 outside | open |
+| loop_zero | loop.zero_ps | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
+| loop_pair_drift | loop.pair_drift_ps | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
 | bias_settle | bias.settle_ns | schematic | 247.16 ns (at most 1000) at slow; 3 values from 196.23 to 247.16 | met |
 | peakdet_error | peakdet.trip_error_pct | schematic | 4.5 % (at most 5) at fast; 3 values from 0.5 to 4.5 | met |
 | peakdet_error_cold | peakdet.cold_trip_error_pct | schematic | 2.5 % (at most 5) at slow | met |
 | peakdet_error_hot_low | peakdet.hot_low_trip_error_pct | schematic | 2.5 % (at most 5) at fast | met |
-| dco_top_margin | dco.top_margin_pct | extracted | 4.25477 % (at least 4) at slow; 3 values from 4.2548 to 6.2084 | met |
-| dco_bottom_margin | dco.bottom_margin_pct | extracted | 3.70699 % (at least 3) at slow; 3 values from 3.707 to 7.2419 | met |
-| dco_carry_0 | dco.carry_0_mhz | extracted | 0.0278244 MHz (at least -0.05, at most 0.05) at fast; 3 values from -0.00056099 to 0.027824 | met |
-| dco_carry_16 | dco.carry_16_mhz | extracted | -0.00385868 MHz (at least -0.05, at most 0.05) at slow; 3 values from -0.0038587 to -0.0010386 | met |
-| dco_carry_31 | dco.carry_31_mhz | extracted | 0.00413389 MHz (at least -0.05, at most 0.05) at typical; 3 values from -0.00096267 to 0.0041339 | met |
-| dco_prop_spread | dco.prop_spread_pct | extracted | 5.59437 % (at most 10) at fast; 3 values from 2.3643 to 5.5944 | met |
-| dco_device_voltage | dco.vmax_v | extracted | 1.54365 V (at most 1.65) at fast; 3 values from 1.3694 to 1.5436 | met |
-| dco_drift | dco.drift_share_pct | extracted | 75.8426 % (at most 80) at slow; 3 values from 35.276 to 75.843 | met |
-| dco_held_swing | dco.held_swing_error_pct | extracted | 10.3235 % (at most 15) at fast; 3 values from 3.052 to 10.323 | met |
-| dco_held_voltage | dco.held_vmax_v | extracted | 1.27249 V (at most 1.65) at fast; 3 values from 1.1568 to 1.2725 | met |
-| swing_knee_code | swing.knee_code_error | extracted | 1.44 codes (at least -4, at most 4) at slow; 3 values from 0.12 to 1.44 | met |
-| swing_trim_step | swing.trim_step_margin | extracted | 0 clocks (at least 0) at typical; 3 values from 0 to 0 | met |
-| swing_clk_out_swing | swing.clk_out_swing_pct | extracted | 103.8 % (at least 90) at slow; 3 values from 103.8 to 106.5 | met |
-| swing_clk_out_duty | swing.clk_out_duty_pct | extracted | 50.61 % (at least 45, at most 55) at fast; 3 values from 50.23 to 50.61 | met |
+| dco_top_margin | dco.top_margin_pct | extracted | 4.2525 % (at least 4) at slow; 3 values from 4.2525 to 6.2066 | met |
+| dco_bottom_margin | dco.bottom_margin_pct | extracted | 3.70908 % (at least 3) at slow; 3 values from 3.7091 to 7.2441 | met |
+| dco_carry_0 | dco.carry_0_mhz | extracted | 0.0150664 MHz (at least -0.05, at most 0.05) at fast; 3 values from -0.0041839 to 0.015066 | met |
+| dco_carry_16 | dco.carry_16_mhz | extracted | -0.0059431 MHz (at least -0.05, at most 0.05) at fast; 3 values from -0.0059431 to -0.0009736 | met |
+| dco_carry_31 | dco.carry_31_mhz | extracted | 0.00642361 MHz (at least -0.05, at most 0.05) at typical; 3 values from -0.0036302 to 0.0064236 | met |
+| dco_prop_spread | dco.prop_spread_pct | extracted | 8.60282 % (at most 10) at fast; 3 values from 1.6668 to 8.6028 | met |
+| dco_device_voltage | dco.vmax_v | extracted | 1.54368 V (at most 1.65) at fast; 3 values from 1.3694 to 1.5437 | met |
+| dco_drift | dco.drift_share_pct | extracted | 75.5554 % (at most 80) at slow; 3 values from 35.285 to 75.555 | met |
+| dco_held_swing | dco.held_swing_error_pct | extracted | 10.3109 % (at most 15) at fast; 3 values from 3.0514 to 10.311 | met |
+| dco_held_voltage | dco.held_vmax_v | extracted | 1.27249 V (at most 1.65) at fast; 3 values from 1.1562 to 1.2725 | met |
+| swing_knee_code | swing.knee_code_error | extracted | 1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log | error |
+| swing_trim_step | swing.trim_step_margin | extracted | 1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log | error |
+| swing_clk_out_swing | swing.clk_out_swing_pct | extracted | 1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log | error |
+| swing_clk_out_duty | swing.clk_out_duty_pct | extracted | 1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log | error |
 | model_false_lock | model.false_locks | model | 0 starts (at most 0) at typical; 3 values from 0 to 0 | met |
 | rtl_unit_tests | rtl.failures | RTL | 0 checks (at most 0) at typical | met |
 <!-- end of results table -->
+
+The loop bench was run again outside CI on this release at each corner, beside the other two corners' loop benches and nothing else, and finished in 26.9 to 27.5 minutes (`signoff sim` with the configuration's patience set to 2, schematic blocks around the extracted DCO core as in sign-off). Its rows read: power 19.32, 18.35 and 21.13 mW at typical, slow and fast, no divider count error, correction 6.43, 5.84 and 6.27 ps, model agreement 0.94, 1.00 and 2.75 %, settling start error 25.92, 25.88 and 26.06 ps, code travel 8.13, 7.93 and 7.38 sub steps, settling hold 0.988, 0.420 and 2.595 ps pp (open at fast), loop zero 0.160, 0.447 and -0.385 ps, and pair drift +0.229, -0.110 and +1.316 ps (open at typical and fast). The swing bench at fast, run outside CI beside the loop bench at slow, finished in 27.9 minutes with every row met: swing after trim 3.37 %, knee code error 0.61 codes, trim step margin 0 clocks, clk_out swing 105.9 % and duty 50.61 %.
 
 The loop benches run their own lock-detector registers, stated here because they differ from the reset values: win_len 16, sum_limit 4, lol_limit 20, run_limit 10, span_acq 3, span_trk 1, ki_acq 4, ki_trk 1, shift_preload 38, with a manual start from preset codes in the acquisition gear and the trim replaced by the fitted tail code. They are sized with the model at these same registers. The windows are short enough for a transistor run and long enough that every lock-detector test can fail. The transistor loop's acquisition limit cycle moves the code one sub LSB on every control clock in a 10-clock pattern, so a 16-clock window sums up to 4 with a span of 2 sub LSB; a sum limit of 4 passes it (tb_lock_detect has the pattern) and still fails a window that moves 3. The loss threshold of 20 sits above the model's worst first tracking window after the shift (14 over 384 starts). The model, the logic bench, the swing bench and the dco bench run the reset values of section 4.2.
 
@@ -125,7 +127,7 @@ The loop bench has two runs at each corner. The settling run has the Verilog-A D
 
 ![settling run at typical](doc/settle_transient.png)
 
-The whole transistor lock (`make lock`) runs longer than the 30-minute limit of a sign-off bench, so it runs outside CI and the three lock rows stay open in `signoff/pending` with the figures below. Its last run (typical, schematic, before the DCO core was drawn, recentred and given its larger bank node MIM, and before div16_tspc's first fbb inverter and the peak detector's reference changed, with the loop benches' registers above) took 6400 CPU-seconds in ngspice and 114 minutes of wall time for the whole bench. It started from code 246, 6 sub steps below the predicted 251.95, with fb 25.48 ps late of the detector's zero as the bench's detector copy then read it (2.56 ps). The acquisition gear shifted to tracking at reference cycle 166 and lock was declared at cycle 232, with no loss of lock, and the run ended 24 cycles later at cycle 256. The code travelled 4.905 sub steps toward the predicted code (lock_code_travel, at least 4) and ended at 253, and the phase error over the last 16 cycles spans 0.229 ps peak to peak (lock_hold, at most 2 ps) at 18.09 mW. This is the first run of the tracking gear on transistors. Its hold is well inside the model's limit cycle at typical (1.668 ps at the worst mismatch seed and carry on the schematic core of that run, 3.201 ps on the extracted core of this release, 0.3 to 0.6 ps for an exact carry), because the run rests at code 253, away from a carry, on the nominal devices. The loop rests about 2 ps later than the zero that the detector copy read then, which is the part of the fb and fbb crossing that the copy left out (failure notes, section 4).
+The whole transistor lock (`make lock`) runs longer than the 30-minute limit of a sign-off bench, so it runs outside CI and the three lock rows stay open in `signoff/pending` with the figures below. Its last run (typical, schematic, before the DCO core was drawn, recentred and given its larger bank node MIM, and before div16_tspc's first fbb inverter and the peak detector's reference changed, with the loop benches' registers above) took 6400 CPU-seconds in ngspice and 114 minutes of wall time for the whole bench. It started from code 246, 6 sub steps below the predicted 251.95, with fb 25.48 ps late of the detector's zero as the bench's detector copy then read it (2.56 ps). The acquisition gear shifted to tracking at reference cycle 166 and lock was declared at cycle 232, with no loss of lock, and the run ended 24 cycles later at cycle 256. The code travelled 4.905 sub steps toward the predicted code (lock_code_travel, at least 4) and ended at 253, and the phase error over the last 16 cycles spans 0.229 ps peak to peak (lock_hold, at most 2 ps) at 18.09 mW. This is the first run of the tracking gear on transistors. Its hold is well inside the model's limit cycle at typical (1.668 ps at the worst mismatch seed and carry on the schematic core of that run, 3.397 ps on the extracted core of this release, 0.3 to 0.6 ps for an exact carry), because the run rests at code 253, away from a carry, on the nominal devices. The loop rests about 2 ps later than the zero that the detector copy read then, which is the part of the fb and fbb crossing that the copy left out (failure notes, section 4).
 
 ![whole transistor lock run at typical](doc/lock_transient.png)
 
@@ -133,7 +135,7 @@ Phase noise is an estimate: the impulse sensitivity function from small charge k
 
 ![phase noise by source at typical](doc/phase_noise.png)
 
-Random jitter (10 kHz to 40 MHz, tracking gear, typical) is a model estimate as well. The model's noisy tracking run counts the DCO's phase noise from the pn estimate above, the detector's timing noise (model.detector_noise_ps), the dividers' timing noise on fb (model.divider_noise_ps, div2_cml and div16_tspc, which has the fb drivers) and the clock buffer's edge noise on clk_out (model.clkbuf_noise_ps, of which only the in-band share at the 5 GHz edge rate counts, model.rj_clkbuf_in_band_ps). The detector, divider and buffer figures come from `.noise` with every net held at its value at the edge's crossing and the slopes of a transient at the product's drive (`hacpll/detector.py`, `hacpll/edge_noise.py`). The figure is the worse of a run resting at the middle code and one resting on the worst carry. With a reference of -150 dBc/Hz floor it is printed as model.rj_with_reference_ps, and the reference's own share, in quadrature, as model.rj_reference_share_ps. Left out are the supply and bias noise, the control-clock and dec_d flops, the reference buffer, flicker noise in the dividers and the buffer, and any correlation between nets. In the last clean-clone sign-off run at typical the detector gave 0.131 ps, the dividers 0.165 ps and the buffer 0.092 ps a edge (0.012 ps in band); the jitter was 0.949 ps resting on the carry and 0.301 ps at the middle code, and 1.120 ps with the reference, whose share is 0.613 ps. The spectrum of the carry run in that run is below; the datasheet (`doc/datasheet.rst`) holds every plot, made by `make plots` from a sign-off run's data files.
+Random jitter (10 kHz to 40 MHz, tracking gear, typical) is a model estimate as well. The model's noisy tracking run counts the DCO's phase noise from the pn estimate above, the detector's timing noise (model.detector_noise_ps), the dividers' timing noise on fb (model.divider_noise_ps, div2_cml and div16_tspc, which has the fb drivers) and the clock buffer's edge noise on clk_out (model.clkbuf_noise_ps, of which only the in-band share at the 5 GHz edge rate counts, model.rj_clkbuf_in_band_ps). The detector, divider and buffer figures come from `.noise` with every net held at its value at the edge's crossing and the slopes of a transient at the product's drive (`hacpll/detector.py`, `hacpll/edge_noise.py`). The figure is the worse of a run resting at the middle code and one resting on the worst carry. With a reference of -150 dBc/Hz floor it is printed as model.rj_with_reference_ps, and the reference's own share, in quadrature, as model.rj_reference_share_ps. Left out are the supply and bias noise, the control-clock and dec_d flops, the reference buffer, flicker noise in the dividers and the buffer, and any correlation between nets. In the last clean-clone sign-off run at typical the detector gave 0.131 ps, the dividers 0.165 ps and the buffer 0.092 ps a edge (0.012 ps in band); the jitter was 1.017 ps resting on the carry and 0.314 ps at the middle code, and 1.190 ps with the reference, whose share is 0.612 ps. The spectrum of the carry run in that run is below; the datasheet (`doc/datasheet.rst`) holds every plot, made by `make plots` from a sign-off run's data files.
 
 ![phase error spectrum of the model's tracking run at typical](doc/jitter_spectrum.png)
 
@@ -169,30 +171,30 @@ The core was first recentred on its schematic with wire estimates for a drawn co
 
 | dco bench figure | typical, schematic | typical, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted |
 |---|---|---|---|---|---|---|
-| lowest band (GHz), corner / crossing | 4.548 | 4.527 | 4.421 / 4.721 | 4.393 / 4.699 | 4.689 / 4.390 | 4.663 / 4.369 |
+| lowest band (GHz), corner / crossing | 4.548 | 4.526 | 4.421 / 4.721 | 4.393 / 4.699 | 4.689 / 4.390 | 4.663 / 4.369 |
 | highest band (GHz), corner / crossing | 5.480 | 5.438 | 5.396 / 5.640 | 5.338 / 5.590 | 5.574 / 5.413 | 5.539 / 5.352 |
 | top margin over 5.12 GHz (%) | 7.02 | 6.21 | 5.39 | 4.25 | 5.72 | 4.53 |
 | bottom margin under 4.88 GHz (%) | 6.80 | 7.24 | 3.25 | 3.71 | 3.91 | 4.45 |
-| band step at code 16 (MHz) | 33.6 | 35.6 | 37.1 | 38.5 | 30.9 | 33.5 |
-| fine range at code 16 (MHz) | 75.7 | 75.4 | 65.4 | 62.1 | 87.8 | 93.2 |
-| worst band overlap (%) | 52.1 | 51.1 | 40.2 | 36.2 | 62.8 | 62.0 |
-| fine / sub / prop step (MHz) | 2.29 / 0.144 / 0.204 | 2.38 / 0.149 / 0.196 | 1.97 / 0.124 / 0.178 | 1.96 / 0.123 / 0.157 | 2.57 / 0.161 / 0.237 | 2.97 / 0.185 / 0.249 |
+| band step at code 16 (MHz) | 33.6 | 35.7 | 37.1 | 38.6 | 30.9 | 33.5 |
+| fine range at code 16 (MHz) | 75.7 | 75.4 | 65.4 | 62.0 | 87.8 | 93.0 |
+| worst band overlap (%) | 52.1 | 51.1 | 40.2 | 36.1 | 62.8 | 62.0 |
+| fine / sub / prop step (MHz) | 2.29 / 0.144 / 0.204 | 2.36 / 0.147 / 0.201 | 1.97 / 0.124 / 0.178 | 1.94 / 0.122 / 0.163 | 2.57 / 0.161 / 0.237 | 2.89 / 0.181 / 0.244 |
 | knee code / trim setting | 33.1 / 5 | 27.9 / 5 | 42.8 / 4 | 36.3 / 4 | 24.5 / 4 | 21.0 / 5 |
 
-The rows that follow the DCO through the loop moved as the table below shows, from the previous release's clean-clone sign-off run (schematic core with estimates, before the drawing) to this release's (extracted core). The model's limit cycle and spur got worse because the mismatch seeds' carry errors roughly doubled on the extracted core (doc/attempts/limit_cycle.rst, section 5), and the random jitter followed, because its worse rest point is the worst carry. The model's random jitter also counts the dividers' and the clock buffer's noise in this release.
+The rows that follow the DCO through the loop moved as the table below shows, from the clean-clone sign-off run of the release before the drawing (schematic core with estimates) to this release's (extracted core), where the loop rows marked outside CI come from the loop bench run outside CI (section 2). The model's limit cycle and spur got worse because the mismatch seeds' carry errors roughly doubled on the extracted core (doc/attempts/limit_cycle.rst, section 5), and the random jitter followed, because its worse rest point is the worst carry. The model's random jitter also counts the dividers' and the clock buffer's noise in this release.
 
 | row (worst over the corners) | schematic, previous release | extracted, this release |
 |---|---|---|
-| phase_noise (dBc/Hz) | -106.01 (typical) | -106.70 (fast) |
-| random_jitter (ps rms, typical) | 0.404 | 0.949 |
-| limit_cycle_jitter (ps pp) | 1.783 (fast) | 3.499 (fast) |
-| spurs (dBc) | -38.88 (fast) | -33.82 (fast) |
+| phase_noise (dBc/Hz) | -106.01 (typical) | -106.71 (fast) |
+| random_jitter (ps rms, typical) | 0.404 | 1.017 |
+| limit_cycle_jitter (ps pp) | 1.783 (fast) | 3.605 (fast) |
+| spurs (dBc) | -38.88 (fast) | -33.79 (fast) |
 | cold_start (us) | 23.99 (slow) | 23.99 (typical) |
-| power (mW, typical) | 18.13 | 19.32 |
-| correction_sign (ps) | 4.89 (slow) | 5.57 (slow) |
-| model_agreement (%) | 5.19 (slow) | 4.74 (slow) |
-| settle_hold (ps pp) | 0.592 (slow) | 0.778 (slow) |
-| loop_pair_drift (ps) | -0.899 (slow) | +1.059 (fast) |
+| power (mW, typical) | 18.13 | 19.32, outside CI |
+| correction_sign (ps) | 4.89 (slow) | 5.84 (slow), outside CI |
+| model_agreement (%) | 5.19 (slow) | 2.75 (fast), outside CI |
+| settle_hold (ps pp) | 0.592 (slow) | 2.595 (fast) |
+| loop_pair_drift (ps) | -0.899 (slow) | +1.316 (fast), outside CI |
 
 ### 2.3 Logic flow
 
@@ -202,13 +204,13 @@ The constraints time every input from its launch in pll_core. dec and dec_d leav
 
 The flow's `make lvs` does not work as installed here (the platform names no LVS deck), so the routed logic has no LVS in this bench. Its only layout check is the detailed router's count.
 
-In the last clean-clone sign-off run (the flow bench took 16.3 minutes on one core), both slacks were 0.04 ns, set by the window on the Johnson state; apart from it the worst setup path at slow has 0.74 ns (div_rst) and the worst hold path at fast 0.05 ns. The routed logic has 5204 standard cells without fill, against the architecture's estimate of about 2,000, and report_power gives it 4.38 mW at typical with the activity of the locked loop (dec and dec_d change about once a control clock, each state bit twice a reference period, the APB port and the trim idle, the rest propagated by OpenSTA); the clock tree and the flops' internal power are 3.4 mW of it.
+In the last clean-clone sign-off run (the flow bench took 18.3 minutes on one core), both slacks were 0.04 ns, set by the window on the Johnson state; apart from it the worst setup path at slow has 0.74 ns (div_rst) and the worst hold path at fast 0.05 ns. The routed logic has 5204 standard cells without fill, against the architecture's estimate of about 2,000, and report_power gives it 4.38 mW at typical with the activity of the locked loop (dec and dec_d change about once a control clock, each state bit twice a reference period, the APB port and the trim idle, the rest propagated by OpenSTA); the clock tree and the flops' internal power are 3.4 mW of it.
 
-The table gives the power at typical. The analog figure is the whole pll_core on transistors in the loop bench's ten-cycle runs (loop.power_mw, in the results table above) and the logic figure is the flow's estimate above; the budget is the architecture's.
+The table gives the power at typical. The analog figure is the whole pll_core on transistors in the loop bench's ten-cycle runs (loop.power_mw, from the loop bench run outside CI below the results table) and the logic figure is the flow's estimate above; the budget is the architecture's.
 
 | part | budget (mW) | figure (mW) | source |
 |---|---|---|---|
-| analog, pll_core | 17.4 | 19.3 | loop bench, ten-cycle runs, extracted DCO core |
+| analog, pll_core | 17.4 | 19.3 | loop bench, ten-cycle runs, extracted DCO core, run outside CI (section 2) |
 | logic, pll_ctrl | 2 | 4.4 | flow, report_power after routing |
 | total | 19.4 | 23.7 | against the power row's 36 mW |
 
@@ -227,26 +229,26 @@ The project needs these tools of the machine: `signoff` (the project's sign-off;
 
 ### 3.1 Run times
 
-The last clean-clone `.ci/run` took 108.6 minutes of wall time on an 8-core machine and 547.2 CPU-minutes in all (user and system time of every process it started, 32831 s, read by `/usr/bin/time`). Every ngspice run of a command bench takes one of a pool of slots, one a core, shared by every bench and fault of the run (`hacpll/spice.py`), and signoff keeps half as many benches going as the machine has cores (`-j 4` here); the loop bench's runs are served first because they follow one another. The spec check took 4747 s and the four faults 1542 s. Against the previous release (394.6 CPU-minutes in 76.2 minutes) the extracted DCO core made every DCO run slower (the model bench's DCO runs took 1429 to 1533 CPU-seconds a corner against about 1000), and the logic's flow added 16 minutes on one core. This is well over the 200 CPU-minutes and the 30 minutes that CI aims at, and a 2-core machine would need about 270 minutes for the same CPU time, over CI's 120. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
+The last clean-clone `.ci/run` took 123.5 minutes of wall time on an 8-core machine and 612.4 CPU-minutes in all (user and system time of every process it started, 36743 s, read by `/usr/bin/time`), and ended SIGNOFF FAIL for hacpll (hacpll-dco: SIGNOFF PASS). Every ngspice run of a command bench takes one of a pool of slots, one a core, shared by every bench and fault of the run (`hacpll/spice.py`), and signoff keeps half as many benches going as the machine has cores (`-j 4` here); the loop bench's runs are served first because they follow one another. The spec check took 5366 s and the four faults 1785 s. The loop bench's ten-cycle runs at every corner and the swing bench's calibration at fast ran out of the 30 minutes of a sign-off bench, so their rows have no value in the results table. This machine runs the same decks slower than the one of the run before: the loop bench's settled-start deck at slow takes 530 s of CPU here against 457 s there. Run outside CI, the swing bench at fast finished in 27.9 minutes beside the loop bench at slow, which again ran out in its ten-cycle runs, and the three corners' loop benches run beside each other alone finished in 26.9 to 27.5 minutes (section 2). The CPU is well over the 200 CPU-minutes and the 30 minutes that CI aims at, and a 2-core machine would need about 300 minutes for the same CPU time, over CI's 120. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
 
-The table gives each bench's wall time per corner in that run, from the first to the last file written in its run folder, and the CPU seconds that the bench printed for its own ngspice runs. The longest bench, the loop bench at fast, took 23.8 minutes of its 30.
+The table gives each bench's wall time per corner in that run, from the first to the last file written in its run folder, and the CPU seconds that the bench printed for its own ngspice runs. The loop bench at every corner and the swing bench at fast were stopped at 28 minutes, two before their limit.
 
 | bench | typical (min) | slow (min) | fast (min) | CPU printed by the bench, typical / slow / fast |
 |---|---|---|---|---|
-| dco | 3.7 | 4.1 | 4.4 | not printed |
-| swing | 17.3 | 15.7 | 22.8 | calibration 991 / 911 / 1363 s, swing curve 195 / 169 / 252 s, tank resistance sweep 92 s at typical |
-| swing, 8 mismatch samples | 4.6 to 6.2 each | | | not printed |
-| pn | 5.3 | 5.8 | 5.3 | not printed |
-| model | 15.6 | 12.0 | 13.7 | DCO runs 1533 / 1499 / 1428 s, detector runs 114 / 140 / 126 s, model 146 / 82 / 102 s |
-| loop | 23.7 | 23.6 | 23.8 | ten-cycle runs 535 and 538 / 559 and 585 / 590 and 585 s, settled start 463 / 457 / 457 s, settling run 325 / 342 / 308 s |
-| peakdet | 4.3 | 9.1 | 8.8 | not printed; slow and fast include the crossing |
-| div16, div2 | 3.5, 2.1 | 3.5, 2.3 | 3.7, 1.9 | not printed |
-| bbpd, clkbuf, bias | 1.7, 0.3, 0.1 | 1.9, 0.3, 0.1 | 1.6, 0.4, 0.1 | not printed |
-| flow | 16.3 | | | one core |
+| dco | 3.1 | 4.6 | 5.1 | not printed |
+| swing | 22.3 | 21.7 | 28.0, stopped | calibration 1266 / 1187 / none s, swing curve 249 / 196 / none s, tank resistance sweep 95 s at typical |
+| swing, 8 mismatch samples | 6.2 to 6.7 each | | | not printed |
+| pn | 5.5 | 5.6 | 6.8 | not printed |
+| model | 14.9 | 13.8 | 17.4 | DCO runs 1640 / 1660 / 1679 s, detector runs 138 / 156 / 136 s, model 131 / 102 / 94 s |
+| loop | 28.0, stopped | 28.0, stopped | 28.0, stopped | settled start 642 / 662 / 673 s, settling run 451 / 448 / 428 s, ten-cycle runs stopped |
+| peakdet | 3.9 | 7.8 | 7.6 | not printed; slow and fast include the crossing |
+| div16, div2 | 3.6, 2.0 | 3.3, 2.0 | 3.8, 2.0 | not printed |
+| bbpd, clkbuf, bias | 1.8, 0.3, 0.1 | 1.9, 0.3, 0.2 | 1.9, 0.3, 0.1 | not printed |
+| flow | 18.3 | | | one core |
 | logic, rtl | 0.5, under 0.1 | | | not printed |
-| hacpll-dco: dco cover | 2.1 | 2.1 | 2.3 | not printed |
-| fault prop_unit_size (model) | 19.3 | 7.3 | 18.2 | not printed; the whole fault took 25.7 minutes with its rebuild |
-| fault div16_stage_skip (div16) | 3.7 | 7.1 | 7.2 | not printed |
+| hacpll-dco: dco cover | 2.2 | 2.1 | 2.7 | not printed |
+| fault prop_unit_size (model) | 21.7 | 7.4 | 22.2 | not printed; the whole fault took 29.7 minutes with its rebuild |
+| fault div16_stage_skip (div16) | 3.4 | 6.7 | 6.9 | not printed |
 | faults band_search_neighbour, logic_double_gain (logic) | 0.5, 0.5 | | | not printed |
 
 ## 4. Interfaces
