@@ -419,14 +419,14 @@ clock buffer                             0.092 ps rms a edge   clk_out edge, aft
 =======================================  ====================  ==================================
 
 The clock buffer's edge noise is white and spread up to half the 5 GHz edge
-rate, so only 0.012 ps of it falls in the 10 kHz to 40 MHz band. The total
-is the worse of a run resting at the middle code (0.314 ps) and one resting
-on the worst carry (1.017 ps), so model.rj_ps is 1.017 ps, which meets the
-specification's 1.5 ps and misses its stretch goal of 1.0 ps. With a
-reference of -150 dBc/Hz floor it is 1.190 ps, of which the reference's own
-share is 0.612 ps. Left out are the supply and bias noise, the control-clock and
-dec_d flops, the reference buffer, flicker noise in the dividers and the
-buffer, and any correlation between nets.
+rate, so only 0.012 ps of it falls in the 10 kHz to 40 MHz band. The total is
+the worse of a run resting at the middle code (0.314 ps) and one resting on
+the worst carry (1.017 ps), so model.rj_ps is 1.017 ps, which meets the
+specification's 1.5 ps and misses its stretch goal of 1.0 ps. With a reference
+of -150 dBc/Hz floor it is 1.190 ps, of which the reference's own share is
+0.612 ps. Left out are the supply and bias noise, the control-clock and dec_d
+flops, the reference buffer, flicker noise in the dividers and the buffer, and
+any correlation between nets.
 
 6.4 Logic and power
 -------------------

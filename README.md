@@ -229,7 +229,7 @@ The project needs these tools of the machine: `signoff` (the project's sign-off;
 
 ### 3.1 Run times
 
-The last clean-clone `.ci/run` took 123.5 minutes of wall time on an 8-core machine and 612.4 CPU-minutes in all (user and system time of every process it started, 36743 s, read by `/usr/bin/time`), and ended SIGNOFF FAIL for hacpll (hacpll-dco: SIGNOFF PASS). Every ngspice run of a command bench takes one of a pool of slots, one a core, shared by every bench and fault of the run (`hacpll/spice.py`), and signoff keeps half as many benches going as the machine has cores (`-j 4` here); the loop bench's runs are served first because they follow one another. The spec check took 5366 s and the four faults 1785 s. The loop bench's ten-cycle runs at every corner and the swing bench's calibration at fast ran out of the 30 minutes of a sign-off bench, so their rows have no value in the results table. This machine runs the same decks slower than the one of the run before: the loop bench's settled-start deck at slow takes 530 s of CPU here against 457 s there. Run outside CI, the swing bench at fast finished in 27.9 minutes beside the loop bench at slow, which again ran out in its ten-cycle runs, and the three corners' loop benches run beside each other alone finished in 26.9 to 27.5 minutes (section 2). The CPU is well over the 200 CPU-minutes and the 30 minutes that CI aims at, and a 2-core machine would need about 300 minutes for the same CPU time, over CI's 120. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
+The last clean-clone `.ci/run` took 123.5 minutes of wall time on an 8-core machine and 612.4 CPU-minutes in all (user and system time of every process it started, 36743 s, read by `/usr/bin/time`), and ended SIGNOFF FAIL for hacpll (hacpll-dco: SIGNOFF PASS). Every ngspice run of a command bench takes one of a pool of slots, one a core, shared by every bench and fault of the run (`hacpll/spice.py`), and signoff keeps half as many benches going as the machine has cores (`-j 4` here); the loop bench's runs are served first because they follow one another. The spec check took 5366 s and the four faults 1785 s. The loop bench's ten-cycle runs at every corner and the swing bench's calibration at fast ran out of the 30 minutes of a sign-off bench, so their rows have no value in the results table. This machine runs the loop bench's decks slower than the machine of the previous release's clean-clone run: the settled-start deck at slow took 530 s of CPU here on the previous extraction and 538 s on this one, each beside one other ngspice run, against 457 s in that run under sign-off's load. Run outside CI, the swing bench at fast finished in 27.9 minutes beside the loop bench at slow, which again ran out in its ten-cycle runs, and the three corners' loop benches run beside each other alone finished in 26.9 to 27.5 minutes (section 2). The CPU is well over the 200 CPU-minutes and the 30 minutes that CI aims at, and a 2-core machine would need about 300 minutes for the same CPU time, over CI's 120. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
 
 The table gives each bench's wall time per corner in that run, from the first to the last file written in its run folder, and the CPU seconds that the bench printed for its own ngspice runs. The loop bench at every corner and the swing bench at fast were stopped at 28 minutes, two before their limit.
 
