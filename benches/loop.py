@@ -18,7 +18,7 @@ from hacpll.loopdeck import DIVIDE, F_TARGET, REF_PERIOD, PhaseStep  # noqa: E40
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
-STEP_MAX       = 4e-12         # one maximum step for every transistor run and DCO fit
+STEP_MAX       = 4e-12         # maximum step of every transistor run and DCO fit that reads phase or frequency
 SETTLE_STEP    = 110e-12       # behavioural run: the DCO model lands a point on each crossing
 AMP_TARGET     = 7             # reset value
 START_WAIT     = 0             # control clocks; the DCO starts on the preset tail from the operating point
@@ -206,6 +206,14 @@ def start_code(fit, coarse, code, folder, units=ACQUISITION_UNITS):
 SETTLED_TIME  = 200e-9         # tank running on its preset codes, dividers held
 SETTLED_SPAN  = 20e-9          # window read at the end, and the one before it for the residual drift
 
+# The run reads levels, not the tank's frequency, so it takes an 8 ps step,
+# in 56 % of the CPU time at 4 ps. On the extracted core at slow the levels
+# at 8 ps were within 0.2 mV of those at 4 ps on the coarse plates, the
+# limiter and the peak detector, 0.6 mV on div2_cml's clock inputs and
+# 1.3 mV on clkbuf's control node, where the 4 ps run itself still moved
+# 0.8 mV between its last two spans.
+SETTLED_STEP  = 8e-12
+
 # AC-coupled nodes of pll_core and the tank node that couples into each
 # (None: a common node, between both sides)
 COUPLED = {"xdco.limg_p": "outn", "xdco.limg_n": "outp", "xdco.vlim": None,
@@ -265,7 +273,7 @@ def settled_levels(fit, coarse, preset, folder):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save v(outp) v(outn) {' '.join(f'v({node})' for node in nodes)}",
-        f"tran 1p {SETTLED_TIME:.6e} 0 {STEP_MAX:.3e}",
+        f"tran 1p {SETTLED_TIME:.6e} 0 {SETTLED_STEP:.3e}",
         "rusage time",
         f"wrdata settled.txt v(outp) v(outn) {' '.join(f'v({n})' for n in nodes)}",
         ".endc",
@@ -617,7 +625,7 @@ def measure_fit(folder, workers=None):
     import model as model_bench
     header = spice.environment()["SIGNOFF_HEADER"].read_text()
     with ProcessPoolExecutor(max_workers=workers or spice.workers()) as pool:
-        measured = model_bench.measure_corner(folder, header, (None,), pool, STEP_MAX)
+        measured = model_bench.measure_corner(folder, header, (None,), pool, STEP_MAX, split=True)
     in_folder(folder)
     params = model_bench.params_for(measured, measured["seeds"][0])
     return dict(f_base_hz=params.f_base_hz, band_hz=list(params.band_hz), fine_step_hz=params.fine_step_hz,

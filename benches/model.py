@@ -320,7 +320,7 @@ def tail_from_sweep(codes, swings, target_v):
     return codes[-1]
 
 
-def step_windows(coarse):
+def step_windows(coarse, codes=model.CARRY_CODES):
     """Code points of one seed, each group in palindromic order about its centre.
 
     Each group A B C B' A' (with P, a prop unit, at the centre of the fine 16
@@ -338,7 +338,7 @@ def step_windows(coarse):
     step, where they agree with 4 ps within about 2 kHz; the absolute
     frequency reads about 20 MHz low, as trap's square law gives."""
     windows = []
-    for code in model.CARRY_CODES:
+    for code in codes:
         settle = JUMP_SETTLE if windows else FIRST_SETTLE
         below, top, above = (code, 0), (code, 15), (code + 1, 0)
         if code == 16:
@@ -489,6 +489,43 @@ def seed_run(folder, header, seed, coarse, tail, step):
                 dco_seconds=spent, detector_seconds=cpu_seconds() - began)
 
 
+def group_run(folder, header, seed, coarse, tail, step, code):
+    """The windows of one carry code in a run of their own, after the DCO's
+    start as the first group of seed_run; runs in a worker."""
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = header if seed is None else mismatch_header(header, seed)
+    tag = ("nominal" if seed is None else f"seed{seed}") + f"_code{code}"
+    windows = step_windows(coarse, (code,))
+    wave, starts, spent = simulate(folder, f"steps_{tag}", text, windows, tail, step)
+    return window_frequencies(wave, windows, starts), spent
+
+
+def offset_run(folder, header, seed):
+    """The detector offset of one seed alone; runs in a worker."""
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    began = cpu_seconds()
+    tag = "nominal" if seed is None else f"seed{seed}"
+    return detector_offset_s(folder / f"bbpd_{tag}", header, seed), cpu_seconds() - began
+
+
+def split_seed_run(folder, header, seed, coarse, tail, step, pool):
+    """seed_run with each carry code's windows and the detector offset in runs
+    side by side, each group after the DCO's own start, in about the time of
+    the longest group (the carry at 16 with the prop unit, 105.5 of 254.5 ns)."""
+    groups = [pool.submit(group_run, folder, header, seed, coarse, tail, step, code) for code in model.CARRY_CODES]
+    offset = pool.submit(offset_run, folder, header, seed)
+    frequencies, spent = {}, 0.0
+    for job in groups:
+        found, seconds = job.result()
+        frequencies.update(found)
+        spent += seconds
+    offset_s, detector_seconds = offset.result()
+    return dict(seed=seed, steps=bank_steps(frequencies), offset_s=offset_s, frequencies=frequencies,
+                dco_seconds=spent, detector_seconds=detector_seconds)
+
+
 def band_run(folder, header, codes, tail, tag, step):
     os.environ["SIGNOFF_DIR"] = str(folder)
     windows = band_windows(codes)
@@ -496,8 +533,10 @@ def band_run(folder, header, codes, tail, tag, step):
     return window_frequencies(wave, windows, starts), spent
 
 
-def measure_corner(folder, header, seeds, pool, step=STEP):
-    """Tail, bands, and the steps and offset of each seed (None: no mismatch)."""
+def measure_corner(folder, header, seeds, pool, step=STEP, split=False):
+    """Tail, bands, and the steps and offset of each seed (None: no mismatch).
+    With split, each seed's carry groups run side by side (split_seed_run),
+    for a bench whose later runs wait on these."""
     target = trip.level(model.registers()["amp_target"])
     tail, swings, tail_seconds = tail_trim(folder, header, target, step)
     print(f"tail_target_v = {target:.3f}")
@@ -516,9 +555,13 @@ def measure_corner(folder, header, seeds, pool, step=STEP):
     bands, fit_error = band_fit(frequencies)
     coarse = nominal_band(bands, 2.0e6)
 
-    seed_jobs = [pool.submit(seed_run, folder / ("nominal" if seed is None else f"seed{seed}"), header,
-                             seed, coarse, tail, step) for seed in seeds]
-    results = [job.result() for job in seed_jobs]
+    if split:
+        results = [split_seed_run(folder / ("nominal" if seed is None else f"seed{seed}"), header, seed, coarse,
+                                  tail, step, pool) for seed in seeds]
+    else:
+        seed_jobs = [pool.submit(seed_run, folder / ("nominal" if seed is None else f"seed{seed}"), header,
+                                 seed, coarse, tail, step) for seed in seeds]
+        results = [job.result() for job in seed_jobs]
     spent = dict(tail=tail_seconds, bands=band_seconds,
                  dco=sum(result["dco_seconds"] for result in results),
                  detector=sum(result["detector_seconds"] for result in results))
@@ -825,7 +868,7 @@ def mode_loop(folder, header):
     if not hasattr(loop, "run"):
         raise BenchError("benches/loop.py has no run(fit, folder)")
     with ProcessPoolExecutor(max_workers=spice.workers()) as pool:
-        measured = measure_corner(folder, header, (None,), pool, LOOP_STEP)
+        measured = measure_corner(folder, header, (None,), pool, LOOP_STEP, split=True)
     print_measured(measured)
     nominal = measured["seeds"][0]
     params = params_for(measured, nominal)

@@ -35,10 +35,14 @@ LOAD_DIV16  = "10f"            # div16_tspc input pair per side, estimated
 # Run settings
 # ----------------------------------------------------------------------------
 # Trap's error on the tank is in frequency, not amplitude: swings at a 10 ps
-# step are within 0.3 % of those at 5 ps. At 12.5 ps the peaks are read
-# between samples by a parabola. The trtol cut of the co-simulated logic
-# would halve the step for no gain in the swing (spice.XTRTOL).
-STEP_MAX    = 12.5e-12
+# step are within 0.3 % of those at 5 ps. At trtol 7 (spice.XTRTOL) the
+# truncation test rejected a fifth of the timepoints under a 12.5 ps
+# maximum, so the co-simulated decks take a fixed 10 ps step at trtol 20.
+# The knee selection at fast made the same decisions as at a 6.25 ps
+# maximum and trtol 7, in 1104 CPU-s against 1687 s, with its swing within
+# 0.03 %; its detector settling read 32.0 ns, as at 12.5 ps, against 19.2 ns.
+STEP_MAX    = 10e-12
+TRTOL       = 20
 RESET_TIME  = 0.2e-9           # rst_n release
 KICK_TIME   = 0.5e-9           # preset tail on from power-up, so the kick follows at once
 SETTLE      = 2e-9             # trim_done to swing window
@@ -238,7 +242,7 @@ def control(probes, stop, name, early=None):
     return "\n".join([
         ".control",
         "set num_threads=1",
-        f"set xtrtol={spice.XTRTOL}",
+        f"set xtrtol={TRTOL}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(probes)}{' v(late)' if early else ''}",

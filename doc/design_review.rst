@@ -341,10 +341,9 @@ fix column.
      - high
      - Carry errors over the model bench's 10 seeds, limit cycle and spurs
        judged at the worst seed.
-     - model bench limit-cycle and spur rows. With the windows read after the
-       bank nodes settle, the worst carry over the seeds is 0.114 MHz at slow
-       and the limit cycle is met at every corner (DR-4); the prop unit fault
-       moves it past its row.
+     - model bench limit-cycle and spur rows, judged at the worst seed. On
+       the extracted core the worst carry over the seeds is +0.238 MHz and
+       both rows are missed at every corner; they are on the pending list.
      - closed
    * - RV-17
      - Identical chains still left the sampler's aperture as offset, and the
@@ -503,7 +502,8 @@ the last column names.
      - medium
      - One pool of nproc ngspice slots shared by every bench of a run,
        time-outs from the bench's minutes, save lines, and the prop unit
-       fault judged on the cold-start row.
+       fault judged on the dco bench's prop spread row, the row that guards
+       the unit, in place of the model bench's cold-start row.
      - tests/test_spice.py; CI CPU and wall time in the README; ci-cpu in
        the pending list while over about 200 CPU-minutes.
      - open

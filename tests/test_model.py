@@ -871,6 +871,16 @@ def test_bank_steps_cancel_a_linear_drift():
     assert steps["drift_16_hz"] < 0
 
 
+def test_step_windows_of_one_carry_code_start_as_the_first_group():
+    whole = bench.step_windows(16)
+    for code in model.CARRY_CODES:
+        alone = bench.step_windows(16, (code,))
+        assert [w.label for w in alone] == [w.label for w in whole if w.label.startswith(f"f{code}") and
+                                            w.label[len(f"f{code}"):].rstrip("'") in ("A", "B", "C", "P")]
+        assert alone[0].settle == bench.FIRST_SETTLE
+        assert all(w.settle == bench.SETTLE for w in alone[1:])
+
+
 def test_bank_steps_refuse_a_wrong_sign():
     windows = bench.step_windows(16)
     frequencies = synthetic_steps(windows, 0.0, sub=-0.125e6)

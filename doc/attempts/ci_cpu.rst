@@ -92,7 +92,37 @@ detector's two crossings, the divider benches at two more frequencies, the
 finer limit-cycle scan and the prop units 1 to 3), whose share was not
 measured apart.
 
-6. What remains
+6. Attempt 5: the loop bench's chain, the swing bench's step and the fault
+----------------------------------------------------------------------------
+
+On a slower machine the clean-clone run of the release before this one took
+612.4 CPU-minutes in 123.5 minutes, and the loop bench at every corner and
+the swing bench at fast ran out of their 30 minutes. Three changes were made:
+
+- The loop bench's fit runs each carry code's windows in a run of its own,
+  side by side, so its DCO steps take the time of the longest group (105.5
+  of 254.5 ns), and its settled start takes an 8 ps step. The settled
+  start reads levels, not frequency. At slow its levels at 8 ps were within
+  1.3 mV of those at 4 ps (0.2 mV on the coarse plates and the limiter),
+  in 307 CPU-seconds against 550.
+- The swing bench's co-simulated decks take a fixed 10 ps step. At 12.5 ps
+  and trtol 7 the truncation test rejected a fifth of the timepoints (5582
+  of 24896 in the first 200 ns at fast). The knee selection at fast took
+  1104 CPU-seconds and made the same decisions as at a 6.25 ps maximum
+  (1687 s).
+- The prop unit fault is judged on the dco bench's prop spread row, which
+  guards the unit, instead of the model bench's cold start. Under the fault
+  the row read 256.7 % at typical against its 10 %, and the fault reruns the
+  dco bench (3 to 5 minutes a corner) instead of the model bench (14 to 17).
+
+Run outside CI on a machine carrying up to eight ngspice runs, the loop bench
+took 18.2 to 18.6 minutes at each corner, against 26.9 to 27.5 before. Its
+settled start took 308 to 320 CPU-seconds and its ten-cycle runs 583 to 612
+each. The fit changed with the split. settle_hold is now met at every corner
+(1.375, 0.287 and 0.629 ps at typical, slow and fast), and the pair drift
+moved to +0.511, -0.348 and +0.633 ps and is still missed.
+
+7. What remains
 ---------------
 
 Most of the CPU time is the whole DCO on transistors: the swing bench's
