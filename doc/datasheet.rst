@@ -56,14 +56,14 @@ figure                     value                                     netlist    
 =========================  ========================================  =========  =====================
 band cover                 4.66 GHz or lower to 5.34 GHz or higher   extracted  dco
 band overlap               36.1 % of the fine range (slow)           extracted  dco
-swing after trim           within 6.50 % (typical and slow only)     extracted  swing
+swing after trim           within 6.54 % (typical)                   extracted  swing
 phase noise at 1 MHz       -106.7 dBc/Hz (fast)                      extracted  pn, estimate
 random jitter              1.017 ps rms, 10 kHz to 40 MHz (typical)  model      model
 limit-cycle jitter         3.60 ps pp (fast), not met                model      model
 reference and limit spurs  -33.8 dBc (fast), not met                 model      model
 cold start to lock         22.3 to 24.0 us                           model      model
-power                      19.3 mW (typical), run outside CI         extracted  loop, ten-cycle runs
-clk_out duty cycle         50.2 to 50.4 % (typical and slow only)    extracted  swing
+power                      19.3 mW (typical)                         extracted  loop, ten-cycle runs
+clk_out duty cycle         50.3 to 50.5 %                            extracted  swing
 DCO core area              192.2 um x 259.1 um (49,805 um²)          layout     LVS of the drawn core
 =========================  ========================================  =========  =====================
 
@@ -303,87 +303,87 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V,
 
 .. results table, made by doc/results_table.py from the sign-off report
 
-========================  ===============================  =========  ====================================  ====================================================================================================================================================================================================================================================================================================================================================================================================================================================  ======
-row                       figure                           netlist    run                                   worst value, limit and corner; range over the corners                                                                                                                                                                                                                                                                                                                                                                                                 status
-========================  ===============================  =========  ====================================  ====================================================================================================================================================================================================================================================================================================================================================================================================================================================  ======
-band_low                  dco.f_min_ghz                    extracted  dco bench                             4.66282 GHz (at most 4.88) at fast; 3 values from 4.393 to 4.6628                                                                                                                                                                                                                                                                                                                                                                                     met
-band_high                 dco.f_max_ghz                    extracted  dco bench                             5.33773 GHz (at least 5.12) at slow; 3 values from 5.3377 to 5.5387                                                                                                                                                                                                                                                                                                                                                                                   met
-band_overlap              dco.overlap_min_pct              extracted  dco bench                             36.1396 % (at least 25) at slow; 3 values from 36.14 to 61.962                                                                                                                                                                                                                                                                                                                                                                                        met
-swing_after_trim          swing.error_pct                  extracted  swing bench                           1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log                                                                                                                                                  error
-swing_mismatch            swing.error_pct                  extracted  swing bench                           6.67 % (at most 15) at typical sample 3; 8 values from 0.83 to 6.67                                                                                                                                                                                                                                                                                                                                                                                   met
-phase_noise               pn.pn_1mhz_dbc                   extracted  pn bench, estimate                    -106.708 dBc/Hz (at most -100) at fast; 3 values from -109.91 to -106.71                                                                                                                                                                                                                                                                                                                                                                              met
-random_jitter             model.rj_ps                      model      model bench                           1.0172 ps rms (at most 1.5) at typical                                                                                                                                                                                                                                                                                                                                                                                                                met
-limit_cycle_jitter        model.dj_pp_ps                   model      model bench                           3.6046 ps pp (at most 1.2) at fast; 3 values from 3.2115 to 3.6046, 3 outside                                                                                                                                                                                                                                                                                                                                                                         open
-spurs                     model.spur_dbc                   model      model bench                           -33.7929 dBc (at most -40) at fast; 3 values from -35.098 to -33.793, 3 outside                                                                                                                                                                                                                                                                                                                                                                       open
-cold_start                model.lock_us                    model      model bench                           23.9872 us (at most 30) at typical; 3 values from 22.349 to 23.987                                                                                                                                                                                                                                                                                                                                                                                    met
-power                     loop.power_mw                    extracted  loop bench, ten-cycle runs            1 of 1 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log  error
-divider_count             loop.count_errors                extracted  loop bench, ten-cycle runs            3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log  error
-correction_sign           loop.correction_ps               extracted  loop bench, ten-cycle runs            3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log  error
-model_agreement           loop.model_error_pct             extracted  loop bench, ten-cycle runs and model  3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log  error
-settle_start_error        loop.settle_start_error_ps       model      loop bench, settling run              3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log  error
-settle_code_travel        loop.settle_code_travel          model      loop bench, settling run              3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log  error
-settle_hold               loop.settle_hold_pp_ps           model      loop bench, settling run              3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log  error
-lock_start_error          lock.start_error_ps              none       make lock                             not run in CI (make lock, section 6.2)                                                                                                                                                                                                                                                                                                                                                                                                                open
-lock_code_travel          lock.code_travel                 none       make lock                             not run in CI (make lock, section 6.2)                                                                                                                                                                                                                                                                                                                                                                                                                open
-lock_hold                 lock.hold_pp_ps                  none       make lock                             not run in CI (make lock, section 6.2)                                                                                                                                                                                                                                                                                                                                                                                                                open
-logic_bench               logic.failures                   RTL        logic bench                           0 cases (at most 0) at typical                                                                                                                                                                                                                                                                                                                                                                                                                        met
-logic_reset               logic.reset_unknown_outputs      RTL        logic bench                           0 outputs (at most 0) at typical                                                                                                                                                                                                                                                                                                                                                                                                                      met
-logic_setup_slack         flow.setup_slack_ns              routed     OpenROAD flow                         0.0406 ns (at least 0) at typical                                                                                                                                                                                                                                                                                                                                                                                                                     met
-logic_hold_slack          flow.hold_slack_ns               routed     OpenROAD flow                         0.0402 ns (at least 0) at typical                                                                                                                                                                                                                                                                                                                                                                                                                     met
-logic_routing             flow.route_violations            routed     OpenROAD flow                         0 violations (at most 0) at typical                                                                                                                                                                                                                                                                                                                                                                                                                   met
-div2_ratio_low            div2.ratio_low                   schematic  div2 bench                            1.99995 (at least 1.999, at most 2.001) at slow; 3 values from 1.9999 to 2                                                                                                                                                                                                                                                                                                                                                                            met
-div2_ratio_high           div2.ratio_high                  schematic  div2 bench                            1.99979 (at least 1.999, at most 2.001) at fast; 3 values from 1.9998 to 1.9999                                                                                                                                                                                                                                                                                                                                                                       met
-div2_ratio_low_4g43       div2.ratio_low_4g43              schematic  div2 bench                            1.99995 (at least 1.999, at most 2.001) at typical; 3 values from 1.9999 to 2                                                                                                                                                                                                                                                                                                                                                                         met
-div2_ratio_high_4g43      div2.ratio_high_4g43             schematic  div2 bench                            1.99977 (at least 1.999, at most 2.001) at fast; 3 values from 1.9998 to 1.9999                                                                                                                                                                                                                                                                                                                                                                       met
-div2_ratio_low_5g49       div2.ratio_low_5g49              schematic  div2 bench                            1.99995 (at least 1.999, at most 2.001) at slow; 3 values from 1.9999 to 2                                                                                                                                                                                                                                                                                                                                                                            met
-div2_ratio_high_5g49      div2.ratio_high_5g49             schematic  div2 bench                            1.99981 (at least 1.999, at most 2.001) at fast; 3 values from 1.9998 to 1.9999                                                                                                                                                                                                                                                                                                                                                                       met
-div2_swing_low            div2.out_swing_low_mv            schematic  div2 bench                            729.223 mV pp (at least 400) at slow; 3 values from 729.22 to 838.72                                                                                                                                                                                                                                                                                                                                                                                  met
-div2_swing_high           div2.out_swing_high_mv           schematic  div2 bench                            1509.9 mV pp (at least 400) at slow; 3 values from 1509.9 to 1772.7                                                                                                                                                                                                                                                                                                                                                                                   met
-div16_ratio_low           div16.ratio_low                  schematic  div16 bench                           16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16                                                                                                                                                                                                                                                                                                                                                                               met
-div16_ratio_high          div16.ratio_high                 schematic  div16 bench                           16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16                                                                                                                                                                                                                                                                                                                                                                               met
-div16_sequence_low        div16.sequence_errors_low        schematic  div16 bench                           0 cycles (at most 0) at typical; 3 values from 0 to 0                                                                                                                                                                                                                                                                                                                                                                                                 met
-div16_sequence_high       div16.sequence_errors_high       schematic  div16 bench                           0 cycles (at most 0) at typical; 3 values from 0 to 0                                                                                                                                                                                                                                                                                                                                                                                                 met
-div16_ratio_low_4g43      div16.ratio_low_4g43             schematic  div16 bench                           16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16                                                                                                                                                                                                                                                                                                                                                                               met
-div16_ratio_high_4g43     div16.ratio_high_4g43            schematic  div16 bench                           16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16                                                                                                                                                                                                                                                                                                                                                                               met
-div16_ratio_low_5g49      div16.ratio_low_5g49             schematic  div16 bench                           16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16                                                                                                                                                                                                                                                                                                                                                                               met
-div16_ratio_high_5g49     div16.ratio_high_5g49            schematic  div16 bench                           16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16                                                                                                                                                                                                                                                                                                                                                                               met
-div16_sequence_low_4g43   div16.sequence_errors_low_4g43   schematic  div16 bench                           0 cycles (at most 0) at typical; 3 values from 0 to 0                                                                                                                                                                                                                                                                                                                                                                                                 met
-div16_sequence_high_4g43  div16.sequence_errors_high_4g43  schematic  div16 bench                           0 cycles (at most 0) at typical; 3 values from 0 to 0                                                                                                                                                                                                                                                                                                                                                                                                 met
-div16_sequence_low_5g49   div16.sequence_errors_low_5g49   schematic  div16 bench                           0 cycles (at most 0) at typical; 3 values from 0 to 0                                                                                                                                                                                                                                                                                                                                                                                                 met
-div16_sequence_high_5g49  div16.sequence_errors_high_5g49  schematic  div16 bench                           0 cycles (at most 0) at typical; 3 values from 0 to 0                                                                                                                                                                                                                                                                                                                                                                                                 met
-div16_reset_low           div16.reset_errors_low           schematic  div16 bench                           0 faults (at most 0) at typical; 3 values from 0 to 0                                                                                                                                                                                                                                                                                                                                                                                                 met
-div16_reset_high          div16.reset_errors_high          schematic  div16 bench                           0 faults (at most 0) at typical; 3 values from 0 to 0                                                                                                                                                                                                                                                                                                                                                                                                 met
-clkbuf_duty_low           clkbuf.duty_low_pct              schematic  clkbuf bench                          50.4984 % (at least 45, at most 55) at slow; 3 values from 49.872 to 50.498                                                                                                                                                                                                                                                                                                                                                                           met
-clkbuf_duty_high          clkbuf.duty_high_pct             schematic  clkbuf bench                          50.425 % (at least 45, at most 55) at fast; 3 values from 50.191 to 50.425                                                                                                                                                                                                                                                                                                                                                                            met
-clkbuf_swing_low          clkbuf.swing_low_pct             schematic  clkbuf bench                          104.307 % (at least 90) at slow; 3 values from 104.31 to 109.45                                                                                                                                                                                                                                                                                                                                                                                       met
-clkbuf_swing_high         clkbuf.swing_high_pct            schematic  clkbuf bench                          104.389 % (at least 90) at slow; 3 values from 104.39 to 109.48                                                                                                                                                                                                                                                                                                                                                                                       met
-clkbuf_cin                clkbuf.cin_p_low_ff              schematic  clkbuf bench                          14.3988 fF (at most 15) at fast; 3 values from 13.269 to 14.399                                                                                                                                                                                                                                                                                                                                                                                       met
-clkbuf_power              clkbuf.power_high_mw             schematic  clkbuf bench                          3.82319 mW (at most 4.8) at typical                                                                                                                                                                                                                                                                                                                                                                                                                   met
-bbpd_sign                 bbpd.sign_errors                 schematic  bbpd bench                            0 cases (at most 0) at typical; 3 values from 0 to 0                                                                                                                                                                                                                                                                                                                                                                                                  met
-bbpd_offset               bbpd.offset_ps                   schematic  bbpd bench                            -0.3805 ps (at least -0.5, at most 0.5) at fast; 3 values from -0.3805 to 0.1835                                                                                                                                                                                                                                                                                                                                                                      met
-loop_zero                 loop.zero_ps                     extracted  loop bench, fit runs                  3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log  error
-loop_pair_drift           loop.pair_drift_ps               extracted  loop bench, ten-cycle runs            3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log  error
-bias_settle               bias.settle_ns                   schematic  bias bench                            247.16 ns (at most 1000) at slow; 3 values from 196.23 to 247.16                                                                                                                                                                                                                                                                                                                                                                                      met
-peakdet_error             peakdet.trip_error_pct           schematic  peakdet bench                         4.5 % (at most 5) at fast; 3 values from 0.5 to 4.5                                                                                                                                                                                                                                                                                                                                                                                                   met
-peakdet_error_cold        peakdet.cold_trip_error_pct      schematic  peakdet bench                         2.5 % (at most 5) at slow                                                                                                                                                                                                                                                                                                                                                                                                                             met
-peakdet_error_hot_low     peakdet.hot_low_trip_error_pct   schematic  peakdet bench                         2.5 % (at most 5) at fast                                                                                                                                                                                                                                                                                                                                                                                                                             met
-dco_top_margin            dco.top_margin_pct               extracted  dco bench                             4.2525 % (at least 4) at slow; 3 values from 4.2525 to 6.2066                                                                                                                                                                                                                                                                                                                                                                                         met
-dco_bottom_margin         dco.bottom_margin_pct            extracted  dco bench                             3.70908 % (at least 3) at slow; 3 values from 3.7091 to 7.2441                                                                                                                                                                                                                                                                                                                                                                                        met
-dco_carry_0               dco.carry_0_mhz                  extracted  dco bench                             0.0150664 MHz (at least -0.05, at most 0.05) at fast; 3 values from -0.0041839 to 0.015066                                                                                                                                                                                                                                                                                                                                                            met
-dco_carry_16              dco.carry_16_mhz                 extracted  dco bench                             -0.0059431 MHz (at least -0.05, at most 0.05) at fast; 3 values from -0.0059431 to -0.0009736                                                                                                                                                                                                                                                                                                                                                         met
-dco_carry_31              dco.carry_31_mhz                 extracted  dco bench                             0.00642361 MHz (at least -0.05, at most 0.05) at typical; 3 values from -0.0036302 to 0.0064236                                                                                                                                                                                                                                                                                                                                                       met
-dco_prop_spread           dco.prop_spread_pct              extracted  dco bench                             8.60282 % (at most 10) at fast; 3 values from 1.6668 to 8.6028                                                                                                                                                                                                                                                                                                                                                                                        met
-dco_device_voltage        dco.vmax_v                       extracted  dco bench                             1.54368 V (at most 1.65) at fast; 3 values from 1.3694 to 1.5437                                                                                                                                                                                                                                                                                                                                                                                      met
-dco_drift                 dco.drift_share_pct              extracted  dco bench                             75.5554 % (at most 80) at slow; 3 values from 35.285 to 75.555                                                                                                                                                                                                                                                                                                                                                                                        met
-dco_held_swing            dco.held_swing_error_pct         extracted  dco bench                             10.3109 % (at most 15) at fast; 3 values from 3.0514 to 10.311                                                                                                                                                                                                                                                                                                                                                                                        met
-dco_held_voltage          dco.held_vmax_v                  extracted  dco bench                             1.27249 V (at most 1.65) at fast; 3 values from 1.1562 to 1.2725                                                                                                                                                                                                                                                                                                                                                                                      met
-swing_knee_code           swing.knee_code_error            extracted  swing bench                           1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log                                                                                                                                                  error
-swing_trim_step           swing.trim_step_margin           extracted  swing bench                           1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log                                                                                                                                                  error
-swing_clk_out_swing       swing.clk_out_swing_pct          extracted  swing bench                           1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log                                                                                                                                                  error
-swing_clk_out_duty        swing.clk_out_duty_pct           extracted  swing bench                           1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log                                                                                                                                                  error
-model_false_lock          model.false_locks                model      model bench                           0 starts (at most 0) at typical; 3 values from 0 to 0                                                                                                                                                                                                                                                                                                                                                                                                 met
-rtl_unit_tests            rtl.failures                     RTL        logic unit tests                      0 checks (at most 0) at typical                                                                                                                                                                                                                                                                                                                                                                                                                       met
-========================  ===============================  =========  ====================================  ====================================================================================================================================================================================================================================================================================================================================================================================================================================================  ======
+========================  ===============================  =========  ====================================  ===============================================================================================  ======
+row                       figure                           netlist    run                                   worst value, limit and corner; range over the corners                                            status
+========================  ===============================  =========  ====================================  ===============================================================================================  ======
+band_low                  dco.f_min_ghz                    extracted  dco bench                             4.66282 GHz (at most 4.88) at fast; 3 values from 4.393 to 4.6628                                met
+band_high                 dco.f_max_ghz                    extracted  dco bench                             5.33773 GHz (at least 5.12) at slow; 3 values from 5.3377 to 5.5387                              met
+band_overlap              dco.overlap_min_pct              extracted  dco bench                             36.1396 % (at least 25) at slow; 3 values from 36.14 to 61.962                                   met
+swing_after_trim          swing.error_pct                  extracted  swing bench                           6.54 % (at most 15) at typical; 3 values from 2.27 to 6.54                                       met
+swing_mismatch            swing.error_pct                  extracted  swing bench                           6.7 % (at most 15) at typical sample 3; 8 values from 0.76 to 6.7                                met
+phase_noise               pn.pn_1mhz_dbc                   extracted  pn bench, estimate                    -106.708 dBc/Hz (at most -100) at fast; 3 values from -109.91 to -106.71                         met
+random_jitter             model.rj_ps                      model      model bench                           1.0172 ps rms (at most 1.5) at typical                                                           met
+limit_cycle_jitter        model.dj_pp_ps                   model      model bench                           3.6046 ps pp (at most 1.2) at fast; 3 values from 3.2115 to 3.6046, 3 outside                    open
+spurs                     model.spur_dbc                   model      model bench                           -33.7929 dBc (at most -40) at fast; 3 values from -35.098 to -33.793, 3 outside                  open
+cold_start                model.lock_us                    model      model bench                           23.9872 us (at most 30) at typical; 3 values from 22.349 to 23.987                               met
+power                     loop.power_mw                    extracted  loop bench, ten-cycle runs            19.3258 mW (at most 36) at typical                                                               met
+divider_count             loop.count_errors                extracted  loop bench, ten-cycle runs            0 cycles (at most 0) at typical; 3 values from 0 to 0                                            met
+correction_sign           loop.correction_ps               extracted  loop bench, ten-cycle runs            5.2389 ps (at least 2) at slow; 3 values from 5.2389 to 6.9233                                   met
+model_agreement           loop.model_error_pct             extracted  loop bench, ten-cycle runs and model  8.16543 % (at most 20) at slow; 3 values from 1.0942 to 8.1654                                   met
+settle_start_error        loop.settle_start_error_ps       model      loop bench, settling run              23.5601 ps (at least 20) at slow; 3 values from 23.56 to 25.942                                  met
+settle_code_travel        loop.settle_code_travel          model      loop bench, settling run              7.375 sub-bank steps (at least 4) at fast; 3 values from 7.375 to 8.0002                         met
+settle_hold               loop.settle_hold_pp_ps           model      loop bench, settling run              1.37492 ps pp (at most 2) at typical; 3 values from 0.28708 to 1.3749                            met
+lock_start_error          lock.start_error_ps              none       make lock                             not run in CI (make lock, section 6.2)                                                           open
+lock_code_travel          lock.code_travel                 none       make lock                             not run in CI (make lock, section 6.2)                                                           open
+lock_hold                 lock.hold_pp_ps                  none       make lock                             not run in CI (make lock, section 6.2)                                                           open
+logic_bench               logic.failures                   RTL        logic bench                           0 cases (at most 0) at typical                                                                   met
+logic_reset               logic.reset_unknown_outputs      RTL        logic bench                           0 outputs (at most 0) at typical                                                                 met
+logic_setup_slack         flow.setup_slack_ns              routed     OpenROAD flow                         0.0406 ns (at least 0) at typical                                                                met
+logic_hold_slack          flow.hold_slack_ns               routed     OpenROAD flow                         0.0402 ns (at least 0) at typical                                                                met
+logic_routing             flow.route_violations            routed     OpenROAD flow                         0 violations (at most 0) at typical                                                              met
+div2_ratio_low            div2.ratio_low                   schematic  div2 bench                            1.99995 (at least 1.999, at most 2.001) at slow; 3 values from 1.9999 to 2                       met
+div2_ratio_high           div2.ratio_high                  schematic  div2 bench                            1.99979 (at least 1.999, at most 2.001) at fast; 3 values from 1.9998 to 1.9999                  met
+div2_ratio_low_4g43       div2.ratio_low_4g43              schematic  div2 bench                            1.99995 (at least 1.999, at most 2.001) at typical; 3 values from 1.9999 to 2                    met
+div2_ratio_high_4g43      div2.ratio_high_4g43             schematic  div2 bench                            1.99977 (at least 1.999, at most 2.001) at fast; 3 values from 1.9998 to 1.9999                  met
+div2_ratio_low_5g49       div2.ratio_low_5g49              schematic  div2 bench                            1.99995 (at least 1.999, at most 2.001) at slow; 3 values from 1.9999 to 2                       met
+div2_ratio_high_5g49      div2.ratio_high_5g49             schematic  div2 bench                            1.99981 (at least 1.999, at most 2.001) at fast; 3 values from 1.9998 to 1.9999                  met
+div2_swing_low            div2.out_swing_low_mv            schematic  div2 bench                            729.223 mV pp (at least 400) at slow; 3 values from 729.22 to 838.72                             met
+div2_swing_high           div2.out_swing_high_mv           schematic  div2 bench                            1509.9 mV pp (at least 400) at slow; 3 values from 1509.9 to 1772.7                              met
+div16_ratio_low           div16.ratio_low                  schematic  div16 bench                           16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16                          met
+div16_ratio_high          div16.ratio_high                 schematic  div16 bench                           16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16                          met
+div16_sequence_low        div16.sequence_errors_low        schematic  div16 bench                           0 cycles (at most 0) at typical; 3 values from 0 to 0                                            met
+div16_sequence_high       div16.sequence_errors_high       schematic  div16 bench                           0 cycles (at most 0) at typical; 3 values from 0 to 0                                            met
+div16_ratio_low_4g43      div16.ratio_low_4g43             schematic  div16 bench                           16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16                          met
+div16_ratio_high_4g43     div16.ratio_high_4g43            schematic  div16 bench                           16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16                          met
+div16_ratio_low_5g49      div16.ratio_low_5g49             schematic  div16 bench                           16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16                          met
+div16_ratio_high_5g49     div16.ratio_high_5g49            schematic  div16 bench                           16 (at least 15.999, at most 16.001) at typical; 3 values from 16 to 16                          met
+div16_sequence_low_4g43   div16.sequence_errors_low_4g43   schematic  div16 bench                           0 cycles (at most 0) at typical; 3 values from 0 to 0                                            met
+div16_sequence_high_4g43  div16.sequence_errors_high_4g43  schematic  div16 bench                           0 cycles (at most 0) at typical; 3 values from 0 to 0                                            met
+div16_sequence_low_5g49   div16.sequence_errors_low_5g49   schematic  div16 bench                           0 cycles (at most 0) at typical; 3 values from 0 to 0                                            met
+div16_sequence_high_5g49  div16.sequence_errors_high_5g49  schematic  div16 bench                           0 cycles (at most 0) at typical; 3 values from 0 to 0                                            met
+div16_reset_low           div16.reset_errors_low           schematic  div16 bench                           0 faults (at most 0) at typical; 3 values from 0 to 0                                            met
+div16_reset_high          div16.reset_errors_high          schematic  div16 bench                           0 faults (at most 0) at typical; 3 values from 0 to 0                                            met
+clkbuf_duty_low           clkbuf.duty_low_pct              schematic  clkbuf bench                          50.4984 % (at least 45, at most 55) at slow; 3 values from 49.872 to 50.498                      met
+clkbuf_duty_high          clkbuf.duty_high_pct             schematic  clkbuf bench                          50.425 % (at least 45, at most 55) at fast; 3 values from 50.191 to 50.425                       met
+clkbuf_swing_low          clkbuf.swing_low_pct             schematic  clkbuf bench                          104.307 % (at least 90) at slow; 3 values from 104.31 to 109.45                                  met
+clkbuf_swing_high         clkbuf.swing_high_pct            schematic  clkbuf bench                          104.389 % (at least 90) at slow; 3 values from 104.39 to 109.48                                  met
+clkbuf_cin                clkbuf.cin_p_low_ff              schematic  clkbuf bench                          14.3988 fF (at most 15) at fast; 3 values from 13.269 to 14.399                                  met
+clkbuf_power              clkbuf.power_high_mw             schematic  clkbuf bench                          3.82319 mW (at most 4.8) at typical                                                              met
+bbpd_sign                 bbpd.sign_errors                 schematic  bbpd bench                            0 cases (at most 0) at typical; 3 values from 0 to 0                                             met
+bbpd_offset               bbpd.offset_ps                   schematic  bbpd bench                            -0.3805 ps (at least -0.5, at most 0.5) at fast; 3 values from -0.3805 to 0.1835                 met
+loop_zero                 loop.zero_ps                     extracted  loop bench, fit runs                  0.447 ps (at least -0.5, at most 0.5) at slow; 3 values from -0.3848 to 0.447                    met
+loop_pair_drift           loop.pair_drift_ps               extracted  loop bench, ten-cycle runs            0.633062 ps (at least -0.2, at most 0.2) at fast; 3 values from -0.34777 to 0.63306, 3 outside   open
+bias_settle               bias.settle_ns                   schematic  bias bench                            247.16 ns (at most 1000) at slow; 3 values from 196.23 to 247.16                                 met
+peakdet_error             peakdet.trip_error_pct           schematic  peakdet bench                         4.5 % (at most 5) at fast; 3 values from 0.5 to 4.5                                              met
+peakdet_error_cold        peakdet.cold_trip_error_pct      schematic  peakdet bench                         2.5 % (at most 5) at slow                                                                        met
+peakdet_error_hot_low     peakdet.hot_low_trip_error_pct   schematic  peakdet bench                         2.5 % (at most 5) at fast                                                                        met
+dco_top_margin            dco.top_margin_pct               extracted  dco bench                             4.2525 % (at least 4) at slow; 3 values from 4.2525 to 6.2066                                    met
+dco_bottom_margin         dco.bottom_margin_pct            extracted  dco bench                             3.70908 % (at least 3) at slow; 3 values from 3.7091 to 7.2441                                   met
+dco_carry_0               dco.carry_0_mhz                  extracted  dco bench                             0.0150664 MHz (at least -0.05, at most 0.05) at fast; 3 values from -0.0041839 to 0.015066       met
+dco_carry_16              dco.carry_16_mhz                 extracted  dco bench                             -0.0059431 MHz (at least -0.05, at most 0.05) at fast; 3 values from -0.0059431 to -0.0009736    met
+dco_carry_31              dco.carry_31_mhz                 extracted  dco bench                             0.00642361 MHz (at least -0.05, at most 0.05) at typical; 3 values from -0.0036302 to 0.0064236  met
+dco_prop_spread           dco.prop_spread_pct              extracted  dco bench                             8.60282 % (at most 10) at fast; 3 values from 1.6668 to 8.6028                                   met
+dco_device_voltage        dco.vmax_v                       extracted  dco bench                             1.54368 V (at most 1.65) at fast; 3 values from 1.3694 to 1.5437                                 met
+dco_drift                 dco.drift_share_pct              extracted  dco bench                             75.5554 % (at most 80) at slow; 3 values from 35.285 to 75.555                                   met
+dco_held_swing            dco.held_swing_error_pct         extracted  dco bench                             10.3109 % (at most 15) at fast; 3 values from 3.0514 to 10.311                                   met
+dco_held_voltage          dco.held_vmax_v                  extracted  dco bench                             1.27249 V (at most 1.65) at fast; 3 values from 1.1562 to 1.2725                                 met
+swing_knee_code           swing.knee_code_error            extracted  swing bench                           1.52 codes (at least -4, at most 4) at slow; 3 values from 0.13 to 1.52                          met
+swing_trim_step           swing.trim_step_margin           extracted  swing bench                           0 clocks (at least 0) at typical; 3 values from 0 to 0                                           met
+swing_clk_out_swing       swing.clk_out_swing_pct          extracted  swing bench                           104.3 % (at least 90) at slow; 3 values from 104.3 to 107                                        met
+swing_clk_out_duty        swing.clk_out_duty_pct           extracted  swing bench                           50.52 % (at least 45, at most 55) at fast; 3 values from 50.26 to 50.52                          met
+model_false_lock          model.false_locks                model      model bench                           0 starts (at most 0) at typical; 3 values from 0 to 0                                            met
+rtl_unit_tests            rtl.failures                     RTL        logic unit tests                      0 checks (at most 0) at typical                                                                  met
+========================  ===============================  =========  ====================================  ===============================================================================================  ======
 
 .. end of results table
 
@@ -443,7 +443,7 @@ the power at typical against the architecture's budget.
 =================  ===========  ===========  ======================================
 part               budget (mW)  figure (mW)  run
 =================  ===========  ===========  ======================================
-analog, pll_core   17.4         19.3         loop bench, ten-cycle runs, extracted, outside CI
+analog, pll_core   17.4         19.3         loop bench, ten-cycle runs, extracted
 logic, pll_ctrl    2            4.4          flow, report_power after routing
 total              19.4         23.7         against the power row's 36 mW
 =================  ===========  ===========  ======================================

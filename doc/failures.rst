@@ -496,3 +496,15 @@ and fast its ten-cycle runs were stopped two minutes before the bench's
 30-minute limit (clean-clone .ci/run, load about 13). signoff now keeps half as
 many benches going as there are cores, and the loop bench's runs are served as
 if its limit were 15 minutes nearer.
+
+**Loop and swing benches past their limit on a slower machine (sign-off
+run).** On a machine that ran the loop bench's settled-start deck in 530
+CPU-s, against 457 s in the clean-clone run before it, the loop bench's
+ten-cycle runs at every corner and the swing bench's knee selection at fast
+were stopped two minutes before the 30-minute limit, and the whole run took
+123.5 minutes. The loop bench's fit now runs each carry code's DCO steps in a
+run of its own, side by side, and its settled start takes an 8 ps step, as it
+reads levels only. The swing bench's co-simulated decks take a fixed 10 ps
+step at trtol 20, because at trtol 7 the truncation test rejected a fifth of
+their timepoints. The prop unit fault is judged on the dco bench's prop spread
+row instead of rerunning the model bench at three corners.

@@ -115,26 +115,22 @@ the swing bench at fast ran out of their 30 minutes. Three changes were made:
   the row read 256.7 % at typical against its 10 %, and the fault reruns the
   dco bench (3 to 5 minutes a corner) instead of the model bench (14 to 17).
 
-Run outside CI on a machine carrying up to eight ngspice runs, the loop bench
-took 18.2 to 18.6 minutes at each corner, against 26.9 to 27.5 before. Its
-settled start took 308 to 320 CPU-seconds and its ten-cycle runs 583 to 612
-each. The fit changed with the split. settle_hold is now met at every corner
-(1.375, 0.287 and 0.629 ps at typical, slow and fast), and the pair drift
-moved to +0.511, -0.348 and +0.633 ps and is still missed.
+Result: 433.8 CPU-minutes in 82.4 minutes, SIGNOFF OPEN for hacpll with every
+failed row pending. The spec check took 4209 s and the faults 538 s. The
+loop bench took 18.0 to 19.5 minutes a corner, with its settled start at 312
+to 317 CPU-seconds and its ten-cycle runs at 552 to 649 each, and the swing
+bench 18.6 to 19.6 minutes, with its calibrations at 1089 to 1128 CPU-seconds.
+The fit changed with the split groups, so the loop's figures moved:
+settle_hold is now met at every corner (1.375, 0.287 and 0.629 ps at typical,
+slow and fast), and the pair drift reads +0.511, -0.348 and +0.633 ps and is
+still missed.
 
 7. What remains
 ---------------
 
 Most of the CPU time is the whole DCO on transistors: the swing bench's
-calibration (about 1.1 us at fast), the model bench's ten seeds of DCO steps at
-each corner and again under the prop unit fault, and the loop bench's two
-ten-cycle runs at a 4 ps step. None of them can be shortened without a figure
-moving, so the row stays open with its best figure.
-
-With the DCO core extracted (its fingers joined again, with every wiring
-capacitor kept) and the logic's flow added, a clean-clone run took 547.2
-CPU-minutes in 108.6 minutes: the spec check 4747 s and the four faults
-1542 s, of which the prop unit fault's model reruns took 25.7 minutes. The
-model bench's DCO runs rose from about 1000 to 1429 to 1533 CPU-seconds a
-corner, and the flow adds 16 minutes on one core. The 108.6 minutes fit
-CI's 120-minute limit on 8 cores, but not on 2.
+calibrations and mismatch samples, the model bench's ten seeds of DCO steps at
+each corner, and the loop bench's two ten-cycle runs at a 4 ps step, which the
+model agreement at slow holds at that step (section 4). The logic's flow adds
+15 minutes on one core. A 2-core machine would need about 220 minutes for the
+433.8 CPU-minutes, over CI's 120, so the row stays open with that figure.

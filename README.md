@@ -35,7 +35,7 @@ Each block is one hand-written subcircuit in `circuits/`; `circuits/pll_core.sp`
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own block rows at the three sign-off corners (typical: tt, 1.2 V, 25 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C). Every figure is from the last clean-clone sign-off run (`.ci/run` on a clean clone of this release, 8 cores). In that run the loop bench's ten-cycle runs at every corner and the swing bench's calibration at fast ran out of their 30 minutes, so those rows have no value and show the error (section 3.1). The settling runs had finished: their hold figures are in `signoff/pending` (settle_hold). The netlist column says what the row's bench simulates: extracted is the drawn DCO core's extraction with the coil's pi model and the other blocks' schematics around it, schematic a block's schematic, RTL the logic in Icarus, routed the logic after the OpenROAD flow (section 2.3), and model the z-domain model fed by that run's own block measurements at the corner, the DCO's from its extracted core. A dash marks a corner that the specification does not bound. Every row that is not met is listed with its reason in `signoff/pending`.
+The table below gives every row of the specification and the project's own block rows at the three sign-off corners (typical: tt, 1.2 V, 25 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C). Every figure is from the last clean-clone sign-off run (`.ci/run` on a clean clone of this release, 8 cores). The netlist column says what the row's bench simulates: extracted is the drawn DCO core's extraction with the coil's pi model and the other blocks' schematics around it, schematic a block's schematic, RTL the logic in Icarus, routed the logic after the OpenROAD flow (section 2.3), and model the z-domain model fed by that run's own block measurements at the corner, the DCO's from its extracted core. A dash marks a corner that the specification does not bound. Every row that is not met is listed with its reason in `signoff/pending`.
 
 <!-- results table, made by doc/results_table.py from the sign-off report -->
 | row | figure | netlist | worst value, limit and corner; range over the corners | status |
@@ -43,20 +43,20 @@ The table below gives every row of the specification and the project's own block
 | band_low | dco.f_min_ghz | extracted | 4.66282 GHz (at most 4.88) at fast; 3 values from 4.393 to 4.6628 | met |
 | band_high | dco.f_max_ghz | extracted | 5.33773 GHz (at least 5.12) at slow; 3 values from 5.3377 to 5.5387 | met |
 | band_overlap | dco.overlap_min_pct | extracted | 36.1396 % (at least 25) at slow; 3 values from 36.14 to 61.962 | met |
-| swing_after_trim | swing.error_pct | extracted | 1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log | error |
-| swing_mismatch | swing.error_pct | extracted | 6.67 % (at most 15) at typical sample 3; 8 values from 0.83 to 6.67 | met |
+| swing_after_trim | swing.error_pct | extracted | 6.54 % (at most 15) at typical; 3 values from 2.27 to 6.54 | met |
+| swing_mismatch | swing.error_pct | extracted | 6.7 % (at most 15) at typical sample 3; 8 values from 0.76 to 6.7 | met |
 | phase_noise | pn.pn_1mhz_dbc | extracted | -106.708 dBc/Hz (at most -100) at fast; 3 values from -109.91 to -106.71 | met |
 | random_jitter | model.rj_ps | model | 1.0172 ps rms (at most 1.5) at typical | met |
 | limit_cycle_jitter | model.dj_pp_ps | model | 3.6046 ps pp (at most 1.2) at fast; 3 values from 3.2115 to 3.6046, 3 outside | open |
 | spurs | model.spur_dbc | model | -33.7929 dBc (at most -40) at fast; 3 values from -35.098 to -33.793, 3 outside | open |
 | cold_start | model.lock_us | model | 23.9872 us (at most 30) at typical; 3 values from 22.349 to 23.987 | met |
-| power | loop.power_mw | extracted | 1 of 1 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
-| divider_count | loop.count_errors | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
-| correction_sign | loop.correction_ps | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
-| model_agreement | loop.model_error_pct | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
-| settle_start_error | loop.settle_start_error_ps | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
-| settle_code_travel | loop.settle_code_travel | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
-| settle_hold | loop.settle_hold_pp_ps | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
+| power | loop.power_mw | extracted | 19.3258 mW (at most 36) at typical | met |
+| divider_count | loop.count_errors | extracted | 0 cycles (at most 0) at typical; 3 values from 0 to 0 | met |
+| correction_sign | loop.correction_ps | extracted | 5.2389 ps (at least 2) at slow; 3 values from 5.2389 to 6.9233 | met |
+| model_agreement | loop.model_error_pct | extracted | 8.16543 % (at most 20) at slow; 3 values from 1.0942 to 8.1654 | met |
+| settle_start_error | loop.settle_start_error_ps | extracted | 23.5601 ps (at least 20) at slow; 3 values from 23.56 to 25.942 | met |
+| settle_code_travel | loop.settle_code_travel | extracted | 7.375 sub-bank steps (at least 4) at fast; 3 values from 7.375 to 8.0002 | met |
+| settle_hold | loop.settle_hold_pp_ps | extracted | 1.37492 ps pp (at most 2) at typical; 3 values from 0.28708 to 1.3749 | met |
 | lock_start_error | lock.start_error_ps |  | not run in CI (make lock, section 2) | open |
 | lock_code_travel | lock.code_travel |  | not run in CI (make lock, section 2) | open |
 | lock_hold | lock.hold_pp_ps |  | not run in CI (make lock, section 2) | open |
@@ -95,8 +95,8 @@ The table below gives every row of the specification and the project's own block
 | clkbuf_power | clkbuf.power_high_mw | schematic | 3.82319 mW (at most 4.8) at typical | met |
 | bbpd_sign | bbpd.sign_errors | schematic | 0 cases (at most 0) at typical; 3 values from 0 to 0 | met |
 | bbpd_offset | bbpd.offset_ps | schematic | -0.3805 ps (at least -0.5, at most 0.5) at fast; 3 values from -0.3805 to 0.1835 | met |
-| loop_zero | loop.zero_ps | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
-| loop_pair_drift | loop.pair_drift_ps | extracted | 3 of 3 runs gave no value: at typical, the command of bench loop exited with 1: model bench failed: ten-cycle run +1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_plus/ten_plus.sp: ngspice stopped after 9.4 minutes, 2 minutes before the bench's limit; ten-cycle run -1: /work/clean/build/signoff/hacpll/spec/loop/typical/loop/ten_minus/ten_minus.sp: ngspice stopped; see build/signoff/hacpll/spec/loop/typical/command.log | error |
+| loop_zero | loop.zero_ps | extracted | 0.447 ps (at least -0.5, at most 0.5) at slow; 3 values from -0.3848 to 0.447 | met |
+| loop_pair_drift | loop.pair_drift_ps | extracted | 0.633062 ps (at least -0.2, at most 0.2) at fast; 3 values from -0.34777 to 0.63306, 3 outside | open |
 | bias_settle | bias.settle_ns | schematic | 247.16 ns (at most 1000) at slow; 3 values from 196.23 to 247.16 | met |
 | peakdet_error | peakdet.trip_error_pct | schematic | 4.5 % (at most 5) at fast; 3 values from 0.5 to 4.5 | met |
 | peakdet_error_cold | peakdet.cold_trip_error_pct | schematic | 2.5 % (at most 5) at slow | met |
@@ -111,19 +111,17 @@ The table below gives every row of the specification and the project's own block
 | dco_drift | dco.drift_share_pct | extracted | 75.5554 % (at most 80) at slow; 3 values from 35.285 to 75.555 | met |
 | dco_held_swing | dco.held_swing_error_pct | extracted | 10.3109 % (at most 15) at fast; 3 values from 3.0514 to 10.311 | met |
 | dco_held_voltage | dco.held_vmax_v | extracted | 1.27249 V (at most 1.65) at fast; 3 values from 1.1562 to 1.2725 | met |
-| swing_knee_code | swing.knee_code_error | extracted | 1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log | error |
-| swing_trim_step | swing.trim_step_margin | extracted | 1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log | error |
-| swing_clk_out_swing | swing.clk_out_swing_pct | extracted | 1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log | error |
-| swing_clk_out_duty | swing.clk_out_duty_pct | extracted | 1 of 3 runs gave no value: at fast, the command of bench swing exited with 1: swing bench failed: /work/clean/build/signoff/hacpll/spec/swing/fast/calibration/trim.sp: ngspice stopped after 27.9 minutes, 2 minutes before the bench's limit; see build/signoff/hacpll/spec/swing/fast/command.log | error |
+| swing_knee_code | swing.knee_code_error | extracted | 1.52 codes (at least -4, at most 4) at slow; 3 values from 0.13 to 1.52 | met |
+| swing_trim_step | swing.trim_step_margin | extracted | 0 clocks (at least 0) at typical; 3 values from 0 to 0 | met |
+| swing_clk_out_swing | swing.clk_out_swing_pct | extracted | 104.3 % (at least 90) at slow; 3 values from 104.3 to 107 | met |
+| swing_clk_out_duty | swing.clk_out_duty_pct | extracted | 50.52 % (at least 45, at most 55) at fast; 3 values from 50.26 to 50.52 | met |
 | model_false_lock | model.false_locks | model | 0 starts (at most 0) at typical; 3 values from 0 to 0 | met |
 | rtl_unit_tests | rtl.failures | RTL | 0 checks (at most 0) at typical | met |
 <!-- end of results table -->
 
-The loop bench was run again outside CI on this release at each corner, beside the other two corners' loop benches and nothing else, and finished in 26.9 to 27.5 minutes (`signoff sim` with the configuration's patience set to 2, schematic blocks around the extracted DCO core as in sign-off). Its rows read: power 19.32, 18.35 and 21.13 mW at typical, slow and fast, no divider count error, correction 6.43, 5.84 and 6.27 ps, model agreement 0.94, 1.00 and 2.75 %, settling start error 25.92, 25.88 and 26.06 ps, code travel 8.13, 7.93 and 7.38 sub steps, settling hold 0.988, 0.420 and 2.595 ps pp (open at fast), loop zero 0.160, 0.447 and -0.385 ps, and pair drift +0.229, -0.110 and +1.316 ps (open at typical and fast). The swing bench at fast, run outside CI beside the loop bench at slow, finished in 27.9 minutes with every row met: swing after trim 3.37 %, knee code error 0.61 codes, trim step margin 0 clocks, clk_out swing 105.9 % and duty 50.61 %.
-
 The loop benches run their own lock-detector registers, stated here because they differ from the reset values: win_len 16, sum_limit 4, lol_limit 20, run_limit 10, span_acq 3, span_trk 1, ki_acq 4, ki_trk 1, shift_preload 38, with a manual start from preset codes in the acquisition gear and the trim replaced by the fitted tail code. They are sized with the model at these same registers. The windows are short enough for a transistor run and long enough that every lock-detector test can fail. The transistor loop's acquisition limit cycle moves the code one sub LSB on every control clock in a 10-clock pattern, so a 16-clock window sums up to 4 with a span of 2 sub LSB; a sum limit of 4 passes it (tb_lock_detect has the pattern) and still fails a window that moves 3. The loss threshold of 20 sits above the model's worst first tracking window after the shift (14 over 384 starts). The model, the logic bench, the swing bench and the dco bench run the reset values of section 4.2.
 
-The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure. The model agreement figure compares the pair's odd part, half the difference of the two runs, with the model's on the same steps. The even part, half their sum, is what both runs share whatever the step's sign, and the bench prints it as loop.pair_drift_ps beside the model's own (loop.model_pair_drift_ps), with each sign's gap (loop.model_error_plus_pct and loop.model_error_minus_pct). The bench prints it as a row, loop_pair_drift. Both runs start their AC-coupled nodes (coarse plates and their bias, the limiter, div2's clock bias, the clkbuf and peakdet inputs) from a 200 ns run of the tank on its preset codes with the dividers held, which they share, because those nodes settle with a time constant near 60 ns after the kick. The bench also prints the detector's zero in pll_core's own drive as loop.zero_ps, the fb lateness at which the loop rests. The plot is the settling run at typical from the last clean-clone sign-off run (Verilog-A DCO and XSPICE dividers, with the BBPD, glue and logic as in the loop).
+The loop bench has two runs at each corner. The settling run has the Verilog-A DCO and XSPICE dividers fitted to the DCO's own steps at that corner, with the BBPD, glue and logic as in the loop, from a preset code 8 sub steps off and about 25 ps of phase error through the shift to the hold. The ten-cycle run is the whole loop on transistors, started in lock in the acquisition gear at the detector's zero as measured in pll_core's own drive, once with fb stepped 30 ps late and once 30 ps early. The smaller correction of the two is the correction figure. The model agreement figure compares the pair's odd part, half the difference of the two runs, with the model's on the same steps. The even part, half their sum, is what both runs share whatever the step's sign, and the bench prints it as loop.pair_drift_ps beside the model's own (loop.model_pair_drift_ps), with each sign's gap (loop.model_error_plus_pct and loop.model_error_minus_pct). The bench prints it as a row, loop_pair_drift. Both runs start their AC-coupled nodes (coarse plates and their bias, the limiter, div2's clock bias, the clkbuf and peakdet inputs) from a 200 ns run of the tank on its preset codes with the dividers held, which they share, because those nodes settle with a time constant near 60 ns after the kick. That run reads levels, not frequency, so it takes an 8 ps step where the loop runs take 4 ps. The bench also prints the detector's zero in pll_core's own drive as loop.zero_ps, the fb lateness at which the loop rests. The plot is the settling run at typical from the last clean-clone sign-off run (Verilog-A DCO and XSPICE dividers, with the BBPD, glue and logic as in the loop).
 
 ![settling run at typical](doc/settle_transient.png)
 
@@ -181,7 +179,7 @@ The core was first recentred on its schematic with wire estimates for a drawn co
 | fine / sub / prop step (MHz) | 2.29 / 0.144 / 0.204 | 2.36 / 0.147 / 0.201 | 1.97 / 0.124 / 0.178 | 1.94 / 0.122 / 0.163 | 2.57 / 0.161 / 0.237 | 2.89 / 0.181 / 0.244 |
 | knee code / trim setting | 33.1 / 5 | 27.9 / 5 | 42.8 / 4 | 36.3 / 4 | 24.5 / 4 | 21.0 / 5 |
 
-The rows that follow the DCO through the loop moved as the table below shows, from the clean-clone sign-off run of the release before the drawing (schematic core with estimates) to this release's (extracted core), where the loop rows marked outside CI come from the loop bench run outside CI (section 2). The model's limit cycle and spur got worse because the mismatch seeds' carry errors roughly doubled on the extracted core (doc/attempts/limit_cycle.rst, section 5), and the random jitter followed, because its worse rest point is the worst carry. The model's random jitter also counts the dividers' and the clock buffer's noise in this release.
+The rows that follow the DCO through the loop moved as the table below shows, from the clean-clone sign-off run of the release before the drawing (schematic core with estimates) to this release's (extracted core). The model's limit cycle and spur got worse because the mismatch seeds' carry errors roughly doubled on the extracted core (doc/attempts/limit_cycle.rst, section 5), and the random jitter followed, because its worse rest point is the worst carry. The model's random jitter also counts the dividers' and the clock buffer's noise in this release.
 
 | row (worst over the corners) | schematic, previous release | extracted, this release |
 |---|---|---|
@@ -190,11 +188,11 @@ The rows that follow the DCO through the loop moved as the table below shows, fr
 | limit_cycle_jitter (ps pp) | 1.783 (fast) | 3.605 (fast) |
 | spurs (dBc) | -38.88 (fast) | -33.79 (fast) |
 | cold_start (us) | 23.99 (slow) | 23.99 (typical) |
-| power (mW, typical) | 18.13 | 19.32, outside CI |
-| correction_sign (ps) | 4.89 (slow) | 5.84 (slow), outside CI |
-| model_agreement (%) | 5.19 (slow) | 2.75 (fast), outside CI |
-| settle_hold (ps pp) | 0.592 (slow) | 2.595 (fast) |
-| loop_pair_drift (ps) | -0.899 (slow) | +1.316 (fast), outside CI |
+| power (mW, typical) | 18.13 | 19.33 |
+| correction_sign (ps) | 4.89 (slow) | 5.24 (slow) |
+| model_agreement (%) | 5.19 (slow) | 8.17 (slow) |
+| settle_hold (ps pp) | 0.592 (slow) | 1.375 (typical) |
+| loop_pair_drift (ps) | -0.899 (slow) | +0.633 (fast) |
 
 ### 2.3 Logic flow
 
@@ -206,11 +204,11 @@ The flow's `make lvs` does not work as installed here (the platform names no LVS
 
 In the last clean-clone sign-off run (the flow bench took 18.3 minutes on one core), both slacks were 0.04 ns, set by the window on the Johnson state; apart from it the worst setup path at slow has 0.74 ns (div_rst) and the worst hold path at fast 0.05 ns. The routed logic has 5204 standard cells without fill, against the architecture's estimate of about 2,000, and report_power gives it 4.38 mW at typical with the activity of the locked loop (dec and dec_d change about once a control clock, each state bit twice a reference period, the APB port and the trim idle, the rest propagated by OpenSTA); the clock tree and the flops' internal power are 3.4 mW of it.
 
-The table gives the power at typical. The analog figure is the whole pll_core on transistors in the loop bench's ten-cycle runs (loop.power_mw, from the loop bench run outside CI below the results table) and the logic figure is the flow's estimate above; the budget is the architecture's.
+The table gives the power at typical. The analog figure is the whole pll_core on transistors in the loop bench's ten-cycle runs (loop.power_mw in the results table) and the logic figure is the flow's estimate above; the budget is the architecture's.
 
 | part | budget (mW) | figure (mW) | source |
 |---|---|---|---|
-| analog, pll_core | 17.4 | 19.3 | loop bench, ten-cycle runs, extracted DCO core, run outside CI (section 2) |
+| analog, pll_core | 17.4 | 19.3 | loop bench, ten-cycle runs, extracted DCO core, clean-clone sign-off run |
 | logic, pll_ctrl | 2 | 4.4 | flow, report_power after routing |
 | total | 19.4 | 23.7 | against the power row's 36 mW |
 
@@ -229,26 +227,26 @@ The project needs these tools of the machine: `signoff` (the project's sign-off;
 
 ### 3.1 Run times
 
-The last clean-clone `.ci/run` took 123.5 minutes of wall time on an 8-core machine and 612.4 CPU-minutes in all (user and system time of every process it started, 36743 s, read by `/usr/bin/time`), and ended SIGNOFF FAIL for hacpll (hacpll-dco: SIGNOFF PASS). Every ngspice run of a command bench takes one of a pool of slots, one a core, shared by every bench and fault of the run (`hacpll/spice.py`), and signoff keeps half as many benches going as the machine has cores (`-j 4` here); the loop bench's runs are served first because they follow one another. The spec check took 5366 s and the four faults 1785 s. The loop bench's ten-cycle runs at every corner and the swing bench's calibration at fast ran out of the 30 minutes of a sign-off bench, so their rows have no value in the results table. This machine runs the loop bench's decks slower than the machine of the previous release's clean-clone run: the settled-start deck at slow took 530 s of CPU here on the previous extraction and 538 s on this one, each beside one other ngspice run, against 457 s in that run under sign-off's load. Run outside CI, the swing bench at fast finished in 27.9 minutes beside the loop bench at slow, which again ran out in its ten-cycle runs, and the three corners' loop benches run beside each other alone finished in 26.9 to 27.5 minutes (section 2). The CPU is well over the 200 CPU-minutes and the 30 minutes that CI aims at, and a 2-core machine would need about 300 minutes for the same CPU time, over CI's 120. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
+The last clean-clone `.ci/run` took 82.4 minutes of wall time on an 8-core machine and 433.8 CPU-minutes in all (user and system time of every process it started, 26027 s, read by `/usr/bin/time`), and ended SIGNOFF PASS for hacpll-dco and SIGNOFF OPEN for hacpll, with every failed row on the pending list. Every ngspice run of a command bench takes one of a pool of slots, one a core, shared by every bench and fault of the run (`hacpll/spice.py`), and signoff keeps half as many benches going as the machine has cores (`-j 4` here); the loop bench's runs are served first because they follow one another. The spec check took 4209 s and the four faults 538 s. The CPU time is still over the 200 CPU-minutes that CI aims at, and a 2-core machine would need about 220 minutes for it, over CI's 120. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
 
-The table gives each bench's wall time per corner in that run, from the first to the last file written in its run folder, and the CPU seconds that the bench printed for its own ngspice runs. The loop bench at every corner and the swing bench at fast were stopped at 28 minutes, two before their limit.
+The table gives each bench's wall time per corner in that run, from the first to the last file written in its run folder, and the CPU seconds that the bench printed for its own ngspice runs. The longest bench took 19.6 minutes of its 30.
 
 | bench | typical (min) | slow (min) | fast (min) | CPU printed by the bench, typical / slow / fast |
 |---|---|---|---|---|
-| dco | 3.1 | 4.6 | 5.1 | not printed |
-| swing | 22.3 | 21.7 | 28.0, stopped | calibration 1266 / 1187 / none s, swing curve 249 / 196 / none s, tank resistance sweep 95 s at typical |
-| swing, 8 mismatch samples | 6.2 to 6.7 each | | | not printed |
-| pn | 5.5 | 5.6 | 6.8 | not printed |
-| model | 14.9 | 13.8 | 17.4 | DCO runs 1640 / 1660 / 1679 s, detector runs 138 / 156 / 136 s, model 131 / 102 / 94 s |
-| loop | 28.0, stopped | 28.0, stopped | 28.0, stopped | settled start 642 / 662 / 673 s, settling run 451 / 448 / 428 s, ten-cycle runs stopped |
-| peakdet | 3.9 | 7.8 | 7.6 | not printed; slow and fast include the crossing |
-| div16, div2 | 3.6, 2.0 | 3.3, 2.0 | 3.8, 2.0 | not printed |
-| bbpd, clkbuf, bias | 1.8, 0.3, 0.1 | 1.9, 0.3, 0.2 | 1.9, 0.3, 0.1 | not printed |
-| flow | 18.3 | | | one core |
+| dco | 3.7 | 3.8 | 4.2 | not printed |
+| swing | 19.6 | 18.6 | 19.2 | calibration 1116 / 1089 / 1128 s, swing curve 206 / 192 / 227 s, tank resistance sweep 82 s at typical |
+| swing, 8 mismatch samples | 4.4 to 5.9 each | | | not printed |
+| pn | 3.4 | 3.6 | 4.3 | not printed |
+| model | 14.3 | 10.8 | 15.9 | DCO runs 1191 / 1242 / 1374 s, detector runs 114 / 124 / 110 s, model 101 / 89 / 82 s |
+| loop | 19.0 | 18.0 | 19.5 | settled start 317 / 317 / 312 s, settling run 389 / 346 / 372 s, ten-cycle runs 602 and 601 / 565 and 552 / 642 and 649 s |
+| peakdet | 3.1 | 6.5 | 6.6 | not printed; slow and fast include the crossing |
+| div16, div2 | 2.8, 1.9 | 2.8, 1.5 | 2.8, 1.6 | not printed |
+| bbpd, clkbuf, bias | 1.4, 0.2, 0.1 | 1.4, 0.2, 0.1 | 1.3, 0.3, 0.1 | not printed |
+| flow | 14.9 | | | one core |
 | logic, rtl | 0.5, under 0.1 | | | not printed |
-| hacpll-dco: dco cover | 2.2 | 2.1 | 2.7 | not printed |
-| fault prop_unit_size (model) | 21.7 | 7.4 | 22.2 | not printed; the whole fault took 29.7 minutes with its rebuild |
-| fault div16_stage_skip (div16) | 3.4 | 6.7 | 6.9 | not printed |
+| hacpll-dco: dco cover | spec check 2.1 minutes for the three corners | | | not printed |
+| fault prop_unit_size (dco, with its rebuild) | 7.4 for the three corners | | | not printed |
+| fault div16_stage_skip (div16) | 9.0 for the three corners | | | not printed |
 | faults band_search_neighbour, logic_double_gain (logic) | 0.5, 0.5 | | | not printed |
 
 ## 4. Interfaces
