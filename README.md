@@ -227,9 +227,9 @@ The project needs these tools of the machine: `signoff` (the project's sign-off;
 
 ### 3.1 Run times
 
-The last clean-clone `.ci/run` took 82.4 minutes of wall time on an 8-core machine and 433.8 CPU-minutes in all (user and system time of every process it started, 26027 s, read by `/usr/bin/time`), and ended SIGNOFF PASS for hacpll-dco and SIGNOFF OPEN for hacpll, with every failed row on the pending list. Every ngspice run of a command bench takes one of a pool of slots, one a core, shared by every bench and fault of the run (`hacpll/spice.py`), and signoff keeps half as many benches going as the machine has cores (`-j 4` here); the loop bench's runs are served first because they follow one another. The spec check took 4209 s and the four faults 538 s. The CPU time is still over the 200 CPU-minutes that CI aims at, and a 2-core machine would need about 220 minutes for it, over CI's 120. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
+A clean-clone `.ci/run` of this release's benches took 82.4 minutes of wall time on an 8-core machine and 433.8 CPU-minutes in all (user and system time of every process it started, 26027 s, read by `/usr/bin/time`), and ended SIGNOFF PASS for hacpll-dco and SIGNOFF OPEN for hacpll, with every failed row on the pending list. A second clean-clone run, of the commit that carries these documents, gave the same figures in 90.7 minutes and 480.7 CPU-minutes, with the loop bench at 21.3 to 23.3 minutes a corner, as the machine carried its benches in another order. Every ngspice run of a command bench takes one of a pool of slots, one a core, shared by every bench and fault of the run (`hacpll/spice.py`), and signoff keeps half as many benches going as the machine has cores (`-j 4` here); the loop bench's runs are served first because they follow one another. The spec check took 4209 s and the four faults 538 s. The CPU time is still over the 200 CPU-minutes that CI aims at, and a 2-core machine would need about 220 minutes for it, over CI's 120. The attempts at the budget are in `doc/attempts/ci_cpu.rst`, and the row is open in `signoff/pending` (ci-cpu).
 
-The table gives each bench's wall time per corner in that run, from the first to the last file written in its run folder, and the CPU seconds that the bench printed for its own ngspice runs. The longest bench took 19.6 minutes of its 30.
+The table gives each bench's wall time per corner in the first run, from the first to the last file written in its run folder, and the CPU seconds that the bench printed for its own ngspice runs. The longest bench took 19.6 minutes of its 30.
 
 | bench | typical (min) | slow (min) | fast (min) | CPU printed by the bench, typical / slow / fast |
 |---|---|---|---|---|
