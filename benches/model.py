@@ -473,48 +473,43 @@ def edge_noise_s(folder, header, swing):
 # Measurements of one corner
 # ============================================================================
 
-def seed_run(folder, header, seed, coarse, tail, step):
-    """Bank steps and detector offset of one mismatch seed; runs in a worker."""
+def seed_tag(seed):
+    return "nominal" if seed is None else f"seed{seed}"
+
+
+def steps_run(folder, header, seed, coarse, tail, step, codes=model.CARRY_CODES, name=None):
+    """Window frequencies of one seed's carry groups in one run; runs in a worker."""
     os.environ["SIGNOFF_DIR"] = str(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = header if seed is None else mismatch_header(header, seed)
-    tag = "nominal" if seed is None else f"seed{seed}"
-    windows = step_windows(coarse)
-    wave, starts, spent = simulate(folder, f"steps_{tag}", text, windows, tail, step)
-    frequencies = window_frequencies(wave, windows, starts)
-    steps = bank_steps(frequencies)
-    began = cpu_seconds()
-    offset = detector_offset_s(folder / f"bbpd_{tag}", header, seed)
-    return dict(seed=seed, steps=steps, offset_s=offset, frequencies=frequencies,
-                dco_seconds=spent, detector_seconds=cpu_seconds() - began)
-
-
-def group_run(folder, header, seed, coarse, tail, step, code):
-    """The windows of one carry code in a run of their own, after the DCO's
-    start as the first group of seed_run; runs in a worker."""
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text = header if seed is None else mismatch_header(header, seed)
-    tag = ("nominal" if seed is None else f"seed{seed}") + f"_code{code}"
-    windows = step_windows(coarse, (code,))
-    wave, starts, spent = simulate(folder, f"steps_{tag}", text, windows, tail, step)
+    windows = step_windows(coarse, codes)
+    wave, starts, spent = simulate(folder, name or f"steps_{seed_tag(seed)}", text, windows, tail, step)
     return window_frequencies(wave, windows, starts), spent
 
 
 def offset_run(folder, header, seed):
-    """The detector offset of one seed alone; runs in a worker."""
+    """The detector offset of one seed and its CPU seconds; runs in a worker."""
     os.environ["SIGNOFF_DIR"] = str(folder)
     folder.mkdir(parents=True, exist_ok=True)
     began = cpu_seconds()
-    tag = "nominal" if seed is None else f"seed{seed}"
-    return detector_offset_s(folder / f"bbpd_{tag}", header, seed), cpu_seconds() - began
+    return detector_offset_s(folder / f"bbpd_{seed_tag(seed)}", header, seed), cpu_seconds() - began
+
+
+def seed_run(folder, header, seed, coarse, tail, step):
+    """Bank steps and detector offset of one mismatch seed; runs in a worker."""
+    frequencies, spent = steps_run(folder, header, seed, coarse, tail, step)
+    steps = bank_steps(frequencies)
+    offset, detector_seconds = offset_run(folder, header, seed)
+    return dict(seed=seed, steps=steps, offset_s=offset, frequencies=frequencies,
+                dco_seconds=spent, detector_seconds=detector_seconds)
 
 
 def split_seed_run(folder, header, seed, coarse, tail, step, pool):
     """seed_run with each carry code's windows and the detector offset in runs
     side by side, each group after the DCO's own start, in about the time of
     the longest group (the carry at 16 with the prop unit, 105.5 of 254.5 ns)."""
-    groups = [pool.submit(group_run, folder, header, seed, coarse, tail, step, code) for code in model.CARRY_CODES]
+    groups = [pool.submit(steps_run, folder, header, seed, coarse, tail, step, (code,),
+                          f"steps_{seed_tag(seed)}_code{code}") for code in model.CARRY_CODES]
     offset = pool.submit(offset_run, folder, header, seed)
     frequencies, spent = {}, 0.0
     for job in groups:
@@ -556,11 +551,10 @@ def measure_corner(folder, header, seeds, pool, step=STEP, split=False):
     coarse = nominal_band(bands, 2.0e6)
 
     if split:
-        results = [split_seed_run(folder / ("nominal" if seed is None else f"seed{seed}"), header, seed, coarse,
-                                  tail, step, pool) for seed in seeds]
+        results = [split_seed_run(folder / seed_tag(seed), header, seed, coarse, tail, step, pool) for seed in seeds]
     else:
-        seed_jobs = [pool.submit(seed_run, folder / ("nominal" if seed is None else f"seed{seed}"), header,
-                                 seed, coarse, tail, step) for seed in seeds]
+        seed_jobs = [pool.submit(seed_run, folder / seed_tag(seed), header, seed, coarse, tail, step)
+                     for seed in seeds]
         results = [job.result() for job in seed_jobs]
     spent = dict(tail=tail_seconds, bands=band_seconds,
                  dco=sum(result["dco_seconds"] for result in results),
